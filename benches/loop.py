@@ -1,0 +1,213 @@
+#!/usr/bin/env python3
+"""Whole-loop bench: a short VCO sweep picks band and vtune, then the transistor loop runs."""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from lonsac.lock import lock_report, phase_lags  # noqa: E402
+from lonsac.measure import MeasureError, crossings, figure_line, frequency, load_raw  # noqa: E402
+
+TARGET_NF = 23.7
+F_REF = 100e6
+STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+PARENTS = ["spice/vco.sp", "spice/divider.sp", "spice/lonsac.sp"]
+ICP_CODE = 22
+WINDOW = 50 / F_REF
+STOP = 3e-6
+FAILURE = re.compile(r"(^error|simulation\(s\) aborted|timestep too small|singular matrix|"
+                     r"no such vector|can't find|could not find|unknown subckt)", re.I | re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + ", ".join(missing))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise BenchError(f"{name} names no file")
+    return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+
+
+def deck(name, title, params, body, control, extra=(), netlist=()):
+    lines = [f"* {title}",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}"]
+    lines += [f".include {ROOT / parent}" for parent in PARENTS]
+    lines += [f".include {path}" for path in extra]
+    lines += [".param " + " ".join(f"{key}={value}" for key, value in params.items())]
+    lines += [f".include {ROOT / 'benches' / body}", *netlist, ".control", "set num_threads=1"]
+    lines += control + [".endc", ".end", ""]
+    path = Path(name)
+    path.write_text("\n".join(lines))
+    return path
+
+
+def ngspice(path):
+    log = path.with_suffix(".log")
+    with open(log, "w") as out:
+        code = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    match = FAILURE.search(text)
+    if code != 0 or match:
+        reason = match.group(0) if match else f"exit {code}"
+        raise BenchError(f"{path.name}: ngspice failed ({reason}); see {log}")
+
+
+def bits(value, count, prefix):
+    return {f"{prefix}{k}": (value >> k) & 1 for k in range(count)}
+
+
+def sweep_point(band, vtune, vdd, tag):
+    params = {"vdd": vdd, "vtune_set": round(vtune, 4), **bits(band, 4, "bit")}
+    control = ["tran 4p 30n 0 8p",
+               "set filetype=binary",
+               f"write sweep_{tag}.raw v(clk_out)"]
+    ngspice(deck(f"sweep_{tag}.sp", f"loop bench sweep band {band} vtune {vtune:.3f}",
+                 params, "loop_sweep.inc", control, netlist=initial_conditions(vtune, vdd, "")))
+    table = load_raw(f"sweep_{tag}.raw")
+    return frequency(table["time"], table["v(clk_out)"], vdd / 2, start=12e-9)
+
+
+def pick_band(vdd, target):
+    """Binary search over bands at vmid, then keep the nearer of the two bracketing bands."""
+    vmid = vdd / 2
+    low, high = 0, 15
+    measured = {}
+    while low < high:
+        band = (low + high + 1) // 2
+        measured[band] = sweep_point(band, vmid, vdd, f"b{band}")
+        if measured[band] <= target:
+            low = band
+        else:
+            high = band - 1
+    for band in (low, low + 1):
+        if 0 <= band <= 15 and band not in measured:
+            measured[band] = sweep_point(band, vmid, vdd, f"b{band}")
+    candidates = [band for band in (low, low + 1) if band in measured]
+    best = min(candidates, key=lambda band: abs(measured[band] - target))
+    return best, measured
+
+
+def preset_vtune(band, f_mid, vdd, target):
+    """Two-point Kvco about vmid, towards the target, and the vtune that meets it."""
+    vmid = vdd / 2
+    probe = vmid + (0.25 if target > f_mid else -0.25)
+    f_probe = sweep_point(band, probe, vdd, f"b{band}_probe")
+    kvco = (f_probe - f_mid) / (probe - vmid)
+    if kvco <= 0:
+        raise BenchError(f"band {band}: Kvco {kvco:.3g} Hz/V is not positive")
+    vtune = vmid + (target - f_mid) / kvco
+    return min(max(vtune, 0.35), vdd - 0.35), kvco
+
+
+def build_modulator(run):
+    out = run / "mash"
+    subprocess.run(["bash", str(ROOT / "benches/mash_build.sh"), str(out), f"{TARGET_NF}"],
+                   check=True, stdout=subprocess.DEVNULL)
+    vvp = next(out.glob("*.vvp"), None)
+    if vvp is None:
+        raise BenchError("the modulator build left no .vvp")
+    text = (ROOT / "benches/mash_io.inc").read_text().replace("@VVP@", str(vvp))
+    include = run / "mash_io.inc"
+    include.write_text(text)
+    return include
+
+
+def loop_params(vdd, band, vtune, tref):
+    return {"vdd": vdd, "tref": f"{tref:.4e}", "vtune0": round(vtune, 4),
+            **bits(band, 4, "bit"), **bits(ICP_CODE, 6, "icp_")}
+
+
+def initial_conditions(vtune, vdd, prefix="xtop."):
+    """Filter preset to vtune, and a small tank imbalance that starts the oscillator."""
+    kick = 0.05
+    lines = [f".ic v(xtop.vcp)={vtune:.4f} v(xtop.xlf.n2)={vtune:.4f} v(vtune)={vtune:.4f}"]
+    if not prefix:
+        lines = []
+    lines.append(f".ic v({prefix}xvco.outp)={vdd + kick:.3f} v({prefix}xvco.outn)={vdd - kick:.3f}")
+    return lines
+
+
+def first_divider_edge(vdd, band, vtune, mash):
+    """The closed-loop deck with the reference held low, up to the first divider edge."""
+    params = loop_params(vdd, band, vtune, 1.0)
+    control = ["tran 4p 40n 0 8p", "set filetype=binary", "write prerun.raw v(div_clk)"]
+    ngspice(deck("prerun.sp", "loop bench pre-run, reference held low", params,
+                 "loop_closed.inc", control, extra=[STD_CELLS, mash],
+                 netlist=initial_conditions(vtune, vdd)))
+    table = load_raw("prerun.raw")
+    edges = crossings(table["time"], table["v(div_clk)"], vdd / 2)
+    if len(edges) == 0:
+        raise BenchError("no divider edge in the pre-run")
+    return float(edges[0])
+
+
+def main():
+    started = time.time()
+    run, vdd = environment()
+    os.chdir(run)
+    target = TARGET_NF * F_REF
+
+    band, measured = pick_band(vdd, target)
+    vtune, kvco = preset_vtune(band, measured[band], vdd, target)
+    mash = build_modulator(run)
+
+    # reference edge placed for a 1 ns phase error against the 1.5 ns lock lag
+    first_div = first_divider_edge(vdd, band, vtune, mash)
+    tref = max(first_div - 2.5e-9, 0.5e-9)
+
+    saved = "v(ref_clk) v(div_clk) v(clk_out) v(wide) v(late) v(vtune) v(p0) v(p1) v(p2) v(p3) i(vsupply)"
+    control = [f"tran 4p {STOP:.3e} 0 8p", "set filetype=binary", f"write loop.raw {saved}"]
+    ngspice(deck("loop.sp", f"loop bench closed loop at N.F {TARGET_NF}",
+                 loop_params(vdd, band, vtune, tref), "loop_closed.inc", control,
+                 extra=[STD_CELLS, mash], netlist=initial_conditions(vtune, vdd)))
+
+    table = load_raw("loop.raw")
+    t = table["time"]
+    p_bits = [table[f"v(p{k})"] for k in range(4)]
+    report = lock_report(t, table["v(ref_clk)"], table["v(div_clk)"], table["v(clk_out)"],
+                         table["v(wide)"], table["v(vtune)"], p_bits, vdd, WINDOW)
+    inside = t >= t[-1] - WINDOW
+    supply = table["i(vsupply)"]
+    power_mw = -vdd * float((supply[inside][1:] * (t[inside][1:] - t[inside][:-1])).sum()
+                            / (t[inside][-1] - t[inside][0])) * 1e3
+    lag_times, lags = phase_lags(t, table["v(ref_clk)"], table["v(div_clk)"], vdd)
+
+    lines = [figure_line("locked", report.locked),
+             figure_line("power_mw", power_mw),
+             figure_line("band", band),
+             figure_line("vtune_preset_v", vtune),
+             figure_line("kvco_preset_mhz_per_v", kvco / 1e6),
+             figure_line("start_lag_ns", lags[0] * 1e9),
+             figure_line("settled_lag_ns", report.lag_mean_ns),
+             figure_line("wide_rises", report.wide_rises),
+             figure_line("vco_count_error", report.vco_count - report.moduli_sum),
+             figure_line("worst_cycle_error", report.worst_cycle),
+             figure_line("vtune_min_v", report.vtune_min),
+             figure_line("vtune_max_v", report.vtune_max),
+             figure_line("run_minutes", (time.time() - started) / 60)]
+    with open("lags.csv", "w") as out:
+        out.write("time_s,lag_s\n")
+        for when, lag in zip(lag_times, lags):
+            out.write(f"{when:.6e},{lag:.6e}\n")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, subprocess.CalledProcessError, OSError) as err:
+        print(f"loop bench failed: {err}", file=sys.stderr)
+        sys.exit(1)
