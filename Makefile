@@ -31,7 +31,7 @@ signoff: setup
 	done
 
 plots: setup
-	$(PY) doc/plots.py
+	$(PY) doc/plots.py $(VCO_RUN) $(LOOP_RUN) "$(LABEL)"
 
 clean:
 	rm -rf build

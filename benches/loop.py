@@ -2,17 +2,19 @@
 """Whole-loop bench: a short VCO sweep picks band and vtune, then the transistor loop runs."""
 
 import os
-import re
 import subprocess
 import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from lonsac.lock import lock_report, phase_lags  # noqa: E402
-from lonsac.measure import MeasureError, crossings, figure_line, frequency, load_raw  # noqa: E402
+from lonsac.measure import MeasureError, crossings, figure_line, frequency  # noqa: E402
+from lonsac.spice import SimulationError, load_run, run as ngspice  # noqa: E402
 
 TARGET_NF = 23.7
 F_REF = 100e6
@@ -21,10 +23,6 @@ PARENTS = ["spice/vco.sp", "spice/divider.sp", "spice/lonsac.sp"]
 ICP_CODE = 22
 WINDOW = 50 / F_REF
 STOP = 3e-6
-FAILURE = re.compile(r"(^error|simulation\(s\) aborted|timestep too small|singular matrix|"
-                     r"no such vector|can't find|could not find|unknown subckt)", re.I | re.M)
-
-
 class BenchError(RuntimeError):
     pass
 
@@ -54,29 +52,18 @@ def deck(name, title, params, body, control, extra=(), netlist=()):
     return path
 
 
-def ngspice(path):
-    log = path.with_suffix(".log")
-    with open(log, "w") as out:
-        code = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    match = FAILURE.search(text)
-    if code != 0 or match:
-        reason = match.group(0) if match else f"exit {code}"
-        raise BenchError(f"{path.name}: ngspice failed ({reason}); see {log}")
-
-
 def bits(value, count, prefix):
     return {f"{prefix}{k}": (value >> k) & 1 for k in range(count)}
 
 
 def sweep_point(band, vtune, vdd, tag):
     params = {"vdd": vdd, "vtune_set": round(vtune, 4), **bits(band, 4, "bit")}
-    control = ["tran 4p 30n 0 8p",
+    control = ["save v(clk_out)", "tran 4p 30n 0 8p",
                "set filetype=binary",
                f"write sweep_{tag}.raw v(clk_out)"]
     ngspice(deck(f"sweep_{tag}.sp", f"loop bench sweep band {band} vtune {vtune:.3f}",
                  params, "loop_sweep.inc", control, netlist=initial_conditions(vtune, vdd, "")))
-    table = load_raw(f"sweep_{tag}.raw")
+    table = load_run(f"sweep_{tag}.raw", 30e-9)
     return frequency(table["time"], table["v(clk_out)"], vdd / 2, start=12e-9)
 
 
@@ -115,13 +102,10 @@ def preset_vtune(band, f_mid, vdd, target):
 def build_modulator(run):
     out = run / "mash"
     subprocess.run(["bash", str(ROOT / "benches/mash_build.sh"), str(out), f"{TARGET_NF}"],
-                   check=True, stdout=subprocess.DEVNULL)
-    vvp = next(out.glob("*.vvp"), None)
-    if vvp is None:
-        raise BenchError("the modulator build left no .vvp")
-    text = (ROOT / "benches/mash_io.inc").read_text().replace("@VVP@", str(vvp))
-    include = run / "mash_io.inc"
-    include.write_text(text)
+                   check=True, stdout=subprocess.DEVNULL, env={**os.environ, "PRESET": "1"})
+    include = out / "mash_io.inc"
+    if not (out / "mash111_cosim.vvp").is_file() or not include.is_file():
+        raise BenchError("the modulator build left no .vvp or mash_io.inc")
     return include
 
 
@@ -131,50 +115,65 @@ def loop_params(vdd, band, vtune, tref):
 
 
 def initial_conditions(vtune, vdd, prefix="xtop."):
-    """Filter preset to vtune, and a small tank imbalance that starts the oscillator."""
+    """Filter preset to vtune, p at the modulator's preset word, a tank imbalance to start."""
     kick = 0.05
-    lines = [f".ic v(xtop.vcp)={vtune:.4f} v(xtop.xlf.n2)={vtune:.4f} v(vtune)={vtune:.4f}"]
-    if not prefix:
-        lines = []
+    word = int(TARGET_NF) - 16
+    lines = []
+    if prefix:
+        lines.append(f".ic v(xtop.vcp)={vtune:.4f} v(xtop.xlf.zero)={vtune:.4f} v(vtune)={vtune:.4f}")
+        lines.append(".ic " + " ".join(f"v(p{k})={vdd * (word >> k & 1):.3f}" for k in range(4)))
     lines.append(f".ic v({prefix}xvco.outp)={vdd + kick:.3f} v({prefix}xvco.outn)={vdd - kick:.3f}")
     return lines
 
 
-def first_divider_edge(vdd, band, vtune, mash):
-    """The closed-loop deck with the reference held low, up to the first divider edge."""
-    params = loop_params(vdd, band, vtune, 1.0)
-    control = ["tran 4p 40n 0 8p", "set filetype=binary", "write prerun.raw v(div_clk)"]
+def first_regular_edge(edges, period=1 / F_REF, tolerance=0.15):
+    """The first divider edge that ends a whole division cycle, after the start-up edges."""
+    for before, edge in zip(edges[:-1], edges[1:]):
+        if abs(edge - before - period) < tolerance * period:
+            return float(edge)
+    raise BenchError("no regular divider cycle in the pre-run")
+
+
+def divider_edges(vdd, band, vtune, mash):
+    """Divider edges of the closed-loop deck with the reference held low, over its first 60 ns."""
+    params = loop_params(vdd, band, vtune, 1e-6)
+    control = ["save v(div_clk)", "tran 4p 60n 0 8p", "set filetype=binary",
+               "write prerun.raw v(div_clk)"]
     ngspice(deck("prerun.sp", "loop bench pre-run, reference held low", params,
                  "loop_closed.inc", control, extra=[STD_CELLS, mash],
                  netlist=initial_conditions(vtune, vdd)))
-    table = load_raw("prerun.raw")
+    table = load_run("prerun.raw", 60e-9)
     edges = crossings(table["time"], table["v(div_clk)"], vdd / 2)
-    if len(edges) == 0:
-        raise BenchError("no divider edge in the pre-run")
-    return float(edges[0])
+    if len(edges) < 3:
+        raise BenchError("fewer than three divider edges in the pre-run")
+    return edges
 
 
 def main():
     started = time.time()
     run, vdd = environment()
     os.chdir(run)
+    # one thread an ngspice run: the option must be read before the circuit is parsed
+    Path(".spiceinit").write_text("set num_threads=1\n")
     target = TARGET_NF * F_REF
 
     band, measured = pick_band(vdd, target)
     vtune, kvco = preset_vtune(band, measured[band], vdd, target)
     mash = build_modulator(run)
 
-    # reference edge placed for a 1 ns phase error against the 1.5 ns lock lag
-    first_div = first_divider_edge(vdd, band, vtune, mash)
-    tref = max(first_div - 2.5e-9, 0.5e-9)
+    # a reference edge 2.5 ns ahead of the first regular divider edge: 1 ns behind the 1.5 ns lock lag
+    aligned = first_regular_edge(divider_edges(vdd, band, vtune, mash))
+    tref = (aligned - 2.5e-9) % (1 / F_REF)
 
     saved = "v(ref_clk) v(div_clk) v(clk_out) v(wide) v(late) v(vtune) v(p0) v(p1) v(p2) v(p3) i(vsupply)"
-    control = [f"tran 4p {STOP:.3e} 0 8p", "set filetype=binary", f"write loop.raw {saved}"]
+    # ngspice keeps every node of the run in memory unless told which to save
+    control = [f"save {saved}", f"tran 4p {STOP:.3e} 0 8p", "set filetype=binary",
+               f"write loop.raw {saved}"]
     ngspice(deck("loop.sp", f"loop bench closed loop at N.F {TARGET_NF}",
                  loop_params(vdd, band, vtune, tref), "loop_closed.inc", control,
                  extra=[STD_CELLS, mash], netlist=initial_conditions(vtune, vdd)))
 
-    table = load_raw("loop.raw")
+    table = load_run("loop.raw", STOP)
     t = table["time"]
     p_bits = [table[f"v(p{k})"] for k in range(4)]
     report = lock_report(t, table["v(ref_clk)"], table["v(div_clk)"], table["v(clk_out)"],
@@ -184,13 +183,14 @@ def main():
     power_mw = -vdd * float((supply[inside][1:] * (t[inside][1:] - t[inside][:-1])).sum()
                             / (t[inside][-1] - t[inside][0])) * 1e3
     lag_times, lags = phase_lags(t, table["v(ref_clk)"], table["v(div_clk)"], vdd)
+    start_lag = lags[np.argmin(np.abs(lag_times - (aligned - 2.5e-9)))]
 
     lines = [figure_line("locked", report.locked),
              figure_line("power_mw", power_mw),
              figure_line("band", band),
              figure_line("vtune_preset_v", vtune),
              figure_line("kvco_preset_mhz_per_v", kvco / 1e6),
-             figure_line("start_lag_ns", lags[0] * 1e9),
+             figure_line("start_lag_ns", start_lag * 1e9),
              figure_line("settled_lag_ns", report.lag_mean_ns),
              figure_line("wide_rises", report.wide_rises),
              figure_line("vco_count_error", report.vco_count - report.moduli_sum),
@@ -208,6 +208,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError, subprocess.CalledProcessError, OSError) as err:
+    except (BenchError, MeasureError, SimulationError, subprocess.CalledProcessError, OSError) as err:
         print(f"loop bench failed: {err}", file=sys.stderr)
         sys.exit(1)

@@ -35,9 +35,8 @@ ri5 i5s icp5 1k
 vhold holds 0 0
 rhold holds hold 1k
 
-* modulator reset, released before the first divider edge
-vrst rsts 0 PWL(0 0 1n 0 1.05n {vdd})
-rrst rsts rst_n 1k
+* modulator out of reset: it starts from its preset state
+rrst vdd rst_n 1k
 
 xtop ref_clk en b0 b1 b2 b3 icp0 icp1 icp2 icp3 icp4 icp5 hold p0 p1 p2 p3
 + div_clk clk_out late wide vt_low vt_high vtune vdd 0 lonsac

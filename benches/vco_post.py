@@ -1,0 +1,31 @@
+"""Figures of the VCO bench, read from the wrdata files the deck leaves in this folder."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from lonsac.measure import MeasureError, figure_line
+from lonsac.vco_figures import (band_figures, reach_margin, read_band_table, read_drift,
+                                read_supply_runs, supply_figures, wells_capacitance)
+
+
+def main(folder="."):
+    folder = Path(folder)
+    try:
+        figures = band_figures(read_band_table(folder))
+        figures.update(supply_figures(*read_supply_runs(folder)))
+        figures["wells_cap_pf"] = wells_capacitance(folder) * 1e12
+        drift = read_drift(folder)
+        figures["drift_mhz"] = drift
+        figures["reach_margin_mhz"] = reach_margin(figures, abs(drift))
+        lines = [figure_line(name, value) for name, value in figures.items()]
+    except MeasureError as err:
+        print(f"vco_post: {err}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(*sys.argv[1:]))

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was read by reviewers who had only the requirements and the plan, and who worked
+concrete cases through it by hand and with short loop models. The tables keep each failing case,
+how bad it was, what was built, and which test or run covers it now. "Not covered yet" names the
+part that will cover it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 1
+     - The first filter (C1 1.1 pF, C2 14 pF, R2 21 k, R3 10 k, C3 0.8 pF, 300 uA) gave 47 deg of
+       margin, 3.06 MHz and 2.6 dB of peaking once R3 C3 loaded C1 and the wells added to C3.
+     - misses bandwidth, peaking and jitter
+     - ``loop_filter.sp``: C1 1.5 pF, R2 18 k, C2 47 pF, R3 15 k, C3 0.6 pF, kit MIM and poly.
+       The VCO bench measures the wells at 0.37 to 1.07 pF, above the 0.3 to 0.7 pF assumed.
+     - Not covered yet: the model's bandwidth, peaking and jitter rows. The loop bench shows
+       the loop settles at tt.
+   * - 2
+     - Four FO4 stages into 0.5 pF on the raw supply moved about 1 ns/V, 9 ps pp for 10 mV.
+     - misses supply jitter
+     - ``out_buffer.sp`` drives 100 fF plus wire from its own rail.
+     - The VCO bench prints ``buffer_delay_ps_per_v``; the model's supply_jitter row is not
+       written yet.
+   * - 3
+     - Varactor gates on the tank and wells on vtune used only 24 to 44% of the C-V step.
+     - blocks lock for part of the words
+     - Gates AC-coupled through MIM and biased at vdd - 0.6 V, wells on vtune; vt_low and
+       vt_high comparators in the pump.
+     - VCO bench: Kvco at vmid and both window ends, band_overlap row. The logic bench case
+       with a band step is not written yet.
+   * - 4
+     - A trim step of 8 VCO cycles pushed p out of range, railed the pump and fired loss of lock.
+     - blocks lock or misses bandwidth
+     - Not built: the trim logic. The modulator has its first-order mode.
+     - Not covered yet: logic bench trim cases.
+   * - 5
+     - ``late`` and ``wide`` cleared on the edge that samples them, so a slipping loop read as locked.
+     - misreports lock
+     - The PFD holds both flags until the next rising reference edge.
+     - The pump bench checks ``wide`` at 4 ns lag and lead. The logic bench is not written yet.
+   * - 6
+     - Keeping the band above the target left up to 40 MHz to pull against 22 to 27 MHz of reach.
+     - blocks lock
+     - Not built in the logic yet. The loop bench's own sweep keeps the nearer bracketing band.
+     - VCO bench prints each band's reach. The model's lock_time sweep is not written yet.
+   * - 7
+     - With the VCO off a synchronous reset left p unknown and the band search waited for ever.
+     - hangs
+     - ``mash111`` resets asynchronously to p = 0 and its output flops (``dfrtp_1``) reset with it.
+     - The modulator bench checks p = 0 at power-up and with the clock stopped. The Icarus reset
+       row and the dead-VCO case come with the logic.
+   * - 8
+     - Integer mode searched for 24.6 while dividing by 24.
+     - blocks lock in integer mode
+     - Not built: the register block.
+     - Not covered yet: logic bench case.
+   * - 9
+     - A 5 uA bleed offset (167 ps) let the pump change sign on most cycles and fold mismatch into
+       the band.
+     - misses jitter at ss
+     - A 1.5 ns offset pulse with its own sink scaled by icp (see the second review, case 1).
+     - Pump bench charge against lag. The spur rows are not benched yet.
+   * - 10
+     - The start-up timeline grew past the first estimate.
+     - erodes lock-time margin
+     - Not built: the sequencer.
+     - Not covered yet: the model's lock_time row.
+   * - 11
+     - The whole transistor loop for 3 us is 4 to 7 x 10^5 steps.
+     - risk to CI time
+     - Measured in the loop bench (``run_minutes``) and stated in the README.
+     - Loop bench log.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 1
+     - With one dn source the dn pulse adds nothing while ``offs`` overlaps it, which leaves a
+       200 ps flat region at the lock point that the modulator sweeps across.
+     - misses jitter
+     - ``offs`` has its own sink in the pump, scaled by icp like dn, so the charges add.
+     - Pump bench: net charge against lag from 0.4 to 2.6 ns.
+   * - 2
+     - In lock the offset keeps div 1.3 to 1.5 ns behind ref, so ``late`` (div came last) never
+       changes and the trim has nothing to time.
+     - misses bandwidth
+     - ``late`` is latched at the falling edge of ``offs``, where the loop settles.
+     - Pump bench: ``late`` against lag. The trim and the model use come with the logic.
+   * - 3
+     - At the capacitance corners the end bands at vmid missed the range ends, so the search found
+       no bracketing band.
+     - blocks lock at the range ends
+     - The bank has about 24 MHz steps centred near 2.41 GHz.
+     - Own rows ``vmid_span_low`` and ``vmid_span_high`` on the VCO bench at every corner and
+       temperature end.
+   * - 4
+     - A band chosen cold loses its tuning range as the chip warms.
+     - loses lock over temperature
+     - The coil's loss resistors carry the metal's temperature coefficient, and the VCO bench
+       measures the drift of band 8 from -40 to 125 C. It is about 42 MHz, against 17 to 33 MHz
+       of reach, and no varactor within the Kvco target covers it.
+     - Own row ``band_reach``, unmet and pending.

@@ -1,0 +1,119 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix as built. Open ones are
+also on ``signoff/pending``.
+
+VCO
+---
+
+``mult=`` ignored on kit devices
+   ``mult`` on an nfet or a MIM instance gave one device's current or capacitance, because the kit
+   uses it only in the mismatch terms. Sizes are set with ``w``/``nf`` and MIM area, and where a
+   device must be repeated we repeat the instance or use ``m=`` on the kit device.
+
+First tank at 3.49 GHz
+   The bank and varactors alone were far too small for 2 nH. A fixed 0.74 pF MIM across the tank
+   brings band 8 to 2.42 GHz at vmid.
+
+Varactor model overflow at start-up
+   The ``cap_var_lvt`` model's cosh term overflows on a bad Newton step and the transient stops with
+   "timestep too small". The VCO bench starts the tank with a 0.1 pC kick and retries once with a
+   larger one; the post script rejects short waveforms.
+
+Bank too wide
+   The first bank spanned 2.22 to 2.67 GHz with 22 to 38 MHz steps. The unit MIM went from 108 fF to
+   89 fF a side.
+
+Off switches over-stressed
+   With the off-switch drains biased at vdd, the tank swing put 2.2 V across gate and drain. An NMOS
+   pull-up now biases them near vdd - Vt.
+
+Start-up margin short of 3x
+   With a 300 um pair the margin was 2.46x at ss 125 C. A 640 um pair gives 2.9x (gm 30 mS against
+   Rp 192 ohm). The pair is near its gm/Id limit, so the last 0.1x is open.
+
+Frequency off the small-signal resonance
+   Pair and varactor capacitance depend on swing, so the transient frequency is 3 to 4% below the
+   ``.ac`` resonance. The fixed MIM was sized from transient runs.
+
+Pushing
+   With vtune held fixed, vgate moved against vtune and pushing read -173 MHz/V. It is now measured
+   with vtune and vgate both following vdd, as they do above the loop bandwidth: 24 to 38 MHz/V,
+   still above the 15 MHz/V the supply budget assumed (open).
+
+Drift of a fixed band over temperature
+   Band 8 at vmid moves 42 MHz from -40 to 125 C at tt, against 17 to 33 MHz of reach each side of
+   vmid. The swing falls from 0.42 V to 0.29 V a side as the coil's Q falls when hot, and pair and
+   varactor capacitance follow the swing. Open.
+
+Bias
+----
+
+Bandgap stuck in its zero state
+   A single current-mode core (R2 across each PNP) settled at tt 27 C with the PNPs off (0.33 V,
+   26 uA), held there by the amplifier offset. The core is now a separate PTAT loop plus a loop
+   that forces VEB across R2.
+
+Amplifier offset when hot
+   The PMOS-input pair ran out of drain headroom and its offset rose to 22 mV at 125 C. An equal
+   resistor lift in both branches fixed it, and a later NMOS-input amplifier whose load is the
+   mirror unit replaced it, which also cut ivco's supply dependence from 16.6 %/V to 0.05 %/V.
+
+Mirror ratio drift
+   Mirror ratios moved 10% over temperature between w = 40 and w = 4 devices, because the kit's
+   threshold correction follows total width. Every mirror device is now one repeated unit.
+
+Current leak when off
+   The input pair conducted backwards from the raised gate line when ``en`` was low (141 uA). The
+   amplifier redesign removed the path; off current is now 5 to 14 nA (259 nA of leakage at 125 C).
+
+vref following vdd
+   vref rose 440 mV/V with vdd from an L = 1 source at 0.3 V of headroom. L = 3 and vref lowered to
+   1.36 V give 28 to 47 mV/V.
+
+Model bins
+   A pfet of w = 0.42, l = 20 fails the model's parameter check at ss (Pclm < 0), so it is now
+   w = 0.5, l = 8. A native nfet of w = 200 with 20 fingers has no bin, because bins go by total
+   width, so it is two devices of w = 100. At l = 0.15, ``nfet_01v8`` with ``nf = 2`` gives far less
+   current than its width (304 uA against 858 uA), so short devices use single fingers.
+
+Output buffer
+-------------
+
+Buffer gain at 2.4 GHz
+   The first input stage had a gain near 1 at 2.4 GHz, and standard-Vt stages on the 1.36 V rail
+   did not swing. Larger stages with lvt NMOS fixed tt, but clk_out did not switch at tt -40 C.
+
+Slow input bias
+   A 500 kohm input feedback resistor settled in 50 ns and let the tank's common-mode ripple through.
+   It is 10 kohm (140 MHz high-pass).
+
+Buffer current when off
+   Pulling the rail to vss made the native follower conduct at Vgs = 0 (224 uA). Only its gate is
+   pulled down now.
+
+Divider
+-------
+
+First cell divided by 3
+   With the clock nfet at the top of the TSPC second stage, the precharged node shared charge with
+   the discharged stack and the third stage sat mid-rail. The clock nfet is at the bottom in all
+   three flip-flops.
+
+Bench p timing
+   The bench's p changed 1.5 ns after ``out`` instead of 0.5 ns, because XSPICE bridges default to a
+   1 ns delay. The bridge delays are set to 1 ps.
+
+Modulus latency
+   A check expected p set after edge k to act on the cycle that starts at edge k. The cells read p
+   during the 14 input periods before an edge, so p set after edge k acts on the cycle from edge
+   k + 1. The contract is written in ``divider.sp`` and the loop's lock check applies p one cycle
+   later.
+
+Modulator
+---------
+
+Output flops with no reset
+   ``dfxtp_1`` keeps its last p when div_clk stops, so p could not be forced to 0 with the VCO
+   stopped. The output flops are ``dfrtp_1`` with RESET_B on the modulator reset.

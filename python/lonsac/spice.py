@@ -1,0 +1,46 @@
+"""Running ngspice from a bench and judging whether the run succeeded."""
+
+import re
+import subprocess
+from pathlib import Path
+
+from lonsac.measure import MeasureError, load_raw
+
+FAILURE = re.compile(r"(^\s*error.*|simulation\(s\) aborted|timestep too small|singular matrix|"
+                     r"no such vector|can't find|could not find|unknown subckt)", re.I | re.M)
+# the varactor model's cosh overflows on a rejected Newton step; ngspice cuts the step and goes on
+RECOVERED = re.compile(r"^\s*error: \S+ out of range for cosh\s*$", re.I)
+
+
+class SimulationError(RuntimeError):
+    """A simulation that failed or stopped short."""
+
+
+def log_failures(text):
+    """Lines of an ngspice log that mean the run failed."""
+    return [match.group(0).strip() for match in FAILURE.finditer(text)
+            if not RECOVERED.match(match.group(0))]
+
+
+def run(deck):
+    """ngspice -b on a deck in its own folder, which must hold a .spiceinit with one thread."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as out:
+        code = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
+                              stderr=subprocess.STDOUT).returncode
+    found = log_failures(log.read_text(errors="replace"))
+    if code != 0 or found:
+        reason = found[0] if found else f"exit {code}"
+        raise SimulationError(f"{deck.name}: ngspice failed ({reason}); see {log}")
+
+
+def load_run(path, stop):
+    """A raw file that reaches its stop time; a run cut short is a failed run."""
+    table = load_raw(path)
+    if table["time"][-1] < 0.999 * stop:
+        raise SimulationError(f"{path}: ends at {table['time'][-1]:.3e} s of {stop:.3e} s")
+    return table
+
+
+__all__ = ["MeasureError", "SimulationError", "load_run", "log_failures", "run"]

@@ -1,0 +1,157 @@
+* Lonsac bias: PNP bandgap with start-up, reference currents, vmid, vgate, vref
+.subckt bias en ivco iunit vmid vgate vref vdd vss
+
+* enable inverter
+* minimum logic inverter, drives only gates
+xpen enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* PTAT core
+* Q1 and the 8x Q2 with R1 make VT ln8/R1; a second loop forces VEB1 across R2 and adds
+* VEB1/R2, so each output is a bandgap voltage over a high-poly resistor and Icp times the
+* filter's R2 holds over the resistor corner. We keep the two loops apart because a single
+* current-mode core with R2 across each PNP has a stable state with the PNPs off.
+* Kit PNP `mult` scales only mismatch, so the 8x device is eight instances.
+* Every mirror device is the same 24/3 two-finger unit, repeated: the kit's threshold
+* correction follows total width, so a wide device does not copy a narrow one. 3 um long
+* and W/L 8 so that vref's source still works at 0.25 V drain headroom at 1.71 V.
+* lvt so the amplifier outputs sit high enough for their pairs; 3.2 uA PTAT a unit
+
+xp1a na pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xp1b na pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xp2a nb pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xp2b nb pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+
+* PNP pair, 1 to 8
+xq1 vss vss ea sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2a vss vss nc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b vss vss nc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2c vss vss nc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2d vss vss nc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2e vss vss nc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2f vss vss nc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2g vss vss nc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2h vss vss nc sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* R1 about 10k, same high-poly type as the loop filter
+xr1 eb nc vss sky130_fd_pr__res_high_po_1p41 l=41.12
+* equal R0 in both branches lifts the amplifier inputs by a PTAT 0.16 V, most at 125C
+* where VEB is lowest, so the NMOS pairs keep their tail headroom
+xr0a na ea vss sky130_fd_pr__res_high_po_1p41 l=115.7
+xr0b nb eb vss sky130_fd_pr__res_high_po_1p41 l=115.7
+
+* amplifier tail bias
+* two units into a diode; it is also the start-up's sense
+xptba sn pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xptbb sn pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* 6.4 uA, long for output resistance
+xntb sn sn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PTAT amplifier
+* NMOS input on the lifted nodes. The load is the mirror unit at the unit current, so its
+* diode sits at the output's voltage whatever vdd is: no systematic offset, and the offset
+* does not follow the supply.
+xnt1 tail1 sn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input pair, lvt for headroom at 125C where the lifted node is lowest
+xna1 n1 nb tail1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xnb1 pgp na tail1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* load, one mirror unit a side
+xpl1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpo1 pgp n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* dominant pole on the mirror gate line
+xcp pgp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* CTAT branch
+* two units
+xp3a nd pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xp3b nd pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* R2 about 60k; R2/R1 sets the temperature slope
+xr2 nd vss vss sky130_fd_pr__res_high_po_1p41 l=260.98
+
+* CTAT amplifier, forces nd to na
+xnt2 tail2 sn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna2 n2 nd tail2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xnb2 pgc na tail2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpl2 n2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpo2 pgc n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xcc pgc vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* start-up
+* det falls once the tail bias conducts and releases the kick
+* 4x the tail diode against the few-uA pull-up
+xndet det sn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* weak pull-up, a few uA
+xpw det enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* kick limited to tens of uA by its length
+xnk pgp det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* power-down
+* mirror gates to vdd and start-up held off while en is low
+xpoffp pgp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpoffc pgc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndis det enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* current outputs
+* each output sums a PTAT and a CTAT copy at the same ratio
+* ten unit pairs, 100 uA into the VCO tail diode
+xpvcopa ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcopb ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcopc ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcopd ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcope ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcopf ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcopg ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcoph ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcopi ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcopj ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcoca ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcocb ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcocc ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcocd ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcoce ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcocf ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcocg ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcoch ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcoci ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcocj ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* one unit pair, 10 uA into the pump diode
+xpunitp iunit pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpunitc iunit pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+
+* vgate = vdd - 0.6 V
+* 10 uA copy sunk through Rg from vdd, so the drop is a bandgap voltage times a resistor ratio
+xpgp ng pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpgc ng pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* sink mirror, long for output resistance
+xngd ng ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xngs vgate ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrg vdd vgate vss sky130_fd_pr__res_high_po_1p41 l=255.87
+* holds vgate to vdd above 1.3 MHz
+xcg vgate vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* vref about 1.35 V
+* 10 uA copy into Rv, then an RC at 300 kHz
+xprp vr pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xprc vr pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xrv vr vss vss sky130_fd_pr__res_high_po_1p41 l=603.87
+xrf vr vref vss sky130_fd_pr__res_xhigh_po_0p69 l=79
+xcf vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* vmid = vdd/2
+* switch at 0.2% of the divider
+xpm vm enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrm1 vm vmid vss sky130_fd_pr__res_xhigh_po_0p69 l=31.75
+xrm2 vmid vss vss sky130_fd_pr__res_xhigh_po_0p69 l=32
+* equal caps to both rails keep vmid at vdd/2 above the divider corner
+xcm1 vmid vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcm2 vdd vmid sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* wire estimates
+cwpgp pgp vss 20f
+cwpgc pgc vss 20f
+cwivco ivco vss 60f
+cwiunit iunit vss 40f
+cwvgate vgate vss 40f
+cwvref vref vss 40f
+cwvmid vmid vss 40f
+.ends bias

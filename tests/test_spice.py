@@ -1,0 +1,31 @@
+import numpy as np
+import pytest
+
+from lonsac.spice import SimulationError, load_run, log_failures
+from test_measure import write_raw
+
+
+def test_clean_log_passes():
+    assert log_failures("Circuit: loop\nNo. of Data Rows : 100\n") == []
+
+
+def test_aborted_runs_fail():
+    for text in ("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n",
+                 "run simulation(s) aborted\n",
+                 "Error: unknown subckt: x1 a b nosuch\n",
+                 "Warning: singular matrix:  check node a\n"):
+        assert log_failures(text), text
+
+
+def test_varactor_cosh_overflow_is_recovered_but_other_errors_are_not():
+    assert log_failures("Error: -1234.47 out of range for cosh\n") == []
+    assert log_failures("Error: -1234.47 out of range for cosh\nError: no such vector v(x)\n")
+
+
+def test_short_run_fails(tmp_path):
+    time = np.linspace(0, 1e-9, 50)
+    path = tmp_path / "cut.raw"
+    write_raw(path, ["time", "v(a)"], np.column_stack([time, time]))
+    assert load_run(path, 1e-9)["time"][-1] == pytest.approx(1e-9)
+    with pytest.raises(SimulationError):
+        load_run(path, 2e-9)

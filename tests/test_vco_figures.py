@@ -1,0 +1,159 @@
+import numpy as np
+import pytest
+
+from lonsac.measure import MeasureError
+from lonsac.vco_figures import (band_figures, reach_margin, read_band_table, read_drift, settled_frequency,
+                                supply_figures, wells_capacitance)
+
+
+def band_table(step=24e6, reach=30e6, bands=16):
+    """Bands at 0.35, 0.9 and 1.45 V with a straight 2*reach swing over the window."""
+    table = []
+    for band in range(bands):
+        mid = 2.23e9 + band * step
+        table.append([(0.35, mid - reach), (0.9, mid), (1.45, mid + reach)])
+    return table
+
+
+def clock(freq, stop=30e-9, step=4e-12, delay=0.0):
+    time = np.arange(0, stop, step)
+    return time, 0.65 + 0.65 * np.sin(2 * np.pi * freq * (time - delay))
+
+
+def test_known_overlap():
+    # each band reaches 30 MHz up, the next 30 MHz down, steps of 24 MHz: (60 - 24) / 24
+    figures = band_figures(band_table())
+    assert figures["overlap_min_pct"] == pytest.approx(150.0)
+    assert figures["f_low_ghz"] == pytest.approx(2.2)
+    assert figures["f_high_ghz"] == pytest.approx(2.23 + 15 * 0.024 + 0.03)
+    assert figures["kvco_vmid_min_mhz_per_v"] == pytest.approx(60 / 1.1)
+
+
+def test_overlap_of_two_bands_tells_factor_of_two():
+    table = band_table(step=40e6, reach=30e6, bands=2)
+    assert band_figures(table)["overlap_min_pct"] == pytest.approx(50.0)
+
+
+def test_swapped_band_order_fails():
+    table = band_table()
+    table[3], table[4] = table[4], table[3]
+    with pytest.raises(MeasureError):
+        band_figures(table)
+
+
+def test_worst_band_picked_in_either_order():
+    for weak in (2, 12):
+        table = band_table()
+        mid = table[weak][1][1]
+        table[weak] = [(0.35, mid - 10e6), (0.9, mid), (1.45, mid + 20e6)]
+        figures = band_figures(table)
+        assert figures["reach_below_min_mhz"] == pytest.approx(10.0)
+        assert figures["reach_above_min_mhz"] == pytest.approx(20.0)
+        # the weak band's lower edge sits 10 MHz under its vmid against the 30 MHz reach above it
+        assert figures["overlap_min_pct"] == pytest.approx(100 * (30 - 14) / 24)
+
+
+def test_steps_least_and_greatest():
+    table = band_table()
+    for k in range(9, 16):
+        table[k] = [(v, f + 6e6) for v, f in table[k]]
+    figures = band_figures(table)
+    assert figures["step_min_mhz"] == pytest.approx(24.0)
+    assert figures["step_max_mhz"] == pytest.approx(30.0)
+
+
+def test_kvco_at_window_ends_of_a_bent_curve():
+    tune = np.array([0.35, 0.9, 1.45])
+    freq = 2.4e9 + 80e6 * (tune - 0.9) - 20e6 * (tune - 0.9) ** 2
+    table = [[(v, f + k * 24e6) for v, f in zip(tune, freq)] for k in range(16)]
+    figures = band_figures(table)
+    assert figures["kvco_vmid_min_mhz_per_v"] == pytest.approx(80.0)
+    assert figures["kvco_vlow_min_mhz_per_v"] == pytest.approx(80 + 2 * 20 * 0.55)
+    assert figures["kvco_vhigh_min_mhz_per_v"] == pytest.approx(80 - 2 * 20 * 0.55)
+
+
+def test_settled_frequency_and_unsettled_start():
+    time, value = clock(2.41e9)
+    assert settled_frequency(time, value) == pytest.approx(2.41e9, rel=1e-4)
+    chirp = 0.65 + 0.65 * np.sin(2 * np.pi * (2.4e9 * time + 2e16 * time ** 2))
+    with pytest.raises(MeasureError):
+        settled_frequency(time, chirp)
+
+
+def test_dead_oscillator_fails():
+    time = np.arange(0, 30e-9, 4e-12)
+    with pytest.raises(MeasureError):
+        settled_frequency(time, np.full_like(time, 0.9) + 1e-3 * np.sin(1e10 * time))
+
+
+def write_band_files(folder, drop=None, garble=None):
+    for band in range(16):
+        for point, vt in (("vlow", 0.35), ("vmid", 0.9), ("vhigh", 1.45)):
+            name = f"band{band:02d}_{point}.dat"
+            if name == drop:
+                continue
+            time, value = clock(2.2e9 + band * 24e6 + (vt - 0.9) * 60e6, stop=12e-9)
+            path = folder / name
+            np.savetxt(path, np.column_stack([time, value, time, np.full_like(time, vt)]))
+            if name == garble:
+                path.write_text(path.read_text()[:5000] + "\n1e-9 nan oops\n")
+
+
+def test_band_files_round_trip(tmp_path):
+    write_band_files(tmp_path)
+    figures = band_figures(read_band_table(tmp_path))
+    assert figures["step_min_mhz"] == pytest.approx(24.0, rel=1e-3)
+    assert figures["overlap_min_pct"] == pytest.approx(100 * (66 - 24) / 24, rel=1e-2)
+
+
+@pytest.mark.parametrize("case", ["drop", "garble"])
+def test_missing_or_garbled_band_file_fails(tmp_path, case):
+    write_band_files(tmp_path, **{case: "band07_vhigh.dat"})
+    with pytest.raises(MeasureError):
+        read_band_table(tmp_path)
+
+
+def supply_run(freq, supply, delay):
+    time, clk = clock(freq, delay=delay)
+    tank = np.sin(2 * np.pi * freq * time)
+    return time, clk, np.full_like(time, 0.9), np.full_like(time, supply), 0.8 * tank
+
+
+def test_pushing_and_delay_change():
+    figures = supply_figures(supply_run(2.4e9, 1.8, 50e-12), supply_run(2.4005e9, 1.85, 49e-12))
+    assert figures["pushing_mhz_per_v"] == pytest.approx(10.0, rel=1e-2)
+    assert figures["buffer_delay_ps_per_v"] == pytest.approx(-20.0, abs=1.0)
+    assert figures["swing_per_side_v"] == pytest.approx(0.4, rel=1e-3)
+
+
+def test_supply_runs_in_wrong_order_fail():
+    with pytest.raises(MeasureError):
+        supply_figures(supply_run(2.4e9, 1.85, 50e-12), supply_run(2.4e9, 1.8, 50e-12))
+
+
+def test_wells_capacitance(tmp_path):
+    path = tmp_path / "wells_cap.dat"
+    np.savetxt(path, [[0.5e6, 0.6e-12], [1e6, 0.6e-12], [1.5e6, 0.6e-12]])
+    assert wells_capacitance(tmp_path) == pytest.approx(0.6e-12)
+    path.write_text("0.5e6 0.6e-12\n")
+    with pytest.raises(MeasureError):
+        wells_capacitance(tmp_path)
+
+
+def test_vmid_span_and_reach_margin():
+    figures = band_figures(band_table())
+    assert figures["vmid_low_ghz"] == pytest.approx(2.23)
+    assert figures["vmid_high_ghz"] == pytest.approx(2.23 + 15 * 0.024)
+    # 30 MHz reach against 12 + 6.25 + drift
+    assert reach_margin(figures, 5.0) == pytest.approx(30 - 23.25)
+    assert reach_margin(figures, 42.0) == pytest.approx(30 - 60.25)
+
+
+def test_drift_sign_and_missing_end(tmp_path):
+    for end, freq in (("cold", 2.41e9), ("hot", 2.37e9)):
+        time, wave = clock(freq)
+        np.savetxt(tmp_path / f"drift_{end}.dat", np.column_stack([time, wave, time, wave * 0 + 0.9]))
+    assert read_drift(tmp_path) == pytest.approx(-40.0, abs=0.2)
+    (tmp_path / "drift_hot.dat").unlink()
+    with pytest.raises(MeasureError):
+        read_drift(tmp_path)
