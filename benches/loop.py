@@ -22,7 +22,9 @@ STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 PARENTS = ["spice/vco.sp", "spice/divider.sp", "spice/lonsac.sp"]
 ICP_CODE = 22
 WINDOW = 50 / F_REF
-STOP = 3e-6
+# the tt loop settles inside the modulator's dither by about 0.8 us; 2 us leaves the last 0.5 us
+# to judge with margin, at about an hour a corner on one core
+STOP = 2e-6
 class BenchError(RuntimeError):
     pass
 
@@ -134,6 +136,22 @@ def first_regular_edge(edges, period=1 / F_REF, tolerance=0.15):
     raise BenchError("no regular divider cycle in the pre-run")
 
 
+def reference_start(edges, aligned, lock_lag=1.5e-9, error=1e-9, period=1 / F_REF):
+    """First reference edge, ahead of the first divider edge so that edges pair in order, placed
+    to give the first regular divider edge a phase error as near 1 ns as the start allows.
+
+    The divider's first cycle after start-up is short, so a +1 ns error is not always reachable
+    with the reference starting first; the error is then the nearest to 1 ns either way.
+    """
+    latest = edges[0] - 0.3e-9
+    if latest < 0.05e-9:
+        raise BenchError("the first divider edge leaves no room for a reference edge before it")
+    index = int(np.searchsorted(edges, aligned))
+    starts = np.arange(0.05e-9, latest, 0.01e-9)
+    errors = aligned - (starts + index * period) - lock_lag
+    return float(starts[np.argmin(np.abs(np.abs(errors) - error) - 1e-3 * np.sign(errors))])
+
+
 def divider_edges(vdd, band, vtune, mash):
     """Divider edges of the closed-loop deck with the reference held low, over its first 60 ns."""
     params = loop_params(vdd, band, vtune, 1e-6)
@@ -161,9 +179,9 @@ def main():
     vtune, kvco = preset_vtune(band, measured[band], vdd, target)
     mash = build_modulator(run)
 
-    # a reference edge 2.5 ns ahead of the first regular divider edge: 1 ns behind the 1.5 ns lock lag
-    aligned = first_regular_edge(divider_edges(vdd, band, vtune, mash))
-    tref = (aligned - 2.5e-9) % (1 / F_REF)
+    edges = divider_edges(vdd, band, vtune, mash)
+    aligned = first_regular_edge(edges)
+    tref = reference_start(edges, aligned)
 
     saved = "v(ref_clk) v(div_clk) v(clk_out) v(wide) v(late) v(vtune) v(p0) v(p1) v(p2) v(p3) i(vsupply)"
     # ngspice keeps every node of the run in memory unless told which to save
@@ -183,7 +201,7 @@ def main():
     power_mw = -vdd * float((supply[inside][1:] * (t[inside][1:] - t[inside][:-1])).sum()
                             / (t[inside][-1] - t[inside][0])) * 1e3
     lag_times, lags = phase_lags(t, table["v(ref_clk)"], table["v(div_clk)"], vdd)
-    start_lag = lags[np.argmin(np.abs(lag_times - (aligned - 2.5e-9)))]
+    start_lag = lags[np.argmin(np.abs(lag_times - aligned))]
 
     lines = [figure_line("locked", report.locked),
              figure_line("power_mw", power_mw),
@@ -191,6 +209,7 @@ def main():
              figure_line("vtune_preset_v", vtune),
              figure_line("kvco_preset_mhz_per_v", kvco / 1e6),
              figure_line("start_lag_ns", start_lag * 1e9),
+             figure_line("start_phase_error_ns", start_lag * 1e9 - report.lag_mean_ns),
              figure_line("settled_lag_ns", report.lag_mean_ns),
              figure_line("wide_rises", report.wide_rises),
              figure_line("vco_count_error", report.vco_count - report.moduli_sum),

@@ -36,7 +36,9 @@ rp psrc p 1k
 xdivider div_in p p p p div_clk vdd 0 divider
 
 * start-up kick, 0.1 pC into outp
-ikick 0 xvco.outp pulse(0 1m 10p 10p 10p 100p 1)
+* The 100 ps edges matter: with 10 ps edges a Newton step took the varactor model's cosh out of
+* range at tt -40 C, and ngspice logs that as an error.
+ikick 0 xvco.outp pulse(0 0.5m 10p 100p 100p 100p 1)
 
 .control
 set num_threads=1
@@ -79,9 +81,9 @@ foreach b3 0 1
           * the varactor model can overflow its cosh on a bad Newton step; retry once with a larger kick
           if time[length(time)-1] < 19.9n
             destroy all
-            alter @ikick[pulse] = [ 0 3m 10p 10p 10p 100p 1 ]
+            alter @ikick[pulse] = [ 0 1.5m 10p 100p 100p 100p 1 ]
             tran 8p 20n 0 8p
-            alter @ikick[pulse] = [ 0 1m 10p 10p 10p 100p 1 ]
+            alter @ikick[pulse] = [ 0 0.5m 10p 100p 100p 100p 1 ]
           end
           wrdata {$bandname}_{$point}.dat v(clk_out) v(vtune)
           if band = 8
@@ -112,7 +114,7 @@ alter vtune dc = $&vtn
 tran 8p 20n 0 8p
 if time[length(time)-1] < 19.9n
   destroy all
-  alter @ikick[pulse] = [ 0 3m 10p 10p 10p 100p 1 ]
+  alter @ikick[pulse] = [ 0 1.5m 10p 100p 100p 100p 1 ]
   tran 8p 20n 0 8p
 end
 let tank = v(xvco.outp) - v(xvco.outn)
@@ -124,21 +126,24 @@ alter vsupply dc = $&vddc
 let vgt = vddc - 0.6
 alter vgate dc = $&vgt
 alter vtune dc = $&vmid
-foreach end cold hot
-  if $end eq cold
-    option temp=-40
-  else
-    option temp=125
-  end
-  tran 8p 20n 0 8p
-  if time[length(time)-1] < 19.9n
-    destroy all
-    alter @ikick[pulse] = [ 0 3m 10p 10p 10p 100p 1 ]
-    tran 8p 20n 0 8p
-    alter @ikick[pulse] = [ 0 1m 10p 10p 10p 100p 1 ]
-  end
-  wrdata drift_{$end}.dat v(clk_out) v(vtune)
+option temp=-40
+tran 8p 20n 0 8p
+if time[length(time)-1] < 19.9n
   destroy all
+  alter @ikick[pulse] = [ 0 1.5m 10p 100p 100p 100p 1 ]
+  tran 8p 20n 0 8p
+  alter @ikick[pulse] = [ 0 0.5m 10p 100p 100p 100p 1 ]
 end
+wrdata drift_cold.dat v(clk_out) v(vtune)
+destroy all
+
+option temp=125
+tran 8p 20n 0 8p
+if time[length(time)-1] < 19.9n
+  destroy all
+  alter @ikick[pulse] = [ 0 1.5m 10p 100p 100p 100p 1 ]
+  tran 8p 20n 0 8p
+end
+wrdata drift_hot.dat v(clk_out) v(vtune)
 .endc
 .end

@@ -1,5 +1,6 @@
 """Figures of the VCO bench, read from the wrdata files the deck leaves in this folder."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -10,8 +11,9 @@ from lonsac.vco_figures import (band_figures, reach_margin, read_band_table, rea
                                 read_supply_runs, supply_figures, wells_capacitance)
 
 
-def main(folder="."):
-    folder = Path(folder)
+def main(folder=None):
+    # the sign-off tool starts a post script in the project's root
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
     try:
         figures = band_figures(read_band_table(folder))
         figures.update(supply_figures(*read_supply_runs(folder)))

@@ -29,7 +29,9 @@ First review
    * - 2
      - Four FO4 stages into 0.5 pF on the raw supply moved about 1 ns/V, 9 ps pp for 10 mV.
      - misses supply jitter
-     - ``out_buffer.sp`` drives 100 fF plus wire from its own rail.
+     - ``out_buffer.sp`` drives 100 fF plus wire from its own regulated rail. The buffer bench
+       measures 27 ps/V static at tt but up to 150 ps/V at ss -40 C, where the regulator runs
+       out of headroom, so this finding is not closed.
      - The VCO bench prints ``buffer_delay_ps_per_v``; the model's supply_jitter row is not
        written yet.
    * - 3

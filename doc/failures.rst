@@ -93,6 +93,36 @@ Buffer current when off
    Pulling the rail to vss made the native follower conduct at Vgs = 0 (224 uA). Only its gate is
    pulled down now.
 
+Buffer stuck when cold
+   clk_out did not switch at tt -40 C. A standard-Vt PMOS passes 43 nA/um at 0.675 V of gate drive
+   (threshold 0.81 V), so the self-biased inverters idled in weak inversion. The chain is lvt now,
+   and ``pfet_01v8_lvt`` has no model bin below L = 0.35 um, so every PMOS there is 0.35 um.
+
+Follower rail
+   ``nfet_03v3_nvt`` at L = 0.5 has a gm/gds near 9, so the plain follower rejected only 16 to
+   18.5 dB at 10 MHz, and ``nfet_05v0_nvt`` drops about 0.45 V. The natives' gate is now driven by
+   an error amplifier that holds the rail at 1.087 vref through a 1:13 sense divider.
+
+Rail too low for the chain
+   At ss -40 C the lvt chain stopped toggling on a 0.3 V input below about 1.39 V of rail, so the
+   rail is about 1.47 V.
+
+Chain gain at 2.65 GHz
+   At ss each inverter stage gains only about 1.5 at 2.65 GHz and stage offsets add up, so the
+   chain did not switch on a 0.3 V input. A resistor-loaded lvt differential pair now takes inp and
+   inn first; every corner and temperature switches with 44 to 58% duty.
+
+Buffer experiments dropped
+   Weak cross-coupled inverters between the two sides latched and froze clk_out on a 0.25 V input.
+   A 200 kohm loop from the chain back to its first gate removed the offset but left a gain near 1.
+   P/N of 2:1 in the gain stages made switching worse at ss. A first differential pair with a
+   0.88 V gate bias starved its tail. All were removed.
+
+Open on the buffer
+   The rail regulator runs out of headroom at 1.71 V (0.35 V/V of supply reaches the rail at
+   ss -40 C), and clk_out delay moves 27 to 150 ps/V static and up to 276 ps/V with 10 MHz ripple,
+   against the 40 ps/V the supply budget assumed. Buffer power is 5.2 mW at tt against 4 mW.
+
 Divider
 -------
 
@@ -110,6 +140,45 @@ Modulus latency
    during the 14 input periods before an edge, so p set after edge k acts on the cycle from edge
    k + 1. The contract is written in ``divider.sp`` and the loop's lock check applies p one cycle
    later.
+
+Phase detector and pump
+-----------------------
+
+Dump buffer off its target
+   A native pair with a PMOS mirror load put the load nodes below the pair's sources (PMOS |Vth|
+   near 1 V). The dump node sat 160 mV under the output and went to 1.70 V with dn on, and charge
+   sharing moved the lock point to 1.9 ns. The pair now folds into PMOS cascodes with their gates
+   at vss, and the dump node follows within 0.5 mV; the lock point is 1.50 ns at tt.
+
+``late`` early
+   ``late`` flipped at a 1.25 ns lag because the div flip-flop's clock-to-output (0.26 ns) was not
+   matched. Eight inverters delay the late clock, and it now flips at 1.50 to 1.55 ns.
+
+Reset pulse
+   A loaded four-inverter reset chain with 1x gates gave a 0.60 ns minimum pulse. With no chain and
+   3x flip-flop gates it is 0.28 ns, still above the 200 ps planned (open).
+
+``wide`` never cleared
+   The clear pulse of the held flag reached only 0.37 V. A loaded five-inverter chain makes it.
+
+Pump bench step
+   A 20 ps maximum step aborted the bench at a reference edge ("timestep too small"). It uses 5 ps.
+
+Timers over corners
+   The offset and ``wide`` timers are poly R with MIM C, and the corners pair high resistance with
+   high capacitance, so both spread about +35% at ss and -30% at ff. The lock point is 2.2 ns at
+   ss and 1.07 ns at ff, ``wide`` misses a 4 ns lag at ss, and at ff the window shrinks toward the
+   largest in-lock up pulse. ``late`` still tracks the lock point. Open; timing both pulses against
+   the reference half period would remove the spread.
+
+Pump power
+   Steering up, dn and the offset sink draws at least 2 Icp from vdd, 0.91 mW at tt against
+   0.7 mW. Gating the offset sink instead would inject about 390 fC from the source devices, so
+   steering stays.
+
+Hold settling
+   Hold pulls the filter through R2 C2 (0.85 us at tt), and reaching 10 mV takes 2.8 us at tt and
+   more than 3 us at ss. Open against the band search's time budget.
 
 Modulator
 ---------

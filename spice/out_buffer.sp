@@ -43,21 +43,21 @@ xnoffg gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 * input pair
 * The self-biased inverters alone gain too little at 2.65 GHz on the 1.45 V rail at ss, and their
 * offsets add up along the chain, so clk_out stops at 0.25 V of tank swing. A resistor-loaded
-* lvt pair takes both tank sides first and hands each inverter chain about 0.4 V a side.
-* 200 fF coupling against about 30 fF of pair gate, so the tank sees under 30 fF a side
+* lvt pair takes both tank sides first and hands each inverter chain a larger swing.
+* 200 fF coupling against the pair gate, about 21 fF a side on the tank at the idle point
 xccp inp ip sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn inn in sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* gates at about 2/3 of the rail, 20 uA divider, 25k to each gate for a 30 MHz high-pass
+* gates at about 2/3 of the rail, high-pass well under the band through the gate resistors
 xrvt rail vb vss sky130_fd_pr__res_xhigh_po_0p35 l=4.5
 xrvb vb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=9
 xrip ip vb vss sky130_fd_pr__res_xhigh_po_0p35 l=4
 xrin in vb vss sky130_fd_pr__res_xhigh_po_0p35 l=4
-* minimum length for speed; 12 um gives about 1.2 mA of tail at tt
+* minimum length for speed; 12 um for gain at ss 125C
 xmp on ip cs vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmn op in cs vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * resistor tail, no headroom for a mirror under the pair at 1.71 V
 xrcs cs vss vss sky130_fd_pr__res_high_po_1p41 l=0.8
-* load resistors near 1.2k, pole near 3 GHz with the inverter coupling
+* load resistors, about 1.1k by sheet resistance
 xrlp rail op vss sky130_fd_pr__res_high_po_1p41 l=5
 xrln rail on vss sky130_fd_pr__res_high_po_1p41 l=5
 * pair outputs to the inverters, 200 fF against the 45 fF inverter gate

@@ -51,7 +51,7 @@ instantiate leaves.
 | `coil` | a b ct sub | pi model of the 2 nH differential coil, Q = 11 at 2.4 GHz, metal temperature coefficient on its loss resistors; not drawn |
 | `vco_core` | outp outn vtune vgate ibias vdd vss | NMOS pair 640/0.3 um, 4 mA tail mirror with an RC-filtered gate and 2 pF on the tail node, AC-coupled `cap_var_lvt` varactors with their wells on vtune |
 | `vco_bank` | outp outn b0 b1 b2 b3 vdd vss | fixed 0.74 pF plus a binary MIM-switch-MIM bank, about 21 to 25 MHz a step; bK high removes bit K |
-| `out_buffer` | inp inn en vref clk_out div_in vdd vss | AC-coupled self-biased lvt inverters on a regulated native-NMOS rail, drives the 100 fF ADC clock input and the divider |
+| `out_buffer` | inp inn en vref clk_out div_in vdd vss | AC-coupled lvt differential pair, then self-biased lvt inverter chains to the 100 fF ADC clock input and to the divider, all on a 1.47 V native-NMOS rail regulated from vref |
 | `div23_tspc` | clk p modin out modout vdd vss | first 2/3 cell in TSPC logic with an AC-coupled input stage, divides 3.2 GHz at ss 125 C |
 | `div23` | clk p modin out modout vdd vss | static CMOS 2/3 cell, cells 2 to 4 |
 | `pfd` | ref div up upb dn dnb offs late wide vdd vss | tri-state PFD, 1.5 ns offset pulse, `late` latched at the end of the offset pulse, `wide` beyond 3.5 ns |
@@ -71,7 +71,12 @@ Lock means: over the last 50 reference cycles `wide` never rises, every division
 equals its modulus within one, the reference and divider edge counts agree, and vtune stays inside
 0.35 V to vdd - 0.35 V.
 
-LOOP_TIME
+The whole transistor loop is slow in ngspice. At tt it has about 600 transistors and 4,200
+equations at 8 ps steps, and 2 us of loop time took 61 minutes on one core (run `t1` below), so
+the plan's 3 us would take about 90 minutes. That is over the 30 minutes a corner for which the
+specification accepts one run; its two-run form (a behavioural settling run and ten cycles on
+transistors) is not built yet and stands in `signoff/pending`. The bench runs 2 us: the tt loop
+settles inside the modulator's dither by about 0.8 us, and the last 0.5 us are judged.
 
 Other benches, run by hand while designing (not part of the sign-off run): `benches/bias.sp`,
 `benches/out_buffer.sp`, `benches/divider.sp`, `benches/pump.sp`, `benches/mash_cosim.sp`.
