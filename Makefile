@@ -31,7 +31,7 @@ signoff: setup
 	done
 
 plots: setup
-	$(PY) doc/plots.py $(VCO_RUN) $(LOOP_RUN) "$(LABEL)"
+	$(PY) doc/plots.py $(VCO_RUN) "$(VCO_LABEL)" $(LOOP_RUN) "$(LOOP_LABEL)"
 
 clean:
 	rm -rf build

@@ -81,8 +81,9 @@ First review
    * - 11
      - The whole transistor loop for 3 us is 4 to 7 x 10^5 steps.
      - risk to CI time
-     - Measured in the loop bench (``run_minutes``) and stated in the README.
-     - Loop bench log.
+     - Measured: 2 us of loop took 60 minutes at tt in the sign-off run of commit e16f3ef, so
+       the one-run form is over 30 minutes. The two-run form is pending.
+     - Loop bench ``run_minutes``; README.
 
 Second review
 -------------

@@ -186,3 +186,29 @@ Modulator
 Output flops with no reset
    ``dfxtp_1`` keeps its last p when div_clk stops, so p could not be forced to 0 with the VCO
    stopped. The output flops are ``dfrtp_1`` with RESET_B on the modulator reset.
+
+Loop bench
+----------
+
+Loop started one reference period off
+   The PFD came out of the operating point with dn set, and the divider's first cycle after
+   start-up is short, so the first reference edge paired with the wrong divider edge. For 100 ns
+   the pump drove vtune down to 0.17 V while the divider was in fact behind. The first reference
+   edge now comes before the first divider edge, and its phase is chosen from a pre-run of the same
+   deck so that the first regular divider edge is as near 1 ns from the lock point as that allows
+   (1.5 ns at tt).
+
+Threads and memory
+   ngspice ran several threads when ``num_threads`` was set only in the deck's control block, and
+   it kept every node of the 2 us run in memory (6.8 GB after 300 ns). Each run folder now gets a
+   ``.spiceinit`` with one thread, and the deck saves only the vectors the lock check reads.
+
+Operating-point warnings taken for failures
+   The loop bench stopped at ss and ff on "singular matrix" warnings printed during gmin and
+   source stepping, which then converged. Only aborted runs, errors other than the varactor's
+   recovered cosh overflow, and runs that end short fail now.
+
+Varactor model and the VCO bench kick
+   With a kick of 10 ps edges a Newton step took the ``cap_var_lvt`` model's cosh out of range at
+   tt -40 C and ff -40 C. ngspice recovers, but logs an error, and the sign-off tool voids such a
+   run. The kick now has 100 ps edges, and no run of the VCO bench logs the error.

@@ -1,6 +1,6 @@
 """Plots for the README: VCO tuning curves and the lock transient, from bench run folders.
 
-usage: python doc/plots.py VCO_RUN_FOLDER LOOP_RUN_FOLDER LABEL
+usage: python doc/plots.py VCO_RUN_FOLDER VCO_LABEL LOOP_RUN_FOLDER LOOP_LABEL
 """
 
 import sys
@@ -53,7 +53,7 @@ def transient(folder, label):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
+    if len(sys.argv) != 5:
         sys.exit(__doc__)
-    tuning(sys.argv[1], sys.argv[3])
-    transient(sys.argv[2], sys.argv[3])
+    tuning(sys.argv[1], sys.argv[2])
+    transient(sys.argv[3], sys.argv[4])

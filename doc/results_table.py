@@ -46,7 +46,8 @@ def table(values_csv, label):
         name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
         values = measured.get(spec["name"])
         if not values:
-            lines.append(f"| {name} | {limit} | not measured | | pending | |")
+            status = "gates nothing" if spec.get("stretch") else "pending"
+            lines.append(f"| {name} | {limit} | not measured | | {status} | |")
             continue
         where, value, netlist = worst(spec, values)
         ok = all(("min" not in spec or v >= spec["min"]) and ("max" not in spec or v <= spec["max"])

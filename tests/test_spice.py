@@ -13,8 +13,14 @@ def test_aborted_runs_fail():
     for text in ("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n",
                  "run simulation(s) aborted\n",
                  "Error: unknown subckt: x1 a b nosuch\n",
-                 "Warning: singular matrix:  check node a\n"):
+                 "doAnalyses: iteration limit reached\n"):
         assert log_failures(text), text
+
+
+def test_singular_matrix_warning_with_stepping_passes():
+    text = ("Warning: singular matrix:  check node xdiv.ina\n"
+            "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert log_failures(text) == []
 
 
 def test_varactor_cosh_overflow_is_recovered_but_other_errors_are_not():

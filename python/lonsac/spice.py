@@ -6,7 +6,9 @@ from pathlib import Path
 
 from lonsac.measure import MeasureError, load_raw
 
-FAILURE = re.compile(r"(^\s*error.*|simulation\(s\) aborted|timestep too small|singular matrix|"
+# A singular matrix during the operating point is a warning: gmin or source stepping follows, and
+# a run that still fails then is aborted, which the patterns and the stop-time check catch.
+FAILURE = re.compile(r"(^\s*error.*|simulation\(s\) aborted|timestep too small|iteration limit|"
                      r"no such vector|can't find|could not find|unknown subckt)", re.I | re.M)
 # the varactor model's cosh overflows on a rejected Newton step; ngspice cuts the step and goes on
 RECOVERED = re.compile(r"^\s*error: \S+ out of range for cosh\s*$", re.I)
