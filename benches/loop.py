@@ -25,6 +25,8 @@ WINDOW = 50 / F_REF
 # the tt loop settles inside the modulator's dither by about 0.8 us; 2 us leaves the last 0.5 us
 # to judge with margin, at about an hour a corner on one core
 STOP = 2e-6
+
+
 class BenchError(RuntimeError):
     pass
 
