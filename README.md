@@ -119,9 +119,9 @@ commit e16f3ef (`run_minutes = 60.3`), so the plan's 3 us would take about 90 mi
 specification accepts one run; its two-run form (a behavioural settling run and ten cycles on
 transistors) is not built yet and stands in `signoff/pending`. The bench runs 2 us: the tt loop
 settles inside the modulator's dither by about 0.8 us, and the last 0.5 us are judged. The ff
-corner runs slower (12 to 22 ns of loop time a minute), so the bench's 80-minute limit cuts it
-off and its lock is not shown. A whole sign-off run therefore takes about 85 minutes on 8 cores,
-the three loop corners running side by side.
+corner runs slower (12 to 22 ns of loop time a minute), so the bench's 90-minute limit cuts it
+off and its lock is not shown. A whole sign-off run therefore takes about 95 minutes on 8 cores,
+the three loop corners running side by side (tt took 60 to 70 minutes).
 
 Other benches, run by hand while designing (not part of the sign-off run): `benches/bias.sp`,
 `benches/out_buffer.sp`, `benches/divider.sp`, `benches/pump.sp`, `benches/mash_cosim.sp`.
