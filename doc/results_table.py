@@ -65,13 +65,10 @@ def main():
     readme = ROOT / "README.md"
     text = readme.read_text()
     generated = table(sys.argv[1], sys.argv[2])
-    if START in text and END in text:
-        head, rest = text.split(START, 1)
-        text = head + generated + rest.split(END, 1)[1]
-    elif "RESULTS_TABLE" in text:
-        text = text.replace("RESULTS_TABLE", generated)
-    else:
+    if START not in text or END not in text:
         sys.exit("README.md has no results markers")
+    head, rest = text.split(START, 1)
+    text = head + generated + rest.split(END, 1)[1]
     readme.write_text(text)
 
 
