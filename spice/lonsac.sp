@@ -15,5 +15,5 @@ xdiv div_in p0 p1 p2 p3 div_clk vdd vss divider
 xpfd ref_clk div_clk up upb dn dnb offs late wide vdd vss pfd
 xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold iunit vmid vcp vt_low vt_high vdd vss
 + charge_pump
-xlf vcp vtune vdd loop_filter
+xlf vcp vtune vss loop_filter
 .ends lonsac
