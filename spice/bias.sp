@@ -1,5 +1,5 @@
-* Lonsac bias: PNP bandgap with start-up, reference currents, vmid, vgate, vref
-.subckt bias en ivco iunit vmid vgate vref vdd vss
+* Lonsac bias: PNP bandgap with start-up, reference currents, vmid, vgate, vref, vrref
+.subckt bias en ivco iunit vmid vgate vref vrref vdd vss
 
 * enable inverter
 * minimum logic inverter, drives only gates
@@ -118,33 +118,45 @@ xpvcocj ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.
 xpunitp iunit pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xpunitc iunit pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
-* vgate = vdd - 0.6 V
-* 10 uA copy sunk through Rg from vdd, so the drop is a bandgap voltage times a resistor ratio
-xpgp ng pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpgc ng pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* vgate = vmid plus the varactor's step voltage
+* An lvt PMOS follower tracks the varactor, whose step the kit moves with the lvt PMOS
+* threshold (0.11 V from tt to ss or ff). Its gate sits a CTAT drop under vmid and a PTAT
+* drop in Rg lifts its source, which together cancel the follower's own -1.5 mV/K.
+xpgc1 ng pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpgc2 ng pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 * sink mirror, long for output resistance
 xngd ng ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xngs vgate ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrg vdd vgate vss sky130_fd_pr__res_high_po_1p41 l=255.87
-* holds vgate to vdd above 1.3 MHz
-xcg vgate vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xngs nfg ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp vmid nfg vss sky130_fd_pr__res_high_po_1p41 l=148
+* follower and its PTAT feed through Rg
+xpfp1 vgate pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpfp2 vgate pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xrg vgate nrs vss sky130_fd_pr__res_high_po_1p41 l=240
+xprep vss nfg nrs nrs sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 20 pF to vss, so vgate is vss-referred at 10 MHz like the wells
+xcg vgate vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-* vref about 1.35 V
-* 10 uA copy into Rv, then an RC at 300 kHz
-xprp vr pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xprc vr pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xrv vr vss vss sky130_fd_pr__res_high_po_1p41 l=603.87
-xrf vr vref vss sky130_fd_pr__res_xhigh_po_0p69 l=79
-xcf vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* vrref, the VCO rail's reference, a PTAT drop under vdd
+* The drop rises as the native follower's gate-source voltage falls with temperature, so the
+* rail sits about 0.25 V under vdd at ss from -40 to 125 C. Above the 8 kHz RC, vrref is
+* vss-referred and vdd reaches the tank only through the follower's own rejection.
+xprr nrr pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xprr2 nrr pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xnrd nrr nrr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnrs nrt nrr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnrs2 nrt nrr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrrt vdd nrt vss sky130_fd_pr__res_high_po_1p41 l=50
+xrrf nrt vrref vss sky130_fd_pr__res_xhigh_po_0p69 l=79
+xcrf vrref vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * vmid = vdd/2
-* switch at 0.2% of the divider
-xpm vm enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrm1 vm vmid vss sky130_fd_pr__res_xhigh_po_0p69 l=31.75
-xrm2 vmid vss vss sky130_fd_pr__res_xhigh_po_0p69 l=32
-* equal caps to both rails keep vmid at vdd/2 above the divider corner
-xcm1 vmid vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcm2 vdd vmid sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* 2.5 kohm source so that hold's 50 uA while C2 recharges moves vmid little;
+* 40 pF to vss holds it through the recharge and against 10 MHz on vdd
+xpm vm enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+xrm1 vm vmid vss sky130_fd_pr__res_high_po_1p41 l=14.3
+xrm2 vmid vss vss sky130_fd_pr__res_high_po_1p41 l=14.7
+xcm1 vmid vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcm2 vmid vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * wire estimates
 cwpgp pgp vss 20f
@@ -154,4 +166,5 @@ cwiunit iunit vss 40f
 cwvgate vgate vss 40f
 cwvref vref vss 40f
 cwvmid vmid vss 40f
+cwvrref vrref vss 40f
 .ends bias
