@@ -136,6 +136,14 @@ xprep vss nfg nrs nrs sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32
 * 20 pF to vss, so vgate is vss-referred at 10 MHz like the wells
 xcg vgate vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
+* vref about 1.35 V
+* 10 uA copy into Rv, then an RC at 300 kHz
+xprp vr pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xprc vr pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xrv vr vss vss sky130_fd_pr__res_high_po_1p41 l=603.87
+xrf vr vref vss sky130_fd_pr__res_xhigh_po_0p69 l=79
+xcf vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
 * vrref, the VCO rail's reference, a PTAT drop under vdd
 * The drop rises as the native follower's gate-source voltage falls with temperature, so the
 * rail sits about 0.25 V under vdd at ss from -40 to 125 C. Above the 8 kHz RC, vrref is
