@@ -43,10 +43,10 @@ module band_search (
     // counted div edges as a multiple of f_ref: count * 16 / window
     assign measured = long_window ? 27'(counted) << 16 : 27'(counted) << 17;
 
-    // distances to the target
+    // distances to the target; a recount may land on the other side by one count
     logic [26:0] below, above;
-    assign below = target - measured_low;
-    assign above = measured_high - target;
+    assign below = (target > measured_low) ? target - measured_low : measured_low - target;
+    assign above = (measured_high > target) ? measured_high - target : target - measured_high;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -121,7 +121,7 @@ module band_search (
                         band  <= 4'd15;
                         phase <= IDLE;
                         done  <= 1'b1;
-                        if (below > TOLERANCE)
+                        if (target > measured_low && below > TOLERANCE)
                             error <= ERROR_NO_BRACKET;
                     end else begin
                         band  <= last_kept ? kept + 4'd1 : kept;

@@ -1,9 +1,10 @@
 // Pump current trim by loop response time, on ref_clk, run in lock with the MASH first-order.
-// For each bit of icp[5:0] from the top, the trial code is applied and the loop let settle, then the
-// divider takes 4 VCO cycles more and 4 fewer (a request to the div_clk domain). We count reference
-// cycles from the end of that pattern to the first change of `late` that holds three cycles, and keep
-// the bit when the loop answers slower than the target. A result at either end of the code range is
-// reported as an end stop, and a pattern that never completes as no VCO count.
+// For each bit of icp[5:0] from the top, the trial code is applied together with a phase step of
+// +4 VCO cycles (+1 on four divide cycles, a request to the div_clk domain), and the loop settles.
+// A step of -4 cycles then leaves the loop early, and we count reference cycles from its end to the
+// first rise of `late` that holds three cycles, keeping the bit when the loop answers slower than the
+// target. A result at either end of the code range is an end stop, and a step that never completes
+// means no VCO count.
 
 module pump_trim (
     input  logic       clk,
@@ -11,22 +12,23 @@ module pump_trim (
     input  logic       start,
     input  logic [7:0] target,
     input  logic       late,          // sampled on the falling edge of ref_clk
-    input  logic       step_done,     // toggles in the div_clk domain when a pattern ends, synchronised
+    input  logic       step_done,     // toggles in the div_clk domain when a step ends, synchronised
     output logic       step_request,  // toggle to the div_clk domain
+    output logic       step_down,     // direction of the next step, steady before the toggle
     output logic [5:0] code,
     output logic       done,
     output logic [2:0] error
 );
 
-    localparam int SETTLE_CYCLES   = 48;
-    localparam int ANSWER_TIMEOUT  = 31;
-    localparam int MEASURE_LIMIT   = 127;
-    localparam int HOLD_CYCLES     = 3;
+    localparam int SETTLE_CYCLES  = 64;
+    localparam int ANSWER_TIMEOUT = 31;
+    localparam int MEASURE_LIMIT  = 127;
+    localparam int HOLD_CYCLES    = 3;
 
     localparam logic [2:0] ERROR_END_STOP = 3'd2;
     localparam logic [2:0] ERROR_NO_COUNT = 3'd4;
 
-    typedef enum logic [2:0] {IDLE, SETTLE, PATTERN, MEASURE, DECIDE} phase_t;
+    typedef enum logic [2:0] {IDLE, REQUEST, ANSWER, SETTLE, MEASURE, DECIDE} phase_t;
 
     phase_t     phase;
     logic [6:0] timer;
@@ -34,7 +36,7 @@ module pump_trim (
     logic [1:0] held;
     logic [2:0] bit_index;
     logic [5:0] kept;
-    logic       late_before, done_seen;
+    logic       armed, done_seen;
     logic       slow;
     logic [5:0] next_kept;
 
@@ -51,9 +53,10 @@ module pump_trim (
             bit_index    <= 3'd5;
             kept         <= '0;
             code         <= 6'd32;
-            late_before  <= 1'b0;
+            armed        <= 1'b0;
             done_seen    <= 1'b0;
             step_request <= 1'b0;
+            step_down    <= 1'b0;
             done         <= 1'b0;
             error        <= '0;
         end else begin
@@ -64,29 +67,27 @@ module pump_trim (
                         kept      <= '0;
                         bit_index <= 3'd5;
                         code      <= 6'b100000;
-                        timer     <= '0;
+                        step_down <= 1'b0;
                         error     <= '0;
-                        phase     <= SETTLE;
+                        phase     <= REQUEST;
                     end
                 end
 
-                SETTLE: begin
-                    timer <= timer + 7'd1;
-                    if (timer == 7'(SETTLE_CYCLES - 1)) begin
-                        timer        <= '0;
-                        done_seen    <= step_done;
-                        step_request <= ~step_request;
-                        phase        <= PATTERN;
-                    end
+                // step_down has been steady for a cycle
+                REQUEST: begin
+                    timer        <= '0;
+                    done_seen    <= step_done;
+                    step_request <= ~step_request;
+                    phase        <= ANSWER;
                 end
 
-                PATTERN: begin
+                ANSWER: begin
                     timer <= timer + 7'd1;
                     if (step_done != done_seen) begin
-                        timer       <= '0;
-                        held        <= '0;
-                        late_before <= late;
-                        phase       <= MEASURE;
+                        timer <= '0;
+                        held  <= '0;
+                        armed <= 1'b0;
+                        phase <= step_down ? MEASURE : SETTLE;
                     end else if (timer == 7'(ANSWER_TIMEOUT)) begin
                         error <= ERROR_NO_COUNT;
                         done  <= 1'b1;
@@ -94,16 +95,26 @@ module pump_trim (
                     end
                 end
 
-                // response = cycle on which late first changed for good
+                SETTLE: begin
+                    timer <= timer + 7'd1;
+                    if (timer == 7'(SETTLE_CYCLES - 1)) begin
+                        step_down <= 1'b1;
+                        phase     <= REQUEST;
+                    end
+                end
+
+                // the response is the cycle on which late rises and then holds
                 MEASURE: begin
                     timer <= timer + 7'd1;
-                    if (late != late_before) begin
+                    if (!late) begin
+                        armed <= 1'b1;
+                        held  <= '0;
+                    end else if (armed) begin
                         if (held == 2'd0)
                             response <= timer;
                         held <= held + 2'd1;
-                    end else
-                        held <= '0;
-                    if (late != late_before && held == 2'(HOLD_CYCLES - 1))
+                    end
+                    if (armed && late && held == 2'(HOLD_CYCLES - 1))
                         phase <= DECIDE;
                     else if (timer == 7'(MEASURE_LIMIT)) begin
                         response <= 7'(MEASURE_LIMIT);
@@ -112,12 +123,12 @@ module pump_trim (
                 end
 
                 DECIDE: begin
-                    kept  <= next_kept;
-                    timer <= '0;
+                    kept      <= next_kept;
+                    step_down <= 1'b0;
                     if (bit_index != 3'd0) begin
                         bit_index <= bit_index - 3'd1;
                         code      <= next_kept | (6'b000001 << (bit_index - 3'd1));
-                        phase     <= SETTLE;
+                        phase     <= REQUEST;
                     end else begin
                         code  <= next_kept;
                         done  <= 1'b1;

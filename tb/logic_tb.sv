@@ -1,0 +1,270 @@
+// Self-checking bench of lonsac_ctrl around the loop model, one case a run (+case=NAME)
+`timescale 1ns / 1fs
+
+module logic_tb;
+
+    logic        rst_n = 1'b0;
+    logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+    logic [7:0]  paddr = '0;
+    logic [31:0] pwdata = '0;
+    logic [31:0] prdata;
+    logic        pready, pslverr;
+    logic        ref_clk, div_clk, en, hold, locked, late, wide, vt_low, vt_high;
+    logic [3:0]  band, p;
+    logic [5:0]  icp;
+    real         vtune_v, lag_s, freq_hz;
+
+    lonsac_model dut (.*);
+
+    localparam logic [7:0] CTRL = 8'h00, NF = 8'h04, BAND = 8'h08, ICP = 8'h0C,
+                           STATUS = 8'h10, TRIM_TARGET = 8'h14;
+    localparam int ENABLE = 1, FRAC_EN = 2, BAND_MANUAL = 4;
+    localparam int PARKED = 9, LOCKED_STATE = 7, STEP_STATE = 4;
+
+    int    failures = 0;
+    int    cal_error_flagged = 0;
+    string case_name;
+    real   enabled_ns, lock_ns;
+
+    task automatic fail(input string what);
+        failures++;
+        $display("FAIL %s at %0.3f us: %s", case_name, $realtime / 1e3, what);
+    endtask
+
+    // APB
+    task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
+        @(negedge ref_clk);
+        psel = 1'b1; pwrite = 1'b1; paddr = address; pwdata = data;
+        @(negedge ref_clk);
+        penable = 1'b1;
+        @(negedge ref_clk);
+        psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+    endtask
+
+    task automatic apb_read(input logic [7:0] address, output logic [31:0] data);
+        @(negedge ref_clk);
+        psel = 1'b1; pwrite = 1'b0; paddr = address;
+        @(negedge ref_clk);
+        penable = 1'b1;
+        @(posedge ref_clk);
+        data = prdata;
+        @(negedge ref_clk);
+        psel = 1'b0; penable = 1'b0;
+    endtask
+
+    function automatic logic [31:0] word(input real nf);
+        int n_int;
+        n_int = $rtoi(nf);
+        return {7'd0, 5'(n_int), 20'($rtoi((nf - n_int) * 1048576.0 + 0.5))};
+    endfunction
+
+    // states seen since the last clear
+    logic [15:0] visited = '0;
+    always @(posedge ref_clk)
+        visited[dut.u_ctrl.u_sequencer.state] = 1'b1;
+
+    // lock history
+    int locked_rises = 0;
+    always @(posedge locked) begin
+        locked_rises++;
+        lock_ns = $realtime;
+    end
+
+    task automatic wait_cycles(input int cycles);
+        repeat (cycles) @(posedge ref_clk);
+    endtask
+
+    // waits for the parked or locked state, bounded by a cycle count
+    task automatic settle(input int limit, output int state);
+        logic [31:0] status;
+        for (int i = 0; i < limit; i++) begin
+            @(posedge ref_clk);
+            state = dut.u_ctrl.u_sequencer.state;
+            if (state == PARKED || state == LOCKED_STATE)
+                break;
+        end
+        apb_read(STATUS, status);
+        state = status[11:8];
+    endtask
+
+    // Mean VCO frequency over a window against the word, with lock held throughout
+    task automatic check_frequency(input real nf, input int cycles);
+        real start_phase, start_ns, ratio;
+        int  rises;
+        start_phase = dut.phase_cycles;
+        start_ns    = $realtime;
+        rises       = locked_rises;
+        wait_cycles(cycles);
+        ratio = (dut.phase_cycles - start_phase) / (($realtime - start_ns) * 1e-9)
+                / lonsac_params::get("f_ref");
+        $display("%s: mean N = %.5f against %.5f", case_name, ratio, nf);
+        if (ratio < nf * (1.0 - 1e-3) || ratio > nf * (1.0 + 1e-3))
+            fail($sformatf("mean division %.5f, word %.5f", ratio, nf));
+        if (!locked || locked_rises != rises)
+            fail("lock not held over the frequency window");
+    endtask
+
+    task automatic expect_lock(input real nf);
+        int          state;
+        logic [31:0] status, band_read, icp_read;
+        settle(4000, state);
+        apb_read(STATUS, status);
+        apb_read(BAND, band_read);
+        apb_read(ICP, icp_read);
+        $display("%s: state %0d error %0d band %0d icp %0d", case_name, state, status[6:4],
+                 band_read[3:0], icp_read[5:0]);
+        if (state != LOCKED_STATE || !status[0] || !status[2] || status[6:4] != 0) begin
+            fail($sformatf("no lock: state %0d, status 0x%03h", state, status[11:0]));
+            return;
+        end
+        $display("%s: lock_time_us = %.3f", case_name, (lock_ns - enabled_ns) / 1e3);
+        if (lock_ns - enabled_ns > 30e3)
+            fail("lock later than 30 us from enable");
+        check_frequency(nf, 500);
+        apb_read(STATUS, status);
+        if (status[1])
+            fail("lost is set");
+    endtask
+
+    task automatic expect_error(input int code);
+        int          state;
+        logic [31:0] status;
+        int          rises;
+        rises = locked_rises;
+        settle(6000, state);
+        apb_read(STATUS, status);
+        $display("%s: state %0d error %0d hold %0d", case_name, state, status[6:4], hold);
+        if (state != PARKED || status[6:4] != code[2:0] || !hold)
+            fail($sformatf("wanted error %0d parked with hold, read state %0d error %0d hold %0d",
+                           code, state, status[6:4], hold));
+        else
+            cal_error_flagged++;
+        // parked for good
+        wait_cycles(200);
+        if (dut.u_ctrl.u_sequencer.state != PARKED || !hold)
+            fail("left the parked state");
+    endtask
+
+    task automatic start(input real nf, input bit fractional, input int extra);
+        apb_write(TRIM_TARGET, 32'($rtoi(lonsac_params::get("trim_target_cycles"))));
+        apb_write(NF, word(nf));
+        enabled_ns = $realtime;
+        apb_write(CTRL, ENABLE | (fractional ? FRAC_EN : 0) | extra);
+    endtask
+
+    initial begin
+        real nf;
+        int  manual_band, state;
+
+        if (!$value$plusargs("case=%s", case_name))
+            $fatal(1, "no +case=NAME");
+        if (!$value$plusargs("nf=%f", nf))
+            nf = 23.7;
+
+        #50 rst_n = 1'b1;
+        wait_cycles(4);
+
+        case (case_name)
+            // lock from enable at a word; also the band step case, whose curves come with it
+            "lock", "band_step": begin
+                start(nf, 1'b1, 0);
+                expect_lock(nf);
+                if (case_name == "band_step" && !visited[STEP_STATE])
+                    fail("no band step was taken");
+            end
+
+            // frac written with frac_en clear: search and MASH both at the integer word
+            "integer": begin
+                start(nf, 1'b0, 0);
+                expect_lock($floor(nf));
+            end
+
+            // a new word while locked recalibrates and locks there
+            "new_word": begin
+                real second;
+                if (!$value$plusargs("nf2=%f", second))
+                    second = 24.3;
+                start(nf, 1'b1, 0);
+                expect_lock(nf);
+                visited = '0;
+                enabled_ns = $realtime;
+                apb_write(NF, word(second));
+                wait_cycles(4);
+                if (locked)
+                    fail("still locked after the new word");
+                expect_lock(second);
+                if (!visited[2])
+                    fail("no band search after the new word");
+            end
+
+            // a band the loop cannot pull to: it slips and must never read locked
+            "slip": begin
+                if (!$value$plusargs("band=%d", manual_band))
+                    $fatal(1, "slip needs +band");
+                apb_write(BAND, manual_band);
+                start(nf, 1'b1, BAND_MANUAL);
+                expect_error(3);
+                cal_error_flagged--;
+                if (locked_rises != 0)
+                    fail($sformatf("locked rose %0d times on a slipping loop", locked_rises));
+            end
+
+            "no_bracket": begin
+                start(nf, 1'b1, 0);
+                expect_error(1);
+            end
+
+            "end_stop", "no_lock", "no_count", "rail": begin
+                start(nf, 1'b1, 0);
+                case (case_name)
+                    "end_stop": expect_error(2);
+                    "no_lock":  expect_error(3);
+                    "no_count": expect_error(4);
+                    default:    expect_error(5);
+                endcase
+            end
+
+            default: $fatal(1, "unknown case %s", case_name);
+        endcase
+
+        $display("failures = %0d", failures);
+        $display("cal_error_flagged = %0d", cal_error_flagged);
+        $finish;
+    end
+
+    // states, for the log
+    int last_state = -1;
+    always @(posedge ref_clk)
+        if (int'(dut.u_ctrl.u_sequencer.state) != last_state) begin
+            last_state = dut.u_ctrl.u_sequencer.state;
+            $display("%0.3f us: state %0d band %0d icp %0d vtune %.3f", $realtime / 1e3, last_state,
+                     band, icp, vtune_v);
+        end
+
+    // band search decisions, with +verbose
+    bit verbose = $test$plusargs("verbose");
+    always @(posedge ref_clk)
+        if (verbose && (dut.u_ctrl.u_band_search.phase == 3 || dut.u_ctrl.u_band_search.phase == 6))
+            $display("search %0.3f us: band %0d measured %0.4f low %0.4f high %0.4f f %.4e vtune %.3f",
+                     $realtime / 1e3, dut.u_ctrl.u_band_search.band,
+                     dut.u_ctrl.u_band_search.measured / 1048576.0,
+                     dut.u_ctrl.u_band_search.measured_low / 1048576.0,
+                     dut.u_ctrl.u_band_search.measured_high / 1048576.0, freq_hz, vtune_v);
+
+
+    // every cycle of the trim, with +trace
+    bit trace = $test$plusargs("trace");
+    always @(posedge ref_clk)
+        if (trace && dut.u_ctrl.u_sequencer.state == 5)
+            $display("cycle %0.2f us: phase %0d code %0d lag %.3f ns late %0d wide %0d p %0d vtune %.4f",
+                     $realtime / 1e3, dut.u_ctrl.u_pump_trim.phase, icp, lag_s * 1e9,
+                     dut.u_ctrl.late_sample, dut.u_ctrl.wide_sample, p, vtune_v);
+
+    // trim decisions, with +verbose
+    always @(posedge ref_clk)
+        if (verbose && dut.u_ctrl.u_pump_trim.phase == 5)
+            $display("trim %0.3f us: code %0d response %0d target %0d", $realtime / 1e3,
+                     dut.u_ctrl.u_pump_trim.code, dut.u_ctrl.u_pump_trim.response,
+                     dut.u_ctrl.u_pump_trim.target);
+
+endmodule

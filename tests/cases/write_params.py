@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Write the logic bench's model parameter sets, one a corner.
+
+With a model bench run folder per corner (python3 tests/cases/write_params.py tt=RUN ss=RUN ff=RUN)
+each set is that run's model_params.txt with a header naming the run. With no arguments the sets
+come from the plan's figures, and their header says so.
+"""
+
+import math
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+
+# plan figures by corner: band 0 at vmid, band step, Kvco at vmid, wells, divider delay
+PLAN = {
+    "tt": dict(f_band0=2.245e9, step=21e6, kvco=60e6, wells=0.7e-12, div_delay=0.6e-9),
+    "ss": dict(f_band0=2.262e9, step=18e6, kvco=42e6, wells=1.1e-12, div_delay=0.8e-9),
+    "ff": dict(f_band0=2.222e9, step=25e6, kvco=100e6, wells=0.4e-12, div_delay=0.45e-9),
+}
+
+VDD = 1.8
+VMID = 0.9
+POINTS = 17
+WINDOW = 0.55   # vtune from 0.35 V to vdd - 0.35 V
+
+
+def plan_set(corner):
+    figures = PLAN[corner]
+    lines = [
+        f"# Logic bench parameters, corner {corner}: plan figures, not from a sign-off run",
+        "# written by tests/cases/write_params.py",
+        f"vdd {VDD}",
+        "f_ref 100e6",
+        f"vt_low_v {0.45}",
+        f"vt_high_v {VDD - 0.45}",
+        f"vmid_v {VMID}",
+        f"vco_points {POINTS}",
+    ]
+    grid = [VMID - WINDOW + 2 * WINDOW * k / (POINTS - 1) for k in range(POINTS)]
+    for k, v in enumerate(grid):
+        lines.append(f"vco_vt_{k} {v:.4f}")
+    # Kvco falls to 0.42 of its vmid value at the window ends (tanh curve)
+    for band in range(16):
+        f_mid = figures["f_band0"] + band * figures["step"]
+        for k, v in enumerate(grid):
+            f = f_mid + figures["kvco"] * WINDOW * math.tanh((v - VMID) / WINDOW)
+            lines.append(f"vco_f_{band}_{k} {f:.6e}")
+    lines += [
+        "pushing_hz_per_v 5e6",
+        "buffer_s_per_v 40e-12",
+        f"wells_f {figures['wells']:.3e}",
+        "c1_f 1.5e-12",
+        "r2_ohm 18e3",
+        "c2_f 47e-12",
+        "r3_ohm 15e3",
+        "c3_f 0.6e-12",
+        "icp_unit_a 10e-6",
+        "pump_mismatch 0.03",
+        "pump_leak_a 1e-9",
+        "offs_s 1.5e-9",
+        "zero_charge_lag_s 1.55e-9",
+        "wide_threshold_s 3.5e-9",
+        f"div_delay_s {figures['div_delay']:.3e}",
+        "hold_r_ohm 500",
+        "vco_start_s 1.0e-6",
+        "trim_target_cycles 26",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_set(corner, run_folder):
+    source = Path(run_folder) / "model_params.txt"
+    text = source.read_text()
+    header = (f"# Logic bench parameters, corner {corner}: from the model bench run {Path(run_folder).resolve()}\n"
+              "# written by tests/cases/write_params.py\n")
+    return header + text
+
+
+def main(arguments):
+    runs = dict(argument.split("=", 1) for argument in arguments)
+    for corner in PLAN:
+        text = run_set(corner, runs[corner]) if corner in runs else plan_set(corner)
+        (HERE / f"params_{corner}.txt").write_text(text)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
