@@ -10,10 +10,11 @@ class MeasureError(RuntimeError):
     """A waveform that can't give the figure asked for."""
 
 
-def load_wrdata(path, columns):
+def load_wrdata(path, columns, drop_repeats=False):
     """Read an ngspice wrdata file of `columns` vectors into (time, [v1, v2, ...]).
 
     wrdata writes a time column before every vector, so a file of n vectors has 2n columns.
+    A PWL source's breakpoints can repeat a time point; `drop_repeats` keeps the last of each.
     """
     path = Path(path)
     if not path.is_file():
@@ -26,6 +27,8 @@ def load_wrdata(path, columns):
         raise MeasureError(f"{path}: expected {2 * columns} columns and some rows, got {data.shape}")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite values")
+    if drop_repeats:
+        data = data[np.concatenate([np.diff(data[:, 0]) > 0, [True]])]
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time is not increasing")

@@ -1,0 +1,680 @@
+#!/usr/bin/env python3
+"""Loop model bench: block figures at the corner, then the SystemVerilog model with the C bring-up."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from lonsac.cycle_loop import Pump, trim_target  # noqa: E402
+from lonsac.loop_response import (Filter, closed_loop, highpass, icp_for_bandwidth,  # noqa: E402
+                                  supply_jitter_pp)
+from lonsac.measure import MeasureError, crossings, figure_line, load_wrdata  # noqa: E402
+from lonsac.model_figures import (BANDS, band_curves, curves_from_params, cycle_charges,  # noqa: E402
+                                  delays_after, edge_error, filter_values, kvco_at, pump_figures,
+                                  read_params, stair_frequencies, threshold, tone_amplitude,
+                                  vtune_for, worst, write_params)
+from lonsac.spice import SimulationError, run as ngspice  # noqa: E402
+
+PARENTS = ["spice/vco.sp", "spice/divider.sp", "spice/lonsac.sp"]
+F_REF = 100e6
+WORDS = [23.4, 23.55, 23.7, 23.85, 24.01, 24.2, 24.4, 24.6]
+SPUR_WORD = 24.01
+LOOP_WORD = 23.7
+TRIM_BANDWIDTH = 1.85e6
+CURVE_BANDS = (0, 8, 15)
+CURVE_POINTS = 11
+# one VCO run: the tank settles in about 5 ns, then 5 ns are counted
+POINT_STOP = 12e-9
+RIPPLE_PP = 10e-3
+RIPPLE_FREQ = 10e6
+PUMP_CODES = (8, 63)
+# div edge after the reference edge, per cycle (ns), after three warm-up cycles
+PUMP_LAGS = [1.5, 1.5, 1.5, 0.5, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, -0.5, -1.0, -1.5, 1.5, 3.3, 3.6, 3.9, 4.2]
+PUMP_WARM = 3
+REF_START = 2e-9
+# the model's default PFD reset pulse
+PFD_RESET = 200e-12
+MODEL_SOURCES = ["model/*.sv", "rtl/*.sv"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# environment and decks
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + ", ".join(missing))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise BenchError(f"{name} names no file")
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def subckt_ports(name):
+    """Port list of a subcircuit in the corner's netlist or the parents."""
+    files = [Path(os.environ["SIGNOFF_NETLIST"])] + [ROOT / parent for parent in PARENTS]
+    pattern = re.compile(rf"^\.subckt\s+{name}\s+(.*)$", re.I | re.M)
+    for path in files:
+        text = path.read_text().replace("\n+", " ")
+        found = pattern.search(text)
+        if found:
+            return [port for port in found.group(1).split() if "=" not in port]
+    raise BenchError(f"no subcircuit {name} in the netlist or parents")
+
+
+def instance(label, cell, nets):
+    """An instance line with its nets picked by port name; an unknown port fails."""
+    ports = subckt_ports(cell)
+    unknown = [port for port in ports if port not in nets]
+    if unknown:
+        raise BenchError(f"{cell}: ports {unknown} have no net in this bench")
+    return f"{label} " + " ".join(nets[port] for port in ports) + f" {cell}"
+
+
+BIAS_NETS = {"en": "en", "ivco": "ivco", "iunit": "iunit", "vmid": "vmid", "vgate": "vgate",
+             "vref": "vref", "vrref": "vrref", "vdd": "vdd", "vss": "0"}
+VCO_NETS = {"vtune": "vtune", "vgate": "vgate", "ibias": "ivco", "vrref": "vrref", "b0": "b0",
+            "b1": "b1", "b2": "b2", "b3": "b3", "en": "en", "vref": "vref", "clk_out": "clk_out",
+            "div_in": "div_in", "vdd": "vdd", "vss": "0"}
+
+
+def write_deck(folder, name, title, body, control):
+    lines = [f"* {title}",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}"]
+    lines += [f".include {ROOT / parent}" for parent in PARENTS]
+    lines += body + [".control", "set num_threads=1"] + control + [".endc", ".end", ""]
+    path = Path(folder) / name
+    path.write_text("\n".join(lines))
+    return path
+
+
+def bit_sources(prefix, count, value, vdd):
+    lines = []
+    for bit in range(count):
+        level = vdd * ((value >> bit) & 1)
+        lines += [f"v{prefix}{bit} {prefix}{bit}s 0 {level}", f"r{prefix}{bit} {prefix}{bit}s {prefix}{bit} 1k"]
+    return lines
+
+
+def alter_bits(prefix, count, value, vdd):
+    return [f"alter v{prefix}{bit} dc = {vdd * ((value >> bit) & 1)}" for bit in range(count)]
+
+
+def vco_body(vdd, vtune_line, supply="", modulus_bits=0):
+    """Bias, VCO with its buffer load and the divider on div_in."""
+    body = [f"vsupply vdd 0 dc {vdd} {supply}",
+            f"ven ens 0 {vdd}", "ren ens en 1k",
+            *bit_sources("b", 4, 8, vdd),
+            *vtune_line,
+            *bit_sources("p", 4, modulus_bits, vdd),
+            instance("xbias", "bias", BIAS_NETS),
+            instance("xvco", "vco", VCO_NETS),
+            "xdiv div_in p0 p1 p2 p3 div_clk vdd 0 divider",
+            "* ADC clock input and wire, PFD and modulator on div_clk",
+            "cload clk_out 0 130f", "cdivclk div_clk 0 60f",
+            f".ic v(xvco.outp)={vdd + 0.05:.3f} v(xvco.outn)={vdd - 0.05:.3f}"]
+    return body
+
+
+def curve_grid(vdd):
+    return np.linspace(0.35, vdd - 0.35, CURVE_POINTS)
+
+
+def point_runs(vdd, band, level, name):
+    return alter_bits("b", 4, band, vdd) + [
+        f"alter vtune_src dc = {level:.4f}", f"alter @vtune_src[pwl] = [ 0 {level:.4f} 1 {level:.4f} ]",
+        f"tran 4p {POINT_STOP:.3g} 0 8p", f"wrdata {name} v(clk_out)", "destroy all"]
+
+
+def curves_decks(folder, vdd):
+    """Every band at vmid with the wells capacitance and band 0's curve; bands 8 and 15's curves.
+
+    Each point is its own run from the operating point. Stepping vtune inside one run moves the
+    varactor gates through their coupling, and they take about a microsecond to return to vgate,
+    so a staircase reads a faster, different curve.
+    """
+    vmid = vdd / 2
+    stiff = ["vtune_src vts 0 dc {0} ac 1 pwl(0 {0} 1 {0})".format(f"{vmid:.4f}"), "rtune vts vtune 100"]
+    control = ["save i(vtune_src)"]
+    # wells at the window ends and vmid, the tank at its operating point
+    for tag, level in (("low", 0.35), ("mid", vmid), ("high", vdd - 0.35)):
+        control += [f"alter vtune_src dc = {level:.4f}", f"alter @vtune_src[pwl] = [ 0 {level:.4f} 1 {level:.4f} ]",
+                    "ac lin 3 0.5meg 1.5meg",
+                    "let wells = -imag(i(vtune_src))/(2*pi*frequency)",
+                    "let wells_real = real(wells)", f"wrdata wells_{tag}.dat wells_real", "destroy all"]
+    control.append("save v(clk_out)")
+    for band in range(BANDS):
+        control += point_runs(vdd, band, vmid, f"vmid_{band:02d}.dat")
+    grid = curve_grid(vdd)
+    others = [(index, level) for index, level in enumerate(grid) if abs(level - vmid) > 1e-6]
+    for index, level in others:
+        control += point_runs(vdd, CURVE_BANDS[0], level, f"curve_{CURVE_BANDS[0]:02d}_{index:02d}.dat")
+    deck_a = write_deck(folder, "model_bands.sp", "model bench: bands at vmid, band 0 curve, wells",
+                        vco_body(vdd, stiff), control)
+    control = ["save v(clk_out)"]
+    for band in CURVE_BANDS[1:]:
+        for index, level in others:
+            control += point_runs(vdd, band, level, f"curve_{band:02d}_{index:02d}.dat")
+    deck_b = write_deck(folder, "model_curves.sp", "model bench: tuning curves in bands 8 and 15",
+                        vco_body(vdd, stiff), control)
+    return deck_a, deck_b, grid
+
+
+def point_frequency(path):
+    time_, (clock,) = load_wrdata(path, 1)
+    level = 0.5 * (clock.max() + clock.min())
+    return stair_frequencies(time_, clock, level, [(POINT_STOP - 5e-9, POINT_STOP)])[0]
+
+
+def supply_deck(folder, vdd):
+    """Band 8 at vmid with a 10 mV pp, 10 MHz sine on vdd; vtune on the loop filter as in the loop."""
+    vmid = vdd / 2
+    held = [f"vhold vhs 0 {vmid:.4f}", "rhold vhs vcp 1g", "xlf vcp vtune 0 loop_filter"]
+    supply = f"sin({vdd} {RIPPLE_PP / 2} {RIPPLE_FREQ:.4g} 20n)"
+    body = vco_body(vdd, held, supply=supply)
+    body.append(f".ic v(vcp)={vmid:.4f} v(vtune)={vmid:.4f} v(xlf.zero)={vmid:.4f}")
+    saved = "v(clk_out) v(div_in) v(div_clk) v(xvco.outp) v(xvco.outn)"
+    control = [f"save {saved}", "tran 4p 220n 0 8p",
+               "let tank = v(xvco.outp) - v(xvco.outn)",
+               "wrdata supply.dat v(clk_out) tank v(div_in) v(div_clk)"]
+    return write_deck(folder, "model_supply.sp", "model bench: pushing and buffer delay from a supply sine",
+                      body, control)
+
+
+def pump_deck(folder, vdd):
+    """PFD, pump and bias with the pump output held at vmid; lags swept cycle by cycle."""
+    period = 1 / F_REF
+    ref_pwl, div_pwl = ["0", "0"], ["0", "0"]
+    for cycle, lag in enumerate(PUMP_LAGS):
+        rise = REF_START + cycle * period
+        ref_pwl += [f"{rise:.5e}", "0", f"{rise + 50e-12:.5e}", f"{vdd}",
+                    f"{rise + period / 2:.5e}", f"{vdd}", f"{rise + period / 2 + 50e-12:.5e}", "0"]
+        edge = rise + lag * 1e-9
+        div_pwl += [f"{edge:.5e}", "0", f"{edge + 50e-12:.5e}", f"{vdd}",
+                    f"{edge + 3e-9:.5e}", f"{vdd}", f"{edge + 3e-9 + 50e-12:.5e}", "0"]
+    stop = REF_START + (len(PUMP_LAGS) + 3) * period
+    vmid = vdd / 2
+    body = [f"vsupply vdd 0 {vdd}", f"ven ens 0 {vdd}", "ren ens en 1k",
+            ".subckt model_inv a y vdd vss",
+            "xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            ".ends model_inv",
+            f"vrefs refs 0 pwl({' '.join(ref_pwl)})", "rref refs refr 1k",
+            "xr1 refr refn vdd 0 model_inv", "xr2 refn ref vdd 0 model_inv",
+            f"vdivs divs 0 pwl({' '.join(div_pwl)})", "rdiv divs divr 1k",
+            "xd1 divr divn vdd 0 model_inv", "xd2 divn div vdd 0 model_inv",
+            *bit_sources("icp", 6, 0, vdd),
+            "vholds holds 0 0", "rhold holds hold 1k",
+            instance("xbias", "bias", BIAS_NETS),
+            "* VCO tail diode on ivco, rail reference and vgate lightly loaded",
+            "xtaild ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.3 ps=20.6",
+            "cvgate vgate 0 1p", "cvref vref 0 1p", "cvrref vrref 0 1p",
+            "xpfd ref div up upb dn dnb offs late wide vdd 0 pfd",
+            "xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold iunit vmid cpo vt_low vt_high vdd 0 charge_pump",
+            "vsense cpo cpf 0", f"vforce cpf 0 {vmid:.4f}",
+            "clate late 0 5f", "cwide wide 0 5f", "cvtl vt_low 0 5f", "cvth vt_high 0 5f"]
+    control = ["op", "print v(vmid)", "wrdata pump_vmid.dat v(vmid)", "destroy all",
+               f"dc vforce 0.2 {vdd - 0.2:.3f} 0.005", "wrdata pump_window.dat v(vt_low) v(vt_high)",
+               "destroy all", f"alter vholds dc = {vdd}"]
+    for tag, shift in (("minus", -0.05), ("plus", 0.05)):
+        control += [f"alter vforce dc = {vmid + shift:.4f}", "op", f"wrdata hold_{tag}.dat i(vsense)",
+                    "destroy all"]
+    control += ["alter vholds dc = 0", f"alter vforce dc = {vmid:.4f}", "save i(vsense) v(late) v(wide)"]
+    for code in PUMP_CODES:
+        control += alter_bits("icp", 6, code, vdd)
+        control += [f"tran 10p {stop:.4e} 0 20p", f"wrdata pump_{code:02d}.dat i(vsense) v(late) v(wide)",
+                    "destroy all"]
+    # reference held off for the last three cycles: the leak
+    return write_deck(folder, "model_pump.sp", "model bench: PFD and pump charge over lag, comparators, hold",
+                      body, control), stop
+
+
+def filter_deck(folder):
+    body = ["iin 0 in dc 0 ac 1", "rdc in 0 1t", "xlf in vtune 0 loop_filter"]
+    control = ["ac dec 5 1e4 1e8", "wrdata filter.dat v(in) v(xlf.zero) v(vtune)"]
+    return write_deck(folder, "model_filter.sp", "model bench: loop filter values from its AC response",
+                      body, control)
+
+
+def load_ac(path, columns):
+    """Complex columns of an ngspice wrdata file of an AC run: frequency and the values."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no simulator output")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 3 * columns:
+        raise MeasureError(f"{path}: expected {3 * columns} columns, got {data.shape[1]}")
+    freq = data[:, 0]
+    return freq, [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(columns)]
+
+
+# measurement
+
+def measure_blocks(run_folder):
+    """Block figures at the corner into the model's parameters; writes model_params.txt there."""
+    vdd = environment()
+    folder = Path(run_folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+
+    deck_bands, deck_curves, grid = curves_decks(folder, vdd)
+    deck_supply = supply_deck(folder, vdd)
+    deck_pump, pump_stop = pump_deck(folder, vdd)
+    deck_filter = filter_deck(folder)
+    # two ngspice at a time, the longest first
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(ngspice, deck) for deck in (deck_curves, deck_bands, deck_supply,
+                                                        deck_pump, deck_filter)]
+        for job in jobs:
+            job.result()
+    return analyse_blocks(folder, vdd, grid)
+
+
+def analyse_blocks(folder, vdd, grid):
+    """Parameters from the block runs' files in `folder`."""
+    params = {"vdd": vdd, "f_ref": F_REF}
+    figures = {}
+    vmid = vdd / 2
+
+    # tuning curves
+    vmid_freqs = [point_frequency(folder / f"vmid_{band:02d}.dat") for band in range(BANDS)]
+    measured = {}
+    for band in CURVE_BANDS:
+        measured[band] = np.array([vmid_freqs[band] if abs(level - vmid) < 1e-6 else
+                                   point_frequency(folder / f"curve_{band:02d}_{index:02d}.dat")
+                                   for index, level in enumerate(grid)])
+    curves = band_curves(vmid_freqs, grid, measured, vmid)
+    params["vco_points"] = len(grid)
+    for index, level in enumerate(grid):
+        params[f"vco_vt_{index}"] = float(level)
+    for band in range(BANDS):
+        for index in range(len(grid)):
+            params[f"vco_f_{band}_{index}"] = float(curves[band, index])
+    slopes = [np.diff(measured[band]) / np.diff(grid) for band in CURVE_BANDS]
+    figures["kvco_min_mhz_per_v"] = min(float(s.min()) for s in slopes) / 1e6
+    figures["kvco_max_mhz_per_v"] = max(float(s.max()) for s in slopes) / 1e6
+
+    # wells
+    wells = {}
+    for tag in ("low", "mid", "high"):
+        freq, (value,) = load_ac_real(folder / f"wells_{tag}.dat")
+        wells[tag] = float(np.median(value))
+    if not all(0 < value < 10e-12 for value in wells.values()):
+        raise MeasureError(f"wells capacitance out of reason: {wells}")
+    params["wells_f"] = wells["mid"]
+    figures["wells_min_pf"] = min(wells.values()) * 1e12
+    figures["wells_max_pf"] = max(wells.values()) * 1e12
+
+    # filter
+    freq, (v_in, v_zero, v_tune) = load_ac(folder / "filter.dat", 3)
+    params.update(filter_values(freq, v_in, v_zero, v_tune))
+
+    # supply sine: tank pushing, buffer and divider delay
+    time_, (clock, tank, div_in, div_clk) = load_wrdata(folder / "supply.dat", 4)
+    start = 30e-9
+    tank_edges = crossings(time_, tank, 0.0)
+    tank_edges = tank_edges[tank_edges > start]
+    error, f_vco = edge_error(tank_edges)
+    peak = RIPPLE_PP / 2
+    tie = tone_amplitude(tank_edges, error, RIPPLE_FREQ)
+    params["pushing_hz_per_v"] = tie * f_vco * 2 * math.pi * RIPPLE_FREQ / peak
+    clk_level = 0.5 * (clock[time_ > start].max() + clock[time_ > start].min())
+    clk_edges = crossings(time_, clock, clk_level)
+    clk_edges = clk_edges[clk_edges > start + 1e-9]
+    at, delay = delays_after(clk_edges, tank_edges)
+    params["buffer_s_per_v"] = tone_amplitude(at, delay, RIPPLE_FREQ) / peak
+    in_level = 0.5 * (div_in[time_ > start].max() + div_in[time_ > start].min())
+    in_edges = crossings(time_, div_in, in_level)
+    out_edges = crossings(time_, div_clk, vdd / 2)
+    out_edges = out_edges[out_edges > start]
+    _, div_delay = delays_after(out_edges, in_edges)
+    params["div_delay_s"] = float(np.median(div_delay))
+    figures["f_supply_run_ghz"] = f_vco / 1e9
+
+    # pump
+    _, (level_vmid,) = load_wrdata_op(folder / "pump_vmid.dat")
+    params["vmid_v"] = level_vmid
+    sweep, (low_flag, high_flag) = load_dc(folder / "pump_window.dat", 2)
+    params["vt_low_v"] = float(flag_edge(sweep, low_flag, vdd, falling=True))
+    params["vt_high_v"] = float(flag_edge(sweep, high_flag, vdd, falling=False))
+    _, (minus,) = load_wrdata_op(folder / "hold_minus.dat")
+    _, (plus,) = load_wrdata_op(folder / "hold_plus.dat")
+    # i(vsense) flows from the pump into the held node, so hold draws it back from vmid
+    params["hold_r_ohm"] = 0.1 / abs(minus - plus)
+    period = 1 / F_REF
+    ref_edges = REF_START + period * np.arange(len(PUMP_LAGS))
+    ups, figures_pump = {}, {}
+    for code in PUMP_CODES:
+        time_, (current, late, wide) = load_wrdata(folder / f"pump_{code:02d}.dat", 3)
+        charges = cycle_charges(time_, current, ref_edges - 2e-9, period)
+        lags = np.array(PUMP_LAGS) * 1e-9
+        pump = pump_figures(lags[PUMP_WARM:], charges[PUMP_WARM:])
+        ups[code] = pump
+        if code == PUMP_CODES[-1]:
+            sample = ref_edges + 8e-9
+            wide_flags = np.interp(sample, time_, wide) > vdd / 2
+            late_flags = np.interp(sample, time_, late) > vdd / 2
+            measured = np.arange(len(lags)) >= PUMP_WARM
+            params["wide_threshold_s"] = threshold(lags[measured & (lags > 0)], wide_flags[measured & (lags > 0)])
+            early = measured & (lags < 3e-9)
+            figures["late_threshold_ns"] = threshold(lags[early], late_flags[early]) * 1e9
+            quiet = time_ > ref_edges[-1] + period + 5e-9
+            # the model's leak is drawn out of the filter
+            params["pump_leak_a"] = -float(np.trapezoid(current[quiet], time_[quiet])
+                                           / (time_[quiet][-1] - time_[quiet][0]))
+    codes = np.array(PUMP_CODES, dtype=float)
+    up = np.array([ups[code]["up_a"] for code in PUMP_CODES])
+    params["icp_unit_a"] = float((codes * up).sum() / (codes * codes).sum())
+    figures["icp_linearity_pct"] = float(100 * np.max(np.abs(up / (codes * params["icp_unit_a"]) - 1)))
+    top = ups[PUMP_CODES[-1]]
+    params["pump_mismatch"] = top["mismatch"]
+    # The model's pump balances at (1 + mismatch) offs + mismatch reset, its PFD reset
+    # overlapping both sources, so offs_s is set for the measured balance.
+    params["zero_charge_lag_s"] = top["balance_s"]
+    params["offs_s"] = (top["balance_s"] - top["mismatch"] * PFD_RESET) / (1 + top["mismatch"])
+    figures["offset_width_ns"] = top["offset_s"] * 1e9
+    figures["pump_mismatch_pct"] = 100 * max(abs(ups[code]["mismatch"]) for code in PUMP_CODES)
+
+    # the VCO start is not simulated here: the sequencer waits its fixed 1.5 us, which the
+    # tail filter's 0.5 us time constant (50 k, 10 pF) settles well inside
+    params["vco_start_s"] = 1.0e-6
+
+    params["trim_target_cycles"] = trim_target_for(params)
+    write_params(folder / "model_params.txt", params,
+                 [f"Lonsac loop model parameters, {os.environ.get('SIGNOFF_CORNER', 'corner')} "
+                  f"({os.environ.get('SIGNOFF_PROCESS', '')}, {vdd} V, {os.environ.get('SIGNOFF_TEMP', '')} C)",
+                  "written by benches/model.py from its block simulations",
+                  "tuning curves: all 16 bands at vmid, bands 0, 8 and 15 on the grid; the other bands",
+                  "take their vmid frequency plus the curve shape interpolated in band index"])
+    (folder / "model_blocks.txt").write_text(
+        "".join(f"{name} {value:.6g}\n" for name, value in figures.items()))
+    return params
+
+
+def load_ac_real(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no simulator output")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] < 2 or data.shape[0] < 1:
+        raise MeasureError(f"{path}: unreadable")
+    return data[:, 0], [data[:, -1]]
+
+
+def load_wrdata_op(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no simulator output")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 1 or data.shape[1] < 2 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: unreadable")
+    return None, [float(data[0, 1])]
+
+
+def load_dc(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no simulator output")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns or data.shape[0] < 3:
+        raise MeasureError(f"{path}: expected {2 * columns} columns")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def flag_edge(sweep, flag, vdd, falling):
+    """Sweep level where a comparator flag crosses vdd/2, once."""
+    found = crossings(sweep, flag, vdd / 2, rising=not falling)
+    if len(found) != 1:
+        raise MeasureError(f"comparator flag crosses {len(found)} times over the sweep")
+    return found[0]
+
+
+# linear loop
+
+def loop_filter(params, wells=None):
+    return Filter(params["c1_f"], params["r2_ohm"], params["c2_f"], params["r3_ohm"], params["c3_f"],
+                  params["wells_f"] if wells is None else wells)
+
+
+def trim_target_for(params, word=LOOP_WORD):
+    """Cycles from the last trim step to the held change of late, for 1.85 MHz at band 8, vmid.
+
+    The pump current for 1.85 MHz comes from the linear loop at band 8's Kvco at vmid; the
+    cycle-by-cycle loop then runs the trim's +4/-4 step with the measured pump balance and offset.
+    """
+    grid, curves = curves_from_params(params)
+    kvco = kvco_at(grid, curves[8], params["vmid_v"])
+    filt = loop_filter(params)
+    icp = icp_for_bandwidth(filt, kvco, word, TRIM_BANDWIDTH)
+    pump = Pump(icp, icp * (1 + params["pump_mismatch"]), params["offs_s"])
+    return float(trim_target(filt, pump, kvco, F_REF, round(word), params["offs_s"]))
+
+
+def loop_figures(params, band, code, vtune, word):
+    """Closed-loop response at a trimmed code and lock point."""
+    grid, curves = curves_from_params(params)
+    kvco = kvco_at(grid, curves[band], vtune)
+    if kvco <= 0:
+        raise MeasureError(f"band {band}: Kvco {kvco:.3g} Hz/V at {vtune:.3f} V is not positive")
+    icp = code * params["icp_unit_a"]
+    response = closed_loop(loop_filter(params), icp, kvco, word)
+    share = highpass(loop_filter(params), icp, kvco, word, RIPPLE_FREQ)
+    jitter = supply_jitter_pp(params["pushing_hz_per_v"], params["buffer_s_per_v"], RIPPLE_PP,
+                              RIPPLE_FREQ, word * params["f_ref"], share)
+    return {"kvco": kvco, "icp": icp, "bandwidth": response.bandwidth, "peaking_db": response.peaking_db,
+            "phase_margin": response.phase_margin_deg, "supply_jitter": jitter}
+
+
+# model under Verilator
+
+def build_model(folder):
+    """Verilate the loop model with the C bring-up and the harness into folder/obj."""
+    sources = sorted({str(path) for pattern in MODEL_SOURCES for path in ROOT.glob(pattern)})
+    if not any(path.endswith("lonsac_model.sv") for path in sources):
+        raise BenchError("there is no model/lonsac_model.sv to build")
+    obj = Path(folder) / "obj"
+    command = ["verilator", "--cc", "--exe", "--build", "--timing", "-j", "2", "-Wno-fatal",
+               "--top-module", "lonsac_model", "-Mdir", str(obj), "-CFLAGS", f"-O1 -I{ROOT / 'sw'}",
+               *sources, str(ROOT / "sw/harness.cpp"), str(ROOT / "sw/lonsac_bringup.c")]
+    log = Path(folder) / "verilator.log"
+    with open(log, "w") as out:
+        code = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT).returncode
+    binary = obj / "Vlonsac_model"
+    if code != 0 or not binary.is_file():
+        raise BenchError(f"the model did not build; see {log}")
+    return binary
+
+
+def parse_result(text):
+    result = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) == 2:
+            try:
+                result[parts[0]] = float(parts[1]) if not parts[1].startswith("0x") else int(parts[1], 16)
+            except ValueError:
+                continue
+    needed = ("result", "band", "icp", "lock_time_us", "vtune_v")
+    missing = [name for name in needed if name not in result]
+    if missing:
+        raise BenchError(f"the harness printed no {', '.join(missing)}")
+    return result
+
+
+def bring_up(binary, params_path, word, folder, lag_cycles=0):
+    """One bring-up at a word; returns the harness's figures."""
+    params = read_params(params_path)
+    tag = f"{word:.4f}".replace(".", "p")
+    command = [str(binary), f"+params={params_path}", f"+word={word}",
+               f"+trim_target={int(round(params['trim_target_cycles']))}"]
+    if lag_cycles:
+        command += [f"+lag_file={Path(folder) / f'lags_{tag}.txt'}", f"+lag_cycles={lag_cycles}"]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    (Path(folder) / f"bringup_{tag}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"the model run at {word} failed (exit {done.returncode})")
+    return parse_result(done.stdout)
+
+
+def calibrate(params, word, folder=None):
+    """Band, pump code and vtune that the model's calibration picks at `word`, and the bandwidth there.
+
+    `params` is a parameters dict or the path of a parameters file. The model is built in `folder`
+    (a scratch folder when none is given).
+    """
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR", ".")) / "model_calibrate"
+    folder.mkdir(parents=True, exist_ok=True)
+    params_path = params_file(params, folder)
+    binary = build_model(folder)
+    result = bring_up(binary, params_path, word, folder)
+    if result["result"] != 0:
+        raise BenchError(f"calibration at {word} ended with code {int(result['result'])}")
+    band, code, vtune = int(result["band"]), int(result["icp"]), float(result["vtune_v"])
+    figures = loop_figures(read_params(params_path), band, code, vtune, word)
+    return band, code, vtune, figures["bandwidth"]
+
+
+def params_file(params, folder):
+    if isinstance(params, (str, Path)):
+        return Path(params).resolve()
+    path = Path(folder) / "model_params.txt"
+    write_params(path, params)
+    return path.resolve()
+
+
+def step_run(params, band, code, vtune0, lag0, word=LOOP_WORD, cycles=400, folder=None):
+    """The model's step mode: lag (s) and vtune (V) per reference cycle, as an array of rows.
+
+    The logic stays in a fixed state with the given band and code, the filter starts at vtune0 and
+    the first div edge lag0 after the reference, and the MASH runs from its preset.
+    """
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR", ".")) / "model_step"
+    folder.mkdir(parents=True, exist_ok=True)
+    params_path = params_file(params, folder)
+    binary = build_model(folder)
+    command = [str(binary), f"+params={params_path}", "+mode=step", f"+band={band}", f"+icp={code}",
+               f"+vtune0={vtune0}", f"+lag0_s={lag0}", f"+nf={word}", f"+cycles={cycles}"]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    (folder / "step.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"the model's step run failed (exit {done.returncode})")
+    rows = []
+    for line in done.stdout.splitlines():
+        parts = line.split()
+        if len(parts) == 3:
+            try:
+                rows.append([float(part) for part in parts])
+            except ValueError:
+                continue
+    if len(rows) < cycles // 2:
+        raise BenchError(f"the step run printed {len(rows)} cycles of {cycles}")
+    return np.array(rows)
+
+
+# fractional spur
+
+def spur_dbc(lags, moduli, word, f_out, f_ref=F_REF, low=10e3):
+    """Largest spur of the VCO phase from the settled lag sequence, in dBc.
+
+    The div edge's lag less the modulator's own quantisation (the running sum of modulus less
+    N.F, in VCO periods) is the VCO's time error; a flat-top window keeps line amplitudes true.
+    """
+    lags = np.asarray(lags, dtype=float)
+    moduli = np.asarray(moduli, dtype=float)
+    if len(lags) < 256 or len(lags) != len(moduli):
+        raise MeasureError("need 256 or more settled cycles of lag and modulus")
+    quantisation = np.concatenate([[0.0], np.cumsum(moduli - word)[:-1]]) / f_out
+    error = lags - quantisation
+    error = error - np.polyval(np.polyfit(np.arange(len(error)), error, 1), np.arange(len(error)))
+    count = len(error)
+    k = np.arange(count)
+    window = (0.21557895 - 0.41663158 * np.cos(2 * np.pi * k / count) + 0.277263158 * np.cos(4 * np.pi * k / count)
+              - 0.083578947 * np.cos(6 * np.pi * k / count) + 0.006947368 * np.cos(8 * np.pi * k / count))
+    spectrum = np.abs(np.fft.rfft(error * window)) * 2 / window.sum()
+    freq = np.fft.rfftfreq(count, 1 / f_ref)
+    band = freq >= max(low, 5 * f_ref / count)
+    amplitude = spectrum[band].max()
+    # phase modulation of beta radians puts beta/2 in each sideband
+    beta = 2 * math.pi * f_out * amplitude
+    return 20 * math.log10(max(beta / 2, 1e-12)), float(freq[band][np.argmax(spectrum[band])])
+
+
+def main():
+    started = time.time()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    params = measure_blocks(folder)
+    params_path = (folder / "model_params.txt").resolve()
+    binary = build_model(folder)
+
+    runs = {}
+    for word in WORDS:
+        runs[word] = bring_up(binary, params_path, word, folder,
+                              lag_cycles=4096 if word == SPUR_WORD else 0)
+
+    errors = sum(1 for result in runs.values() if result["result"] != 0)
+    locked = {word: result for word, result in runs.items() if result["result"] == 0
+              and result["lock_time_us"] >= 0}
+    lock_times = {f"{word}": result["lock_time_us"] if word in locked else float("inf")
+                  for word, result in runs.items()}
+    lines = []
+    bandwidths, jitters, peaks, codes = {}, {}, {}, {}
+    for word, result in locked.items():
+        loop = loop_figures(params, int(result["band"]), int(result["icp"]), result["vtune_v"], word)
+        bandwidths[f"{word}"] = loop["bandwidth"]
+        peaks[f"{word}"] = loop["peaking_db"]
+        jitters[f"{word}"] = loop["supply_jitter"]
+        codes[f"{word}"] = result["icp"]
+        print(f"word {word}: band {int(result['band'])} code {int(result['icp'])} vtune {result['vtune_v']:.3f} V "
+              f"Kvco {loop['kvco'] / 1e6:.1f} MHz/V bandwidth {loop['bandwidth'] / 1e6:.3f} MHz "
+              f"peaking {loop['peaking_db']:.2f} dB lock {result['lock_time_us']:.2f} us", file=sys.stderr)
+    worst_lock = worst(lock_times, max)[1] if lock_times else float("inf")
+    lines.append(figure_line("lock_time_us", min(worst_lock, 1e3)))
+    lines.append(figure_line("bringup_errors", errors))
+    if bandwidths:
+        lines.append(figure_line("bandwidth_min_mhz", worst(bandwidths, min)[1] / 1e6))
+        lines.append(figure_line("bandwidth_max_mhz", worst(bandwidths, max)[1] / 1e6))
+        lines.append(figure_line("peaking_db", worst(peaks, max)[1]))
+        lines.append(figure_line("supply_jitter_ps", worst(jitters, max)[1] * 1e12))
+        lines.append(figure_line("trim_code_min", worst(codes, min)[1]))
+        lines.append(figure_line("trim_code_max", worst(codes, max)[1]))
+    spur_tag = f"{SPUR_WORD:.4f}".replace(".", "p")
+    lag_path = folder / f"lags_{spur_tag}.txt"
+    if SPUR_WORD in locked and lag_path.is_file():
+        table = np.loadtxt(lag_path, ndmin=2)
+        spur, _ = spur_dbc(table[:, 1], table[:, 2] + 16, SPUR_WORD, SPUR_WORD * F_REF)
+        lines.append(figure_line("frac_spur_dbc", spur))
+    lines.append(figure_line("icp_unit_ua", params["icp_unit_a"] * 1e6))
+    lines.append(figure_line("zero_charge_lag_ns", params["zero_charge_lag_s"] * 1e9))
+    lines.append(figure_line("trim_target_cycles", params["trim_target_cycles"]))
+    lines.append(figure_line("pushing_mhz_per_v", params["pushing_hz_per_v"] / 1e6))
+    lines.append(figure_line("buffer_ps_per_v", params["buffer_s_per_v"] * 1e12))
+    lines.append(figure_line("wells_pf", params["wells_f"] * 1e12))
+    for line in (folder / "model_blocks.txt").read_text().splitlines():
+        name, value = line.split()
+        lines.append(figure_line(name, float(value)))
+    lines.append(figure_line("run_minutes", (time.time() - started) / 60))
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, SimulationError, subprocess.SubprocessError, OSError) as err:
+        print(f"model bench failed: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,238 @@
+"""Block figures for the loop model: tuning curves, pushing, pump charge, filter values, params file."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from lonsac.measure import MeasureError, crossings
+
+BANDS = 16
+
+
+# tuning curves
+
+def stair_frequencies(time, clock, level, windows):
+    """Mean frequency of `clock` over each (begin, end) window, from its rising crossings."""
+    edges = crossings(time, clock, level)
+    result = []
+    for begin, end in windows:
+        inside = edges[(edges >= begin) & (edges <= end)]
+        if len(inside) < 5:
+            raise MeasureError(f"window at {begin:.3g} s: only {len(inside)} edges")
+        result.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return np.array(result)
+
+
+def band_curves(vmid_freqs, grid, measured, vmid):
+    """All 16 bands on one vtune grid from vmid frequencies and a few measured curves.
+
+    `measured` maps a band to its frequencies on `grid`. Each band's curve is its own vmid
+    frequency plus the measured curves' offsets from their vmid frequencies, interpolated
+    linearly in band index between the measured bands.
+    """
+    vmid_freqs = np.asarray(vmid_freqs, dtype=float)
+    grid = np.asarray(grid, dtype=float)
+    if vmid_freqs.shape != (BANDS,) or not np.all(np.isfinite(vmid_freqs)):
+        raise MeasureError("need 16 finite vmid frequencies")
+    if len(grid) < 3 or np.any(np.diff(grid) <= 0) or not grid[0] <= vmid <= grid[-1]:
+        raise MeasureError("the vtune grid must rise and span vmid")
+    if len(measured) < 2:
+        raise MeasureError("need at least two measured bands")
+    bands = sorted(measured)
+    offsets = []
+    for band in bands:
+        curve = np.asarray(measured[band], dtype=float)
+        if curve.shape != grid.shape or not np.all(np.isfinite(curve)):
+            raise MeasureError(f"band {band}: curve does not match the grid")
+        offsets.append(curve - np.interp(vmid, grid, curve))
+    offsets = np.array(offsets)
+    curves = np.empty((BANDS, len(grid)))
+    for band in range(BANDS):
+        offset = np.array([np.interp(band, bands, offsets[:, k]) for k in range(len(grid))])
+        curves[band] = vmid_freqs[band] + offset
+    return curves
+
+
+def kvco_at(grid, curve, vtune):
+    """Slope of a tuning curve at vtune (Hz/V), from the two grid points either side."""
+    grid = np.asarray(grid, dtype=float)
+    index = int(np.clip(np.searchsorted(grid, vtune) - 1, 0, len(grid) - 2))
+    return float((curve[index + 1] - curve[index]) / (grid[index + 1] - grid[index]))
+
+
+def vtune_for(grid, curve, freq):
+    """vtune at which a rising curve reaches `freq`; outside the grid is an error."""
+    curve = np.asarray(curve, dtype=float)
+    if np.any(np.diff(curve) <= 0):
+        raise MeasureError("tuning curve does not rise over the grid")
+    if not curve[0] <= freq <= curve[-1]:
+        raise MeasureError(f"{freq:.6g} Hz lies outside the curve, {curve[0]:.6g} to {curve[-1]:.6g} Hz")
+    return float(np.interp(freq, curve, grid))
+
+
+# sinusoid at a known frequency
+
+def tone_amplitude(time, value, freq, drift_order=2):
+    """Amplitude of the component of `value` at `freq`, fitted with a polynomial drift."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) < 2 * drift_order + 6:
+        raise MeasureError("too few samples for a tone fit")
+    if (time[-1] - time[0]) * freq < 1:
+        raise MeasureError("the record is shorter than one period of the tone")
+    centred = (time - time.mean()) / (time[-1] - time[0])
+    columns = [np.cos(2 * np.pi * freq * time), np.sin(2 * np.pi * freq * time)]
+    columns += [centred ** order for order in range(drift_order + 1)]
+    fit, *_ = np.linalg.lstsq(np.array(columns).T, value, rcond=None)
+    return float(math.hypot(fit[0], fit[1]))
+
+
+def edge_error(edges):
+    """Time error of a run of edges against a straight-line fit of edge time on edge number."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 8:
+        raise MeasureError("too few edges for a time error")
+    index = np.arange(len(edges))
+    slope, intercept = np.polyfit(index, edges, 1)
+    return edges - (slope * index + intercept), 1 / slope
+
+
+def delays_after(later, earlier):
+    """For each edge of `later`, the time since the latest edge of `earlier` before it."""
+    later = np.asarray(later, dtype=float)
+    earlier = np.asarray(earlier, dtype=float)
+    position = np.searchsorted(earlier, later) - 1
+    keep = position >= 0
+    if keep.sum() < 4:
+        raise MeasureError("too few edge pairs for a delay")
+    return later[keep], later[keep] - earlier[position[keep]]
+
+
+# pump charge
+
+def cycle_charges(time, current, starts, length):
+    """Charge of `current` over [start, start + length) for each start."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    starts = np.asarray(starts, dtype=float)
+    if starts.min() < time[0] or (starts + length).max() > time[-1]:
+        raise MeasureError("a charge window lies outside the run")
+    return np.interp(starts + length, time, cumulative) - np.interp(starts, time, cumulative)
+
+
+def pump_figures(lags, charges, up_range=(0.4e-9, 3.1e-9), down_range=(-2e-9, -0.2e-9)):
+    """Up and down currents, zero-charge lag and offset width from charge against lag.
+
+    A div edge `lag` after the reference gives charge Iup lag - Idn offs for lag above zero, and
+    -Idn (offs - lag) below it, so the two slopes give the currents and the root the balance.
+    """
+    lags = np.asarray(lags, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if lags.shape != charges.shape or not np.all(np.isfinite(charges)):
+        raise MeasureError("lags and charges do not match")
+    up = (lags >= up_range[0]) & (lags <= up_range[1])
+    down = (lags >= down_range[0]) & (lags <= down_range[1])
+    if up.sum() < 3 or down.sum() < 2:
+        raise MeasureError("too few lags on one side of the pump's balance")
+    up_slope, up_offset = np.polyfit(lags[up], charges[up], 1)
+    down_slope, down_offset = np.polyfit(lags[down], charges[down], 1)
+    if up_slope <= 0 or down_slope <= 0:
+        raise MeasureError(f"pump slopes {up_slope:.3g} and {down_slope:.3g} A are not positive")
+    balance = -up_offset / up_slope
+    return {"up_a": float(up_slope), "down_a": float(down_slope),
+            "balance_s": float(balance), "offset_s": float(-down_offset / down_slope),
+            "mismatch": float(down_slope / up_slope - 1)}
+
+
+def threshold(lags, flags):
+    """Midpoint between the last lag with the flag low and the first with it high (sorted by lag)."""
+    order = np.argsort(lags)
+    lags = np.asarray(lags, dtype=float)[order]
+    flags = np.asarray(flags, dtype=bool)[order]
+    high = np.nonzero(flags)[0]
+    if len(high) == 0 or high[0] == 0 or not np.all(flags[high[0]:]):
+        raise MeasureError("the flag does not change once from low to high over the lags")
+    return float(0.5 * (lags[high[0] - 1] + lags[high[0]]))
+
+
+# filter from an AC run
+
+def filter_values(freq, v_in, v_zero, v_tune):
+    """C1, R2, C2, R3 and C3 from node voltages for 1 A of AC current into the filter input.
+
+    V(zero)/V(in) = 1/(1 + s R2 C2) and V(tune)/V(in) = 1/(1 + s R3 C3) give the time constants,
+    and the current balance 1 = s (C1 V(in) + C2 V(zero) + C3 V(tune)) the capacitors.
+    """
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    v_in, v_zero, v_tune = (np.asarray(value, dtype=complex) for value in (v_in, v_zero, v_tune))
+    if not (len(s) >= 3 and len(v_in) == len(s) == len(v_zero) == len(v_tune)):
+        raise MeasureError("filter AC data needs three or more matching points")
+    tau2 = np.median(((v_in / v_zero - 1) / s).real)
+    tau3 = np.median(((v_in / v_tune - 1) / s).real)
+    matrix = np.array([s * v_in, s * v_zero, s * v_tune]).T
+    stacked = np.vstack([matrix.real, matrix.imag])
+    rhs = np.concatenate([np.ones(len(s)), np.zeros(len(s))])
+    (c1, c2, c3), *_ = np.linalg.lstsq(stacked, rhs, rcond=None)
+    values = {"c1_f": c1, "c2_f": c2, "c3_f": c3, "r2_ohm": tau2 / c2, "r3_ohm": tau3 / c3}
+    if not all(math.isfinite(value) and value > 0 for value in values.values()):
+        raise MeasureError(f"filter fit gives non-physical values {values}")
+    return {key: float(value) for key, value in values.items()}
+
+
+# parameters file
+
+def write_params(path, params, comments=()):
+    """One `name value` a line, SI units, with '#' comments first."""
+    lines = [f"# {line}" for line in comments]
+    for name, value in params.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"parameter {name}: {value!r} is not a finite number")
+        lines.append(f"{name} {value:.9g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    """Parameters file back into a dict; a line that is not `name number` is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no parameters file")
+    params = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        parts = text.split()
+        try:
+            if len(parts) != 2:
+                raise ValueError
+            value = float(parts[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not `name number`: {line!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: {parts[0]} is not finite")
+        params[parts[0]] = value
+    return params
+
+
+def curves_from_params(params):
+    """vtune grid and the 16 curves held in a parameters dict."""
+    try:
+        points = int(params["vco_points"])
+        grid = np.array([params[f"vco_vt_{k}"] for k in range(points)])
+        curves = np.array([[params[f"vco_f_{band}_{k}"] for k in range(points)] for band in range(BANDS)])
+    except KeyError as err:
+        raise MeasureError(f"parameters lack {err}") from None
+    return grid, curves
+
+
+def worst(values, pick):
+    """The worst of named values: `pick` is max or min. Returns (name, value)."""
+    if not values:
+        raise MeasureError("nothing to pick a worst from")
+    for name, value in values.items():
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"{name}: no finite value")
+    name = pick(values, key=values.get)
+    return name, values[name]
