@@ -1,4 +1,4 @@
-* current-steering charge pump, 6-bit code of 10 uA units, offset sink, hold and window comparators
+* current-steering charge pump, 6-bit code of 5 uA units, offset sink, hold and window comparators
 
 * logic inverter, L 0.15
 .subckt charge_pump_inv a y vdd vss wn=0.42 wp=0.84
@@ -20,7 +20,10 @@ XMtp3 gp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 .subckt charge_pump up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold iunit vmid vtune vt_low vt_high vdd vss
 
 * unit reference, L 2 for matching and output resistance, W 8 for 0.12 V saturation
-XMdi iunit iunit vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* The 10 uA from the bias block feeds two units, so a code step is 5 uA. The VCO's highest
+* Kvco in the window, 150 to 200 MHz/V, then trims to code 11 to 15 and its lowest, 40 MHz/V,
+* to code 55 for the loop gain of 220 uA at 50 MHz/V.
+XMdi iunit iunit vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * pmos reference at 2 units, W 20 for 0.16 V saturation
 XMnr vbp iunit vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMpr vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 m=2 mult=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
@@ -76,18 +79,19 @@ XMod dump offsn so vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.
 
 * dump buffer, native input pair folded into pmos cascodes so the input spans the whole window
 * cascode gates sit at vss: the pmos threshold near 1 V keeps the folding nodes about 0.5 V under vdd
-XMbt bt iunit vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* auxiliary tails and loads at two units, 10 uA as before
+XMbt bt iunit vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMb1 f1 vtune bt vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMb2 f2 dump bt vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMf1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XMf2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMf1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 m=2 mult=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMf2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 m=2 mult=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XMc1 b1 vss f1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMc2 b2 vss f2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMm2 b2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMm1 b1 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* output stage sources the offset sink's idle current, up to 2 Icp at code 63
+* output stage sources the offset sink's idle current, up to 2 Icp (630 uA) at code 63
 XMb5 dump b1 vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XMb6 dump iunit vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMb6 dump iunit vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XCc b1 dump sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 XCd dump vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=2 mult=2
 
@@ -104,7 +108,7 @@ XRr3 refl vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17
 
 * low comparator, pmos pair for the low input range
 * 10 uA tail from a pmos unit, L 1 pairs and mirrors for a few mV of offset
-XMlt lt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMlt lt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 m=2 mult=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XMl1 l1 vtune lt vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XMl2 l2 refl lt vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XMl3 l1 l1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
@@ -114,7 +118,7 @@ Xli2 l3 l4 vdd vss charge_pump_inv
 Xli3 l4 vt_low vdd vss charge_pump_inv wn=0.84 wp=1.68
 
 * high comparator, nmos pair for the high input range, sized as the low one
-XMht ht iunit vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMht ht iunit vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMh1 h1 vtune ht vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMh2 h2 refh ht vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMh3 h1 h1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6

@@ -1,0 +1,448 @@
+#!/usr/bin/env python3
+"""Pump bench: PFD, charge pump and filter on transistors at the VCO's highest gain in the window."""
+
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from lonsac.measure import MeasureError, crossings, figure_line  # noqa: E402
+from lonsac.spice import SimulationError, load_run, run as ngspice  # noqa: E402
+from lonsac.spur import (flag_threshold, fourier_amplitude, settle_time, spur_dbc,  # noqa: E402
+                         zero_charge_lag)
+
+F_REF = 100e6
+PERIOD = 1 / F_REF
+STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# loop gain the trim holds, Icp times Kvco (220 uA at 50 MHz/V)
+TRIM_PRODUCT = 220e-6 * 50e6
+MODULATOR_EXCURSION = 0.9e-9
+WINDOW_EDGE = 0.35
+VCO_POINTS = 6
+BANDS = (15, 0)
+
+# lag sweeps of the PFD run, in ns: pump balance, then up-wide and dn-wide (leads)
+CHARGE_LAGS = [round(0.6 + 0.3 * k, 3) for k in range(8)]
+WIDE_LAGS = [round(2.7 + 0.2 * k, 3) for k in range(13)]
+SETTLE_LAG = 1.5
+WARM_CYCLES = 3
+
+# lock run: cycles to settle from the preset, then whole cycles for the Fourier component
+LOCK_SETTLE = 6
+LOCK_CYCLES = 10
+HOLD_STOP = 8e-6
+HOLD_START = 20e-9
+# longest step of the clocked runs; the edges set their own
+STEP = "40p"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + ", ".join(missing))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise BenchError(f"{name} names no file")
+    return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+
+
+def ports(text, cell):
+    """Port names of a subcircuit, continuation lines included."""
+    found = re.search(rf"(?im)^\.subckt\s+{cell}\s+((?:.*\n\+.*)*.*)$", text)
+    if not found:
+        raise BenchError(f"no subcircuit {cell}")
+    words = found.group(1).replace("\n+", " ").split()
+    return [word.lower() for word in words if "=" not in word]
+
+
+def instance(name, cell, text, nets):
+    """An instance line that wires each port of `cell` to the net named for it."""
+    wanted = ports(text, cell)
+    unknown = [port for port in wanted if port not in nets]
+    if unknown:
+        raise BenchError(f"{cell} has ports the bench does not know: {', '.join(unknown)}")
+    return f"{name} {' '.join(nets[port] for port in wanted)} {cell}"
+
+
+def bias_line():
+    nets = {"en": "en", "ivco": "ivco", "iunit": "iunit", "vmid": "vmid", "vgate": "vgate",
+            "vref": "vref", "vrref": "vrref", "vdd": "vdd", "vss": "0"}
+    return instance("xbias", "bias", Path(os.environ["SIGNOFF_NETLIST"]).read_text(), nets)
+
+
+def deck(name, title, body, control, extra=(), params=None):
+    lines = [f"* {title}",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}"]
+    lines += [f".include {path}" for path in extra]
+    if params:
+        lines.append(".param " + " ".join(f"{key}={value}" for key, value in params.items()))
+    lines += body + [".control", "set num_threads=1"] + control + [".endc", ".end", ""]
+    path = Path(name)
+    path.write_text("\n".join(lines))
+    return path
+
+
+def static_input(net, level):
+    return [f"v{net} {net}_src 0 {level}", f"r{net} {net}_src {net} 1k"]
+
+
+def bias_loads():
+    """The bias block's other outputs, loaded about as the VCO loads them."""
+    return ["* VCO tail diode and rail loads",
+            "xmivco ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 m=4",
+            "cvgate vgate 0 0.2p", "cvref vref 0 0.2p", "cvrref vrref 0 0.2p"]
+
+
+# VCO sweep
+
+def vco_points(vdd):
+    low, high = WINDOW_EDGE, vdd - WINDOW_EDGE
+    return [low + (high - low) * k / (VCO_POINTS - 1) for k in range(VCO_POINTS)]
+
+
+def vco_sweep(vdd):
+    """Clock frequency at each vtune point of the bands, one short transient a point, each from
+    its own operating point: the varactor gates are AC-coupled, so after a vtune step the
+    frequency takes several ns to settle. An AC run at vmid gives the capacitance vtune sees."""
+    points = vco_points(vdd)
+    stop, start = 11e-9, 5e-9
+    vco_text = (ROOT / "spice/vco.sp").read_text()
+    nets = {"vtune": "vtune", "vgate": "vgate", "ibias": "ivco", "vrref": "vrref",
+            "b0": "b0", "b1": "b1", "b2": "b2", "b3": "b3", "en": "en", "vref": "vref",
+            "clk_out": "clk_out", "div_in": "div_in", "vdd": "vdd", "vss": "0"}
+    body = [f".include {ROOT / 'spice/vco.sp'}", f".include {ROOT / 'spice/divider.sp'}",
+            "vsupply vdd 0 {vdd}", *static_input("en", "{vdd}")]
+    for bit in range(4):
+        body += static_input(f"b{bit}", "{vdd}" if BANDS[0] >> bit & 1 else "0")
+    # divider at 23 as the div_in load
+    for bit, level in enumerate((1, 1, 1, 0)):
+        body += static_input(f"p{bit}", "{vdd}" if level else "0")
+    body += [f"vtune_src vtune_src 0 {vdd / 2:.4f} ac 1", "rtune vtune_src vtune 1k",
+             bias_line(),
+             "xmiunit iunit iunit 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 m=2",
+             instance("xvco", "vco", vco_text, nets),
+             "xdiv div_in p0 p1 p2 p3 div_clk vdd 0 divider",
+             "* ADC clock input and wire", "cload clk_out 0 130f",
+             "* start-up kick, 0.1 pC with slow edges for the varactor model",
+             "ikick 0 xvco.outp pulse(0 0.5m 10p 100p 100p 100p 1)"]
+    control = ["ac lin 3 0.5meg 1.5meg",
+               "let cap = real(-imag(i(vtune_src)) / (2 * pi * frequency))",
+               "wrdata vco_cap.dat cap", "destroy all", "save v(clk_out)", "set filetype=binary"]
+    for band in BANDS:
+        for bit in range(4):
+            control.append(f"alter vb{bit} dc = {vdd if band >> bit & 1 else 0:.4f}")
+        for k, point in enumerate(points):
+            control += [f"alter vtune_src dc = {point:.4f}", f"tran 10p {stop:.3e} 0 10p",
+                        f"write vco_b{band}_{k}.raw v(clk_out)", "destroy all"]
+    ngspice(deck("vco.sp", "pump bench VCO sweep", body, control, params={"vdd": vdd}))
+    freqs = {}
+    for band in BANDS:
+        freqs[band] = []
+        for k, point in enumerate(points):
+            table = load_run(f"vco_b{band}_{k}.raw", stop)
+            edges = crossings(table["time"], table["v(clk_out)"], vdd / 2)
+            edges = edges[edges >= start]
+            if len(edges) < 8:
+                raise MeasureError(f"band {band}: {len(edges)} clock edges at vtune {point:.3f} V")
+            freqs[band].append((len(edges) - 1) / (edges[-1] - edges[0]))
+    cap = np.loadtxt("vco_cap.dat", ndmin=2)
+    if cap.shape[1] < 2 or not np.all(np.isfinite(cap[:, 1])) or np.any(cap[:, 1] <= 0):
+        raise MeasureError("no vtune capacitance from the AC run")
+    return points, freqs, float(cap[:, 1].mean())
+
+
+def highest_gain(vdd):
+    """Highest Kvco between neighbouring points over the bands, the vtune where it lies, the
+    lowest one, and the capacitance vtune sees."""
+    points, freqs, cap = vco_sweep(vdd)
+    best = (-np.inf, None)
+    lowest = np.inf
+    for band in BANDS:
+        slopes = np.diff(freqs[band]) / np.diff(points)
+        print(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in freqs[band]) + " GHz", file=sys.stderr)
+        if np.any(slopes <= 0):
+            raise MeasureError(f"band {band}: Kvco not positive over the window ({slopes / 1e6} MHz/V)")
+        k = int(np.argmax(slopes))
+        if slopes[k] > best[0]:
+            best = (float(slopes[k]), 0.5 * (points[k] + points[k + 1]))
+        lowest = min(lowest, float(slopes.min()))
+    return best[0], best[1], lowest, cap
+
+
+# pump runs
+
+def pump_body(code, vdd, hold="0"):
+    """Bias and pump with the code, through source resistances; the PFD's nets come from the caller."""
+    lines = [bias_line(), *bias_loads(), *static_input("en", "{vdd}")]
+    for bit in range(6):
+        lines += static_input(f"icp{bit}", "{vdd}" if code >> bit & 1 else "0")
+    lines += static_input("hold", hold)
+    return lines
+
+
+def static_pump(vdd, vtune):
+    """Unit current at code 63 and the window comparators' thresholds."""
+    body = ["vsupply vdd 0 {vdd}", *pump_body(63, vdd)]
+    for net, level in (("up", "0"), ("upb", "{vdd}"), ("dn", "0"), ("dnb", "{vdd}"), ("offs", "0")):
+        body += static_input(net, level)
+    body += ["xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold iunit vmid out vt_low vt_high vdd 0 charge_pump",
+             f"vout out 0 {vtune:.4f}", "cflagl vt_low 0 5f", "cflagh vt_high 0 5f"]
+    high = f"{vdd:.4f}"
+    control = ["op", "wrdata static_idle.dat i(vout)",
+               f"alter vup dc = {high}", "alter vupb dc = 0", "op", "wrdata static_up.dat i(vout)",
+               "alter vup dc = 0", f"alter vupb dc = {high}",
+               f"alter vdn dc = {high}", "alter vdnb dc = 0", "op", "wrdata static_dn.dat i(vout)",
+               "alter vdn dc = 0", f"alter vdnb dc = {high}",
+               f"alter voffs dc = {high}", "op", "wrdata static_offs.dat i(vout)",
+               "alter voffs dc = 0",
+               f"dc vout 0.2 {vdd - 0.2:.3f} 0.005",
+               "wrdata static_flags.dat v(vt_low) v(vt_high)"]
+    ngspice(deck("static.sp", "pump bench static currents", body, control, params={"vdd": vdd}))
+    currents = []
+    for name in ("idle", "up", "dn", "offs"):
+        value = np.loadtxt(f"static_{name}.dat", ndmin=2)
+        if value.shape != (1, 2) or not np.isfinite(value[0, 1]):
+            raise MeasureError(f"static run wrote no {name} current")
+        currents.append(float(value[0, 1]))
+    idle, up, dn, offs = currents
+    # i(vout) is the current into the source, so the pump sourcing into it reads positive
+    sweep = np.loadtxt("static_flags.dat", ndmin=2)
+    if sweep.shape[1] != 4:
+        raise MeasureError("static run wrote no flag sweep")
+    out, low, high = sweep[:, 0], sweep[:, 1], sweep[:, 3]
+    low_edge = crossings(out, low, vdd / 2, rising=False)
+    high_edge = crossings(out, high, vdd / 2, rising=True)
+    if len(low_edge) != 1 or len(high_edge) != 1:
+        raise MeasureError(f"window flags change {len(low_edge)} and {len(high_edge)} times over the sweep")
+    return {"up": up - idle, "dn": idle - dn, "offs": idle - offs,
+            "vt_low": float(low_edge[0]), "vt_high": float(high_edge[0])}
+
+
+def clock_sources():
+    """Reference and divider clocks: source, 50 ohm, kit inverter; both on the bench's own supply."""
+    return ["vbench vbench 0 {vdd}",
+            "rrefsrc refsrc refdrv 50", "xrefinv refdrv 0 0 vbench vbench ref sky130_fd_sc_hd__inv_2",
+            "rdivsrc divsrc divdrv 50", "xdivinv divdrv 0 0 vbench vbench div sky130_fd_sc_hd__inv_2"]
+
+
+def div_pwl(edges, vdd, width=2.5e-9, slope=30e-12):
+    """Inverted divider source: low for `width` from each edge, so div rises at the edges."""
+    points = ["0 {:.4f}".format(vdd)]
+    for edge in edges:
+        points += [f"{edge:.5e} {vdd:.4f}", f"{edge + slope:.5e} 0", f"{edge + width:.5e} 0",
+                   f"{edge + width + slope:.5e} {vdd:.4f}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def pfd_schedule():
+    """Programmed lag of each cycle (ns) and the sweep it belongs to."""
+    cycles = [(SETTLE_LAG, "warm")] * WARM_CYCLES
+    cycles += [(lag, "charge") for lag in CHARGE_LAGS]
+    cycles += [(SETTLE_LAG, "gap")]
+    cycles += [(lag, "up") for lag in WIDE_LAGS]
+    cycles += [(SETTLE_LAG, "gap")] * 2
+    cycles += [(-lag, "dn") for lag in WIDE_LAGS]
+    cycles += [(SETTLE_LAG, "gap")] * 2
+    return cycles
+
+
+def pfd_run(vdd, code, vtune):
+    """Net charge, late and wide over the lag sweeps, with the pump output held at vtune."""
+    cycles = pfd_schedule()
+    first = 12e-9
+    refs = [first + k * PERIOD for k in range(len(cycles))]
+    stop = refs[-1] + PERIOD
+    body = ["vsupply vdd 0 {vdd}", *clock_sources(),
+            f"vrefsrc refsrc 0 pulse({{vdd}} 0 {first:.4e} 30p 30p 5n {PERIOD:.4e})",
+            f"vdivsrc divsrc 0 {div_pwl([r + lag * 1e-9 for r, (lag, _) in zip(refs, cycles)], vdd)}",
+            "xpfd ref div up upb dn dnb offs late wide vdd 0 pfd",
+            *pump_body(code, vdd),
+            "xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold iunit vmid out vt_low vt_high vdd 0 charge_pump",
+            "* pump output held at the lock point through a sense source",
+            "vsense out held 0", f"vheld held 0 {vtune:.4f}",
+            "* logic inputs", "clate late 0 5f", "cwide wide 0 5f", "cflagl vt_low 0 5f", "cflagh vt_high 0 5f"]
+    saved = "v(ref) v(div) v(late) v(wide) i(vsense)"
+    control = [f"save {saved}", f"tran 10p {stop:.4e} 0 {STEP}", "set filetype=binary", f"write pfd.raw {saved}"]
+    ngspice(deck("pfd.sp", "pump bench PFD lag sweeps", body, control, extra=[STD_CELLS], params={"vdd": vdd}))
+    table = load_run("pfd.raw", stop)
+    t = table["time"]
+    ref_edges = crossings(t, table["v(ref)"], vdd / 2)
+    div_edges = crossings(t, table["v(div)"], vdd / 2)
+    if len(ref_edges) != len(cycles) or len(div_edges) != len(cycles):
+        raise MeasureError(f"{len(ref_edges)} ref and {len(div_edges)} div edges for {len(cycles)} cycles")
+    lags = div_edges - ref_edges
+    current = table["i(vsense)"]
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))])
+
+    def level(name, when):
+        return float(np.interp(when, t, table[name])) > vdd / 2
+
+    result = {"lags": lags, "charge": [], "late": [], "wide_up": [], "wide_dn": [],
+              "charge_lags": [], "up_lags": [], "dn_lags": []}
+    for k, (_, kind) in enumerate(cycles):
+        if kind == "charge":
+            start, end = ref_edges[k] - 2e-9, ref_edges[k] + 8e-9
+            result["charge"].append(float(np.interp(end, t, charge) - np.interp(start, t, charge)))
+            result["charge_lags"].append(lags[k])
+            result["late"].append(level("v(late)", ref_edges[k] + 5e-9))
+        elif kind == "up":
+            # a pulse past the window ends after offs has fallen, so the next cycle shows it
+            result["wide_up"].append(level("v(wide)", ref_edges[k + 1] + 5e-9))
+            result["up_lags"].append(lags[k])
+        elif kind == "dn":
+            result["wide_dn"].append(level("v(wide)", ref_edges[k] + 5e-9))
+            result["dn_lags"].append(-lags[k])
+    result["late_delay"] = flag_delay(t, table["v(late)"], ref_edges, vdd)
+    result["wide_delay"] = flag_delay(t, table["v(wide)"], ref_edges, vdd)
+    result["offset"] = float(np.mean(lags - np.array([lag * 1e-9 for lag, _ in cycles])))
+    return result
+
+
+def flag_delay(t, flag, ref_edges, vdd):
+    """Longest time from a reference edge to a change of the flag that follows it."""
+    changes = np.concatenate([crossings(t, flag, vdd / 2, True), crossings(t, flag, vdd / 2, False)])
+    changes = changes[changes > ref_edges[WARM_CYCLES]]
+    if len(changes) < 2:
+        raise MeasureError(f"the flag changes {len(changes)} times over the sweeps")
+    delays = [change - ref_edges[np.searchsorted(ref_edges, change) - 1] for change in changes]
+    return float(max(delays))
+
+
+def lock_run(vdd, code, vtune, lag, wells):
+    """The filter preset to vtune, ref and div at the balance lag, vtune ripple after settling."""
+    count = LOCK_SETTLE + LOCK_CYCLES
+    first = 5e-9
+    refs = [first + k * PERIOD for k in range(count + 1)]
+    stop = refs[-1]
+    body = ["vsupply vdd 0 {vdd}", *clock_sources(),
+            f"vrefsrc refsrc 0 pulse({{vdd}} 0 {first:.4e} 30p 30p 5n {PERIOD:.4e})",
+            f"vdivsrc divsrc 0 {div_pwl([r + lag for r in refs[:-1]], vdd)}",
+            "xpfd ref div up upb dn dnb offs late wide vdd 0 pfd",
+            *pump_body(code, vdd),
+            "xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold iunit vmid cp vt_low vt_high vdd 0 charge_pump",
+            "xlf cp vtune 0 loop_filter",
+            f"* varactor wells as measured on the VCO at vmid", f"cwells vtune 0 {wells:.4e}",
+            "clate late 0 5f", "cwide wide 0 5f", "cflagl vt_low 0 5f", "cflagh vt_high 0 5f",
+            f".ic v(cp)={vtune:.4f} v(xlf.zero)={vtune:.4f} v(vtune)={vtune:.4f}"]
+    saved = "v(ref) v(div) v(vtune) v(wide)"
+    control = [f"save {saved}", f"tran 10p {stop:.4e} 0 {STEP}", "set filetype=binary", f"write lock.raw {saved}"]
+    ngspice(deck("lock.sp", "pump bench in lock", body, control, extra=[STD_CELLS], params={"vdd": vdd}))
+    table = load_run("lock.raw", stop)
+    t = table["time"]
+    ref_edges = crossings(t, table["v(ref)"], vdd / 2)
+    div_edges = crossings(t, table["v(div)"], vdd / 2)
+    if len(ref_edges) < count or len(div_edges) < count:
+        raise MeasureError(f"{len(ref_edges)} ref and {len(div_edges)} div edges in the lock run")
+    start = ref_edges[LOCK_SETTLE] - 2e-9
+    amplitude = fourier_amplitude(t, table["v(vtune)"], F_REF, start, LOCK_CYCLES)
+    inside = t >= start
+    vt = table["v(vtune)"][inside]
+    return {"amplitude": amplitude, "lag": float(np.mean((div_edges[:count] - ref_edges[:count])[LOCK_SETTLE:])),
+            "ripple": float(vt.max() - vt.min()), "drift": float(vt[-1] - vt[0]),
+            "wide": bool(np.any(table["v(wide)"][inside] > vdd / 2))}
+
+
+def hold_run(vdd, code, wells):
+    """Hold from 0 V on the whole filter, with vmid from the bias block."""
+    body = ["vsupply vdd 0 {vdd}", *pump_body(code, vdd, hold=f"pwl(0 0 {HOLD_START:.3e} 0 {HOLD_START + 50e-12:.4e} {{vdd}})")]
+    for net, level in (("up", "0"), ("upb", "{vdd}"), ("dn", "0"), ("dnb", "{vdd}"), ("offs", "0")):
+        body += static_input(net, level)
+    body += ["xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold iunit vmid cp vt_low vt_high vdd 0 charge_pump",
+             "xlf cp vtune 0 loop_filter", f"cwells vtune 0 {wells:.4e}",
+             "cflagl vt_low 0 5f", "cflagh vt_high 0 5f",
+             ".ic v(cp)=0 v(xlf.zero)=0 v(vtune)=0"]
+    saved = "v(vtune) v(vmid) v(hold)"
+    control = [f"save {saved}", f"tran 2n {HOLD_STOP:.3e} 0 5n", "set filetype=binary", f"write hold.raw {saved}"]
+    ngspice(deck("hold.sp", "pump bench hold from 0 V", body, control, params={"vdd": vdd}))
+    table = load_run("hold.raw", HOLD_STOP)
+    t = table["time"]
+    rise = crossings(t, table["v(hold)"], vdd / 2)
+    if len(rise) != 1:
+        raise MeasureError(f"hold rises {len(rise)} times")
+    target = float(table["v(vmid)"][-1])
+    return settle_time(t, table["v(vtune)"], target, 0.01, float(rise[0])), target
+
+
+def note(text, started):
+    print(f"{text} after {(time.time() - started) / 60:.2f} min", file=sys.stderr, flush=True)
+
+
+def main():
+    started = time.time()
+    run, vdd = environment()
+    os.chdir(run)
+    # one thread an ngspice run: the option must be read before the circuit is parsed
+    Path(".spiceinit").write_text("set num_threads=1\n")
+
+    kvco, vtune, kvco_low, wells = highest_gain(vdd)
+    note(f"VCO sweep: {kvco / 1e6:.1f} MHz/V at {vtune:.3f} V", started)
+    static = static_pump(vdd, vtune)
+    unit = 0.5 * (static["up"] + static["dn"]) / 63
+    if not unit > 0:
+        raise MeasureError(f"pump unit current {unit:.3g} A is not positive")
+    code = int(round(TRIM_PRODUCT / kvco / unit))
+    if not 1 <= code <= 63:
+        raise BenchError(f"the trim target asks for code {code} at {kvco / 1e6:.1f} MHz/V")
+
+    note(f"static run: unit {unit * 1e6:.2f} uA, code {code}", started)
+    pfd = pfd_run(vdd, code, vtune)
+    note("PFD run", started)
+    zero = zero_charge_lag(pfd["charge_lags"], pfd["charge"])
+    late_threshold = flag_threshold(pfd["charge_lags"], pfd["late"])
+    up_threshold = flag_threshold(pfd["up_lags"], pfd["wide_up"])
+    dn_threshold = flag_threshold(pfd["dn_lags"], pfd["wide_dn"])
+    near = np.abs(np.array(pfd["charge_lags"]) - zero) < 0.7e-9
+    icp = float(np.polyfit(np.array(pfd["charge_lags"])[near], np.array(pfd["charge"])[near], 1)[0])
+
+    lock = lock_run(vdd, code, vtune, zero - pfd["offset"], wells)
+    note("lock run", started)
+    if lock["wide"]:
+        raise BenchError("wide rose in the lock run")
+    hold_time, vmid = hold_run(vdd, code, wells)
+
+    lines = [figure_line("ref_spur_dbc", spur_dbc(kvco, lock["amplitude"], F_REF)),
+             figure_line("vtune_ripple_100mhz_mv", lock["amplitude"] * 1e3),
+             figure_line("vtune_ripple_pp_mv", lock["ripple"] * 1e3),
+             figure_line("lock_vtune_v", vtune),
+             figure_line("lock_lag_ns", lock["lag"] * 1e9),
+             figure_line("zero_charge_lag_ns", zero * 1e9),
+             figure_line("late_threshold_ns", late_threshold * 1e9),
+             figure_line("late_delay_ns", pfd["late_delay"] * 1e9),
+             figure_line("wide_delay_ns", pfd["wide_delay"] * 1e9),
+             figure_line("wide_threshold_up_ns", up_threshold * 1e9),
+             figure_line("wide_threshold_dn_ns", dn_threshold * 1e9),
+             figure_line("wide_margin_ns", (min(up_threshold, dn_threshold) - zero - MODULATOR_EXCURSION) * 1e9),
+             figure_line("hold_settle_us", hold_time * 1e6),
+             figure_line("vmid_v", vmid),
+             figure_line("icp_code", code),
+             figure_line("icp_unit_ua", unit * 1e6),
+             figure_line("icp_ua", icp * 1e6),
+             figure_line("pump_mismatch_pct", 100 * (static["dn"] / static["up"] - 1)),
+             figure_line("offs_to_dn_pct", 100 * (static["offs"] / static["dn"] - 1)),
+             figure_line("vt_low_threshold_v", static["vt_low"]),
+             figure_line("vt_high_threshold_v", static["vt_high"]),
+             figure_line("kvco_max_mhz_per_v", kvco / 1e6),
+             figure_line("kvco_min_mhz_per_v", kvco_low / 1e6),
+             figure_line("wells_pf", wells * 1e12),
+             figure_line("run_minutes", (time.time() - started) / 60)]
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, SimulationError, OSError, ValueError) as err:
+        print(f"pump bench failed: {err}", file=sys.stderr)
+        sys.exit(1)
