@@ -28,28 +28,32 @@ module pfd (
         pulse_start_ns = 0.0;
     end
 
-    // phase flip-flops
+    // phase flip-flops, reset a fixed delay after both are set
+    event both_set;
+
     always @(posedge ref_clk) begin
         if (!up && !dn)
             pulse_start_ns = $realtime;
         up = 1'b1;
+        if (dn)
+            -> both_set;
     end
 
     always @(posedge div_clk) begin
         if (!up && !dn)
             pulse_start_ns = $realtime;
         dn = 1'b1;
+        if (up)
+            -> both_set;
     end
 
-    // reset after both have risen
-    always @(posedge up or posedge dn) begin
-        if (up && dn) begin
-            #(reset_ns);
-            if ($realtime - pulse_start_ns > wide_ns)
-                over = 1'b1;
-            up = 1'b0;
-            dn = 1'b0;
-        end
+    always begin
+        @(both_set);
+        #(reset_ns);
+        if ($realtime - pulse_start_ns > wide_ns)
+            over = 1'b1;
+        up = 1'b0;
+        dn = 1'b0;
     end
 
     // Offset pulse after each reference edge. Both flags are sampled when it falls and hold a cycle:

@@ -47,6 +47,7 @@ module sequencer (
     localparam int START_CYCLES    = 150;   // 1.5 us
     localparam int SEARCH_TIMEOUT  = 2000;
     localparam int ACQUIRE_TIMEOUT = 800;
+    localparam int ACQUIRE_SETTLE  = 300;   // 3 us, so a loop pulling toward a rail gets there
     localparam int RAIL_CYCLES     = 128;
     localparam int TRIM_TIMEOUT    = 2000;
     localparam int CONFIRM_TIMEOUT = 512;
@@ -169,15 +170,18 @@ module sequencer (
                         end
                     end
 
-                    // vtune check: a rail for RAIL_CYCLES in a row ends the wait early
+                    // Lock must hold with vtune in the window ACQUIRE_SETTLE cycles after the
+                    // release, because a band that falls just short still reads locked while vtune
+                    // climbs. A rail for RAIL_CYCLES in a row ends the wait early.
                     ACQUIRE: begin
                         rail_count <= rail ? rail_count + 8'd1 : 8'd0;
-                        if (lock_seen) begin
+                        if (lock_seen && !rail && timer >= 11'(ACQUIRE_SETTLE)) begin
                             timer      <= '0;
                             trim_start <= !icp_manual;
                             current    <= icp_manual ? LOCKED : TRIM;
                             cal_done   <= icp_manual;
-                        end else if (rail_count == 8'(RAIL_CYCLES - 1) || timer == 11'(ACQUIRE_TIMEOUT)) begin
+                        end else if (rail_count == 8'(RAIL_CYCLES - 1) || timer == 11'(ACQUIRE_TIMEOUT)
+                                     || (lock_seen && rail && timer >= 11'(ACQUIRE_SETTLE))) begin
                             timer <= '0;
                             if (rail && !stepped && !band_manual
                                 && !(vt_high && band_chosen == 4'd15)

@@ -255,10 +255,10 @@ module logic_tb;
     // every cycle of the trim, with +trace
     bit trace = $test$plusargs("trace");
     always @(posedge ref_clk)
-        if (trace && dut.u_ctrl.u_sequencer.state == 5)
-            $display("cycle %0.2f us: phase %0d code %0d lag %.3f ns late %0d wide %0d p %0d vtune %.4f",
+        if (trace && (dut.u_ctrl.u_sequencer.state == 5 || dut.u_ctrl.u_sequencer.state == 3))
+            $display("cycle %0.2f us: phase %0d code %0d lag %.3f ns late %0d wide %0d p %0d vtune %.4f in %.3f zero %.3f i %.3g up %0d dn %0d",
                      $realtime / 1e3, dut.u_ctrl.u_pump_trim.phase, icp, lag_s * 1e9,
-                     dut.u_ctrl.late_sample, dut.u_ctrl.wide_sample, p, vtune_v);
+                     dut.u_ctrl.late_sample, dut.u_ctrl.wide_sample, p, vtune_v, dut.v_in, dut.v_zero, dut.current_a, dut.up, dut.dn);
 
     // trim decisions, with +verbose
     always @(posedge ref_clk)
