@@ -305,7 +305,10 @@ def pfd_run(vdd, code, vtune):
             result["wide_dn"].append(level("v(wide)", ref_edges[k] + 5e-9))
             result["dn_lags"].append(-lags[k])
     result["late_delay"] = flag_delay(t, table["v(late)"], ref_edges, vdd)
-    result["wide_delay"] = flag_delay(t, table["v(wide)"], ref_edges, vdd)
+    try:
+        result["wide_delay"] = flag_delay(t, table["v(wide)"], ref_edges, vdd)
+    except MeasureError:
+        result["wide_delay"] = None
     result["offset"] = float(np.mean(lags - np.array([lag * 1e-9 for lag, _ in cycles])))
     return result
 
@@ -401,8 +404,13 @@ def main():
     note("PFD run", started)
     zero = zero_charge_lag(pfd["charge_lags"], pfd["charge"])
     late_threshold = flag_threshold(pfd["charge_lags"], pfd["late"])
-    up_threshold = flag_threshold(pfd["up_lags"], pfd["wide_up"])
-    dn_threshold = flag_threshold(pfd["dn_lags"], pfd["wide_dn"])
+    # a wide flag that never sets over the sweep leaves its figures out, so its rows fail
+    try:
+        up_threshold = flag_threshold(pfd["up_lags"], pfd["wide_up"])
+        dn_threshold = flag_threshold(pfd["dn_lags"], pfd["wide_dn"])
+    except MeasureError as err:
+        print(f"wide: {err} (lags {WIDE_LAGS[0]} to {WIDE_LAGS[-1]} ns)", file=sys.stderr)
+        up_threshold = dn_threshold = None
     near = np.abs(np.array(pfd["charge_lags"]) - zero) < 0.7e-9
     icp = float(np.polyfit(np.array(pfd["charge_lags"])[near], np.array(pfd["charge"])[near], 1)[0])
 
@@ -420,10 +428,6 @@ def main():
              figure_line("zero_charge_lag_ns", zero * 1e9),
              figure_line("late_threshold_ns", late_threshold * 1e9),
              figure_line("late_delay_ns", pfd["late_delay"] * 1e9),
-             figure_line("wide_delay_ns", pfd["wide_delay"] * 1e9),
-             figure_line("wide_threshold_up_ns", up_threshold * 1e9),
-             figure_line("wide_threshold_dn_ns", dn_threshold * 1e9),
-             figure_line("wide_margin_ns", (min(up_threshold, dn_threshold) - zero - MODULATOR_EXCURSION) * 1e9),
              figure_line("hold_settle_us", hold_time * 1e6),
              figure_line("vmid_v", vmid),
              figure_line("icp_code", code),
@@ -437,6 +441,12 @@ def main():
              figure_line("kvco_min_mhz_per_v", kvco_low / 1e6),
              figure_line("wells_pf", wells * 1e12),
              figure_line("run_minutes", (time.time() - started) / 60)]
+    if pfd["wide_delay"] is not None:
+        lines.append(figure_line("wide_delay_ns", pfd["wide_delay"] * 1e9))
+    if up_threshold is not None:
+        lines += [figure_line("wide_threshold_up_ns", up_threshold * 1e9),
+                  figure_line("wide_threshold_dn_ns", dn_threshold * 1e9),
+                  figure_line("wide_margin_ns", (min(up_threshold, dn_threshold) - zero - MODULATOR_EXCURSION) * 1e9)]
     print("\n".join(lines))
 
 
