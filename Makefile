@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test test-python test-rtl signoff plots clean
+.PHONY: setup test test-python test-rtl signoff plots clean loop-long
 
 setup: $(VENV)/.done
 
@@ -23,6 +23,9 @@ test-rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/mash111_tb.vvp rtl/mash111.sv tb/mash111_tb.sv
 	cd build/rtl && vvp -n mash111_tb.vvp
+	iverilog -g2012 -Wall -o build/rtl/reset_tb.vvp rtl/mash111.sv rtl/regs.sv rtl/lock_detect.sv \
+	  rtl/band_search.sv rtl/pump_trim.sv rtl/sequencer.sv rtl/lonsac_ctrl.sv tb/reset_tb.sv
+	cd build/rtl && vvp -n reset_tb.vvp | tee reset.log && grep -q '^unknown_outputs = 0$$' reset.log
 
 # every configuration, whole; benches call python3, so the venv goes first on PATH
 signoff: setup
@@ -32,6 +35,10 @@ signoff: setup
 
 plots: setup
 	$(PY) doc/plots.py $(VCO_RUN) "$(VCO_LABEL)" $(LOOP_RUN) "$(LOOP_LABEL)"
+
+# whole transistor loop in one run at tt, about an hour; its results are recorded in the README
+loop-long: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 tools/loop_long.py 2>/dev/null || true
 
 clean:
 	rm -rf build

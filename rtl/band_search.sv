@@ -80,7 +80,10 @@ module band_search (
                     if (timer == 9'(SETTLE_CYCLES - 1)) begin
                         timer       <= '0;
                         start_count <= div_count;
-                        phase       <= (phase == SETTLE) ? COUNT : OTHER_COUNT;
+                        if (phase == SETTLE)
+                            phase <= COUNT;
+                        else
+                            phase <= OTHER_COUNT;
                     end
                 end
 

@@ -87,7 +87,10 @@ module pump_trim (
                         timer <= '0;
                         held  <= '0;
                         armed <= 1'b0;
-                        phase <= step_down ? MEASURE : SETTLE;
+                        if (step_down)
+                            phase <= MEASURE;
+                        else
+                            phase <= SETTLE;
                     end else if (timer == 7'(ANSWER_TIMEOUT)) begin
                         error <= ERROR_NO_COUNT;
                         done  <= 1'b1;

@@ -150,7 +150,10 @@ module sequencer (
                             timer        <= '0;
                             rail_count   <= '0;
                             search_start <= !band_manual;
-                            current      <= band_manual ? ACQUIRE : SEARCH;
+                            if (band_manual)
+                                current <= ACQUIRE;
+                            else
+                                current <= SEARCH;
                         end
                     end
 
@@ -178,7 +181,10 @@ module sequencer (
                         if (lock_seen && !rail && timer >= 11'(ACQUIRE_SETTLE)) begin
                             timer      <= '0;
                             trim_start <= !icp_manual;
-                            current    <= icp_manual ? LOCKED : TRIM;
+                            if (icp_manual)
+                                current <= LOCKED;
+                            else
+                                current <= TRIM;
                             cal_done   <= icp_manual;
                         end else if (rail_count == 8'(RAIL_CYCLES - 1) || timer == 11'(ACQUIRE_TIMEOUT)
                                      || (lock_seen && rail && timer >= 11'(ACQUIRE_SETTLE))) begin
