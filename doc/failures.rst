@@ -171,6 +171,25 @@ Timers over corners
    largest in-lock up pulse. ``late`` still tracks the lock point. Open; timing both pulses against
    the reference half period would remove the spread.
 
+VCO gain from a vtune staircase
+   The pump bench first stepped vtune through the window in one transient, and the frequency took
+   about 8 ns to settle after each step because the varactor gates are AC-coupled, which gave
+   negative Kvco between points. Each point is now a short transient from its own operating point.
+
+Pump code under 10
+   With 10 uA a code step the trim target gave code 5 at the VCO's 202 MHz/V. The reference diode
+   is two units, so a step is 5 uA, and the code is 9 at 233 MHz/V (tt) and at 289 MHz/V (ss),
+   still under 10, because the VCO's highest Kvco lies above the plan's 150 MHz/V (open).
+
+Pump bench run time
+   With a 5 ps longest step the PFD sweeps took 8 minutes at tt. With 40 ps, and the edges setting
+   their own steps, the balance lag moves by 10 ps and the ``wide`` thresholds by 0.08 ns, and the
+   whole bench takes under 3 minutes.
+
+``wide`` at ss
+   At ss ``wide`` never sets for a lag or lead of up to 5.1 ns (tt 3.80 and 3.60 ns), because the
+   RC timer spreads with the passive corner. Open.
+
 Pump power
    Steering up, dn and the offset sink draws at least 2 Icp from vdd, 0.91 mW at tt against
    0.7 mW. Gating the offset sink instead would inject about 390 fC from the source devices, so
