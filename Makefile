@@ -38,7 +38,7 @@ plots: setup
 
 # whole transistor loop in one run at tt, about an hour; its results are recorded in the README
 loop-long: setup
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 tools/loop_long.py 2>/dev/null || true
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/lonsac.toml loop --corner tt
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from lonsac.lock import lock_report, phase_lags  # noqa: E402
+from lonsac.lock import divider_report, phase_lags  # noqa: E402
 from lonsac.measure import MeasureError, crossings, figure_line, frequency  # noqa: E402
 from lonsac.spice import SimulationError, load_run, run as ngspice  # noqa: E402
 
@@ -196,7 +196,7 @@ def main():
     table = load_run("loop.raw", STOP)
     t = table["time"]
     p_bits = [table[f"v(p{k})"] for k in range(4)]
-    report = lock_report(t, table["v(ref_clk)"], table["v(div_clk)"], table["v(clk_out)"],
+    report = divider_report(t, table["v(ref_clk)"], table["v(div_clk)"], table["v(clk_out)"],
                          table["v(wide)"], table["v(vtune)"], p_bits, vdd, WINDOW)
     inside = t >= t[-1] - WINDOW
     supply = table["i(vsupply)"]

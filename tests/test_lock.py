@@ -1,81 +1,192 @@
 import numpy as np
 import pytest
 
-from lonsac.lock import lock_report, phase_lags, sample_moduli
+from lonsac.lock import (LAG_TOLERANCE, TREND_LIMIT, division_counts, lock_report, phase_lags,
+                         reference_cycles, sample_moduli)
 from lonsac.measure import MeasureError
 
 VDD = 1.8
-STEP = 20e-12
+F_REF = 100e6
+PERIOD = 1 / F_REF
+WORD = 23.7
+F_OUT = WORD * F_REF
+ZERO_LAG = 1.5e-9
+STEP = 10e-12
+RAMP = 40e-12
+
+
+def mash111(cycles, word=WORD, bits=20):
+    """Moduli of a MASH 1-1-1 from its cleared state."""
+    frac = int(round((word - int(word)) * 2 ** bits))
+    mask = 2 ** bits - 1
+    acc = [0, 0, 0]
+    c2_d = c3_d = c3_dd = 0
+    moduli = []
+    for _ in range(cycles):
+        s1 = acc[0] + frac
+        s2 = acc[1] + (s1 & mask)
+        s3 = acc[2] + (s2 & mask)
+        c1, c2, c3 = s1 >> bits, s2 >> bits, s3 >> bits
+        acc = [s1 & mask, s2 & mask, s3 & mask]
+        moduli.append(int(word) + c1 + c2 - c2_d + c3 - 2 * c3_d + c3_dd)
+        c2_d, c3_dd, c3_d = c2, c3_d, c3
+    return np.array(moduli)
+
+
+def dither(cycles):
+    """Div edge time error of the modulator's quantisation, per reference cycle."""
+    moduli = mash111(cycles)
+    return np.concatenate([[0.0], np.cumsum(moduli - WORD)[:-1]]) / F_OUT
 
 
 def pulses(time, edges, width):
-    wave = np.zeros_like(time)
-    for edge in edges:
-        wave[(time >= edge) & (time < edge + width)] = VDD
-    return wave
+    """Rising edges at `edges`, each high for `width`, with linear ramps."""
+    points_t, points_v = [time[0]], [0.0]
+    for edge in np.sort(edges):
+        points_t += [edge - RAMP / 2, edge + RAMP / 2, edge + width - RAMP / 2, edge + width + RAMP / 2]
+        points_v += [0.0, VDD, VDD, 0.0]
+    points_t.append(time[-1])
+    points_v.append(0.0)
+    return np.interp(time, points_t, points_v)
 
 
-def build(moduli, f_ref=100e6, lag=1.5e-9, slip=0.0, wide_at=(), vtune=0.9, drop=0):
-    """A loop whose divider cycles hold `moduli`, VCO edges placed to match."""
-    cycles = len(moduli)
-    stop = cycles / f_ref
-    time = np.arange(0, stop, STEP)
-    ref_edges = np.arange(cycles) / f_ref + 1e-9
-    div_edges = ref_edges + lag + slip * np.arange(cycles)
-    clk_edges = []
-    for k in range(1, cycles - 1):
-        # cycle k runs on the p written after divider edge k - 1
-        count = moduli[k - 1] - (drop if k == cycles // 2 else 0)
-        clk_edges.extend(np.linspace(div_edges[k], div_edges[k + 1], count + 1)[1:] - 0.1e-9)
-    clk = pulses(time, np.array(clk_edges), 0.15e-9)
-    p_bits = []
-    for bit in range(4):
-        level = np.zeros_like(time)
-        for k in range(cycles):
-            value = (moduli[k] - 16) >> bit & 1
-            end = div_edges[k + 1] if k + 1 < cycles else stop
-            level[(time >= div_edges[k] + 0.5e-9) & (time < end + 0.5e-9)] = VDD * value
-        p_bits.append(level)
-    wide = pulses(time, np.array(wide_at), 2e-9)
-    return dict(time=time, ref=pulses(time, ref_edges, 5e-9), div=pulses(time, div_edges, 1e-9),
-                clk=clk, wide=wide, vtune=np.full_like(time, vtune), p_bits=p_bits)
+def run(lags, wide_at=(), vtune=0.9, extra_div=()):
+    """Reference at 100 MHz and a div edge `lags[k]` after each reference edge."""
+    cycles = len(lags)
+    time = np.arange(0, (cycles + 0.5) * PERIOD, STEP)
+    ref_edges = 2e-9 + np.arange(cycles) * PERIOD
+    div_edges = np.concatenate([ref_edges + np.asarray(lags), extra_div])
+    return dict(time=time, ref=pulses(time, ref_edges, PERIOD / 2), div=pulses(time, div_edges, 0.8e-9),
+                wide=pulses(time, np.array(wide_at), 2e-9), vtune=np.full_like(time, vtune))
 
 
-def moduli(count=80, seed=1):
-    rng = np.random.default_rng(seed)
-    return list(rng.integers(20, 29, size=count))
+def settling(cycles=300, start=1.0e-9, zero_lag=ZERO_LAG):
+    """A loop settling from `start` off its balance point, with the modulator's dither."""
+    k = np.arange(cycles)
+    return zero_lag + start * np.exp(-k / 25) * np.cos(k / 20) + dither(cycles)
 
 
 def test_locked_loop_reads_locked():
-    run = build(moduli())
-    report = lock_report(**run, vdd=VDD, window=500e-9)
+    report = lock_report(**run(settling()), vdd=VDD, zero_lag=ZERO_LAG)
     assert report.locked == 1
-    assert report.vco_count == report.moduli_sum
-    assert report.lag_mean_ns == pytest.approx(1.5, abs=0.05)
+    assert report.lag_mean_ns == pytest.approx(ZERO_LAG * 1e9, abs=0.15)
+    assert report.start_offset_ns == pytest.approx(1.0, abs=0.02)
+    assert abs(report.trend_ns) < TREND_LIMIT * 1e9 / 3
+
+
+def test_dither_trend_is_small():
+    # the lock window's trend limit sits well above what the modulator's dither gives
+    lags = dither(2000)
+    trends = []
+    for first in range(0, 1950, 10):
+        part = lags[first:first + 50]
+        trends.append(abs(np.polyfit(np.arange(50) * PERIOD, part, 1)[0] * 49 * PERIOD))
+    assert max(trends) < 0.6 * TREND_LIMIT
+
+
+def test_dead_pump_reads_unlocked():
+    # vtune at a close preset, the VCO 1 MHz off: the lag drifts 1.5 to -0.3 ns inside the wide window
+    cycles = 430
+    drift = ZERO_LAG - np.arange(cycles) * PERIOD * 1e6 / F_OUT
+    lags = drift + dither(cycles)
+    assert lags[-50:].mean() == pytest.approx(-0.3e-9, abs=0.1e-9)
+    report = lock_report(**run(lags), vdd=VDD, zero_lag=ZERO_LAG)
+    assert report.locked == 0
+    assert report.wide_rises == 0 and report.bad_cycles == 0
+
+
+def test_dead_pump_through_balance_reads_unlocked():
+    # started 1 ns off and drifting through the balance point in the window: only the trend shows it
+    cycles = 300
+    drift = ZERO_LAG + 1.2e-9 - np.arange(cycles) * 4e-12
+    report = lock_report(**run(drift + dither(cycles)), vdd=VDD, zero_lag=ZERO_LAG)
+    assert abs(report.lag_offset_ns) < LAG_TOLERANCE * 1e9
+    assert abs(report.trend_ns) > TREND_LIMIT * 1e9
+    assert report.locked == 0
 
 
 def test_slipping_loop_reads_unlocked():
-    run = build(moduli(), wide_at=[650e-9, 700e-9])
-    assert lock_report(**run, vdd=VDD, window=500e-9).locked == 0
+    # VCO 20 MHz slow with wide read as never set: div falls a whole period behind every 119 cycles
+    cycles = 300
+    waves = run(np.full(cycles, ZERO_LAG))
+    div_period = PERIOD * F_OUT / (F_OUT - 20e6)
+    edges = 2e-9 + ZERO_LAG + np.arange(cycles) * div_period
+    waves["div"] = pulses(waves["time"], edges[edges < waves["time"][-1] - 1e-9], 0.8e-9)
+    report = lock_report(**waves, vdd=VDD, zero_lag=ZERO_LAG)
+    assert report.wide_rises == 0
+    assert report.locked == 0 and report.bad_cycles > 0
 
 
-def test_missing_vco_edge_reads_unlocked():
-    run = build(moduli(), drop=2)
-    report = lock_report(**run, vdd=VDD, window=500e-9)
-    assert report.locked == 0 and report.moduli_sum - report.vco_count == 2
+def test_extra_div_edge_reads_unlocked():
+    lags = settling()
+    report = lock_report(**run(lags, extra_div=[2e-9 + 280 * PERIOD + 5.5e-9]), vdd=VDD, zero_lag=ZERO_LAG)
+    assert report.locked == 0 and report.bad_cycles == 1
 
 
-def test_wrong_latency_is_caught():
-    run = build(moduli(seed=3))
-    assert lock_report(**run, vdd=VDD, window=500e-9, latency=1).locked == 1
-    for latency in (0, 2):
-        assert lock_report(**run, vdd=VDD, window=500e-9, latency=latency).locked == 0
+def test_wide_reads_unlocked():
+    report = lock_report(**run(settling(), wide_at=[2e-9 + 290 * PERIOD]), vdd=VDD, zero_lag=ZERO_LAG)
+    assert report.locked == 0 and report.wide_rises == 1
+
+
+def test_swapped_edges_read_unlocked():
+    waves = run(settling())
+    waves["ref"], waves["div"] = waves["div"], waves["ref"]
+    report = lock_report(**waves, vdd=VDD, zero_lag=ZERO_LAG)
+    assert report.lag_mean_ns == pytest.approx(-ZERO_LAG * 1e9, abs=0.15)
+    assert report.locked == 0
+
+
+def test_factor_of_two_reads_unlocked():
+    # settled at twice the balance lag, and a divider at half the rate
+    assert lock_report(**run(settling(zero_lag=2 * ZERO_LAG)), vdd=VDD, zero_lag=ZERO_LAG).locked == 0
+    assert lock_report(**run(settling()), vdd=VDD, zero_lag=2 * ZERO_LAG).locked == 0
+    lags = settling()
+    halved = run(lags)
+    edges = 2e-9 + np.arange(0, len(lags), 2) * PERIOD + lags[::2]
+    halved["div"] = pulses(halved["time"], edges, 0.8e-9)
+    assert lock_report(**halved, vdd=VDD, zero_lag=ZERO_LAG).locked == 0
+
+
+def test_start_near_balance_reads_unlocked():
+    report = lock_report(**run(settling(start=0.5e-9)), vdd=VDD, zero_lag=ZERO_LAG)
+    assert report.start_offset_ns == pytest.approx(0.5, abs=0.02)
+    assert report.locked == 0
+
+
+def test_start_below_balance_counts():
+    assert lock_report(**run(settling(start=-1.1e-9)), vdd=VDD, zero_lag=ZERO_LAG).locked == 1
 
 
 def test_vtune_outside_window_reads_unlocked():
     for value in (0.2, 1.6):
-        run = build(moduli(), vtune=value)
-        assert lock_report(**run, vdd=VDD, window=500e-9).locked == 0
+        assert lock_report(**run(settling(), vtune=value), vdd=VDD, zero_lag=ZERO_LAG).locked == 0
+
+
+def test_short_run_fails():
+    with pytest.raises(MeasureError):
+        lock_report(**run(settling(40)), vdd=VDD, zero_lag=ZERO_LAG)
+
+
+def test_dead_divider_fails():
+    waves = run(settling())
+    waves["div"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError):
+        lock_report(**waves, vdd=VDD, zero_lag=ZERO_LAG)
+
+
+def test_reference_cycles_sign_and_count():
+    waves = run(np.full(20, 1.2e-9))
+    _, counts, lags = reference_cycles(waves["time"], waves["ref"], waves["div"], VDD)
+    assert np.all(counts == 1)
+    assert np.allclose(lags, 1.2e-9, atol=2e-12)
+    _, _, lags = reference_cycles(waves["time"], waves["div"], waves["ref"], VDD)
+    assert np.allclose(lags, -1.2e-9, atol=2e-12)
+
+
+def test_phase_lags_sign():
+    waves = run(np.full(20, 1.5e-9))
+    _, lags = phase_lags(waves["time"], waves["ref"], waves["div"], VDD)
+    assert np.allclose(lags, 1.5e-9, atol=2e-12)
 
 
 def test_sample_moduli_bit_order():
@@ -84,22 +195,46 @@ def test_sample_moduli_bit_order():
     assert sample_moduli(time, bits, [1e-9], 1e-9)[0] == 16 + 9
 
 
-def test_phase_lags_sign():
-    run = build(moduli(20), lag=1.5e-9)
-    _, lags = phase_lags(run["time"], run["ref"], run["div"], VDD)
-    assert np.allclose(lags, 1.5e-9, atol=STEP)
-    _, lags = phase_lags(run["time"], run["div"], run["ref"], VDD)
-    assert np.allclose(lags, -1.5e-9, atol=STEP)
+def divided(moduli, drop_at=None):
+    """Div edges whose cycles hold `moduli` VCO edges, p bits set after each div edge."""
+    cycles = len(moduli)
+    t_vco = 1 / F_OUT
+    div_edges = [2e-9]
+    for modulus in moduli[:-1]:
+        div_edges.append(div_edges[-1] + modulus * t_vco)
+    div_edges = np.array(div_edges)
+    time = np.arange(0, div_edges[-1] + 3e-9, 2e-12)
+    clk_edges = 2e-9 - 0.05e-9 + np.arange(1, int(round((div_edges[-1] - 2e-9) / t_vco)) + 1) * t_vco
+    if drop_at is not None:
+        clk_edges = np.delete(clk_edges, drop_at)
+    p_bits = []
+    for bit in range(4):
+        level = np.zeros_like(time)
+        # cycle k + 1 runs on the p written after edge k
+        for k in range(cycles - 1):
+            value = (moduli[k + 1] - 16) >> bit & 1
+            end = div_edges[k + 1] if k + 1 < cycles else time[-1]
+            level[(time >= div_edges[k] + 0.5e-9) & (time < end + 0.5e-9)] = VDD * value
+        p_bits.append(level)
+    return time, pulses(time, clk_edges, t_vco / 2), pulses(time, div_edges, 0.8e-9), p_bits, div_edges
 
 
-def test_short_run_fails():
-    run = build(moduli(20))
-    with pytest.raises(MeasureError):
-        lock_report(**run, vdd=VDD, window=500e-9)
+def test_division_counts_match():
+    moduli = mash111(30)
+    time, clk, div, p_bits, edges = divided(moduli)
+    counts, read = division_counts(time, clk, div, p_bits, VDD, edges[3] - 1e-10, edges[-1] + 1e-10)
+    assert len(counts) == len(read) == len(edges) - 4
+    assert np.array_equal(counts, read)
+    assert np.array_equal(read, moduli[3:3 + len(read)])
 
 
-def test_dead_divider_fails():
-    run = build(moduli())
-    run["div"] = np.zeros_like(run["time"])
-    with pytest.raises(MeasureError):
-        lock_report(**run, vdd=VDD, window=500e-9)
+def test_division_counts_catch_a_missing_edge_and_latency():
+    moduli = mash111(30)
+    time, clk, div, p_bits, edges = divided(moduli, drop_at=200)
+    counts, read = division_counts(time, clk, div, p_bits, VDD, edges[3] - 1e-10, edges[-1] + 1e-10)
+    assert np.sum(counts != read) == 1
+    time, clk, div, p_bits, edges = divided(moduli)
+    for latency in (0, 2):
+        counts, read = division_counts(time, clk, div, p_bits, VDD, edges[3] - 1e-10, edges[-1] + 1e-10,
+                                       latency=latency)
+        assert np.any(counts != read)
