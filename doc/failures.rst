@@ -188,7 +188,7 @@ Pump bench run time
 
 ``wide`` at ss
    At ss ``wide`` never sets for a lag or lead of up to 5.1 ns (tt 3.80 and 3.60 ns), because the
-   RC timer spreads with the passive corner. Open.
+   RC timer spreads with the passive corner, and at ff it is set from 2.7 ns already. Open.
 
 Pump power
    Steering up, dn and the offset sink draws at least 2 Icp from vdd, 0.91 mW at tt against
