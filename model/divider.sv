@@ -39,7 +39,8 @@ module divider (
 
     always begin
         @(edge_due);
-        #(edge_ns - $realtime);
+        if (edge_ns > $realtime)
+            #(edge_ns - $realtime);
         div_clk = 1'b1;
         #(high_s * 1e9);
         div_clk = 1'b0;

@@ -39,6 +39,10 @@ module vco (
         end
         step_s    = lonsac_params::get_or("model_step_s", 20e-12);
         start_s   = lonsac_params::get("vco_start_s");
+
+        // step mode starts with the oscillator already running
+        if ($test$plusargs("mode=step"))
+            start_s = 0.0;
         pushing   = lonsac_params::get("pushing_hz_per_v");
         ripple_v  = lonsac_params::get_or("supply_ripple_v", 0.0);
         ripple_hz = lonsac_params::get_or("supply_ripple_hz", 10e6);
