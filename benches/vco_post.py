@@ -7,8 +7,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from lonsac.measure import MeasureError, figure_line
-from lonsac.vco_figures import (band_figures, reach_margin, read_band_table, read_drift,
-                                read_supply_runs, supply_figures, wells_capacitance)
+from lonsac.vco_figures import (band_figures, curve_figures, reach_margin, read_band_table, read_curves,
+                                read_drift, read_supply_sine, swing_per_side, vtune_ripple, wells_capacitance)
 
 
 def main(folder=None):
@@ -16,8 +16,11 @@ def main(folder=None):
     folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
     try:
         figures = band_figures(read_band_table(folder))
-        figures.update(supply_figures(*read_supply_runs(folder)))
+        figures.update(curve_figures(read_curves(folder)))
         figures["wells_cap_pf"] = wells_capacitance(folder) * 1e12
+        figures["vtune_2f0_mv"] = vtune_ripple(folder) * 1e3
+        figures["swing_per_side_v"] = swing_per_side(folder)
+        figures.update(read_supply_sine(folder))
         drift = read_drift(folder)
         figures["drift_mhz"] = drift
         figures["reach_margin_mhz"] = reach_margin(figures, abs(drift))

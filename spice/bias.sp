@@ -93,27 +93,23 @@ xndis det enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 
 * current outputs
 * each output sums a PTAT and a CTAT copy at the same ratio
-* ten unit pairs, 100 uA into the VCO tail diode
-xpvcopa ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpvcopb ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpvcopc ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpvcopd ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpvcope ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpvcopf ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpvcopg ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpvcoph ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpvcopi ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpvcopj ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpvcoca ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpvcocb ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpvcocc ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpvcocd ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpvcoce ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpvcocf ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpvcocg ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpvcoch ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpvcoci ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpvcocj ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* 100 uA into the VCO tail diode, all CTAT: the swing then falls as the chip warms, which
+* holds a fixed band within a few MHz from -40 to 125 C (-40 MHz at tt with a PTAT tail)
+xpvcoc0 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcoc1 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcoc2 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcoc3 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcoc4 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcoc5 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcoc6 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcoc7 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcoc8 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcoc9 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcoc10 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcoc11 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcoc12 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcoc13 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcoc14 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 * one unit pair, 10 uA into the pump diode
 xpunitp iunit pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xpunitc iunit pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
@@ -131,7 +127,8 @@ xrp vmid nfg vss sky130_fd_pr__res_high_po_1p41 l=148
 * follower and its PTAT feed through Rg
 xpfp1 vgate pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xpfp2 vgate pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xrg vgate nrs vss sky130_fd_pr__res_high_po_1p41 l=240
+xpfc1 vgate pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xrg vgate nrs vss sky130_fd_pr__res_high_po_1p41 l=212
 xprep vss nfg nrs nrs sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * 20 pF to vss, so vgate is vss-referred at 10 MHz like the wells
 xcg vgate vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
@@ -162,7 +159,7 @@ xcrf vrref vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * 40 pF to vss holds it through the recharge and against 10 MHz on vdd
 xpm vm enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
 xrm1 vm vmid vss sky130_fd_pr__res_high_po_1p41 l=14.3
-xrm2 vmid vss vss sky130_fd_pr__res_high_po_1p41 l=14.7
+xrm2 vmid vss vss sky130_fd_pr__res_high_po_1p41 l=15.9
 xcm1 vmid vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcm2 vmid vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 

@@ -22,24 +22,67 @@ xcfilter tgate vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * carrier's sidebands ("LC VCO phase noise", section 5)
 xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* varactors, wells on vtune
-* sized for the band reach and no more, since Kvco also scales AM-PM and tuning noise
-* (Mathematical models of phase noise, section 4.5)
-* gates sit at vgate so the C-V step falls inside the tuning window
-xvarp gatep vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=30
-xvarn gaten vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=30
-* coupling caps 5x the varactor Cmax
-xcouplep outp gatep sky130_fd_pr__cap_mim_m3_1 w=41.1 l=41.1
-xcouplen outn gaten sky130_fd_pr__cap_mim_m3_1 w=41.1 l=41.1
-* 300k keeps the bias path's loss and noise off the tank
-xrgatep gatep vgate vss sky130_fd_pr__res_xhigh_po w=0.69 l=95
-xrgaten gaten vgate vss sky130_fd_pr__res_xhigh_po w=0.69 l=95
+* segmented varactor, wells on vtune through a local filter
+* Five segments with gates 0.15 V apart, so their C-V steps tile the window. The upper
+* segments are larger because the highest gate can sit only about 0.2 V under vdd at ss,
+* which leaves the top of the window on the tails of the steps. Each pair of gates is
+* AC-coupled through MIM at 5x its Cmax and fed from its ladder tap through 300k.
+xvarp0 gp0 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=7
+xvarn0 gn0 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=7
+xcp0 outp gp0 sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
+xcn0 outn gn0 sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
+xrgp0 gp0 vgate vss sky130_fd_pr__res_xhigh_po w=0.69 l=95
+xrgn0 gn0 vgate vss sky130_fd_pr__res_xhigh_po w=0.69 l=95
+xvarp1 gp1 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=6
+xvarn1 gn1 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=6
+xcp1 outp gp1 sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
+xcn1 outn gn1 sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
+xrgp1 gp1 gt3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=95
+xrgn1 gn1 gt3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=95
+xvarp2 gp2 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=4
+xvarn2 gn2 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=4
+xcp2 outp gp2 sky130_fd_pr__cap_mim_m3_1 w=15.0 l=15.0
+xcn2 outn gn2 sky130_fd_pr__cap_mim_m3_1 w=15.0 l=15.0
+xrgp2 gp2 gt2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=95
+xrgn2 gn2 gt2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=95
+xvarp3 gp3 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=3
+xvarn3 gn3 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=3
+xcp3 outp gp3 sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0
+xcn3 outn gn3 sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0
+xrgp3 gp3 gt1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=95
+xrgn3 gn3 gt1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=95
+xvarp4 gp4 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=2
+xvarn4 gn4 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=2
+xcp4 outp gp4 sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+xcn4 outn gn4 sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+xrgp4 gp4 gt0 vss sky130_fd_pr__res_xhigh_po w=0.69 l=95
+xrgn4 gn4 gt0 vss sky130_fd_pr__res_xhigh_po w=0.69 l=95
+
+* gate ladder under vgate
+* vgate is the top tap, and a plain divider to vss gives about 0.15 V a step at 2 uA.
+* The ladder has no current source on it: one on a tap let Newton steps of the operating
+* point drive the varactor's cosh out of range.
+xl3 vgate gt3 vss sky130_fd_pr__res_high_po_1p41 l=309
+xl2 gt3 gt2 vss sky130_fd_pr__res_high_po_1p41 l=309
+xl1 gt2 gt1 vss sky130_fd_pr__res_high_po_1p41 l=309
+xl0 gt1 gt0 vss sky130_fd_pr__res_high_po_1p41 l=309
+xl5 gt0 vss vss sky130_fd_pr__res_high_po_1p41 l=1545
+* tap caps to vss
+xct3 gt3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xct2 gt2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xct1 gt1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xct0 gt0 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* well filter
+* The tank's common-mode current at twice the carrier flows into the wells. The local MIM
+* takes it and 2k keeps it off vtune, with the pole near 80 MHz, far above the loop.
+xrw vtune wells vss sky130_fd_pr__res_high_po_1p41 l=8.5
+xcw wells vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * wire estimates
 cwirep outp vss 25f
 cwiren outn vss 25f
 cwiretail tail vss 10f
-cwiregatep gatep vss 5f
-cwiregaten gaten vss 5f
+cwirewells wells vss 20f
 
 .ends vco_core

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from lonsac.measure import MeasureError
-from lonsac.vco_figures import (band_figures, reach_margin, read_band_table, read_drift, settled_frequency,
-                                supply_figures, wells_capacitance)
+from lonsac.vco_figures import (band_figures, curve_figures, reach_margin, read_band_table, read_drift,
+                                settled_frequency, supply_sine_figures, wells_capacitance)
 
 
 def band_table(step=24e6, reach=30e6, bands=16):
@@ -88,8 +88,8 @@ def test_dead_oscillator_fails():
 
 def write_band_files(folder, drop=None, garble=None):
     for band in range(16):
-        for point, vt in (("vlow", 0.35), ("vmid", 0.9), ("vhigh", 1.45)):
-            name = f"band{band:02d}_{point}.dat"
+        for point, vt in ((0, 0.35), (8, 0.9), (16, 1.45)):
+            name = f"band{band}_point{point}.dat"
             if name == drop:
                 continue
             time, value = clock(2.2e9 + band * 24e6 + (vt - 0.9) * 60e6, stop=12e-9)
@@ -108,27 +108,72 @@ def test_band_files_round_trip(tmp_path):
 
 @pytest.mark.parametrize("case", ["drop", "garble"])
 def test_missing_or_garbled_band_file_fails(tmp_path, case):
-    write_band_files(tmp_path, **{case: "band07_vhigh.dat"})
+    write_band_files(tmp_path, **{case: "band7_point16.dat"})
     with pytest.raises(MeasureError):
         read_band_table(tmp_path)
 
 
-def supply_run(freq, supply, delay):
-    time, clk = clock(freq, delay=delay)
-    tank = np.sin(2 * np.pi * freq * time)
-    return time, clk, np.full_like(time, 0.9), np.full_like(time, supply), 0.8 * tank
+def curve(slopes, start=2.3e9):
+    """Tuning curve from 0.35 V in 0.1 V steps with the given slopes in Hz/V."""
+    tune = 0.35 + 0.1 * np.arange(len(slopes) + 1)
+    freq = start + np.concatenate([[0], np.cumsum(np.array(slopes) * 0.1)])
+    return list(zip(tune, freq))
 
 
-def test_pushing_and_delay_change():
-    figures = supply_figures(supply_run(2.4e9, 1.8, 50e-12), supply_run(2.4005e9, 1.85, 49e-12))
-    assert figures["pushing_mhz_per_v"] == pytest.approx(10.0, rel=1e-2)
-    assert figures["buffer_delay_ps_per_v"] == pytest.approx(-20.0, abs=1.0)
-    assert figures["swing_per_side_v"] == pytest.approx(0.4, rel=1e-3)
+def test_curve_slopes_known_answer():
+    flat = [60e6] * 4
+    figures = curve_figures({0: curve(flat), 8: curve([40e6, 80e6, 100e6, 50e6]), 15: curve(flat)})
+    assert figures["kvco_window_min_mhz_per_v"] == pytest.approx(40.0)
+    assert figures["kvco_max_mhz_per_v"] == pytest.approx(100.0)
+    assert figures["kvco_spread"] == pytest.approx(2.5)
+    # central difference about the middle point of band 8
+    assert figures["kvco_vmid_mhz_per_v"] == pytest.approx(90.0)
 
 
-def test_supply_runs_in_wrong_order_fail():
+def test_worst_curve_picked_in_either_order():
+    weak, fine = curve([20e6, 60e6, 60e6, 60e6]), curve([60e6] * 4)
+    for order in ((weak, fine), (fine, weak)):
+        figures = curve_figures({0: order[0], 8: fine, 15: order[1]})
+        assert figures["kvco_window_min_mhz_per_v"] == pytest.approx(20.0)
+        assert figures["kvco_spread"] == pytest.approx(3.0)
+
+
+def test_backward_step_shows_as_negative_slope():
+    figures = curve_figures({0: curve([60e6, -10e6, 60e6]), 8: curve([60e6] * 3), 15: curve([60e6] * 3)})
+    assert figures["kvco_window_min_mhz_per_v"] == pytest.approx(-10.0)
+    assert "kvco_spread" not in figures
+
+
+def test_curve_with_falling_tune_fails():
+    bad = curve([60e6] * 3)
+    bad[1], bad[2] = bad[2], bad[1]
     with pytest.raises(MeasureError):
-        supply_figures(supply_run(2.4e9, 1.85, 50e-12), supply_run(2.4e9, 1.8, 50e-12))
+        curve_figures({0: bad})
+
+
+def supply_run(push_hz_per_v=20e6, delay_s_per_v=30e-12, stop=120e-9, step=4e-12):
+    time = np.arange(0, stop, step)
+    supply = 1.8 + 5e-3 * np.sin(2 * np.pi * 10e6 * time)
+    freq = 2.4e9 + push_hz_per_v * (supply - 1.8)
+    phase = 2 * np.pi * np.cumsum(freq) * step
+    tank = np.sin(phase)
+    delay = 50e-12 + delay_s_per_v * (supply - 1.8)
+    clk = 0.7 + 0.7 * np.sin(phase - 2 * np.pi * 2.4e9 * delay)
+    return time, tank, clk, supply
+
+
+def test_supply_sine_pushing_and_delay():
+    figures = supply_sine_figures(*supply_run())
+    assert figures["pushing_mhz_per_v"] == pytest.approx(20.0, rel=0.05)
+    assert figures["buffer_delay_ps_per_v"] == pytest.approx(30.0, rel=0.1)
+    assert figures["supply_sine_mv"] == pytest.approx(10.0, rel=1e-3)
+    figures = supply_sine_figures(*supply_run(push_hz_per_v=-40e6))
+    assert figures["pushing_mhz_per_v"] == pytest.approx(-40.0, rel=0.05)
+
+
+def test_supply_run_too_short_fails():
+    with pytest.raises(MeasureError):
+        supply_sine_figures(*supply_run(stop=60e-9))
 
 
 def test_wells_capacitance(tmp_path):

@@ -1,4 +1,4 @@
-"""Figures of the VCO bench: band table, reach, overlap, pushing and buffer delay."""
+"""Figures of the VCO bench: band table, tuning curves, reach, 2f0 on vtune, pushing and buffer delay."""
 
 from pathlib import Path
 
@@ -7,15 +7,19 @@ import numpy as np
 from lonsac.measure import MeasureError, crossings, frequency, load_wrdata
 
 BANDS = 16
-POINTS = ("vlow", "vmid", "vhigh")
+# tuning point indices of the bench: vt_low, vmid and vt_high are 0, 8 and 16 of 17
+POINTS = (0, 8, 16)
+CURVE_POINTS = 17
+CURVE_BANDS = (0, 8, 15)
 
 
-def settled_frequency(time, clock, settle_share=0.5, tolerance=2e-3):
+def settled_frequency(time, clock, settle_share=0.35, tolerance=1e-3):
     """Frequency of a clock over the last `settle_share` of the run, checked for settling.
 
     The window is split in halves; if they disagree by more than `tolerance` the
     oscillator has not settled and no figure is given.
     """
+    time, clock = np.asarray(time), np.asarray(clock)
     start = time[-1] - settle_share * (time[-1] - time[0])
     level = 0.5 * (clock[time >= start].max() + clock[time >= start].min())
     if clock[time >= start].max() - clock[time >= start].min() < 0.2:
@@ -28,6 +32,13 @@ def settled_frequency(time, clock, settle_share=0.5, tolerance=2e-3):
     return frequency(time, clock, level, start=start)
 
 
+def read_point(folder, band, point):
+    """(vtune, frequency in Hz) of one bench run."""
+    time, (clock, vtune) = load_wrdata(Path(folder) / f"band{band}_point{point}.dat", 2)
+    settled = time >= time[-1] - 0.35 * (time[-1] - time[0])
+    return float(np.mean(vtune[settled])), settled_frequency(time, clock)
+
+
 def read_band_table(folder):
     """Table [band][point] of (vtune, frequency in Hz) from the band files of one run."""
     folder = Path(folder)
@@ -35,8 +46,7 @@ def read_band_table(folder):
     for band in range(BANDS):
         row = []
         for point in POINTS:
-            time, (clock, vtune) = load_wrdata(folder / f"band{band:02d}_{point}.dat", 2)
-            row.append((float(np.mean(vtune)), settled_frequency(time, clock)))
+            row.append(read_point(folder, band, point))
         table.append(row)
     return table
 
@@ -109,60 +119,6 @@ def read_drift(folder):
     return (frequencies[1] - frequencies[0]) / 1e6
 
 
-def edge_delay(time, before, after, start):
-    """Mean time from each rising zero crossing of `before` to the next rising mid crossing of `after`."""
-    window = time >= start
-    level = 0.5 * (after[window].max() + after[window].min())
-    first = crossings(time, before, 0.0)
-    second = crossings(time, after, level)
-    first = first[first >= start]
-    if len(first) < 4 or len(second) < 4:
-        raise MeasureError("too few edges for a delay")
-    delays = []
-    for edge in first[:-1]:
-        later = second[second > edge]
-        if len(later):
-            delays.append(later[0] - edge)
-    return float(np.mean(delays))
-
-
-def supply_figures(nominal, high):
-    """Pushing (Hz/V) and buffer delay change (s/V) from two runs a small supply step apart.
-
-    Each run is (time, clock, vtune, supply, tank), tank being outp - outn.
-    """
-    results = []
-    for time, clock, _, supply, tank in (nominal, high):
-        start = time[-1] - 0.5 * (time[-1] - time[0])
-        results.append((float(np.mean(supply[time >= start])),
-                        settled_frequency(time, clock),
-                        edge_delay(time, tank, clock, start)))
-    (v1, f1, d1), (v2, f2, d2) = results
-    if v2 - v1 < 0.01:
-        raise MeasureError(f"supply step {v2 - v1:.3g} V is too small")
-    period = 1 / f1
-    change = d2 - d1
-    # the next clock edge may be taken in one run and the one after in the other
-    change -= period * round(change / period)
-    time, tank = nominal[0], nominal[4]
-    settled = tank[time >= time[-1] - 0.5 * (time[-1] - time[0])]
-    amplitude = 0.25 * (settled.max() - settled.min())
-    return {
-        "pushing_mhz_per_v": (f2 - f1) / (v2 - v1) / 1e6,
-        "buffer_delay_ps_per_v": change / (v2 - v1) * 1e12,
-        "swing_per_side_v": amplitude,
-    }
-
-
-def read_supply_runs(folder):
-    folder = Path(folder)
-    runs = []
-    for name in ("push_nominal.dat", "push_high.dat"):
-        time, columns = load_wrdata(folder / name, 4)
-        runs.append((time, *columns))
-    return runs
-
-
 def wells_capacitance(folder):
     """Capacitance on vtune in F, from the .ac file (frequency, capacitance)."""
     path = Path(folder) / "wells_cap.dat"
@@ -170,3 +126,132 @@ def wells_capacitance(folder):
     if np.any(cap <= 0):
         raise MeasureError(f"{path}: capacitance not positive")
     return float(np.mean(cap))
+
+
+def read_curves(folder):
+    """{band: [(vtune, frequency in Hz), ...]} for the bands tuned over 17 points."""
+    return {band: [read_point(folder, band, point) for point in range(CURVE_POINTS)]
+            for band in CURVE_BANDS}
+
+
+def curve_figures(curves):
+    """Kvco between neighbouring points of each tuning curve (frequencies in Hz, volts).
+
+    The least and greatest slope over every curve, the worst band's greatest over least,
+    and the slope at the middle point of the middle band by central difference.
+    """
+    if not curves:
+        raise MeasureError("no tuning curves")
+    slopes, spreads = [], []
+    for band, curve in sorted(curves.items()):
+        if len(curve) < 3:
+            raise MeasureError(f"band {band}: a curve needs at least three points")
+        tune = np.array([point[0] for point in curve])
+        freq = np.array([point[1] for point in curve])
+        if np.any(np.diff(tune) <= 0):
+            raise MeasureError(f"band {band}: tuning points are not increasing")
+        slope = np.diff(freq) / np.diff(tune)
+        slopes.append(slope)
+        # a flat or backward step has no finite spread: the least slope shows it instead
+        spreads.append(slope.max() / slope.min() if slope.min() > 0 else np.inf)
+    every = np.concatenate(slopes)
+    bands = sorted(curves)
+    middle = curves[bands[len(bands) // 2]]
+    centre = len(middle) // 2
+    kvco_mid = (middle[centre + 1][1] - middle[centre - 1][1]) / (middle[centre + 1][0] - middle[centre - 1][0])
+    figures = {
+        "kvco_window_min_mhz_per_v": every.min() / 1e6,
+        "kvco_max_mhz_per_v": every.max() / 1e6,
+        "kvco_vmid_mhz_per_v": kvco_mid / 1e6,
+    }
+    if np.isfinite(max(spreads)):
+        figures["kvco_spread"] = max(spreads)
+        figures["kvco_ratio"] = every.max() / every.min()
+    return figures
+
+
+def tone_amplitude(time, value, freq, start):
+    """Amplitude of the component of `value` at `freq` over whole periods from `start` to the end."""
+    time, value = np.asarray(time), np.asarray(value)
+    periods = np.floor((time[-1] - start) * freq)
+    if periods < 4:
+        raise MeasureError(f"only {periods:.0f} periods of {freq:.4g} Hz to measure")
+    stop = start + periods / freq
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], value[inside] - np.mean(value[inside])
+    phase = np.exp(-2j * np.pi * freq * t)
+    return float(2 * abs(np.trapezoid(v * phase, t)) / (t[-1] - t[0]))
+
+
+def vtune_ripple(folder):
+    """Amplitude at twice the carrier on the filter side of vtune, in V, from the nominal run."""
+    time, (outp, outn, vtune, _) = load_wrdata(Path(folder) / "nominal.dat", 4)
+    tank = outp - outn
+    start = time[-1] - 0.35 * (time[-1] - time[0])
+    carrier = frequency(time, tank, 0.0, start=start)
+    return tone_amplitude(time, vtune, 2 * carrier, start)
+
+
+def sine_fit(time, value, freq):
+    """Complex amplitude of `value` at `freq` by least squares with an offset and a slope."""
+    time, value = np.asarray(time), np.asarray(value)
+    basis = np.column_stack([np.ones_like(time), time - time.mean(),
+                             np.cos(2 * np.pi * freq * time), np.sin(2 * np.pi * freq * time)])
+    coef, *_ = np.linalg.lstsq(basis, value, rcond=None)
+    return coef[2] - 1j * coef[3]
+
+
+def supply_sine_figures(time, tank, clock, supply, ripple=10e6, settle=11e-9):
+    """Pushing (Hz/V) and buffer delay change (s/V) from one run with a sine on the supply.
+
+    The frequency of each tank period and the delay from each rising tank zero crossing to the
+    next rising mid crossing of the clock are fitted at the ripple frequency and divided by the
+    supply's own fitted amplitude. Both are given as magnitudes with the sign of their
+    in-phase part.
+    """
+    time = np.asarray(time)
+    if time[-1] - settle < 0.99 / ripple:
+        raise MeasureError("the supply run is shorter than one ripple period after settling")
+    keep = time >= settle
+    level = 0.5 * (clock[keep].max() + clock[keep].min())
+    if clock[keep].max() - clock[keep].min() < 0.2:
+        raise MeasureError("clock swing under 0.2 V: not oscillating")
+    edges = crossings(time, tank, 0.0)
+    edges = edges[edges >= settle]
+    clock_edges = crossings(time, clock, level)
+    if len(edges) < 20 or len(clock_edges) < 20:
+        raise MeasureError("too few edges in the supply run")
+    middle = 0.5 * (edges[1:] + edges[:-1])
+    inst = 1 / np.diff(edges)
+    delays, delay_times = [], []
+    for edge in edges[:-1]:
+        later = clock_edges[clock_edges > edge]
+        if len(later):
+            delays.append(later[0] - edge)
+            delay_times.append(edge)
+    delays = np.array(delays)
+    # a delay that wraps past a whole period is the next edge's
+    period = 1 / np.median(inst)
+    delays -= period * np.round((delays - np.median(delays)) / period)
+    supply_amp = sine_fit(time[keep], supply[keep], ripple)
+    if abs(supply_amp) < 1e-4:
+        raise MeasureError(f"supply sine of {abs(supply_amp) * 1e3:.3g} mV is too small")
+    push = sine_fit(middle, inst, ripple) / supply_amp
+    delay = sine_fit(np.array(delay_times), delays, ripple) / supply_amp
+    return {
+        "pushing_mhz_per_v": np.sign(push.real) * abs(push) / 1e6,
+        "buffer_delay_ps_per_v": np.sign(delay.real) * abs(delay) * 1e12,
+        "supply_sine_mv": 2 * abs(supply_amp) * 1e3,
+    }
+
+
+def read_supply_sine(folder):
+    time, (outp, outn, clock, supply) = load_wrdata(Path(folder) / "supply.dat", 4)
+    return supply_sine_figures(time, outp - outn, clock, supply)
+
+
+def swing_per_side(folder):
+    """Tank amplitude per side in V over the settled part of the nominal run."""
+    time, (outp, outn, _, _) = load_wrdata(Path(folder) / "nominal.dat", 4)
+    settled = (outp - outn)[time >= time[-1] - 0.35 * (time[-1] - time[0])]
+    return float(0.25 * (settled.max() - settled.min()))
