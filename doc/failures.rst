@@ -231,3 +231,24 @@ Varactor model and the VCO bench kick
    With a kick of 10 ps edges a Newton step took the ``cap_var_lvt`` model's cosh out of range at
    tt -40 C and ff -40 C. ngspice recovers, but logs an error, and the sign-off tool voids such a
    run. The kick now has 100 ps edges, and no run of the VCO bench logs the error.
+
+VCO rework
+----------
+
+Ladder tap fed by a current source
+   A PMOS source feeding the top tap of the varactor gate ladder let the first Newton steps of
+   the operating point drive the tap, and with it a varactor gate, to about 100 V, where the
+   ``cap_var_lvt`` model's cosh overflows and ngspice logs an error. The ladder now hangs from
+   vgate as a plain divider to vss. The error still appears while the operating point starts
+   from zero, now on the vgate net, which the bias block feeds from PMOS sources; ``noopiter``
+   does not remove it. It is not fixed yet.
+
+PTAT tail current
+   A tail current of mostly PTAT units made band 8 at vmid drift -40 MHz from -40 to 125 C at tt
+   (-26 MHz with the first equal mix), because a larger swing at the hot end lowers the
+   frequency. An all-CTAT tail gives +2.9 MHz at tt 27 C with the same varactor.
+
+Varactor steps below the window
+   With the gate taps centred on vmid plus the small-signal step voltage, the steps fell about
+   0.2 V low in vtune, since the tank's swing moves the large-signal step. The taps now hang
+   from vgate, which sits about 0.5 V over vmid at tt.
