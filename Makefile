@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test test-python test-rtl signoff plots clean loop-long
+.PHONY: setup test test-python test-rtl signoff plots clean loop-long crossings
 
 setup: $(VENV)/.done
 
@@ -39,6 +39,10 @@ plots: setup
 # whole transistor loop in one run at tt, about an hour; its results are recorded in the README
 loop-long: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/lonsac.toml loop --corner tt
+
+# each block's shortest bench at the crossings of the specification's ranges; results in the README
+crossings: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/crossings.py -j 4
 
 clean:
 	rm -rf build

@@ -1,0 +1,32 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import crossings
+
+
+def test_header_slow_cold():
+    text = crossings.header(*crossings.CROSSINGS["slow_cold"])
+    assert "parameters_fet_ss.spice" in text
+    assert "rescap/res_high__cap_high.spice" in text
+    assert ".temp -40" in text
+    assert ".param vdd=1.71" in text
+
+
+def test_header_passives_against_transistors():
+    fast = crossings.header(*crossings.CROSSINGS["ff_passives_high"])
+    slow = crossings.header(*crossings.CROSSINGS["ss_passives_low"])
+    assert "parameters_fet_ff.spice" in fast and "res_high__cap_high" in fast
+    assert "parameters_fet_ss.spice" in slow and "res_low__cap_low" in slow
+
+
+def test_figures_named_by_bench_only():
+    text = "bias.ivco_ua = 107.9\nr1 = 1.5e-08\nvco.f_low_ghz = 2.15\nbias.vref_v = nan-ish\n"
+    assert crossings.figures_of(text) == {"bias.ivco_ua": 107.9, "vco.f_low_ghz": 2.15}
+
+
+def test_no_figures_from_garbled_output():
+    assert crossings.figures_of("Error: 2205.14 out of range for cosh\n") == {}
