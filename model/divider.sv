@@ -27,7 +27,7 @@ module divider (
     // and its edge placed exactly, one divider delay later.
     always @(tick) begin
         if (align_s > 0.0 && !aligned && freq_hz > 0.0) begin
-            boundary = phase_cycles + freq_hz * (align_s - delay_s - $realtime * 1e-9);
+            boundary = phase_cycles + freq_hz * (align_s - delay_s - $realtime / 1e9);
             aligned  = 1'b1;
         end
         if (freq_hz > 0.0 && phase_cycles + freq_hz * step_s >= boundary) begin

@@ -74,7 +74,7 @@ module filter (
         forever begin
             real charge_now;
             #(step_s * 1e9);
-            charge_now = charge_c + current_a * ($realtime * 1e-9 - time_s);
+            charge_now = charge_c + current_a * ($realtime / 1e9 - time_s);
             advance(charge_now - charge_last);
             charge_last = charge_now;
 

@@ -23,10 +23,12 @@ module pump (
     end
 
     // i = Icp up - Icp (1 + mismatch)(dn + offs) - leak
+    // Verilator takes $realtime in whole time units inside a product, so time is divided, never
+    // multiplied, here and in the filter, VCO and divider.
     always @(up or dn or offs or icp) begin
         real icp_a;
-        charge_c  = charge_c + current_a * ($realtime * 1e-9 - time_s);
-        time_s    = $realtime * 1e-9;
+        charge_c  = charge_c + current_a * ($realtime / 1e9 - time_s);
+        time_s    = $realtime / 1e9;
         icp_a     = icp * unit_a;
         current_a = icp_a * up - icp_a * (1.0 + mismatch) * (real'(dn) + real'(offs)) - leak_a;
     end

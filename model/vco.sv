@@ -55,7 +55,7 @@ module vco (
         forever begin
             real now_s;
             #(step_s * 1e9);
-            now_s        = $realtime * 1e-9;
+            now_s        = $realtime / 1e9;
             phase_cycles = phase_cycles + freq_hz * step_s;
             if (!en || now_s < enabled_at_s + start_s)
                 freq_hz = 0.0;
@@ -67,6 +67,6 @@ module vco (
     end
 
     always @(posedge en)
-        enabled_at_s = $realtime * 1e-9;
+        enabled_at_s = $realtime / 1e9;
 
 endmodule
