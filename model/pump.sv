@@ -23,8 +23,8 @@ module pump (
     end
 
     // i = Icp up - Icp (1 + mismatch)(dn + offs) - leak
-    // Verilator takes $realtime in whole time units inside a product, so time is divided, never
-    // multiplied, here and in the filter, VCO and divider.
+    // In a product $realtime comes out of Verilator in whole time units, so time is divided here
+    // and in the filter, VCO and divider, never multiplied.
     always @(up or dn or offs or icp) begin
         real icp_a;
         charge_c  = charge_c + current_a * ($realtime / 1e9 - time_s);
