@@ -228,7 +228,10 @@ def pump_deck(folder, vdd):
             "xpfd ref div up upb dn dnb offs late wide vdd 0 pfd",
             "xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold iunit vmid cpo vt_low vt_high vdd 0 charge_pump",
             "vsense cpo cpf 0", f"vforce cpf 0 {vmid:.4f}",
-            "clate late 0 5f", "cwide wide 0 5f", "cvtl vt_low 0 5f", "cvth vt_high 0 5f"]
+            "clate late 0 5f", "cwide wide 0 5f", "cvtl vt_low 0 5f", "cvth vt_high 0 5f",
+            "* Gear, not trap: the kit's 50 ohm body resistors ring undamped under trap after each",
+            "* clock edge and stopped the run (timestep too small). There is no oscillator here.",
+            ".option method=gear"]
     control = ["op", "print v(vmid)", "wrdata pump_vmid.dat v(vmid)", "destroy all",
                f"dc vforce 0.2 {vdd - 0.2:.3f} 0.005", "wrdata pump_window.dat v(vt_low) v(vt_high)",
                "destroy all", f"alter vholds dc = {vdd}"]

@@ -232,6 +232,19 @@ Varactor model and the VCO bench kick
    tt -40 C and ff -40 C. ngspice recovers, but logs an error, and the sign-off tool voids such a
    run. The kick now has 100 ps edges, and no run of the VCO bench logs the error.
 
+Model bench
+-----------
+
+Pump deck stopped at a reference edge
+   The model bench's PFD and pump deck aborted at 127 ns at tt ("timestep too small" on the
+   held output's source) for both pump codes. The kit's devices have 50 ohm body resistors
+   (rbodymod 1), whose poles lie far above a 20 ps step, so under trap they ring undamped after
+   each clock edge (about 1 mV on the div input's body nodes, 30 ns after its last edge), and
+   Newton failed on the next breakpoint. The failure moved with the step and with a 10 fF load
+   on div, and never came with a circuit event. The deck has no oscillator, so it now runs
+   Gear: it takes 1.3 minutes, and the charge per cycle agrees with trap at a 10 ps step within
+   0.7 fC at code 63 (2 ps of balance lag).
+
 VCO rework
 ----------
 
