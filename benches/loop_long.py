@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole-loop bench: a short VCO sweep picks band and vtune, then the transistor loop runs."""
+"""Whole transistor loop in one run (make loop-long): a short VCO sweep picks band and vtune, then the loop runs."""
 
 import os
 import subprocess
@@ -25,6 +25,8 @@ WINDOW = 50 / F_REF
 # the tt loop settles inside the modulator's dither by about 0.8 us; 2 us leaves the last 0.5 us
 # to judge with margin, at about an hour a corner on one core
 STOP = 2e-6
+# vco_rail's follower drop at the tank's current
+RAIL_DROP = 0.26
 
 
 class BenchError(RuntimeError):
@@ -121,12 +123,14 @@ def loop_params(vdd, band, vtune, tref):
 def initial_conditions(vtune, vdd, prefix="xtop."):
     """Filter preset to vtune, p at the modulator's preset word, a tank imbalance to start."""
     kick = 0.05
+    # the centre tap sits on vco_rail's output, not on vdd
+    rail = vdd - RAIL_DROP
     word = int(TARGET_NF) - 16
     lines = []
     if prefix:
         lines.append(f".ic v(xtop.vcp)={vtune:.4f} v(xtop.xlf.zero)={vtune:.4f} v(vtune)={vtune:.4f}")
         lines.append(".ic " + " ".join(f"v(p{k})={vdd * (word >> k & 1):.3f}" for k in range(4)))
-    lines.append(f".ic v({prefix}xvco.outp)={vdd + kick:.3f} v({prefix}xvco.outn)={vdd - kick:.3f}")
+    lines.append(f".ic v({prefix}xvco.outp)={rail + kick:.3f} v({prefix}xvco.outn)={rail - kick:.3f}")
     return lines
 
 
