@@ -109,7 +109,8 @@ int main(int argc, char **argv)
 
     const char *mode = plusarg("mode");
     if (mode && std::string(mode) == "step") {
-        // the model prints its own cycle lines and finishes
+        // the model prints its own cycle lines and finishes; nothing is pending before the first eval
+        top->eval();
         while (!context->gotFinish() && top->eventsPending()) {
             top->eval();
             context->time(top->nextTimeSlot());
