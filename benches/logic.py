@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -142,7 +141,7 @@ def parse_run(text):
 
 
 def build(work):
-    command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+    command = ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "--timescale", "1ns/1fs", "--top-module", "logic_tb", "-Mdir", str(work / "obj"),
                "-o", "Vlogic_tb"] + [str(ROOT / source) for source in SOURCES]
     result = subprocess.run(command, capture_output=True, text=True, timeout=BUILD_TIMEOUT)
@@ -187,8 +186,7 @@ def main():
                 continue
             jobs.append((set_name, source, values, name, plusargs, changes))
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda job: run_case(binary, work, *job), jobs))
+    results = [run_case(binary, work, *job) for job in jobs]
 
     failures = flagged = 0
     lock_times = []

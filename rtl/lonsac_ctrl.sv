@@ -98,7 +98,7 @@ module lonsac_ctrl (
     end
 
     // trim pattern answer
-    logic step_request, step_down, step_done_div;
+    logic step_request, step_done_div;
     logic [1:0] step_done_sync;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -165,7 +165,6 @@ module lonsac_ctrl (
         .late(late_sample),
         .step_done(step_done_sync[1]),
         .step_request(step_request),
-        .step_down(step_down),
         .code(trim_code),
         .done(trim_done),
         .error(trim_error)
@@ -255,24 +254,40 @@ module lonsac_ctrl (
         end
     end
 
+    // The trim runs on the word rounded to eighths, so the first-order dither repeats within the
+    // trim's eight-cycle window. Both words hold still while the MASH runs, and only the select
+    // crosses over, through two flops.
+    logic [24:0] word_trim, word_mash;
+    logic [1:0]  trim_sync;
+
+    assign word_trim = (word_in_use + 25'h10000) & 25'h1FE0000;
+
+    always_ff @(posedge div_clk or negedge mash_rst_n) begin
+        if (!mash_rst_n)
+            trim_sync <= '0;
+        else
+            trim_sync <= {trim_sync[0], first_order};
+    end
+
+    assign word_mash = trim_sync[1] ? word_trim : word_in_use;
+
     // MASH
     logic [3:0] p_mash;
 
     mash111 u_mash (
         .clk(div_clk),
         .rst_n(mash_rst_n),
-        .n_int(word_in_use[24:20]),
-        .frac(word_in_use[19:0]),
+        .n_int(word_mash[24:20]),
+        .frac(word_mash[19:0]),
         .first_order(first_order),
         .p(p_mash)
     );
 
-    // Trim steps, +1 or -1 on four divide cycles.
-    // The request toggles in the ref_clk domain with its direction already steady; the answer
-    // toggles back when the step ends.
+    // Trim pattern, +1 on four divide cycles and then -1 on four.
+    // The request toggles in the ref_clk domain and the answer toggles back when the pattern ends.
     logic [2:0] request_sync;
-    logic [1:0] pattern_count;
-    logic       pattern_on, pattern_down;
+    logic [2:0] pattern_count;
+    logic       pattern_on;
     logic [4:0] p_sum;
 
     always_ff @(posedge div_clk or negedge run_n) begin
@@ -280,17 +295,15 @@ module lonsac_ctrl (
             request_sync  <= '0;
             pattern_count <= '0;
             pattern_on    <= 1'b0;
-            pattern_down  <= 1'b0;
             step_done_div <= 1'b0;
         end else begin
             request_sync <= {request_sync[1:0], step_request};
             if (request_sync[2] != request_sync[1] && !pattern_on) begin
                 pattern_on    <= 1'b1;
-                pattern_down  <= step_down;
                 pattern_count <= '0;
             end else if (pattern_on) begin
-                pattern_count <= pattern_count + 2'd1;
-                if (pattern_count == 2'd3) begin
+                pattern_count <= pattern_count + 3'd1;
+                if (pattern_count == 3'd7) begin
                     pattern_on    <= 1'b0;
                     step_done_div <= ~step_done_div;
                 end
@@ -301,7 +314,7 @@ module lonsac_ctrl (
     always_comb begin
         if (!pattern_on)
             p_sum = {1'b0, p_mash};
-        else if (!pattern_down)
+        else if (pattern_count < 3'd4)
             p_sum = {1'b0, p_mash} + 5'd1;
         else
             p_sum = {1'b0, p_mash} - 5'd1;

@@ -1,10 +1,10 @@
 // Pump current trim by loop response time, on ref_clk, run in lock with the MASH first-order.
-// For each bit of icp[5:0] from the top, the trial code is applied together with a phase step of
-// +4 VCO cycles (+1 on four divide cycles, a request to the div_clk domain), and the loop settles.
-// A step of -4 cycles then leaves the loop early, and we count reference cycles from its end to the
-// first rise of `late` that holds three cycles, keeping the bit when the loop answers slower than the
-// target. A result at either end of the code range is an end stop, and a step that never completes
-// means no VCO count.
+// For each bit of icp[5:0] from the top, the trial code is applied and the loop settles. The divider
+// then takes one VCO cycle more on four divide cycles and one fewer on the next four (a request to
+// the div_clk domain), which pulls the loop ahead and lets it fall back through its lock point. We
+// count reference cycles from the end of that pattern to the cycle on which `late` rises for good,
+// and keep the bit when the loop answers slower than the target. A result at either end of the code
+// range is an end stop, and a pattern that never completes means no VCO count.
 
 module pump_trim (
     input  logic       clk,
@@ -12,51 +12,64 @@ module pump_trim (
     input  logic       start,
     input  logic [7:0] target,
     input  logic       late,          // sampled on the falling edge of ref_clk
-    input  logic       step_done,     // toggles in the div_clk domain when a step ends, synchronised
+    input  logic       step_done,     // toggles in the div_clk domain when a pattern ends, synchronised
     output logic       step_request,  // toggle to the div_clk domain
-    output logic       step_down,     // direction of the next step, steady before the toggle
     output logic [5:0] code,
     output logic       done,
     output logic [2:0] error
 );
 
-    localparam int SETTLE_CYCLES  = 64;
+    localparam int SETTLE_CYCLES  = 48;
     localparam int ANSWER_TIMEOUT = 31;
     localparam int MEASURE_LIMIT  = 127;
-    localparam int HOLD_CYCLES    = 3;
+    localparam int WINDOW         = 8;    // the first-order dither repeats within it on the trim word
+    localparam int ARM_LIMIT      = 16;
 
     localparam logic [2:0] ERROR_END_STOP = 3'd2;
     localparam logic [2:0] ERROR_NO_COUNT = 3'd4;
 
-    typedef enum logic [2:0] {IDLE, REQUEST, ANSWER, SETTLE, MEASURE, DECIDE} phase_t;
+    typedef enum logic [2:0] {IDLE, SETTLE, ANSWER, MEASURE, DECIDE} phase_t;
 
-    phase_t     phase;
-    logic [6:0] timer;
-    logic [6:0] response;
-    logic [1:0] held;
-    logic [2:0] bit_index;
-    logic [5:0] kept;
-    logic       armed, done_seen;
-    logic       slow;
-    logic [5:0] next_kept;
+    phase_t            phase;
+    logic [6:0]        timer;
+    logic [6:0]        response;
+    logic [WINDOW-1:0] history, window;
+    logic [3:0]        late_count;
+    logic [2:0]        bit_index;
+    logic [5:0]        kept;
+    logic              armed, done_seen;
+    logic              slow;
+    logic [5:0]        next_kept;
+    logic [8:0]        past_target;
 
     // slower than the target wants more current, so the bit stays
     assign slow      = {1'b0, response} > target;
     assign next_kept = slow ? code : kept;
+
+    // a slow answer is known by then and is not waited for
+    assign past_target = {1'b0, target} + 9'(WINDOW / 2 + 1);
+
+    // last WINDOW samples of late, this cycle's included
+    assign window = {history[WINDOW-2:0], late};
+
+    always_comb begin
+        late_count = '0;
+        for (int i = 0; i < WINDOW; i++)
+            late_count = late_count + 4'(window[i]);
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase        <= IDLE;
             timer        <= '0;
             response     <= '0;
-            held         <= '0;
+            history      <= '0;
             bit_index    <= 3'd5;
             kept         <= '0;
             code         <= 6'd32;
             armed        <= 1'b0;
             done_seen    <= 1'b0;
             step_request <= 1'b0;
-            step_down    <= 1'b0;
             done         <= 1'b0;
             error        <= '0;
         end else begin
@@ -67,30 +80,31 @@ module pump_trim (
                         kept      <= '0;
                         bit_index <= 3'd5;
                         code      <= 6'b100000;
-                        step_down <= 1'b0;
+                        timer     <= '0;
                         error     <= '0;
-                        phase     <= REQUEST;
+                        phase     <= SETTLE;
                     end
                 end
 
-                // step_down has been steady for a cycle
-                REQUEST: begin
-                    timer        <= '0;
-                    done_seen    <= step_done;
-                    step_request <= ~step_request;
-                    phase        <= ANSWER;
+                SETTLE: begin
+                    timer <= timer + 7'd1;
+                    if (timer == 7'(SETTLE_CYCLES - 1)) begin
+                        timer        <= '0;
+                        history      <= '1;
+                        done_seen    <= step_done;
+                        step_request <= ~step_request;
+                        phase        <= ANSWER;
+                    end
                 end
 
+                // a fast loop already pulls the lag early while the pattern ends
                 ANSWER: begin
-                    timer <= timer + 7'd1;
+                    timer   <= timer + 7'd1;
+                    history <= window;
                     if (step_done != done_seen) begin
                         timer <= '0;
-                        held  <= '0;
-                        armed <= 1'b0;
-                        if (step_down)
-                            phase <= MEASURE;
-                        else
-                            phase <= SETTLE;
+                        armed <= window == '0;
+                        phase <= MEASURE;
                     end else if (timer == 7'(ANSWER_TIMEOUT)) begin
                         error <= ERROR_NO_COUNT;
                         done  <= 1'b1;
@@ -98,40 +112,31 @@ module pump_trim (
                     end
                 end
 
-                SETTLE: begin
-                    timer <= timer + 7'd1;
-                    if (timer == 7'(SETTLE_CYCLES - 1)) begin
-                        step_down <= 1'b1;
-                        phase     <= REQUEST;
-                    end
-                end
-
-                // the response is the cycle on which late rises and then holds
+                // The first-order dither moves the lag by up to a VCO cycle, so late is judged over
+                // a window. The count arms only on a window with no late cycle soon after the
+                // pattern, which a loop too slow to pull the lag clear of the dither never shows,
+                // and it stops once most of a window is late, half a window after the crossing.
                 MEASURE: begin
-                    timer <= timer + 7'd1;
-                    if (!late) begin
+                    timer   <= timer + 7'd1;
+                    history <= window;
+                    if (!armed && window == '0 && timer < 7'(ARM_LIMIT))
                         armed <= 1'b1;
-                        held  <= '0;
-                    end else if (armed) begin
-                        if (held == 2'd0)
-                            response <= timer;
-                        held <= held + 2'd1;
-                    end
-                    if (armed && late && held == 2'(HOLD_CYCLES - 1))
-                        phase <= DECIDE;
-                    else if (timer == 7'(MEASURE_LIMIT)) begin
-                        response <= 7'(MEASURE_LIMIT);
+                    if (armed && late_count > 4'(WINDOW / 2)) begin
+                        response <= timer - 7'(WINDOW / 2);
+                        phase    <= DECIDE;
+                    end else if (timer == 7'(MEASURE_LIMIT) || {2'b00, timer} > past_target) begin
+                        response <= timer;
                         phase    <= DECIDE;
                     end
                 end
 
                 DECIDE: begin
-                    kept      <= next_kept;
-                    step_down <= 1'b0;
+                    kept  <= next_kept;
+                    timer <= '0;
                     if (bit_index != 3'd0) begin
                         bit_index <= bit_index - 3'd1;
                         code      <= next_kept | (6'b000001 << (bit_index - 3'd1));
-                        phase     <= REQUEST;
+                        phase     <= SETTLE;
                     end else begin
                         code  <= next_kept;
                         done  <= 1'b1;

@@ -1,7 +1,7 @@
 // Start-up sequencer on ref_clk.
 // From enable it starts the bias and VCO with vtune held at vmid, runs the band search, releases the
-// loop to acquire, steps the band once if vtune sits at a rail, trims the pump current and confirms
-// lock. A lost lock is waited for three times before a full recalibration. Every state is bounded by
+// loop to acquire, steps the band once if vtune sits at a rail (holding vtune at vmid again before
+// the second acquisition), trims the pump current and confirms lock. A lost lock is waited for three times before a full recalibration. Every state is bounded by
 // a cycle count, and any failure parks the loop with hold on and the error code set until the next
 // enable or recalibration.
 
@@ -49,6 +49,7 @@ module sequencer (
     localparam int ACQUIRE_TIMEOUT = 800;
     localparam int ACQUIRE_SETTLE  = 300;   // 3 us, so a loop pulling toward a rail gets there
     localparam int RAIL_CYCLES     = 128;
+    localparam int STEP_HOLD       = 150;   // 1.5 us, C2 back within 0.2 V of vmid
     localparam int TRIM_TIMEOUT    = 2000;
     localparam int CONFIRM_TIMEOUT = 512;
     localparam int RELOCK_TIMEOUT  = 512;
@@ -89,7 +90,8 @@ module sequencer (
     // outputs by state
     always_comb begin
         en          = current != OFF;
-        hold        = current == OFF || current == START || current == SEARCH || current == PARKED;
+        hold        = current == OFF || current == START || current == SEARCH || current == STEP
+                      || current == PARKED;
         mash_run    = current == ACQUIRE || current == STEP || current == TRIM
                       || current == CONFIRM || current == LOCKED || current == RELOCK;
         first_order = current == TRIM;
@@ -106,7 +108,7 @@ module sequencer (
 
         // no pump current while held, so hold alone sets vtune during the count
         case (current)
-            ACQUIRE, STEP:           icp = icp_manual ? icp_code : ACQUIRE_CODE;
+            ACQUIRE:                 icp = icp_manual ? icp_code : ACQUIRE_CODE;
             TRIM:                    icp = trim_code;
             CONFIRM, LOCKED, RELOCK: icp = icp_manual ? icp_code : icp_trimmed;
             default:                 icp = '0;
@@ -175,9 +177,13 @@ module sequencer (
 
                     // Lock must hold with vtune in the window ACQUIRE_SETTLE cycles after the
                     // release, because a band that falls just short still reads locked while vtune
-                    // climbs. A rail for RAIL_CYCLES in a row ends the wait early.
+                    // climbs. A rail for RAIL_CYCLES in a row ends the wait early. After a band step
+                    // that count starts only once ACQUIRE_SETTLE has passed, because the loop
+                    // released from vmid into a band that runs fast or slow there can sit at the
+                    // other rail while its first cycle slips unwind.
                     ACQUIRE: begin
-                        rail_count <= rail ? rail_count + 8'd1 : 8'd0;
+                        rail_count <= (rail && (!stepped || timer >= 11'(ACQUIRE_SETTLE)))
+                                      ? rail_count + 8'd1 : 8'd0;
                         if (lock_seen && !rail && timer >= 11'(ACQUIRE_SETTLE)) begin
                             timer      <= '0;
                             trim_start <= !icp_manual;
@@ -191,22 +197,26 @@ module sequencer (
                             timer <= '0;
                             if (rail && !stepped && !band_manual
                                 && !(vt_high && band_chosen == 4'd15)
-                                && !(vt_low && band_chosen == 4'd0))
-                                current <= STEP;
-                            else begin
+                                && !(vt_low && band_chosen == 4'd0)) begin
+                                stepped     <= 1'b1;
+                                band_chosen <= vt_high ? band_chosen + 4'd1 : band_chosen - 4'd1;
+                                current     <= STEP;
+                            end else begin
                                 error   <= (rail && !band_manual) ? ERROR_RAIL : ERROR_NO_LOCK;
                                 current <= PARKED;
                             end
                         end
                     end
 
-                    // one band toward the rail vtune sits at
+                    // One band toward the rail vtune sat at. The loop left at a rail would swing
+                    // through the whole window and rail again before the check, so vtune is held
+                    // back at vmid first, as it was for the first acquisition.
                     STEP: begin
-                        timer       <= '0;
-                        rail_count  <= '0;
-                        stepped     <= 1'b1;
-                        band_chosen <= vt_high ? band_chosen + 4'd1 : band_chosen - 4'd1;
-                        current     <= ACQUIRE;
+                        if (timer == 11'(STEP_HOLD - 1)) begin
+                            timer      <= '0;
+                            rail_count <= '0;
+                            current    <= ACQUIRE;
+                        end
                     end
 
                     TRIM: begin
