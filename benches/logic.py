@@ -131,13 +131,33 @@ def cases(values):
 
 
 def parse_run(text):
-    """failures, cal_error_flagged and the lock time (or None) printed by one run."""
-    failures = re.findall(r"^failures = (\d+)$", text, re.M)
-    flagged = re.findall(r"^cal_error_flagged = (-?\d+)$", text, re.M)
-    if len(failures) != 1 or len(flagged) != 1:
-        raise BenchError("the run printed no single result")
-    times = [float(t) for t in re.findall(r"lock_time_us = ([0-9.]+)", text)]
-    return int(failures[0]), int(flagged[0]), (max(times) if times else None)
+    """failures, cal_error_flagged and the lock time (or None) printed by one run.
+
+    Every summary or lock time line must parse, each summary comes exactly once, and the failure
+    count must agree with the FAIL lines, or the run is refused.
+    """
+    values = {}
+    times = []
+    failed = 0
+    for line in text.splitlines():
+        if line.startswith("FAIL "):
+            failed += 1
+        if "lock_time_us" in line:
+            match = re.fullmatch(r"\S+: lock_time_us = (\d+\.\d+)", line)
+            if not match:
+                raise BenchError(f"unparsed line: {line}")
+            times.append(float(match.group(1)))
+        for name, number in (("failures", r"\d+"), ("cal_error_flagged", r"-?\d+")):
+            if line.startswith(name):
+                match = re.fullmatch(rf"{name} = ({number})", line)
+                if not match or name in values:
+                    raise BenchError(f"unparsed or repeated line: {line}")
+                values[name] = int(match.group(1))
+    if len(values) != 2:
+        raise BenchError("the run printed no summary")
+    if values["failures"] != failed:
+        raise BenchError(f"{values['failures']} failures against {failed} FAIL lines")
+    return values["failures"], values["cal_error_flagged"], (max(times) if times else None)
 
 
 def build(work):
