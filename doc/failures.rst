@@ -265,3 +265,56 @@ Varactor steps below the window
    With the gate taps centred on vmid plus the small-signal step voltage, the steps fell about
    0.2 V low in vtune, since the tank's swing moves the large-signal step. The taps now hang
    from vgate, which sits about 0.5 V over vmid at tt.
+
+Start-up logic and its loop model
+---------------------------------
+
+The figures here come from the logic bench, which runs ``lonsac_ctrl`` around the real-number loop
+model with the plan-figure parameter sets in ``tests/cases`` (not from a sign-off run of the blocks).
+
+PFD model stuck with dn high
+   The model's PFD first cleared up and dn in one always block on ``posedge up or posedge dn``.
+   Under Verilator an edge that arrived while that block waited out the reset delay was lost, so dn
+   stayed high. The reset is now one process that waits for an event, raised by whichever edge finds
+   the other flip-flop already set.
+
+``$realtime`` in a product
+   Verilator gives ``$realtime`` in whole nanoseconds inside a product (``$realtime * 1e-9``), but
+   not when it is divided or printed. The pump model therefore delivered charge only when an event
+   crossed a whole nanosecond, so most cycles put no charge on C1 and a few put a nanosecond of
+   current. Every logic bench figure before commit c8bc484 came from that pump. The model now divides
+   by 1e9 throughout.
+
+Trim response that did not fall with code
+   With the pump trim timed from a -4 cycle step, the ss set gave 28 to 35 cycles for codes 32 to
+   63, and three lock cases ended with error 2. The step asks the VCO for more than the plan-figure
+   curve has below the lock point: in the integer case at ss the VCO sat at its floor, 11.6 MHz
+   below the lock frequency, for 30 cycles while the lag came back at 49 ps a cycle, whatever the
+   code. The trim now uses the plan's +4/-4 pattern, for which the model computes its target, and
+   which needs 4 to 6 MHz on the recovery side at the target code.
+
+First-order dither in the trim count
+   The pattern leaves the lag only 0.3 to 0.5 ns below its lock point at the target code, against up
+   to 0.42 ns of first-order dither. At 24.01 the one carry in 100 cycles lifted the lag over the
+   ``late`` threshold, and since each trim step then took exactly 100 cycles, it did so at the same
+   point of every count. Codes 16 down to 1 all read 17 cycles and the trim ended at code 0. The trim
+   now runs on the word rounded to eighths (at most 6.25 MHz away), where the dither repeats within
+   eight cycles. ``late`` is counted over the last eight cycles, the count arms only on eight early
+   cycles within 16 cycles of the pattern, and the answer is taken four cycles before most of a
+   window reads late. A loop too slow to pull the lag clear of the dither never arms, so it reads
+   slow. The trimmed codes now agree across words: 21 to 25 at tt, 31 to 37 at ss and 11 to 14 at
+   ff, where the -4 step gave 27 to 47 at ss.
+
+Band step from a rail
+   After a band step the loop started from the rail it had reached in the old band, swung across
+   the window to the other rail and stayed there while its cycle slips unwound, so the 128-cycle rail
+   count ended the second acquisition with error 5. The step now holds vtune at vmid for 1.5 us, and
+   after a step the rail count starts only once the 3 us settle has passed. The first acquisition
+   keeps the early count, because without it the rail case read locked during a slow slip.
+
+ss band step, open
+   With the ss set the band step case locks band 9 at 24.11, 13 MHz below its vmid frequency. The
+   plan-figure curve is flat below 0.35 V, 6 MHz under the trim word there, while the trim's recovery
+   needs 6 to 11 MHz below the lock point at codes 32 to 48 (linear cycle model). The recovery slews,
+   every code reads slow and the trim ends at code 63 with error 2. The plan's band reach covers half
+   a step, the count resolution and the drift, but not the trim's swing.
