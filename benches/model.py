@@ -16,11 +16,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from lonsac.cycle_loop import Pump, trim_target  # noqa: E402
-from lonsac.loop_response import (Filter, closed_loop, highpass, icp_for_bandwidth,  # noqa: E402
-                                  supply_jitter_pp)
+from lonsac.loop_response import Filter, closed_loop, highpass, supply_jitter_pp  # noqa: E402
 from lonsac.measure import MeasureError, crossings, figure_line, load_wrdata  # noqa: E402
 from lonsac.model_figures import (BANDS, band_curves, curves_from_params, cycle_charges,  # noqa: E402
+                                  fractional_spur_dbc,
                                   delays_after, edge_error, filter_values, kvco_at, pump_figures,
                                   read_params, stair_frequencies, threshold, tone_amplitude,
                                   vtune_for, worst, write_params)
@@ -32,6 +31,8 @@ WORDS = [23.4, 23.55, 23.7, 23.85, 24.01, 24.2, 24.4, 24.6]
 SPUR_WORD = 24.01
 LOOP_WORD = 23.7
 TRIM_BANDWIDTH = 1.85e6
+# the harness's wait for lock, about 1 ms
+NO_LOCK_US = 1e3
 CURVE_BANDS = (0, 8, 15)
 CURVE_POINTS = 11
 # one VCO run: the tank settles in about 5 ns, then 5 ns are counted
@@ -398,16 +399,21 @@ def analyse_blocks(folder, vdd, grid):
     # tail filter's 0.5 us time constant (50 k, 10 pF) settles well inside
     params["vco_start_s"] = 1.0e-6
 
-    params["trim_target_cycles"] = trim_target_for(params)
-    write_params(folder / "model_params.txt", params,
-                 [f"Lonsac loop model parameters, {os.environ.get('SIGNOFF_CORNER', 'corner')} "
-                  f"({os.environ.get('SIGNOFF_PROCESS', '')}, {vdd} V, {os.environ.get('SIGNOFF_TEMP', '')} C)",
-                  "written by benches/model.py from its block simulations",
-                  "tuning curves: all 16 bands at vmid, bands 0, 8 and 15 on the grid; the other bands",
-                  "take their vmid frequency plus the curve shape interpolated in band index"])
+    write_params(folder / "model_params.txt", params, params_comments(params))
     (folder / "model_blocks.txt").write_text(
         "".join(f"{name} {value:.6g}\n" for name, value in figures.items()))
     return params
+
+
+def params_comments(params):
+    lines = [f"Lonsac loop model parameters, {os.environ.get('SIGNOFF_CORNER', 'corner')} "
+             f"({os.environ.get('SIGNOFF_PROCESS', '')}, {params['vdd']} V, {os.environ.get('SIGNOFF_TEMP', '')} C)",
+             "written by benches/model.py from its block simulations",
+             "tuning curves: all 16 bands at vmid, bands 0, 8 and 15 on the grid; the other bands",
+             "take their vmid frequency plus the curve shape interpolated in band index"]
+    if "trim_target_cycles" in params:
+        lines.append("trim_target_cycles: the register's reset value, which the bring-up leaves in place")
+    return lines
 
 
 def load_ac_real(path):
@@ -455,20 +461,6 @@ def loop_filter(params, wells=None):
                   params["wells_f"] if wells is None else wells)
 
 
-def trim_target_for(params, word=LOOP_WORD):
-    """Cycles from the last trim step to the held change of late, for 1.85 MHz at band 8, vmid.
-
-    The pump current for 1.85 MHz comes from the linear loop at band 8's Kvco at vmid; the
-    cycle-by-cycle loop then runs the trim's +4/-4 step with the measured pump balance and offset.
-    """
-    grid, curves = curves_from_params(params)
-    kvco = kvco_at(grid, curves[8], params["vmid_v"])
-    filt = loop_filter(params)
-    icp = icp_for_bandwidth(filt, kvco, word, TRIM_BANDWIDTH)
-    pump = Pump(icp, icp * (1 + params["pump_mismatch"]), params["offs_s"])
-    return float(trim_target(filt, pump, kvco, F_REF, round(word), params["offs_s"]))
-
-
 def loop_figures(params, band, code, vtune, word):
     """Closed-loop response at a trimmed code and lock point."""
     grid, curves = curves_from_params(params)
@@ -513,7 +505,7 @@ def parse_result(text):
                 result[parts[0]] = float(parts[1]) if not parts[1].startswith("0x") else int(parts[1], 16)
             except ValueError:
                 continue
-    needed = ("result", "band", "icp", "lock_time_us", "vtune_v")
+    needed = ("result", "band", "icp", "lock_time_us", "vtune_v", "trim_target")
     missing = [name for name in needed if name not in result]
     if missing:
         raise BenchError(f"the harness printed no {', '.join(missing)}")
@@ -521,11 +513,9 @@ def parse_result(text):
 
 
 def bring_up(binary, params_path, word, folder, lag_cycles=0):
-    """One bring-up at a word; returns the harness's figures."""
-    params = read_params(params_path)
+    """One bring-up at a word, the trim target left at its reset value; the harness's figures."""
     tag = f"{word:.4f}".replace(".", "p")
-    command = [str(binary), f"+params={params_path}", f"+word={word}",
-               f"+trim_target={int(round(params['trim_target_cycles']))}"]
+    command = [str(binary), f"+params={params_path}", f"+word={word}"]
     if lag_cycles:
         command += [f"+lag_file={Path(folder) / f'lags_{tag}.txt'}", f"+lag_cycles={lag_cycles}"]
     done = subprocess.run(command, capture_output=True, text=True, timeout=600)
@@ -590,34 +580,6 @@ def step_run(params, band, code, vtune0, lag0, word=LOOP_WORD, cycles=400, folde
     return np.array(rows)
 
 
-# fractional spur
-
-def spur_dbc(lags, moduli, word, f_out, f_ref=F_REF, low=10e3):
-    """Largest spur of the VCO phase from the settled lag sequence, in dBc.
-
-    The div edge's lag less the modulator's own quantisation (the running sum of modulus less
-    N.F, in VCO periods) is the VCO's time error; a flat-top window keeps line amplitudes true.
-    """
-    lags = np.asarray(lags, dtype=float)
-    moduli = np.asarray(moduli, dtype=float)
-    if len(lags) < 256 or len(lags) != len(moduli):
-        raise MeasureError("need 256 or more settled cycles of lag and modulus")
-    quantisation = np.concatenate([[0.0], np.cumsum(moduli - word)[:-1]]) / f_out
-    error = lags - quantisation
-    error = error - np.polyval(np.polyfit(np.arange(len(error)), error, 1), np.arange(len(error)))
-    count = len(error)
-    k = np.arange(count)
-    window = (0.21557895 - 0.41663158 * np.cos(2 * np.pi * k / count) + 0.277263158 * np.cos(4 * np.pi * k / count)
-              - 0.083578947 * np.cos(6 * np.pi * k / count) + 0.006947368 * np.cos(8 * np.pi * k / count))
-    spectrum = np.abs(np.fft.rfft(error * window)) * 2 / window.sum()
-    freq = np.fft.rfftfreq(count, 1 / f_ref)
-    band = freq >= max(low, 5 * f_ref / count)
-    amplitude = spectrum[band].max()
-    # phase modulation of beta radians puts beta/2 in each sideband
-    beta = 2 * math.pi * f_out * amplitude
-    return 20 * math.log10(max(beta / 2, 1e-12)), float(freq[band][np.argmax(spectrum[band])])
-
-
 def main():
     started = time.time()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -629,15 +591,21 @@ def main():
     for word in WORDS:
         runs[word] = bring_up(binary, params_path, word, folder,
                               lag_cycles=4096 if word == SPUR_WORD else 0)
+    params["trim_target_cycles"] = runs[LOOP_WORD]["trim_target"]
+    write_params(params_path, params, params_comments(params))
 
     errors = sum(1 for result in runs.values() if result["result"] != 0)
     locked = {word: result for word, result in runs.items() if result["result"] == 0
               and result["lock_time_us"] >= 0}
-    lock_times = {f"{word}": result["lock_time_us"] if word in locked else float("inf")
+    lock_times = {f"{word}": result["lock_time_us"] if word in locked else NO_LOCK_US
                   for word, result in runs.items()}
     lines = []
     bandwidths, jitters, peaks, codes = {}, {}, {}, {}
-    for word, result in locked.items():
+    for word, result in runs.items():
+        if word not in locked:
+            print(f"word {word}: band {int(result['band'])} code {int(result['icp'])} "
+                  f"error {int(result['result'])}", file=sys.stderr)
+            continue
         loop = loop_figures(params, int(result["band"]), int(result["icp"]), result["vtune_v"], word)
         bandwidths[f"{word}"] = loop["bandwidth"]
         peaks[f"{word}"] = loop["peaking_db"]
@@ -645,22 +613,24 @@ def main():
         codes[f"{word}"] = result["icp"]
         print(f"word {word}: band {int(result['band'])} code {int(result['icp'])} vtune {result['vtune_v']:.3f} V "
               f"Kvco {loop['kvco'] / 1e6:.1f} MHz/V bandwidth {loop['bandwidth'] / 1e6:.3f} MHz "
-              f"peaking {loop['peaking_db']:.2f} dB lock {result['lock_time_us']:.2f} us", file=sys.stderr)
-    worst_lock = worst(lock_times, max)[1] if lock_times else float("inf")
-    lines.append(figure_line("lock_time_us", min(worst_lock, 1e3)))
+              f"peaking {loop['peaking_db']:.2f} dB supply {loop['supply_jitter'] * 1e12:.2f} ps "
+              f"lock {result['lock_time_us']:.2f} us", file=sys.stderr)
+    lines.append(figure_line("lock_time_us", min(worst(lock_times, max)[1], NO_LOCK_US)))
     lines.append(figure_line("bringup_errors", errors))
-    if bandwidths:
+    # These figures stand for the whole range, so a word that did not lock leaves them out. A
+    # parked loop reads code 0, whichever end the trim stopped at.
+    if len(locked) == len(WORDS):
+        lines.append(figure_line("trim_code_min", worst(codes, min)[1]))
+        lines.append(figure_line("trim_code_max", worst(codes, max)[1]))
         lines.append(figure_line("bandwidth_min_mhz", worst(bandwidths, min)[1] / 1e6))
         lines.append(figure_line("bandwidth_max_mhz", worst(bandwidths, max)[1] / 1e6))
         lines.append(figure_line("peaking_db", worst(peaks, max)[1]))
         lines.append(figure_line("supply_jitter_ps", worst(jitters, max)[1] * 1e12))
-        lines.append(figure_line("trim_code_min", worst(codes, min)[1]))
-        lines.append(figure_line("trim_code_max", worst(codes, max)[1]))
     spur_tag = f"{SPUR_WORD:.4f}".replace(".", "p")
     lag_path = folder / f"lags_{spur_tag}.txt"
     if SPUR_WORD in locked and lag_path.is_file():
         table = np.loadtxt(lag_path, ndmin=2)
-        spur, _ = spur_dbc(table[:, 1], table[:, 2] + 16, SPUR_WORD, SPUR_WORD * F_REF)
+        spur, _ = fractional_spur_dbc(table[:, 1], table[:, 2] + 16, SPUR_WORD, SPUR_WORD * F_REF, F_REF)
         lines.append(figure_line("frac_spur_dbc", spur))
     lines.append(figure_line("icp_unit_ua", params["icp_unit_a"] * 1e6))
     lines.append(figure_line("zero_charge_lag_ns", params["zero_charge_lag_s"] * 1e9))

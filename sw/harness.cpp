@@ -11,6 +11,7 @@
 #include "verilated.h"
 
 #include "lonsac_bringup.h"
+#include "lonsac_regs.h"
 
 static std::unique_ptr<VerilatedContext> context;
 static std::unique_ptr<Vlonsac_model> top;
@@ -159,6 +160,7 @@ int main(int argc, char **argv)
     std::printf("icp %u\n", status.icp);
     std::printf("lock_time_us %.4f\n", lock_time >= 0 ? (lock_time - enable_time) * 1e6 : -1.0);
     std::printf("vtune_v %.5f\n", top->vtune_v);
+    std::printf("trim_target %u\n", apb_read(LONSAC_TRIM_TARGET) & 0xFFu);
 
     // settled lag and modulus, one line a reference cycle
     if (result == 0 && lag_path && cycles > 0) {

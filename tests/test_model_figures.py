@@ -5,6 +5,7 @@ import pytest
 
 from lonsac.measure import MeasureError
 from lonsac.model_figures import (band_curves, curves_from_params, cycle_charges, delays_after,
+                                  fractional_spur_dbc,
                                   edge_error, filter_values, kvco_at, pump_figures, read_params,
                                   stair_frequencies, threshold, tone_amplitude, vtune_for, worst,
                                   write_params)
@@ -161,3 +162,39 @@ def test_worst_in_both_orders():
         worst({}, max)
     with pytest.raises(MeasureError):
         worst({"a": float("nan")}, max)
+
+
+def spur_case(amplitude, delay=2, count=1024, word=24.01):
+    rng = np.random.default_rng(3)
+    moduli = rng.integers(22, 27, count).astype(float)
+    running = np.cumsum(moduli - word) / (word * 100e6)
+    quantisation = np.concatenate([np.zeros(delay), running[:count - delay]])
+    tone = 100e6 * 37 / count
+    lags = 1.5e-9 + quantisation + amplitude * np.sin(2 * np.pi * tone * np.arange(count) / 100e6)
+    return lags, moduli, tone
+
+
+def test_fractional_spur_reads_a_known_tone():
+    lags, moduli, tone = spur_case(1e-12)
+    dbc, freq = fractional_spur_dbc(lags, moduli, 24.01, 2.401e9, 100e6)
+    assert freq == pytest.approx(tone)
+    assert dbc == pytest.approx(20 * math.log10(math.pi * 2.401e9 * 1e-12), abs=0.1)
+    double, _ = fractional_spur_dbc(*spur_case(2e-12)[:2], 24.01, 2.401e9, 100e6)
+    assert double - dbc == pytest.approx(6.02, abs=0.1)
+
+
+def test_fractional_spur_needs_the_modulus_delay():
+    lags, moduli, _ = spur_case(1e-12, delay=1)
+    dbc, _ = fractional_spur_dbc(lags, moduli, 24.01, 2.401e9, 100e6)
+    assert dbc > -20
+
+
+def test_fractional_spur_refuses_short_or_garbled_input():
+    lags, moduli, _ = spur_case(1e-12)
+    with pytest.raises(MeasureError):
+        fractional_spur_dbc(lags[:100], moduli[:100], 24.01, 2.401e9, 100e6)
+    with pytest.raises(MeasureError):
+        fractional_spur_dbc(lags, moduli[:-1], 24.01, 2.401e9, 100e6)
+    lags[5] = np.nan
+    with pytest.raises(MeasureError):
+        fractional_spur_dbc(lags, moduli, 24.01, 2.401e9, 100e6)

@@ -157,6 +157,36 @@ def threshold(lags, flags):
     return float(0.5 * (lags[high[0] - 1] + lags[high[0]]))
 
 
+# fractional spur from the model's settled loop
+
+def fractional_spur_dbc(lags, moduli, word, f_out, f_ref, low=10e3, delay=2):
+    """Largest spur of the VCO phase from a settled lag and modulus sequence, in dBc, and its offset.
+
+    The modulus read on cycle k sets the divide cycle that ends `delay` div edges later, so the lag
+    carries the running sum of modulus less N.F up to cycle k - delay, in VCO periods. Taking that
+    out leaves the VCO's own time error. A flat-top window keeps line amplitudes true.
+    """
+    lags = np.asarray(lags, dtype=float)
+    moduli = np.asarray(moduli, dtype=float)
+    if len(lags) < 256 or len(lags) != len(moduli) or not np.all(np.isfinite(lags)):
+        raise MeasureError("need 256 or more settled cycles of lag and modulus")
+    running = np.cumsum(moduli - word) / f_out
+    quantisation = np.concatenate([np.zeros(delay), running[:len(running) - delay]])
+    index = np.arange(len(lags))
+    error = lags - quantisation
+    error = error - np.polyval(np.polyfit(index, error, 1), index)
+    phase = 2 * np.pi * index / len(lags)
+    window = (0.21557895 - 0.41663158 * np.cos(phase) + 0.277263158 * np.cos(2 * phase)
+              - 0.083578947 * np.cos(3 * phase) + 0.006947368 * np.cos(4 * phase))
+    spectrum = np.abs(np.fft.rfft(error * window)) * 2 / window.sum()
+    freq = np.fft.rfftfreq(len(lags), 1 / f_ref)
+    band = freq >= max(low, 5 * f_ref / len(lags))
+    amplitude = spectrum[band].max()
+    # phase modulation of beta radians puts beta/2 in each sideband
+    beta = 2 * math.pi * f_out * amplitude
+    return 20 * math.log10(max(beta / 2, 1e-12)), float(freq[band][np.argmax(spectrum[band])])
+
+
 # filter from an AC run
 
 def filter_values(freq, v_in, v_zero, v_tune):
