@@ -98,7 +98,7 @@ module lonsac_ctrl (
     end
 
     // trim pattern answer
-    logic step_request, step_done_div;
+    logic step_request, step_down, step_done_div;
     logic [1:0] step_done_sync;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -165,6 +165,7 @@ module lonsac_ctrl (
         .late(late_sample),
         .step_done(step_done_sync[1]),
         .step_request(step_request),
+        .step_down(step_down),
         .code(trim_code),
         .done(trim_done),
         .error(trim_error)
@@ -283,11 +284,11 @@ module lonsac_ctrl (
         .p(p_mash)
     );
 
-    // Trim pattern, +1 on four divide cycles and then -1 on four.
+    // Trim pattern, +1 on four divide cycles and then -1 on four, or the other way round.
     // The request toggles in the ref_clk domain and the answer toggles back when the pattern ends.
     logic [2:0] request_sync;
     logic [2:0] pattern_count;
-    logic       pattern_on;
+    logic       pattern_on, pattern_down;
     logic [4:0] p_sum;
 
     always_ff @(posedge div_clk or negedge run_n) begin
@@ -295,11 +296,13 @@ module lonsac_ctrl (
             request_sync  <= '0;
             pattern_count <= '0;
             pattern_on    <= 1'b0;
+            pattern_down  <= 1'b0;
             step_done_div <= 1'b0;
         end else begin
             request_sync <= {request_sync[1:0], step_request};
             if (request_sync[2] != request_sync[1] && !pattern_on) begin
                 pattern_on    <= 1'b1;
+                pattern_down  <= step_down;
                 pattern_count <= '0;
             end else if (pattern_on) begin
                 pattern_count <= pattern_count + 3'd1;
@@ -314,7 +317,7 @@ module lonsac_ctrl (
     always_comb begin
         if (!pattern_on)
             p_sum = {1'b0, p_mash};
-        else if (pattern_count < 3'd4)
+        else if ((pattern_count < 3'd4) != pattern_down)
             p_sum = {1'b0, p_mash} + 5'd1;
         else
             p_sum = {1'b0, p_mash} - 5'd1;

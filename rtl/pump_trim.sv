@@ -3,8 +3,10 @@
 // then takes one VCO cycle more on four divide cycles and one fewer on the next four (a request to
 // the div_clk domain), which pulls the loop ahead and lets it fall back through its lock point. We
 // count reference cycles from the end of that pattern to the cycle on which `late` rises for good,
-// and keep the bit when the loop answers slower than the target. A result at either end of the code
-// range is an end stop, and a pattern that never completes means no VCO count.
+// and keep the bit when the loop answers slower than the target. When the settled loop reads early,
+// its lock point lies below the `late` threshold and that rise would need an overshoot, so the
+// pattern runs the other way round and the fall of `late` is counted instead. A result at either end
+// of the code range is an end stop, and a pattern that never completes means no VCO count.
 
 module pump_trim (
     input  logic       clk,
@@ -14,6 +16,8 @@ module pump_trim (
     input  logic       late,          // sampled on the falling edge of ref_clk
     input  logic       step_done,     // toggles in the div_clk domain when a pattern ends, synchronised
     output logic       step_request,  // toggle to the div_clk domain
+    output logic       step_down,     // pattern -1 first, set with the toggle and settled long before
+                                      // the div_clk domain sees it through three flops
     output logic [5:0] code,
     output logic       done,
     output logic [2:0] error
@@ -37,7 +41,7 @@ module pump_trim (
     logic [3:0]        late_count;
     logic [2:0]        bit_index;
     logic [5:0]        kept;
-    logic              armed, done_seen;
+    logic              armed, done_seen, settled_late;
     logic              slow;
     logic [5:0]        next_kept;
     logic [8:0]        past_target;
@@ -49,8 +53,11 @@ module pump_trim (
     // a slow answer is known by then and is not waited for
     assign past_target = {1'b0, target} + 9'(WINDOW / 2 + 1);
 
-    // last WINDOW samples of late, this cycle's included
-    assign window = {history[WINDOW-2:0], late};
+    // last WINDOW samples of late, this cycle's included, turned over for a counted fall
+    assign window = {history[WINDOW-2:0], late ^ step_down};
+
+    // at least half the settled window reads late
+    assign settled_late = late_count >= 4'(WINDOW / 2);
 
     always_comb begin
         late_count = '0;
@@ -70,6 +77,7 @@ module pump_trim (
             armed        <= 1'b0;
             done_seen    <= 1'b0;
             step_request <= 1'b0;
+            step_down    <= 1'b0;
             done         <= 1'b0;
             error        <= '0;
         end else begin
@@ -81,16 +89,19 @@ module pump_trim (
                         bit_index <= 3'd5;
                         code      <= 6'b100000;
                         timer     <= '0;
+                        step_down <= 1'b0;
                         error     <= '0;
                         phase     <= SETTLE;
                     end
                 end
 
                 SETTLE: begin
-                    timer <= timer + 7'd1;
+                    timer   <= timer + 7'd1;
+                    history <= window;
                     if (timer == 7'(SETTLE_CYCLES - 1)) begin
                         timer        <= '0;
                         history      <= '1;
+                        step_down    <= !settled_late;
                         done_seen    <= step_done;
                         step_request <= ~step_request;
                         phase        <= ANSWER;
@@ -131,8 +142,9 @@ module pump_trim (
                 end
 
                 DECIDE: begin
-                    kept  <= next_kept;
-                    timer <= '0;
+                    kept      <= next_kept;
+                    timer     <= '0;
+                    step_down <= 1'b0;
                     if (bit_index != 3'd0) begin
                         bit_index <= bit_index - 3'd1;
                         code      <= next_kept | (6'b000001 << (bit_index - 3'd1));
