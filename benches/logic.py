@@ -93,6 +93,12 @@ def cases(values):
                 changed[f"vco_f_{band}_{k}"] = knee
     runs.append(("band_step", {"case": "band_step", "nf": word}, step_changes))
 
+    # Pump balance 50 ps below the late threshold, so the trim must count the fall of late. The
+    # trim word is whole at 24.01, so no dither blurs the settled reading.
+    def low_balance(changed):
+        changed["pump_mismatch"] = -50e-12 / (values["offs_s"] + values.get("pfd_reset_s", 200e-12))
+    runs.append(("lock_low_balance", {"case": "lock", "nf": 24.01}, low_balance))
+
     runs.append(("integer", {"case": "integer", "nf": 24.6}, None))
     runs.append(("new_word", {"case": "new_word", "nf": 23.7, "nf2": 24.3}, None))
 

@@ -263,8 +263,8 @@ module logic_tb;
     // trim decisions, with +verbose
     always @(posedge ref_clk)
         if (verbose && dut.u_ctrl.u_pump_trim.phase == 4)
-            $display("trim %0.3f us: code %0d response %0d target %0d", $realtime / 1e3,
+            $display("trim %0.3f us: code %0d response %0d target %0d down %0d", $realtime / 1e3,
                      dut.u_ctrl.u_pump_trim.code, dut.u_ctrl.u_pump_trim.response,
-                     dut.u_ctrl.u_pump_trim.target);
+                     dut.u_ctrl.u_pump_trim.target, dut.u_ctrl.u_pump_trim.step_down);
 
 endmodule
