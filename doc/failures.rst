@@ -305,6 +305,16 @@ First-order dither in the trim count
    slow. The trimmed codes now agree across words: 21 to 25 at tt, 31 to 37 at ss and 11 to 14 at
    ff, where the -4 step gave 27 to 47 at ss.
 
+Lock point below the ``late`` threshold
+   The +4/-4 pattern leaves the lag below its lock point, and the count waits for ``late`` to rise.
+   When the pump's balance lag sits below the threshold (a negative up/down mismatch), that rise
+   needs an overshoot, so the count read slow and the codes came out about 40% high (tt 30 to 34
+   against 21 to 25, with the mismatch turned to -3%). The trim now reads ``late`` over the last
+   eight settle cycles before each pattern. When fewer than half read late it runs the pattern as
+   -4/+4 and counts the fall of ``late`` instead. With the balance 50 ps below the threshold the
+   codes at 24.01 are 22, 35 and 11, as with the balance above it. Within one dither step of the
+   threshold either direction reads somewhat slow.
+
 Band step from a rail
    After a band step the loop started from the rail it had reached in the old band, swung across
    the window to the other rail and stayed there while its cycle slips unwound, so the 128-cycle rail
