@@ -11,6 +11,7 @@ module band_search (
     input  logic [24:0] word,          // target, 5.20 multiples of f_ref
     input  logic [11:0] div_count,     // div_clk Gray counter, already in binary on ref_clk
     output logic [3:0]  band,
+    output logic        band_fast,     // the band chosen runs at or above the target at vmid
     output logic        done,
     output logic [2:0]  error
 );
@@ -55,6 +56,7 @@ module band_search (
             bit_index     <= 2'd3;
             kept          <= '0;
             band          <= 4'd8;
+            band_fast     <= 1'b0;
             start_count   <= '0;
             measured_low  <= '0;
             measured_high <= '0;
@@ -121,7 +123,8 @@ module band_search (
                         phase     <= SETTLE;
                     end else if (last_kept && kept == 4'd15) begin
                         // no faster band to compare with
-                        band  <= 4'd15;
+                        band      <= 4'd15;
+                        band_fast <= 1'b0;
                         phase <= IDLE;
                         done  <= 1'b1;
                         if (target > measured_low && below > TOLERANCE)
@@ -137,12 +140,16 @@ module band_search (
                     phase <= IDLE;
                     done  <= 1'b1;
                     if (!last_kept && kept == 4'd0 && measured_low > target + TOLERANCE) begin
-                        band  <= 4'd0;
-                        error <= ERROR_NO_BRACKET;
-                    end else if (!last_kept && kept == 4'd0 && measured_low >= target)
-                        band <= 4'd0;
-                    else
-                        band <= (above < below) ? kept + 4'd1 : kept;
+                        band      <= 4'd0;
+                        band_fast <= 1'b1;
+                        error     <= ERROR_NO_BRACKET;
+                    end else if (!last_kept && kept == 4'd0 && measured_low >= target) begin
+                        band      <= 4'd0;
+                        band_fast <= 1'b1;
+                    end else begin
+                        band      <= (above < below) ? kept + 4'd1 : kept;
+                        band_fast <= above < below;
+                    end
                 end
 
                 default: phase <= IDLE;

@@ -44,10 +44,10 @@ module lonsac_ctrl (
     logic [2:0]  error;
     logic        cal_done;
 
-    logic        search_start, search_done;
+    logic        search_start, search_done, search_fast;
     logic [3:0]  search_band;
     logic [2:0]  search_error;
-    logic        trim_start, trim_done;
+    logic        trim_start, trim_done, trim_fast;
     logic [5:0]  trim_code;
     logic [2:0]  trim_error;
     logic        lock_seen, lock_lost, lock_clear;
@@ -153,6 +153,7 @@ module lonsac_ctrl (
         .word(word_in_use),
         .div_count(count_ref),
         .band(search_band),
+        .band_fast(search_fast),
         .done(search_done),
         .error(search_error)
     );
@@ -162,6 +163,7 @@ module lonsac_ctrl (
         .rst_n(rst_n),
         .start(trim_start),
         .target(trim_target),
+        .band_fast(trim_fast),
         .late(late_sample),
         .step_done(step_done_sync[1]),
         .step_request(step_request),
@@ -195,8 +197,10 @@ module lonsac_ctrl (
         .search_start(search_start),
         .search_done(search_done),
         .search_band(search_band),
+        .search_fast(search_fast),
         .search_error(search_error),
         .trim_start(trim_start),
+        .trim_fast(trim_fast),
         .trim_done(trim_done),
         .trim_code(trim_code),
         .trim_error(trim_error),

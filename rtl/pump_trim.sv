@@ -1,18 +1,18 @@
 // Pump current trim by loop response time, on ref_clk, run in lock with the MASH first-order.
 // For each bit of icp[5:0] from the top, the trial code is applied and the loop settles. The divider
-// then takes one VCO cycle more on four divide cycles and one fewer on the next four (a request to
-// the div_clk domain), which pulls the loop ahead and lets it fall back through its lock point. We
-// count reference cycles from the end of that pattern to the cycle on which `late` rises for good,
-// and keep the bit when the loop answers slower than the target. When the settled loop reads early,
-// its lock point lies below the `late` threshold and that rise would need an overshoot, so the
-// pattern runs the other way round and the fall of `late` is counted instead. A result at either end
-// of the code range is an end stop, and a pattern that never completes means no VCO count.
+// then takes one VCO cycle more on four divide cycles and one fewer on the next four, or the other
+// way round (a request to the div_clk domain), which pulls the loop off its lock point and lets it
+// come back. We count reference cycles from the end of that pattern until `late`, read over a
+// window, is back where the settled loop had it, and keep the bit when the loop answers slower than
+// the target. A result at either end of the code range is an end stop, and a pattern that never
+// completes means no VCO count.
 
 module pump_trim (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
     input  logic [7:0] target,
+    input  logic       band_fast,     // the loop locks below vmid, with less range below than above
     input  logic       late,          // sampled on the falling edge of ref_clk
     input  logic       step_done,     // toggles in the div_clk domain when a pattern ends, synchronised
     output logic       step_request,  // toggle to the div_clk domain
@@ -41,7 +41,8 @@ module pump_trim (
     logic [3:0]        late_count;
     logic [2:0]        bit_index;
     logic [5:0]        kept;
-    logic              armed, done_seen, settled_late;
+    logic              armed, done_seen;
+    logic [3:0]        settled, settled_early, settled_late, return_count;
     logic              slow;
     logic [5:0]        next_kept;
     logic [8:0]        past_target;
@@ -53,11 +54,13 @@ module pump_trim (
     // a slow answer is known by then and is not waited for
     assign past_target = {1'b0, target} + 9'(WINDOW / 2 + 1);
 
-    // last WINDOW samples of late, this cycle's included, turned over for a counted fall
+    // last WINDOW samples of late, this cycle's included, turned over when -1 comes first
     assign window = {history[WINDOW-2:0], late ^ step_down};
 
-    // at least half the settled window reads late
-    assign settled_late = late_count >= 4'(WINDOW / 2);
+    // the settled window's reading, in each direction's terms, and the count that marks the return
+    assign settled_late  = late_count;
+    assign settled_early = 4'(WINDOW) - late_count;
+    assign return_count  = (settled > 4'(WINDOW / 2 + 1)) ? 4'(WINDOW / 2 + 1) : settled;
 
     always_comb begin
         late_count = '0;
@@ -78,6 +81,7 @@ module pump_trim (
             done_seen    <= 1'b0;
             step_request <= 1'b0;
             step_down    <= 1'b0;
+            settled      <= '0;
             done         <= 1'b0;
             error        <= '0;
         end else begin
@@ -95,13 +99,21 @@ module pump_trim (
                     end
                 end
 
+                // The loop's return should move the VCO toward vmid, where it has range, so a band
+                // that runs fast at vmid gets -1 first. The settled window must read the counted way
+                // on two cycles at least, or the return would not show, and else the other way is
+                // taken.
                 SETTLE: begin
                     timer   <= timer + 7'd1;
                     history <= window;
                     if (timer == 7'(SETTLE_CYCLES - 1)) begin
+                        if (band_fast ? settled_early >= 4'd2 : settled_late < 4'd2) begin
+                            step_down <= 1'b1;
+                            settled   <= settled_early;
+                        end else
+                            settled <= settled_late;
                         timer        <= '0;
                         history      <= '1;
-                        step_down    <= !settled_late;
                         done_seen    <= step_done;
                         step_request <= ~step_request;
                         phase        <= ANSWER;
@@ -123,16 +135,17 @@ module pump_trim (
                     end
                 end
 
-                // The first-order dither moves the lag by up to a VCO cycle, so late is judged over
-                // a window. The count arms only on a window with no late cycle soon after the
-                // pattern, which a loop too slow to pull the lag clear of the dither never shows,
-                // and it stops once most of a window is late, half a window after the crossing.
+                // The first-order dither moves the lag by up to a VCO cycle, so late is read over a
+                // window. The count arms only on a window wholly on the far side soon after the
+                // pattern, which a loop too slow to pull the lag clear of the dither never shows.
+                // It stops when the window reads as the settled loop did (five of eight at most),
+                // half a window after the return.
                 MEASURE: begin
                     timer   <= timer + 7'd1;
                     history <= window;
                     if (!armed && window == '0 && timer < 7'(ARM_LIMIT))
                         armed <= 1'b1;
-                    if (armed && late_count > 4'(WINDOW / 2)) begin
+                    if (armed && late_count >= return_count) begin
                         response <= timer - 7'(WINDOW / 2);
                         phase    <= DECIDE;
                     end else if (timer == 7'(MEASURE_LIMIT) || {2'b00, timer} > past_target) begin

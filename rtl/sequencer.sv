@@ -21,9 +21,11 @@ module sequencer (
     output logic       search_start,
     input  logic       search_done,
     input  logic [3:0] search_band,
+    input  logic       search_fast,
     input  logic [2:0] search_error,
 
     output logic       trim_start,
+    output logic       trim_fast,     // the band runs fast at vmid, so the loop locks below vmid
     input  logic       trim_done,
     input  logic [5:0] trim_code,
     input  logic [2:0] trim_error,
@@ -123,6 +125,7 @@ module sequencer (
             rail_count     <= '0;
             failed_relocks <= '0;
             band_chosen    <= 4'd8;
+            trim_fast      <= 1'b0;
             icp_trimmed    <= ACQUIRE_CODE;
             stepped        <= 1'b0;
             error          <= '0;
@@ -151,6 +154,7 @@ module sequencer (
                         if (timer == 11'(START_CYCLES - 1)) begin
                             timer        <= '0;
                             rail_count   <= '0;
+                            trim_fast    <= 1'b0;
                             search_start <= !band_manual;
                             if (band_manual)
                                 current <= ACQUIRE;
@@ -164,6 +168,7 @@ module sequencer (
                             timer       <= '0;
                             rail_count  <= '0;
                             band_chosen <= search_band;
+                            trim_fast   <= search_fast;
                             if (search_error != 3'd0) begin
                                 error   <= search_error;
                                 current <= PARKED;
@@ -200,6 +205,7 @@ module sequencer (
                                 && !(vt_low && band_chosen == 4'd0)) begin
                                 stepped     <= 1'b1;
                                 band_chosen <= vt_high ? band_chosen + 4'd1 : band_chosen - 4'd1;
+                                trim_fast   <= vt_high;
                                 current     <= STEP;
                             end else begin
                                 error   <= (rail && !band_manual) ? ERROR_RAIL : ERROR_NO_LOCK;
