@@ -271,6 +271,7 @@ Start-up logic and its loop model
 
 The figures here come from the logic bench, which runs ``lonsac_ctrl`` around the real-number loop
 model with the plan-figure parameter sets in ``tests/cases`` (not from a sign-off run of the blocks).
+Its run at commit 6154375 passes all 42 cases with the three sets.
 
 PFD model stuck with dn high
    The model's PFD first cleared up and dn in one always block on ``posedge up or posedge dn``.
@@ -299,21 +300,21 @@ First-order dither in the trim count
    ``late`` threshold, and since each trim step then took exactly 100 cycles, it did so at the same
    point of every count. Codes 16 down to 1 all read 17 cycles and the trim ended at code 0. The trim
    now runs on the word rounded to eighths (at most 6.25 MHz away), where the dither repeats within
-   eight cycles. ``late`` is counted over the last eight cycles, the count arms only on eight early
-   cycles within 16 cycles of the pattern, and the answer is taken four cycles before most of a
-   window reads late. A loop too slow to pull the lag clear of the dither never arms, so it reads
-   slow. The trimmed codes now agree across words: 21 to 25 at tt, 31 to 37 at ss and 11 to 14 at
-   ff, where the -4 step gave 27 to 47 at ss.
+   eight cycles. ``late`` is counted over the last eight cycles, the count arms only on eight cycles
+   on the far side of the lock point within 16 cycles of the pattern, and the answer is taken half a
+   window before the window is back. A loop too slow to pull the lag clear of the dither never
+   arms, so it reads slow. The trimmed codes now agree across words: 20 to 25 at tt, 31 to 36 at ss
+   and 11 to 14 at ff, where the -4 step gave 27 to 47 at ss.
 
 Lock point below the ``late`` threshold
-   The +4/-4 pattern leaves the lag below its lock point, and the count waits for ``late`` to rise.
+   The +4/-4 pattern leaves the lag below its lock point, and the count waited for ``late`` to rise.
    When the pump's balance lag sits below the threshold (a negative up/down mismatch), that rise
    needs an overshoot, so the count read slow and the codes came out about 40% high (tt 30 to 34
    against 21 to 25, with the mismatch turned to -3%). The trim now reads ``late`` over the last
-   eight settle cycles before each pattern. When fewer than half read late it runs the pattern as
-   -4/+4 and counts the fall of ``late`` instead. With the balance 50 ps below the threshold the
-   codes at 24.01 are 22, 35 and 11, as with the balance above it. Within one dither step of the
-   threshold either direction reads somewhat slow.
+   eight settle cycles before each pattern, and the count ends when the window reads as the settled
+   loop did (five of eight at most), so it marks the return to the lock point and not the crossing of
+   the threshold. With the balance 50 ps below the threshold the codes at 24.01 are 22, 35 and 11,
+   as with the balance above it.
 
 Band step from a rail
    After a band step the loop started from the rail it had reached in the old band, swung across
@@ -322,9 +323,13 @@ Band step from a rail
    after a step the rail count starts only once the 3 us settle has passed. The first acquisition
    keeps the early count, because without it the rail case read locked during a slow slip.
 
-ss band step, open
+Trim at the edge of a band
    With the ss set the band step case locks band 9 at 24.11, 13 MHz below its vmid frequency. The
-   plan-figure curve is flat below 0.35 V, 6 MHz under the trim word there, while the trim's recovery
-   needs 6 to 11 MHz below the lock point at codes 32 to 48 (linear cycle model). The recovery slews,
-   every code reads slow and the trim ends at code 63 with error 2. The plan's band reach covers half
-   a step, the count resolution and the drift, but not the trim's swing.
+   plan-figure curve is flat below 0.35 V, 6 MHz under the trim word there, while the +4/-4 return
+   needs 6 to 11 MHz below the lock point at codes 32 to 48 (linear cycle model). The return slewed,
+   every code read slow and the trim ended at code 63 with error 2. The pattern now runs so that the
+   return moves the VCO toward vmid. The band search reports whether its band runs fast at vmid
+   (the loop then locks below vmid), and a step up gives a band that does, and such a band gets the
+   pattern -1 first. The settled window must read the counted way on two cycles at least, or the
+   other direction is taken. The ss band step case now trims to code 47, where Kvco is about 0.6 of
+   its vmid value, and locks in 26.8 us.
