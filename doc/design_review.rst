@@ -39,34 +39,40 @@ First review
      - blocks lock for part of the words
      - Gates AC-coupled through MIM and biased at vdd - 0.6 V, wells on vtune; vt_low and
        vt_high comparators in the pump.
-     - VCO bench: Kvco at vmid and both window ends, band_overlap row. The logic bench case
-       with a band step is not written yet.
+     - VCO bench: Kvco at vmid and both window ends, band_overlap row. The logic bench's band
+       step case (a band that stops 3 MHz short of the word) steps once and locks with every
+       parameter set.
    * - 4
      - A trim step of 8 VCO cycles pushed p out of range, railed the pump and fired loss of lock.
      - blocks lock or misses bandwidth
-     - Not built: the trim logic. The modulator has its first-order mode.
-     - Not covered yet: logic bench trim cases.
+     - ``pump_trim``: one cycle more on four divide cycles and one fewer on four, with the
+       modulator first-order on the word rounded to eighths and lock detection cleared.
+     - Logic bench lock cases with every parameter set, 0 of 42 cases failing at commit 6154375.
+       The bandwidth rows wait for the model on measured parameters.
    * - 5
      - ``late`` and ``wide`` cleared on the edge that samples them, so a slipping loop read as locked.
      - misreports lock
      - The PFD holds both flags until the next rising reference edge.
-     - The pump bench checks ``wide`` at 4 ns lag and lead. The logic bench is not written yet.
+     - The pump bench checks ``wide`` at 4 ns lag and lead. The logic bench's slip case must
+       never read locked.
    * - 6
      - Keeping the band above the target left up to 40 MHz to pull against 22 to 27 MHz of reach.
      - blocks lock
-     - Not built in the logic yet. The loop bench's own sweep keeps the nearer bracketing band.
-     - VCO bench prints each band's reach. The model's lock_time sweep is not written yet.
+     - ``band_search`` counts the other bracketing band too and keeps the nearer one.
+     - VCO bench prints each band's reach. The logic bench locks at 23.4, 23.7, 24.01 and 24.6
+       with every parameter set. The model's lock_time sweep is not written yet.
    * - 7
      - With the VCO off a synchronous reset left p unknown and the band search waited for ever.
      - hangs
      - ``mash111`` resets asynchronously to p = 0 and its output flops (``dfrtp_1``) reset with it.
      - The modulator bench checks p = 0 at power-up and with the clock stopped. The Icarus reset
-       row and the dead-VCO case come with the logic.
+       row reads no unknown output, and the logic bench's dead-VCO case parks with error 4.
    * - 8
      - Integer mode searched for 24.6 while dividing by 24.
      - blocks lock in integer mode
-     - Not built: the register block.
-     - Not covered yet: logic bench case.
+     - ``regs`` forms one word, n_int + (frac_en ? frac : 0), for the search and the modulator,
+       and a change of word or mode while enabled recalibrates.
+     - Logic bench integer case (frac 0.6 written with frac_en clear).
    * - 9
      - A 5 uA bleed offset (167 ps) let the pump change sign on most cycles and fold mismatch into
        the band.
@@ -76,8 +82,9 @@ First review
    * - 10
      - The start-up timeline grew past the first estimate.
      - erodes lock-time margin
-     - Not built: the sequencer.
-     - Not covered yet: the model's lock_time row.
+     - ``sequencer``, with a cycle count bounding every state.
+     - The logic bench checks lock within 30 us of enable: 21.7 to 26.8 us with the plan-figure
+       sets at commit 6154375. The model's lock_time row is not written yet.
    * - 11
      - The whole transistor loop for 3 us is 4 to 7 x 10^5 steps.
      - risk to CI time
@@ -108,7 +115,7 @@ Second review
        changes and the trim has nothing to time.
      - misses bandwidth
      - ``late`` is latched at the falling edge of ``offs``, where the loop settles.
-     - Pump bench: ``late`` against lag. The trim and the model use come with the logic.
+     - Pump bench: ``late`` against lag. The logic bench's trim reads it through the model.
    * - 3
      - At the capacitance corners the end bands at vmid missed the range ends, so the search found
        no bracketing band.
