@@ -125,8 +125,8 @@ module band_search (
                         // no faster band to compare with
                         band      <= 4'd15;
                         band_fast <= 1'b0;
-                        phase <= IDLE;
-                        done  <= 1'b1;
+                        phase     <= IDLE;
+                        done      <= 1'b1;
                         if (target > measured_low && below > TOLERANCE)
                             error <= ERROR_NO_BRACKET;
                     end else begin

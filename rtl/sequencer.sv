@@ -1,9 +1,9 @@
 // Start-up sequencer on ref_clk.
 // From enable it starts the bias and VCO with vtune held at vmid, runs the band search, releases the
 // loop to acquire, steps the band once if vtune sits at a rail (holding vtune at vmid again before
-// the second acquisition), trims the pump current and confirms lock. A lost lock is waited for three times before a full recalibration. Every state is bounded by
-// a cycle count, and any failure parks the loop with hold on and the error code set until the next
-// enable or recalibration.
+// the second acquisition), trims the pump current and confirms lock. A lost lock is waited for three
+// times before a full recalibration. Every state is bounded by a cycle count, and any failure parks
+// the loop with hold on and the error code set until the next enable or recalibration.
 
 module sequencer (
     input  logic       clk,
