@@ -38,7 +38,7 @@ plots: setup
 
 # whole transistor loop in one run at tt, about an hour; its results are recorded in the README
 loop-long: setup
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/lonsac.toml loop --corner tt
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/lonsac.toml loop_long --corner tt --out build/loop/long
 
 # each block's shortest bench at the crossings of the specification's ranges; results in the README
 crossings: setup

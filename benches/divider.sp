@@ -1,7 +1,7 @@
 Lonsac divider bench: moduli 20 to 28 and p steps timed by the modulator flops
 .include $ROOT/spice/divider.sp
 
-.param fin=3.2g
+* fin is set by benches/divider_bench.py
 .param tin={1/fin}
 * two cycles of modulus 28 and more a p segment
 .param tseg={64*tin}

@@ -226,3 +226,97 @@ def phase_lags(time, ref, div, vdd):
             times.append(edge)
             lags.append(near[np.argmin(np.abs(near - edge))] - edge)
     return np.array(times), np.array(lags)
+
+
+@dataclass
+class CycleReport:
+    lags: np.ndarray
+    late: np.ndarray
+    count_errors: int
+    bad_cycles: int
+    wide_rises: int
+    vtune_end: float
+    power_mw: float
+    met: int
+
+
+def cycle_report(table, vdd, first_ref, cycles, late_at=8e-9, supply="i(vsupply)"):
+    """A ten-cycle run's figures from its waveforms (`table` as load_raw gives it).
+
+    Over the `cycles` reference edges from `first_ref`: one div edge within half a period of each,
+    `wide` never rising, every division cycle's VCO count equal to its modulus (from the div edge
+    before the first reference edge on), `late` sampled `late_at` after each reference edge, vtune
+    at the end and the mean power from the supply named.
+    """
+    t = np.asarray(table["time"], dtype=float)
+    ref_edges = crossings(t, table["v(ref_clk)"], vdd / 2)
+    ref_edges = ref_edges[ref_edges >= first_ref - 50e-12][:cycles]
+    if len(ref_edges) < cycles:
+        raise MeasureError(f"{len(ref_edges)} reference edges from the first, fewer than {cycles}")
+    div_edges = crossings(t, table["v(div_clk)"], vdd / 2)
+    period = float(np.median(np.diff(ref_edges)))
+    counts = np.zeros(cycles, dtype=int)
+    lags = np.full(cycles, np.nan)
+    for index, edge in enumerate(ref_edges):
+        near = div_edges[(div_edges >= edge - period / 2) & (div_edges < edge + period / 2)]
+        counts[index] = len(near)
+        if near.size:
+            lags[index] = near[np.argmin(np.abs(near - edge))] - edge
+    stop = ref_edges[-1] + period / 2
+    if t[-1] < stop - 1e-12:
+        raise MeasureError("the run ends inside its last reference cycle")
+    bad = int(np.sum(counts != 1))
+    if not np.isfinite(lags[0]):
+        raise MeasureError("no div edge near the first reference edge")
+
+    bits = [table[f"v(p{k})"] for k in range(4)]
+    vco_counts, moduli = division_counts(t, table["v(clk_out)"], table["v(div_clk)"], bits, vdd,
+                                         ref_edges[0] - period, stop)
+    late = np.interp(ref_edges + late_at, t, table["v(late)"]) > vdd / 2
+    wide_rises = rises(t, table["v(wide)"], vdd / 2, ref_edges[0], stop)
+    inside = (t >= ref_edges[0]) & (t <= stop)
+    current = np.asarray(table[supply], dtype=float)[inside]
+    power = -vdd * float(np.trapezoid(current, t[inside]) / (t[inside][-1] - t[inside][0]))
+    count_errors = int(np.sum(vco_counts != moduli))
+    met = int(bad == 0 and wide_rises == 0 and count_errors == 0)
+    return CycleReport(lags, late, count_errors, bad, wide_rises, float(np.asarray(table["v(vtune)"])[-1]),
+                       power * 1e3, met)
+
+
+def step_error_pct(run_lags, model_lags, settled_lag):
+    """Rms difference of two lag sequences over their common cycles, in percent of the rms of the
+    run's lag less its settled value."""
+    run_lags = np.asarray(run_lags, dtype=float)
+    model_lags = np.asarray(model_lags, dtype=float)
+    count = min(len(run_lags), len(model_lags))
+    if count < 3:
+        raise MeasureError("fewer than three cycles to compare")
+    run_lags, model_lags = run_lags[:count], model_lags[:count]
+    if not (np.all(np.isfinite(run_lags)) and np.all(np.isfinite(model_lags))):
+        raise MeasureError("a compared cycle has no lag")
+    scale = float(np.sqrt(np.mean((run_lags - settled_lag) ** 2)))
+    if scale <= 0:
+        raise MeasureError("the run's lag never leaves its settled value")
+    return 100 * float(np.sqrt(np.mean((run_lags - model_lags) ** 2))) / scale
+
+
+def tie_rms(vtune, grid, curve, f_out, f_ref, low=1e6, high=50e6):
+    """Rms time-interval error of the output in [low, high] from vtune sampled once a reference cycle.
+
+    The frequency over each cycle is the tuning curve at the sample, so the error is the running
+    sum of the frequency error over the cycles, in output periods, less its straight-line fit.
+    """
+    vtune = np.asarray(vtune, dtype=float)
+    if len(vtune) < 64 or not np.all(np.isfinite(vtune)):
+        raise MeasureError("need 64 or more finite vtune samples")
+    freq = np.interp(vtune, grid, curve)
+    error = np.cumsum(freq - f_out) / f_ref / f_out
+    index = np.arange(len(error))
+    error = error - np.polyval(np.polyfit(index, error, 1), index)
+    spectrum = np.fft.rfft(error)
+    bins = np.fft.rfftfreq(len(error), 1 / f_ref)
+    keep = (bins >= low) & (bins <= high)
+    power = np.abs(spectrum[keep]) ** 2
+    # one-sided bins count twice, except a Nyquist bin
+    weight = np.where(np.isclose(bins[keep], f_ref / 2), 1.0, 2.0)
+    return float(np.sqrt((weight * power).sum()) / len(error))

@@ -1,0 +1,378 @@
+#!/usr/bin/env python3
+"""Loop bench: behavioural settling run, then ten cycles with every block on transistors."""
+
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model as model_bench  # noqa: E402
+from lonsac.lock import (cycle_report, division_counts, lock_report, reference_cycles,  # noqa: E402
+                         step_error_pct, tie_rms)
+from lonsac.measure import MeasureError, crossings, figure_line  # noqa: E402
+from lonsac.model_figures import curves_from_params, vtune_for  # noqa: E402
+from lonsac.spice import SimulationError, load_run, run as ngspice  # noqa: E402
+
+WORD = model_bench.LOOP_WORD
+F_REF = 100e6
+PERIOD = 1 / F_REF
+STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# settling run
+SETTLE_STOP = 3e-6
+START_OFFSET = 1.3e-9
+FIRST_COUNT = 40
+STEP_CYCLES = 100
+TIE_CYCLES = 200
+
+# ten-cycle runs
+PREROLL = 30e-9
+PREROLL_STOP = 46e-9
+OFFSET = 0.3e-9
+CYCLES = 10
+# the last cycle's lag gap between the two runs must fall below this share of the first
+CORRECTION_SHARE = 0.8
+THREADS = 3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + ", ".join(missing))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise BenchError(f"{name} names no file")
+    return Path(os.environ["SIGNOFF_DIR"]).resolve(), float(os.environ["SIGNOFF_VDD"])
+
+
+def note(text, started):
+    print(f"[{(time.time() - started) / 60:5.1f} min] {text}", file=sys.stderr, flush=True)
+
+
+def static_inputs(vdd, band, code):
+    return [f"ven ens 0 {vdd}", "ren ens en 1k",
+            *model_bench.bit_sources("b", 4, band, vdd),
+            *model_bench.bit_sources("icp", 6, code, vdd),
+            "vholds holds 0 0", "rhold holds hold 1k"]
+
+
+def reference_pwl(vdd, first, count, kick=1e-9, edge=30e-12):
+    """Reference source, inverted by the kit driver: one kick pulse, then `count` rising edges from `first`."""
+    points = [(0.0, vdd), (kick, vdd), (kick + edge, 0.0), (kick + 1e-9, 0.0), (kick + 1e-9 + edge, vdd)]
+    for cycle in range(count):
+        rise = first + cycle * PERIOD
+        points += [(rise, vdd), (rise + edge, 0.0), (rise + PERIOD / 2, 0.0), (rise + PERIOD / 2 + edge, vdd)]
+    return "pwl(" + " ".join(f"{at:.5e} {level:.4g}" for at, level in points) + ")"
+
+
+def front_end(vdd, band, code, first, count, wells=None):
+    """Reference, bias, PFD, pump and filter; the PFD's div input comes from pfd_div.
+
+    Both PFD inputs get one pulse together at 1 ns, which clears whatever state the operating
+    point left in its flip-flops.
+    """
+    lines = [f"vsupply vdd 0 {vdd}", f"vbench vbench 0 {vdd}",
+             f"vrefsrc refsrc 0 {reference_pwl(vdd, first, count)}", "rrefsrc refsrc refdrv 50",
+             "xrefinv refdrv 0 0 vbench vbench ref_clk sky130_fd_sc_hd__inv_2",
+             f"vkick kick 0 pwl(0 0 1n 0 1.03n {vdd} 2n {vdd} 2.03n 0)",
+             *static_inputs(vdd, band, code),
+             model_bench.instance("xbias", "bias", model_bench.BIAS_NETS),
+             "xpfd ref_clk pfd_div up upb dn dnb offs late wide vdd 0 pfd",
+             "xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold iunit vmid vcp vt_low vt_high vdd 0 charge_pump",
+             "xlf vcp vtune 0 loop_filter",
+             "clate late 0 5f", "cwide wide 0 5f", "cvtl vt_low 0 5f", "cvth vt_high 0 5f"]
+    if wells is not None:
+        lines.append(f"cwells vtune 0 {wells:.4e}")
+    return lines
+
+
+def write_deck(folder, name, title, body, control):
+    return model_bench.write_deck(folder, name, title, [f".include {STD_CELLS}", *body], control)
+
+
+# block runs and calibration
+
+def blocks_and_calibration(folder):
+    params = model_bench.measure_blocks(folder / "blocks")
+    band, code, vtune, bandwidth = model_bench.calibrate(params, WORD, folder)
+    return params, band, code, vtune, bandwidth
+
+
+def band_curve(params, band, folder, vdd):
+    """The chosen band's tuning curve on the model's grid, measured unless the model measured it."""
+    grid, curves = curves_from_params(params)
+    if band in model_bench.CURVE_BANDS:
+        return grid, curves[band]
+    vmid = vdd / 2
+    stiff = [f"vtune_src vts 0 dc {vmid:.4f} pwl(0 {vmid:.4f} 1 {vmid:.4f})", "rtune vts vtune 100"]
+    # every point measured here, vmid too, so the curve comes from one kind of run
+    points = list(enumerate(grid))
+    decks = []
+    for part in range(THREADS):
+        control = ["save v(clk_out) v(xvco.outp) v(xvco.outn)"]
+        for index, level in points[part::THREADS]:
+            control += model_bench.point_runs(vdd, band, level, f"band_{index:02d}.dat")
+        decks.append(model_bench.write_deck(folder, f"band_{part}.sp", f"loop bench: band {band} tuning curve",
+                                            model_bench.vco_body(vdd, stiff), control))
+    run_all(decks)
+    curve = np.array(curves[band], dtype=float)
+    for index, _ in points:
+        curve[index] = model_bench.point_frequency(folder / f"band_{index:02d}.dat")
+    if np.any(np.diff(curve) <= 0):
+        raise MeasureError(f"band {band}: the tuning curve does not rise over the window")
+    return grid, curve
+
+
+def run_all(decks):
+    with ThreadPoolExecutor(max_workers=THREADS) as pool:
+        for job in [pool.submit(ngspice, deck) for deck in decks]:
+            job.result()
+
+
+# settling run
+
+def cosim_divider(folder):
+    out = folder / "settle_divider.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "mash_divider_cosim",
+                    "-P", f"mash_divider_cosim.NF={WORD}", "-P", f"mash_divider_cosim.FIRST={FIRST_COUNT}",
+                    "-o", str(out), str(ROOT / "rtl/mash111.sv"), str(ROOT / "benches/mash_divider_cosim.sv")],
+                   check=True)
+    return out
+
+
+def settle_deck(folder, vdd, band, code, vtune, params, grid, curve, stop):
+    """Transistor bias, PFD, pump and filter; d_osc on the band's curve, counter and MASH in d_cosim."""
+    f_start = float(np.interp(vtune, grid, curve))
+    delay = params["div_delay_s"]
+    # d_osc's first rising edge comes half a period after the start
+    first_div = (FIRST_COUNT - 0.5) / f_start + delay
+    first_ref = first_div - params["zero_charge_lag_s"] - START_OFFSET
+    if first_ref < 4e-9:
+        raise BenchError(f"the first div edge at {first_div * 1e9:.2f} ns leaves no room for the reference")
+    count = int((stop - first_ref) / PERIOD) + 2
+    vvp = cosim_divider(folder)
+    cntl = " ".join(f"{level:.5f}" for level in grid)
+    freq = " ".join(f"{value:.6e}" for value in curve)
+    body = [*front_end(vdd, band, code, first_ref, count, params["wells_f"]),
+            "* oscillator on the band's measured curve, divider and MASH behind it",
+            "aosc vtune osc vco_osc",
+            f".model vco_osc d_osc(cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5 init_phase=0"
+            " rise_delay=1e-12 fall_delay=1e-12)",
+            "adiv [osc] [div_d] div_vlog",
+            f".model div_vlog d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay={delay - 25e-12:.4e}",
+            "adivdac [div_d] [div_clk] div_dac",
+            f".model div_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p)",
+            "bdivpfd pfd_div 0 v = v(div_clk) + v(kick)",
+            f".ic v(vcp)={vtune:.4f} v(xlf.zero)={vtune:.4f} v(vtune)={vtune:.4f}"]
+    saved = "v(ref_clk) v(div_clk) v(vtune) v(vcp) v(xlf.zero) v(wide) v(late)"
+    control = [f"save {saved}", f"tran 20p {stop:.4e} 0 50p", "set filetype=binary", f"write settle.raw {saved}"]
+    return write_deck(folder, "settle.sp", f"loop bench settling run, band {band}, code {code}", body, control)
+
+
+def settled_values(table, vdd, cycles):
+    """Filter nodes 1 ns before each of the last `cycles` reference edges, averaged."""
+    t = table["time"]
+    edges = crossings(t, table["v(ref_clk)"], vdd / 2)[-cycles - 1:-1] - 1e-9
+    return {name: float(np.interp(edges, t, table[f"v({name})"]).mean()) for name in ("vcp", "xlf.zero", "vtune")}
+
+
+# ten-cycle runs
+
+def cycles_vvp(folder):
+    out = folder / "cycles_mash.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "mash_run_cosim", "-P", f"mash_run_cosim.NF={WORD}",
+                    "-o", str(out), str(ROOT / "rtl/mash111.sv"), str(ROOT / "benches/mash_run_cosim.sv")],
+                   check=True)
+    include = folder / "mash_run_io.inc"
+    include.write_text((ROOT / "benches/mash_run_io.inc").read_text().replace("@VVP@", str(out)))
+    return include
+
+
+def cycles_deck(folder, name, vdd, band, code, start, held, release, first_ref, stop, mash):
+    """Every block on transistors. Until `release` the filter nodes are held, the PFD sees no div
+    edges and the MASH keeps its preset, so the tank and divider reach a regular cycle.
+
+    The divider cells have no reset, so the operating point decides where the first div edge falls,
+    and a millivolt elsewhere in the circuit moves it by nanoseconds. Every run therefore starts
+    from the same `start` values, and the holds move to the settling run's `held` values at 20 ns,
+    once the divider runs regularly.
+    """
+    count = max(int((stop - first_ref) / PERIOD) + 1, 0)
+    body = [*front_end(vdd, band, code, first_ref, count),
+            model_bench.instance("xvco", "vco", model_bench.VCO_NETS),
+            "xdiv div_in p0 p1 p2 p3 div_clk vdd 0 divider",
+            f".include {mash}",
+            "xmash div_clk run p0 p1 p2 p3 vdd 0 mash_run_io",
+            f"vrun run 0 pwl(0 0 {release:.5e} 0 {release + 20e-12:.5e} {vdd})",
+            f"bdivpfd pfd_div 0 v = v(div_clk) * v(run) / {vdd} + v(kick)",
+            "* filter held until the release",
+            *[line for tag, node in (("cp", "vcp"), ("zero", "xlf.zero"), ("vt", "vtune"))
+              for line in (f"vheld{tag} held{tag} 0 pwl(0 {start[node]:.5f} 20n {start[node]:.5f} 25n {held[node]:.5f})",
+                           f"sheld{tag} held{tag} {node} held 0 held_switch")],
+            f"bheld held 0 v = {vdd} - v(run)",
+            ".model held_switch sw vt=0.9 vh=0.1 ron=1 roff=1e12",
+            "* ADC clock input and wire",
+            "cload clk_out 0 100f",
+            f".ic v(vcp)={start['vcp']:.5f} v(xlf.zero)={start['xlf.zero']:.5f} v(vtune)={start['vtune']:.5f}",
+            "* tank started by a current pulse: an initial condition on it takes the varactor model's",
+            "* cosh out of range at ff, -40 C",
+            "ikick xvco.outn xvco.outp pulse(0 1.5m 10p 100p 100p 100p 1)"]
+    saved = "v(ref_clk) v(div_clk) v(clk_out) v(vtune) v(wide) v(late) v(p0) v(p1) v(p2) v(p3) i(vsupply)"
+    control = [f"save {saved}", f"tran 4p {stop:.4e} 0 8p", "set filetype=binary", f"write {name}.raw {saved}"]
+    return write_deck(folder, f"{name}.sp", f"loop bench ten-cycle run {name}", body, control)
+
+
+def placement(table, vdd, lag):
+    """Release time, the div edge that the ten-cycle runs aim the reference at, and the reference
+    driver's delay from the kick pulse."""
+    t = table["time"]
+    kick = crossings(t, table["v(ref_clk)"], vdd / 2)
+    if not len(kick) or not 1e-9 < kick[0] < 1.5e-9:
+        raise BenchError("the pre-roll shows no reference kick pulse")
+    driver = float(kick[0] - 1.015e-9)
+    rises = crossings(t, table["v(div_clk)"], vdd / 2)
+    falls = crossings(t, table["v(div_clk)"], vdd / 2, rising=False)
+    for edge in rises[rises > PREROLL]:
+        release = edge - lag - OFFSET - 1e-9
+        before = falls[falls < edge]
+        if len(before) and release > before[-1] + 0.2e-9 and edge < t[-1] - 1e-9:
+            return edge, release, driver
+    raise BenchError("the pre-roll shows no div edge to aim the reference at")
+
+
+def cycles_table(folder, name, stop):
+    return load_run(folder / f"{name}.raw", stop)
+
+
+def main():
+    started = time.time()
+    folder, vdd = environment()
+    os.chdir(folder)
+    # one thread an ngspice run: the option must be read before the circuit is parsed
+    Path(".spiceinit").write_text("set num_threads=1\n")
+
+    params, band, code, vtune, bandwidth = blocks_and_calibration(folder)
+    note(f"calibration: band {band}, code {code}, vtune {vtune:.3f} V, {bandwidth / 1e6:.2f} MHz", started)
+    grid, curve = band_curve(params, band, folder, vdd)
+    points = int(params["vco_points"])
+    params = dict(params)
+    for index in range(points):
+        params[f"vco_f_{band}_{index}"] = float(curve[index])
+    zero_lag = params["zero_charge_lag_s"]
+
+    # settling run, and beside it the pre-roll that places the ten-cycle runs' reference
+    # The pre-roll holds vtune where the band's curve meets the word, which is where the settling
+    # run's oscillator settles, so its div edges are those of the later runs to a few picoseconds.
+    mash = cycles_vvp(folder)
+    aim = dict.fromkeys(("vcp", "xlf.zero", "vtune"), vtune_for(grid, curve, WORD * F_REF))
+    never = 1.0
+    decks = [settle_deck(folder, vdd, band, code, vtune, params, grid, curve, SETTLE_STOP),
+             cycles_deck(folder, "preroll", vdd, band, code, aim, aim, never, never, PREROLL_STOP, mash)]
+    run_all(decks)
+    settle = load_run(folder / "settle.raw", SETTLE_STOP)
+    t = settle["time"]
+    report = lock_report(t, settle["v(ref_clk)"], settle["v(div_clk)"], settle["v(wide)"], settle["v(vtune)"],
+                         vdd, zero_lag)
+    ref_edges, counts, lags = reference_cycles(t, settle["v(ref_clk)"], settle["v(div_clk)"], vdd)
+    held = settled_values(settle, vdd, report.cycles)
+    settled_lag = report.lag_mean_ns * 1e-9
+    note(f"settling run: locked {report.locked}, lag {report.lag_mean_ns:.3f} ns", started)
+
+    # the two offsets side by side
+    edge, release, driver = placement(cycles_table(folder, "preroll", PREROLL_STOP), vdd, settled_lag)
+    targets = {"minus": settled_lag - OFFSET, "plus": settled_lag + OFFSET}
+    stop = edge - settled_lag + (CYCLES - 1) * PERIOD + 6e-9
+    decks = [cycles_deck(folder, name, vdd, band, code, aim, held, release, edge - target - driver, stop, mash)
+             for name, target in targets.items()]
+    run_all(decks)
+    runs = {}
+    for name, target in targets.items():
+        table = cycles_table(folder, name, stop)
+        runs[name] = cycle_report(table, vdd, edge - target, CYCLES)
+    note("ten-cycle runs done", started)
+
+    # the model from the same starts
+    first = int(np.flatnonzero(counts == 1)[0])
+    run_lags = lags[first:]
+    model_settle = model_bench.step_run(params, band, code, vtune, float(run_lags[0]), WORD,
+                                        cycles=len(run_lags) + 2, folder=folder / "step_settle")
+    compare = min(STEP_CYCLES, len(run_lags), len(model_settle))
+    errors = {"settle": step_error_pct(run_lags[:compare], model_settle[:compare, 1], settled_lag)}
+    for name, result in runs.items():
+        steps = model_bench.step_run(params, band, code, held["vtune"], float(result.lags[0]), WORD,
+                                     cycles=CYCLES + 2, folder=folder / f"step_{name}")
+        errors[name] = step_error_pct(result.lags, steps[:, 1], settled_lag)
+
+    # the two runs against each other
+    gap = runs["plus"].lags - runs["minus"].lags
+    vtune_gap = runs["plus"].vtune_end - runs["minus"].vtune_end
+    late_differs = int(np.any(runs["plus"].late != runs["minus"].late))
+    corrected = int(gap[0] > 0 and gap[-1] < CORRECTION_SHARE * gap[0] and vtune_gap > 0)
+    cycles_met = int(all(result.met for result in runs.values()) and corrected and late_differs)
+    locked = int(report.locked and cycles_met)
+
+    # modulator time-interval error of the noiseless runs
+    tail = TIE_CYCLES
+    tie_settle = tie_rms(np.interp(ref_edges[-tail - 1:-1], t, settle["v(vtune)"]), grid, curve, WORD * F_REF, F_REF)
+    tie_model = tie_rms(model_settle[-tail:, 2], grid, curve, WORD * F_REF, F_REF)
+
+    for name, result in runs.items():
+        print(f"{name}: late " + " ".join(str(int(flag)) for flag in result.late)
+              + "  lag ns " + " ".join(f"{lag * 1e9:.3f}" for lag in result.lags), file=sys.stderr)
+    lines = [figure_line("locked", locked),
+             figure_line("power_mw", runs["plus"].power_mw),
+             figure_line("step_error_pct", max(errors.values())),
+             figure_line("band", band),
+             figure_line("icp_code", code),
+             figure_line("model_bandwidth_mhz", bandwidth / 1e6),
+             figure_line("settle_locked", report.locked),
+             figure_line("settle_lag_ns", report.lag_mean_ns),
+             figure_line("settle_zero_charge_lag_ns", zero_lag * 1e9),
+             figure_line("settle_lag_offset_ns", report.lag_offset_ns),
+             figure_line("settle_trend_ns", report.trend_ns),
+             figure_line("settle_start_offset_ns", report.start_offset_ns),
+             figure_line("settle_bad_cycles", report.bad_cycles),
+             figure_line("settle_wide_rises", report.wide_rises),
+             figure_line("settle_vtune_min_v", report.vtune_min),
+             figure_line("settle_vtune_max_v", report.vtune_max),
+             figure_line("settle_step_error_pct", errors["settle"]),
+             figure_line("settle_tie_rms_ps_noiseless", tie_settle * 1e12),
+             figure_line("model_tie_rms_ps_noiseless", tie_model * 1e12)]
+    for name, result in runs.items():
+        lines += [figure_line(f"cycles_{name}_start_lag_ns", result.lags[0] * 1e9),
+                  figure_line(f"cycles_{name}_target_lag_ns", targets[name] * 1e9),
+                  figure_line(f"cycles_{name}_count_errors", result.count_errors),
+                  figure_line(f"cycles_{name}_bad_cycles", result.bad_cycles),
+                  figure_line(f"cycles_{name}_wide_rises", result.wide_rises),
+                  figure_line(f"cycles_{name}_late_count", int(result.late.sum())),
+                  figure_line(f"cycles_{name}_power_mw", result.power_mw),
+                  figure_line(f"cycles_{name}_step_error_pct", errors[name])]
+    lines += [figure_line("cycles_lag_gap_first_ns", gap[0] * 1e9),
+              figure_line("cycles_lag_gap_last_ns", gap[-1] * 1e9),
+              figure_line("cycles_vtune_gap_mv", vtune_gap * 1e3),
+              figure_line("cycles_late_differs", late_differs),
+              figure_line("cycles_met", cycles_met),
+              figure_line("run_minutes", (time.time() - started) / 60)]
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, SimulationError, model_bench.BenchError,
+            subprocess.CalledProcessError, OSError) as err:
+        print(f"loop bench failed: {err}", file=sys.stderr)
+        sys.exit(1)
