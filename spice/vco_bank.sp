@@ -18,6 +18,9 @@ xcap0n outn d0n sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52
 xsw0 d0p g0 d0n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.5 as=3.5 pd=28.6 ps=28.6
 xrb0p d0p h0 vss sky130_fd_pr__res_xhigh_po w=0.69 l=32
 xrb0n d0n h0 vss sky130_fd_pr__res_xhigh_po w=0.69 l=32
+* 1.1 Mohm bleed gives the pull-up a defined current when the bit is set. Without it h0
+* hangs on junction leakage, which at -40 C left the operating point without a solution
+xbl0 h0 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=345
 
 * bit 1
 xinvn1 g1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -29,6 +32,7 @@ xcap1n outn d1n sky130_fd_pr__cap_mim_m3_1 w=9.28 l=9.28
 xsw1 d1p g1 d1n vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=7 as=7 pd=55.7 ps=55.7
 xrb1p d1p h1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=32
 xrb1n d1n h1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=32
+xbl1 h1 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=345
 
 * bit 2
 xinvn2 g2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -40,6 +44,7 @@ xcap2n outn d2n sky130_fd_pr__cap_mim_m3_1 w=13.19 l=13.19
 xsw2 d2p g2 d2n vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=14 as=14 pd=111 ps=111
 xrb2p d2p h2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=32
 xrb2n d2n h2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=32
+xbl2 h2 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=345
 
 * bit 3
 xinvn3 g3 b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -51,6 +56,7 @@ xcap3n outn d3n sky130_fd_pr__cap_mim_m3_1 w=18.72 l=18.72
 xsw3 d3p g3 d3n vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=32 ad=28 as=28 pd=222 ps=222
 xrb3p d3p h3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=32
 xrb3n d3n h3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=32
+xbl3 h3 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=345
 
 * wire estimates
 cwirep outp vss 30f
