@@ -3,7 +3,8 @@ import pytest
 
 from lonsac.measure import MeasureError
 from lonsac.vco_figures import (band_figures, curve_figures, reach_margin, read_band_table, read_drift,
-                                settled_frequency, supply_sine_figures, wells_capacitance)
+                                settled_frequency, supply_sine_figures, swing_per_side, tank_frequency, vtune_ripple,
+                                wells_capacitance)
 
 
 def band_table(step=24e6, reach=30e6, bands=16):
@@ -86,15 +87,23 @@ def test_dead_oscillator_fails():
         settled_frequency(time, np.full_like(time, 0.9) + 1e-3 * np.sin(1e10 * time))
 
 
+def run_columns(freq, vt, stop=9e-9, step=4e-12, clock_freq=None, swing=0.3):
+    """Columns of a bench run file: outp, outn, clk_out and vtune, each after its time column."""
+    time = np.arange(0, stop, step)
+    tank = swing * np.sin(2 * np.pi * freq * time)
+    clk = 0.7 + 0.7 * np.sign(np.sin(2 * np.pi * (clock_freq or freq) * time - 0.5))
+    vtune = np.full_like(time, vt)
+    return np.column_stack([time, 1.5 + tank, time, 1.5 - tank, time, clk, time, vtune])
+
+
 def write_band_files(folder, drop=None, garble=None):
     for band in range(16):
         for point, vt in ((0, 0.35), (8, 0.9), (16, 1.45)):
             name = f"band{band}_point{point}.dat"
             if name == drop:
                 continue
-            time, value = clock(2.2e9 + band * 24e6 + (vt - 0.9) * 60e6, stop=12e-9)
             path = folder / name
-            np.savetxt(path, np.column_stack([time, value, time, np.full_like(time, vt)]))
+            np.savetxt(path, run_columns(2.2e9 + band * 24e6 + (vt - 0.9) * 60e6, vt))
             if name == garble:
                 path.write_text(path.read_text()[:5000] + "\n1e-9 nan oops\n")
 
@@ -196,9 +205,41 @@ def test_vmid_span_and_reach_margin():
 
 def test_drift_sign_and_missing_end(tmp_path):
     for end, freq in (("cold", 2.41e9), ("hot", 2.37e9)):
-        time, wave = clock(freq)
-        np.savetxt(tmp_path / f"drift_{end}.dat", np.column_stack([time, wave, time, wave * 0 + 0.9]))
+        np.savetxt(tmp_path / f"drift_{end}.dat", run_columns(freq, 0.9))
     assert read_drift(tmp_path) == pytest.approx(-40.0, abs=0.2)
     (tmp_path / "drift_hot.dat").unlink()
     with pytest.raises(MeasureError):
         read_drift(tmp_path)
+
+
+def test_tank_frequency_known_answer():
+    data = run_columns(2.41e9, 0.9)
+    time, tank, clock = data[:, 0], data[:, 1] - data[:, 3], data[:, 5]
+    assert tank_frequency(time, tank, clock) == pytest.approx(2.41e9, rel=1e-4)
+
+
+def test_clock_at_half_rate_fails():
+    # a buffer that drops every other edge
+    data = run_columns(2.41e9, 0.9, clock_freq=1.205e9)
+    with pytest.raises(MeasureError):
+        tank_frequency(data[:, 0], data[:, 1] - data[:, 3], data[:, 5])
+
+
+def test_stuck_clock_fails():
+    data = run_columns(2.41e9, 0.9)
+    data[:, 5] = 1.4
+    with pytest.raises(MeasureError):
+        tank_frequency(data[:, 0], data[:, 1] - data[:, 3], data[:, 5])
+
+
+def test_swing_and_2f0_from_band8_at_vmid(tmp_path):
+    data = run_columns(2.4e9, 0.9, swing=0.35)
+    time = data[:, 0]
+    # 5 mV at twice the carrier on vtune
+    data[:, 7] = 0.9 + 5e-3 * np.cos(2 * np.pi * 4.8e9 * time)
+    np.savetxt(tmp_path / "band8_point8.dat", data)
+    assert swing_per_side(tmp_path) == pytest.approx(0.35, rel=1e-3)
+    assert vtune_ripple(tmp_path) == pytest.approx(5e-3, rel=0.02)
+    (tmp_path / "band8_point8.dat").unlink()
+    with pytest.raises(MeasureError):
+        swing_per_side(tmp_path)

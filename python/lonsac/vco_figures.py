@@ -11,32 +11,59 @@ BANDS = 16
 POINTS = (0, 8, 16)
 CURVE_POINTS = 17
 CURVE_BANDS = (0, 8, 15)
+# band 8 at vmid, also the source of the swing and of the 2f0 on vtune
+NOMINAL = "band8_point8.dat"
 
 
-def settled_frequency(time, clock, settle_share=0.35, tolerance=1e-3):
-    """Frequency of a clock over the last `settle_share` of the run, checked for settling.
+def settled_frequency(time, wave, settle_share=0.4, tolerance=1e-3):
+    """Frequency of a wave over the last `settle_share` of the run, checked for settling.
 
-    The window is split in halves; if they disagree by more than `tolerance` the
-    oscillator has not settled and no figure is given.
+    The window is split in halves of at least two periods each; if they disagree by more
+    than `tolerance` the oscillator has not settled and no figure is given.
     """
-    time, clock = np.asarray(time), np.asarray(clock)
+    time, wave = np.asarray(time), np.asarray(wave)
     start = time[-1] - settle_share * (time[-1] - time[0])
-    level = 0.5 * (clock[time >= start].max() + clock[time >= start].min())
-    if clock[time >= start].max() - clock[time >= start].min() < 0.2:
-        raise MeasureError("clock swing under 0.2 V: not oscillating")
+    level = 0.5 * (wave[time >= start].max() + wave[time >= start].min())
+    if wave[time >= start].max() - wave[time >= start].min() < 0.2:
+        raise MeasureError("swing under 0.2 V: not oscillating")
     middle = 0.5 * (start + time[-1])
-    first = frequency(time[time <= middle], clock[time <= middle], level, start=start)
-    second = frequency(time, clock, level, start=middle)
+    first = frequency(time[time <= middle], wave[time <= middle], level, start=start, min_edges=3)
+    second = frequency(time, wave, level, start=middle, min_edges=3)
     if abs(first - second) > tolerance * second:
         raise MeasureError(f"not settled: {first:.6g} Hz then {second:.6g} Hz")
-    return frequency(time, clock, level, start=start)
+    return frequency(time, wave, level, start=start)
+
+
+def read_run(path):
+    """Time, tank (outp - outn), clk_out and vtune of one bench run."""
+    time, (outp, outn, clock, vtune) = load_wrdata(path, 4)
+    return time, outp - outn, clock, vtune
+
+
+def tank_frequency(time, tank, clock, tolerance=0.01):
+    """Settled frequency of the tank, in Hz, once clk_out is seen to follow it.
+
+    The tank's own zero crossings give the figure, because the divider's kickback moves
+    clk_out's edges from cycle to cycle. clk_out must run at the same rate within
+    `tolerance` over the same window, or the buffer has missed or added edges.
+    """
+    freq = settled_frequency(time, tank)
+    start = time[-1] - 0.4 * (time[-1] - time[0])
+    settled = time >= start
+    if clock[settled].max() - clock[settled].min() < 0.2:
+        raise MeasureError("clk_out swing under 0.2 V: the buffer does not switch")
+    level = 0.5 * (clock[settled].max() + clock[settled].min())
+    out = frequency(time, clock, level, start=start)
+    if abs(out - freq) > tolerance * freq:
+        raise MeasureError(f"clk_out at {out:.6g} Hz against the tank's {freq:.6g} Hz")
+    return freq
 
 
 def read_point(folder, band, point):
     """(vtune, frequency in Hz) of one bench run."""
-    time, (clock, vtune) = load_wrdata(Path(folder) / f"band{band}_point{point}.dat", 2)
-    settled = time >= time[-1] - 0.35 * (time[-1] - time[0])
-    return float(np.mean(vtune[settled])), settled_frequency(time, clock)
+    time, tank, clock, vtune = read_run(Path(folder) / f"band{band}_point{point}.dat")
+    settled = time >= time[-1] - 0.4 * (time[-1] - time[0])
+    return float(np.mean(vtune[settled])), tank_frequency(time, tank, clock)
 
 
 def read_band_table(folder):
@@ -114,8 +141,8 @@ def read_drift(folder):
     folder = Path(folder)
     frequencies = []
     for end in ("cold", "hot"):
-        time, (clock, _) = load_wrdata(folder / f"drift_{end}.dat", 2)
-        frequencies.append(settled_frequency(time, clock))
+        time, tank, clock, _ = read_run(folder / f"drift_{end}.dat")
+        frequencies.append(tank_frequency(time, tank, clock))
     return (frequencies[1] - frequencies[0]) / 1e6
 
 
@@ -184,10 +211,9 @@ def tone_amplitude(time, value, freq, start):
 
 
 def vtune_ripple(folder):
-    """Amplitude at twice the carrier on the filter side of vtune, in V, from the nominal run."""
-    time, (outp, outn, vtune, _) = load_wrdata(Path(folder) / "nominal.dat", 4)
-    tank = outp - outn
-    start = time[-1] - 0.35 * (time[-1] - time[0])
+    """Amplitude at twice the carrier on the filter side of vtune, in V, from band 8 at vmid."""
+    time, tank, _, vtune = read_run(Path(folder) / NOMINAL)
+    start = time[-1] - 0.4 * (time[-1] - time[0])
     carrier = frequency(time, tank, 0.0, start=start)
     return tone_amplitude(time, vtune, 2 * carrier, start)
 
@@ -201,7 +227,7 @@ def sine_fit(time, value, freq):
     return coef[2] - 1j * coef[3]
 
 
-def supply_sine_figures(time, tank, clock, supply, ripple=10e6, settle=11e-9):
+def supply_sine_figures(time, tank, clock, supply, ripple=10e6, settle=9e-9):
     """Pushing (Hz/V) and buffer delay change (s/V) from one run with a sine on the supply.
 
     The frequency of each tank period and the delay from each rising tank zero crossing to the
@@ -251,7 +277,7 @@ def read_supply_sine(folder):
 
 
 def swing_per_side(folder):
-    """Tank amplitude per side in V over the settled part of the nominal run."""
-    time, (outp, outn, _, _) = load_wrdata(Path(folder) / "nominal.dat", 4)
-    settled = (outp - outn)[time >= time[-1] - 0.35 * (time[-1] - time[0])]
+    """Tank amplitude per side in V over the settled part of band 8 at vmid."""
+    time, tank, _, _ = read_run(Path(folder) / NOMINAL)
+    settled = tank[time >= time[-1] - 0.4 * (time[-1] - time[0])]
     return float(0.25 * (settled.max() - settled.min()))
