@@ -1,6 +1,5 @@
 Lonsac VCO bench: bands, tuning curves, drift, 2f0 on vtune, pushing and buffer delay
 .include $ROOT/spice/vco.sp
-.include $ROOT/spice/divider.sp
 
 .csparam vddc={vdd}
 
@@ -38,18 +37,37 @@ xvco vtunevco vgate ibias vrref b0 b1 b2 b3 en vref clk_out div_in vdd 0 vco
 cadc clk_out 0 100f
 cwireclk clk_out 0 30f
 
-* the divider, modulus 16, is the real load on div_in
-vp psrc 0 0
-rp psrc p 1k
-xdivider div_in p p p p div_clk vdd 0 divider
+* div_in load: a copy of the divider's input stage and clock buffer, with the 24 um of
+* clocked gates behind it as a capacitor. The TSPC latches themselves are left out because
+* at -40 C their floating nodes leave the operating point without a solution.
+xloadc div_in loadina sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xloadr loadina loadinb 0 sky130_fd_pr__res_xhigh_po_0p35 l=10
+xloadrn loadinb loadina 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloadrp loadinb loadina vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadb1n loadckb loadinb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadb1p loadckb loadinb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadb2n loadck loadckb 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xloadb2p loadck loadckb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+cloadgates loadck 0 40f
+cloadwire loadck 0 6f
+cloadina loadina 0 2f
 
 * start-up kick, 0.3 pC across the tank
 * The edges are 100 ps: sharper ones only add Newton trouble in the varactor model.
 ikick xvco.outn xvco.outp pulse(0 1.5m 10p 100p 100p 100p 1)
 
+* operating point
+* The bias block feeds vgate and the mirror gates from current sources, so the first Newton
+* steps from zero can put vgate, and the varactor gates on its ladder, near 100 V, where the
+* varactor model's cosh overflows. They start near their values instead, and the direct
+* iteration gets enough steps to converge without gmin stepping.
+.nodeset v(vgate)={vdd/2+0.55} v(xbias.pgp)={vdd-0.666} v(xbias.pgc)={vdd-0.767}
+
 .control
 set num_threads=1
-option method=trap
+* trap with a little damping: plain trap rings on the varactor gates, which sit between two
+* capacitors, and at ff -40 C a ringing step sent Newton out of the cosh's range
+option method=trap xmu=0.48 itl1=500
 
 * wells capacitance at vmid, behind the well resistor
 ac lin 3 0.5meg 1.5meg
@@ -57,7 +75,7 @@ let wellscap = real(imag(i(vwells)/v(vtune))/(2*pi*frequency))
 wrdata wells_cap.dat wellscap
 destroy all
 
-save v(clk_out) v(xvco.outp) v(xvco.outn) v(vtune) v(vdd)
+save v(xvco.outp) v(xvco.outn) v(clk_out) v(vtune) v(vdd)
 
 * tuning points: window ends, the pump's thresholds and 13 between, 17 in all
 * 0, 8 and 16 are vt_low, vmid and vt_high for every band; the rest for bands 0, 8 and 15
@@ -88,17 +106,14 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let vt = vddc - 0.35
     end
     alter vtset dc = $&vt
-    tran 8p 11n 0 8p
-    wrdata band{$band}_point{$point}.dat v(clk_out) v(vtune)
-    if ($band = 8) & ($point = 8)
-      wrdata nominal.dat v(xvco.outp) v(xvco.outn) v(vtune) v(clk_out)
-    end
+    tran 6p 9n 0 6p
+    wrdata band{$band}_point{$point}.dat v(xvco.outp) v(xvco.outn) v(clk_out) v(vtune)
     destroy all
   end
 end
 
 * pushing and buffer delay: band 8 at vmid, 10 mV pp at 10 MHz on vdd over one whole period
-* 11 ns to settle, then one ripple period
+* 9 ns to settle, then one ripple period
 setplot const
 let vmid = vddc/2
 alter vb0 dc = 0
@@ -108,7 +123,7 @@ alter vb3 dc = $&vddc
 alter vtset dc = $&vmid
 alter @vsupply[sin] = [ $&vddc 5m 10meg ]
 alter rpump = 10meg
-tran 8p 111n 0 8p
+tran 6p 109n 0 6p
 wrdata supply.dat v(xvco.outp) v(xvco.outn) v(clk_out) v(vdd)
 destroy all
 alter @vsupply[sin] = [ $&vddc 0 10meg ]
@@ -116,12 +131,12 @@ alter rpump = 1k
 
 * drift of band 8 at vmid from -40 to 125 C, bias and all at each temperature
 option temp=-40
-tran 8p 11n 0 8p
-wrdata drift_cold.dat v(clk_out) v(vtune)
+tran 6p 9n 0 6p
+wrdata drift_cold.dat v(xvco.outp) v(xvco.outn) v(clk_out) v(vtune)
 destroy all
 option temp=125
-tran 8p 11n 0 8p
-wrdata drift_hot.dat v(clk_out) v(vtune)
+tran 6p 9n 0 6p
+wrdata drift_hot.dat v(xvco.outp) v(xvco.outn) v(clk_out) v(vtune)
 destroy all
 .endc
 .end
