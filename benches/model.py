@@ -129,8 +129,16 @@ def vco_body(vdd, vtune_line, supply="", modulus_bits=0):
             "xdiv div_in p0 p1 p2 p3 div_clk vdd 0 divider",
             "* ADC clock input and wire, PFD and modulator on div_clk",
             "cload clk_out 0 130f", "cdivclk div_clk 0 60f",
-            f".ic v(xvco.outp)={vdd + 0.05:.3f} v(xvco.outn)={vdd - 0.05:.3f}"]
+            "* Start-up kick and options as in the VCO bench. An initial condition on the tank",
+            "* took the varactor model's cosh out of range at ff, -40 C, and the runs stopped.",
+            "ikick xvco.outn xvco.outp pulse(0 1.5m 10p 100p 100p 100p 1)",
+            ".option method=trap xmu=0.48 itl1=500"]
     return body
+
+
+# The tank, not clk_out: at ss the buffer's output is still growing from its start 7 ns in, and
+# stays under a threshold taken from its first cycles.
+TANK_SAVE = "save v(xvco.outp) v(xvco.outn)"
 
 
 def curve_grid(vdd):
@@ -140,7 +148,7 @@ def curve_grid(vdd):
 def point_runs(vdd, band, level, name):
     return alter_bits("b", 4, band, vdd) + [
         f"alter vtune_src dc = {level:.4f}", f"alter @vtune_src[pwl] = [ 0 {level:.4f} 1 {level:.4f} ]",
-        f"tran 4p {POINT_STOP:.3g} 0 8p", f"wrdata {name} v(clk_out)", "destroy all"]
+        f"tran 4p {POINT_STOP:.3g} 0 8p", f"wrdata {name} v(xvco.outp) v(xvco.outn)", "destroy all"]
 
 
 def curves_decks(folder, vdd):
@@ -159,7 +167,7 @@ def curves_decks(folder, vdd):
                     "ac lin 3 0.5meg 1.5meg",
                     "let wells = -imag(i(vtune_src))/(2*pi*frequency)",
                     "let wells_real = real(wells)", f"wrdata wells_{tag}.dat wells_real", "destroy all"]
-    control.append("save v(clk_out)")
+    control.append(TANK_SAVE)
     for band in range(BANDS):
         control += point_runs(vdd, band, vmid, f"vmid_{band:02d}.dat")
     grid = curve_grid(vdd)
@@ -168,7 +176,7 @@ def curves_decks(folder, vdd):
         control += point_runs(vdd, CURVE_BANDS[0], level, f"curve_{CURVE_BANDS[0]:02d}_{index:02d}.dat")
     deck_a = write_deck(folder, "model_bands.sp", "model bench: bands at vmid, band 0 curve, wells",
                         vco_body(vdd, stiff), control)
-    control = ["save v(clk_out)"]
+    control = [TANK_SAVE]
     for band in CURVE_BANDS[1:]:
         for index, level in others:
             control += point_runs(vdd, band, level, f"curve_{band:02d}_{index:02d}.dat")
@@ -178,9 +186,9 @@ def curves_decks(folder, vdd):
 
 
 def point_frequency(path):
-    time_, (clock,) = load_wrdata(path, 1)
-    level = 0.5 * (clock.max() + clock.min())
-    return stair_frequencies(time_, clock, level, [(POINT_STOP - 5e-9, POINT_STOP)])[0]
+    """Frequency from the tank's zero crossings over the last 5 ns of a point run."""
+    time_, (outp, outn) = load_wrdata(path, 2)
+    return stair_frequencies(time_, outp - outn, 0.0, [(POINT_STOP - 5e-9, POINT_STOP)])[0]
 
 
 def supply_deck(folder, vdd):
@@ -375,7 +383,17 @@ def analyse_blocks(folder, vdd, grid):
             wide_flags = np.interp(sample, time_, wide) > vdd / 2
             late_flags = np.interp(sample, time_, late) > vdd / 2
             measured = np.arange(len(lags)) >= PUMP_WARM
-            params["wide_threshold_s"] = threshold(lags[measured & (lags > 0)], wide_flags[measured & (lags > 0)])
+            swept = measured & (lags > 0)
+            if wide_flags[swept].any():
+                params["wide_threshold_s"] = threshold(lags[swept], wide_flags[swept])
+            else:
+                # At ss the RC window outlasts the sweep. The model then flags wide only beyond the
+                # longest lag swept, and the figure says so.
+                params["wide_threshold_s"] = float(lags[swept].max())
+                print(f"wide never set up to a lag of {lags[swept].max() * 1e9:.2f} ns; "
+                      "the model takes that as its window", file=sys.stderr)
+            figures["wide_threshold_ns"] = params["wide_threshold_s"] * 1e9
+            figures["wide_set_in_sweep"] = float(wide_flags[swept].any())
             early = measured & (lags < 3e-9)
             figures["late_threshold_ns"] = threshold(lags[early], late_flags[early]) * 1e9
             quiet = time_ > ref_edges[-1] + period + 5e-9
