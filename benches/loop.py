@@ -27,11 +27,11 @@ PERIOD = 1 / F_REF
 STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # settling run
-SETTLE_STOP = 3e-6
+SETTLE_STOP = 2e-6
 START_OFFSET = 1.3e-9
 FIRST_COUNT = 40
 STEP_CYCLES = 100
-TIE_CYCLES = 200
+TIE_CYCLES = 100
 
 # ten-cycle runs
 PREROLL = 30e-9
@@ -106,6 +106,8 @@ def write_deck(folder, name, title, body, control):
 # block runs and calibration
 
 def blocks_and_calibration(folder):
+    # the model bench runs its five block decks two at a time; this bench has three cores
+    model_bench.ThreadPoolExecutor = lambda max_workers: ThreadPoolExecutor(max_workers=THREADS)
     params = model_bench.measure_blocks(folder / "blocks")
     band, code, vtune, bandwidth = model_bench.calibrate(params, WORD, folder)
     return params, band, code, vtune, bandwidth
@@ -356,7 +358,7 @@ def main():
                   figure_line(f"cycles_{name}_target_lag_ns", targets[name] * 1e9),
                   figure_line(f"cycles_{name}_count_errors", result.count_errors),
                   figure_line(f"cycles_{name}_bad_cycles", result.bad_cycles),
-                  figure_line(f"cycles_{name}_wide_rises", result.wide_rises),
+                  figure_line(f"cycles_{name}_wide_cycles", result.wide_cycles),
                   figure_line(f"cycles_{name}_late_count", int(result.late.sum())),
                   figure_line(f"cycles_{name}_power_mw", result.power_mw),
                   figure_line(f"cycles_{name}_step_error_pct", errors[name])]

@@ -22,7 +22,7 @@ def ten_cycle_table(drop_at=None, wide_at=(), late_cycles=(), current=-10e-3):
     late_edges = np.array([ref_edges[k] + 2e-9 for k in late_cycles])
     table = {"time": time, "v(ref_clk)": pulses(time, ref_edges, PERIOD / 2), "v(div_clk)": div,
              "v(clk_out)": clk, "v(vtune)": np.linspace(0.9, 0.95, len(time)),
-             "v(wide)": pulses(time, np.array(wide_at), 2e-9), "v(late)": pulses(time, late_edges, 7e-9),
+             "v(wide)": pulses(time, np.array(wide_at), 7e-9), "v(late)": pulses(time, late_edges, 7e-9),
              "i(vsupply)": np.full_like(time, current)}
     for bit in range(4):
         table[f"v(p{bit})"] = p_bits[bit]
@@ -33,7 +33,7 @@ def test_cycle_report_clean_run():
     table, ref_edges, div_edges = ten_cycle_table(late_cycles=(5, 8))
     report = cycle_report(table, VDD, ref_edges[3], 10)
     assert report.met == 1
-    assert report.count_errors == 0 and report.bad_cycles == 0 and report.wide_rises == 0
+    assert report.count_errors == 0 and report.bad_cycles == 0 and report.wide_cycles == 0
     assert np.allclose(report.lags, div_edges[3:13] - ref_edges[3:13], atol=2e-12)
     assert list(np.flatnonzero(report.late)) == [2, 5]
     assert report.power_mw == pytest.approx(18.0, rel=1e-3)
@@ -50,10 +50,14 @@ def test_cycle_report_catches_a_missing_vco_edge():
 
 
 def test_cycle_report_catches_wide_and_a_lost_edge():
-    table, ref_edges, _ = ten_cycle_table(wide_at=(0,))
-    table, ref_edges, _ = ten_cycle_table(wide_at=(ref_edges[6] + 1e-9,))
+    _, ref_edges, _ = ten_cycle_table()
+    table, ref_edges, _ = ten_cycle_table(wide_at=(ref_edges[6] + 2e-9,))
     report = cycle_report(table, VDD, ref_edges[3], 10)
-    assert report.wide_rises == 1 and report.met == 0
+    assert report.wide_cycles == 1 and report.met == 0
+    # a flag left from before the first reference edge clears at the first sample
+    table, ref_edges, _ = ten_cycle_table(wide_at=(ref_edges[3] - 5e-9,))
+    report = cycle_report(table, VDD, ref_edges[3], 10)
+    assert report.wide_cycles == 0 and report.met == 1
     table, ref_edges, div_edges = ten_cycle_table()
     time = table["time"]
     gone = (time > div_edges[7] - 0.1e-9) & (time < div_edges[7] + 1e-9)

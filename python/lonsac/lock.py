@@ -234,7 +234,7 @@ class CycleReport:
     late: np.ndarray
     count_errors: int
     bad_cycles: int
-    wide_rises: int
+    wide_cycles: int
     vtune_end: float
     power_mw: float
     met: int
@@ -244,9 +244,10 @@ def cycle_report(table, vdd, first_ref, cycles, late_at=8e-9, supply="i(vsupply)
     """A ten-cycle run's figures from its waveforms (`table` as load_raw gives it).
 
     Over the `cycles` reference edges from `first_ref`: one div edge within half a period of each,
-    `wide` never rising, every division cycle's VCO count equal to its modulus (from the div edge
-    before the first reference edge on), `late` sampled `late_at` after each reference edge, vtune
-    at the end and the mean power from the supply named.
+    `wide` and `late` read `late_at` after each reference edge as the logic reads them, every
+    division cycle's VCO count equal to its modulus (from the div edge before the first reference
+    edge on), vtune at the end and the mean power from the supply named. The flags hold until the
+    PFD's next sample, so a flag left from the start-up reads only until the first one.
     """
     t = np.asarray(table["time"], dtype=float)
     ref_edges = crossings(t, table["v(ref_clk)"], vdd / 2)
@@ -273,13 +274,13 @@ def cycle_report(table, vdd, first_ref, cycles, late_at=8e-9, supply="i(vsupply)
     vco_counts, moduli = division_counts(t, table["v(clk_out)"], table["v(div_clk)"], bits, vdd,
                                          ref_edges[0] - period, stop)
     late = np.interp(ref_edges + late_at, t, table["v(late)"]) > vdd / 2
-    wide_rises = rises(t, table["v(wide)"], vdd / 2, ref_edges[0], stop)
+    wide_cycles = int(np.sum(np.interp(ref_edges + late_at, t, table["v(wide)"]) > vdd / 2))
     inside = (t >= ref_edges[0]) & (t <= stop)
     current = np.asarray(table[supply], dtype=float)[inside]
     power = -vdd * float(np.trapezoid(current, t[inside]) / (t[inside][-1] - t[inside][0]))
     count_errors = int(np.sum(vco_counts != moduli))
-    met = int(bad == 0 and wide_rises == 0 and count_errors == 0)
-    return CycleReport(lags, late, count_errors, bad, wide_rises, float(np.asarray(table["v(vtune)"])[-1]),
+    met = int(bad == 0 and wide_cycles == 0 and count_errors == 0)
+    return CycleReport(lags, late, count_errors, bad, wide_cycles, float(np.asarray(table["v(vtune)"])[-1]),
                        power * 1e3, met)
 
 
