@@ -38,8 +38,9 @@ PREROLL = 30e-9
 PREROLL_STOP = 46e-9
 OFFSET = 0.3e-9
 CYCLES = 10
-# the last cycle's lag gap between the two runs must fall below this share of the first
-CORRECTION_SHARE = 0.8
+# the lag gap between the two runs must close by this much over the ten cycles, well clear of
+# the picoseconds that edge interpolation leaves
+CORRECTION_MIN = 0.05e-9
 THREADS = 3
 
 
@@ -322,7 +323,7 @@ def main():
     gap = runs["plus"].lags - runs["minus"].lags
     vtune_gap = runs["plus"].vtune_end - runs["minus"].vtune_end
     late_differs = int(np.any(runs["plus"].late != runs["minus"].late))
-    corrected = int(gap[0] > 0 and gap[-1] < CORRECTION_SHARE * gap[0] and vtune_gap > 0)
+    corrected = int(gap[0] > 0 and gap[-1] < gap[0] - CORRECTION_MIN and vtune_gap > 0)
     cycles_met = int(all(result.met for result in runs.values()) and corrected and late_differs)
     locked = int(report.locked and cycles_met)
 
