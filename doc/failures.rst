@@ -252,9 +252,56 @@ Ladder tap fed by a current source
    A PMOS source feeding the top tap of the varactor gate ladder let the first Newton steps of
    the operating point drive the tap, and with it a varactor gate, to about 100 V, where the
    ``cap_var_lvt`` model's cosh overflows and ngspice logs an error. The ladder now hangs from
-   vgate as a plain divider to vss. The error still appears while the operating point starts
-   from zero, now on the vgate net, which the bias block feeds from PMOS sources; ``noopiter``
-   does not remove it. It is not fixed yet.
+   vgate as a plain divider to vss.
+
+Varactor overflow in the operating point
+   The error still appears because vgate itself is fed from PMOS mirror outputs. While the bias
+   loops are far from their solution the mirror gates swing by hundreds of volts, and the
+   linearised mirror devices then push vgate, and every varactor gate on the ladder, to 90 to
+   300 V. With vgate driven from an ideal source no operating point logs the error, which
+   confirms the path. The VCO bench now gives vgate and both mirror gates a nodeset and the
+   direct iteration 500 steps. At tt -40 C every operating point of the bench then converges
+   without the error. At the other corners the direct iteration still fails and dynamic gmin
+   stepping logs the overflow two or three times before it converges, so the sign-off tool voids
+   those runs. Tried without success: ``noopiter``, gmin stepping with a gentler factor, source
+   stepping alone, the transient operating point (``optran``), KLU, a 100 kohm load on vgate,
+   nodesets on every node of a converged solution, and holding vgate through a switch for the
+   operating point only. Open.
+
+Bank bias floating when cold
+   With a bit set, the off switch's drain bias node hangs on an NMOS follower that carries only
+   junction leakage. At tt -40 C the operating point of every band above 0 had no solution
+   (gmin and source stepping failed) and the bench lost those points. A 1.1 Mohm bleed to vss
+   on each bit gives the follower about 1 uA.
+
+Divider latches in the VCO bench
+   The TSPC latches of the divider's first cell hold floating nodes with a static clock, which
+   at tt -40 C left gmin stepping without a solution once the later cells were dropped. The
+   bench now loads div_in with a copy of the cell's input stage and clock buffer and puts the
+   24 um of clocked gates behind them as a capacitor. The divider has its own bench.
+
+Frequency read from clk_out
+   The divider's kickback moves clk_out's edges from cycle to cycle, so the two halves of the
+   settling window disagreed by 0.1% and every ss point read as unsettled. The frequency now
+   comes from the tank's own zero crossings, and clk_out must run at the same rate within 1%.
+
+Transient stopped at ff -40 C
+   With plain trap and an 8 ps step, about one tuning point in ten at ff -40 C stopped with
+   "timestep too small" after a Newton step left the cosh's range in the middle of the run. The
+   bench uses a 6 ps step and trap with ``xmu = 0.48``, which damps the ringing of the varactor
+   gates between their two capacitors. It raises the frequency by about 0.1% and lowers the swing
+   by 3% at ff -40 C. One point in about 90 still stops at ff -40 C. Open. ``xmu = 0.4`` removed
+   it in the cases tried but moved the frequency by 0.8%.
+
+Bench run time
+   A tuning point took about 9 s on one core with the whole divider as div_in's load and 11 ns
+   runs, and the bench about 18 minutes. With the divider's input stage as the load and 9 ns
+   runs at a 6 ps step, a run takes 6.6 to 10.5 minutes (tt 125 C to ss -40 C, two runs side by
+   side), against the 5 minutes planned. The slow corners spend the extra time in gmin stepping.
+
+Settling in 9 ns
+   At tt -40 C band 15 at vmid and one point above it still drift by 0.11% between the two
+   halves of the settling window at 9 ns, so that run gives no band table. Open.
 
 PTAT tail current
    A tail current of mostly PTAT units made band 8 at vmid drift -40 MHz from -40 to 125 C at tt
