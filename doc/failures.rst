@@ -232,6 +232,20 @@ Varactor model and the VCO bench kick
    tt -40 C and ff -40 C. ngspice recovers, but logs an error, and the sign-off tool voids such a
    run. The kick now has 100 ps edges, and no run of the VCO bench logs the error.
 
+Ten-cycle runs off their pre-roll
+   The ten-cycle runs place their reference from the div edges of a pre-roll run, which was the
+   same deck with the filter held 1.5 mV away. The divider cells have no reset, so the operating
+   point decides where the first div edge falls, and that small change moved it from 8.7 to
+   1.9 ns. The reference then met the div edge 5.4 ns late and the pump railed vtune. Every
+   ten-cycle deck now starts from the same held values and moves its holds to the settling run's
+   values at 20 to 25 ns, once the divider runs regularly. The runs now start within 20 ps of
+   their target lag.
+
+Start-up flag counted as wide
+   The pulse that clears the PFD at 1 ns left ``wide`` set until the PFD's first sample after the
+   first reference edge, and the ten-cycle check counted a flag high at its start as a rise. The
+   flags are now read once a cycle, 8 ns after the reference edge, as the logic reads them.
+
 Model bench
 -----------
 
