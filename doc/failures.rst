@@ -304,8 +304,8 @@ Transient stopped at ff -40 C
    "timestep too small" after a Newton step left the cosh's range in the middle of the run. The
    bench uses a 6 ps step and trap with ``xmu = 0.48``, which damps the ringing of the varactor
    gates between their two capacitors. It raises the frequency by about 0.1% and lowers the swing
-   by 3% at ff -40 C. One point in about 90 still stops at ff -40 C. Open. ``xmu = 0.4`` removed
-   it in the cases tried but moved the frequency by 0.8%.
+   by 3% at ff -40 C. One or two runs in about 95 still stop at -40 C (tt and ff). Open.
+   ``xmu = 0.4`` removed the stop in the cases tried but moved the frequency by 0.8%.
 
 Bench run time
    A tuning point took about 9 s on one core with the whole divider as div_in's load and 11 ns
