@@ -120,7 +120,8 @@ Buffer experiments dropped
 
 Open on the buffer
    The rail regulator runs out of headroom at 1.71 V (0.35 V/V of supply reaches the rail at
-   ss -40 C), and clk_out delay moves 27 to 150 ps/V static and up to 276 ps/V with 10 MHz ripple,
+   ss -40 C). With 10 mV of 10 MHz ripple on vdd, clk_out's delay moves -10 to -33 ps/V at tt
+   and ff but -69 ps/V at ss 125 C and -149 ps/V at ss -40 C (VCO bench, commit 4e9ef08),
    against the 40 ps/V the supply budget assumed. Buffer power is 5.2 mW at tt against 4 mW.
 
 Divider

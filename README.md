@@ -106,7 +106,7 @@ instantiate leaves.
 
 | Bench | What runs | Figures |
 |---|---|---|
-| `vco` | `benches/vco.sp`: bias inputs, VCO with coil, bank, buffer and the real divider as load, 16 bands at 0.35 V, vdd/2 and vdd - 0.35 V | f_low_ghz, f_high_ghz, overlap_min_pct; Kvco, reach, steps, wells capacitance, pushing, buffer delay per volt, band 8 drift from -40 to 125 C |
+| `vco` | `benches/vco.sp`: bias block, VCO with coil, rail, bank and buffer, div_in loaded by a copy of the divider's input stage, 16 bands at 0.35 V, vdd/2 and vdd - 0.35 V, 17 points in bands 0, 8 and 15, a 10 MHz supply sine | f_low_ghz, f_high_ghz, overlap_min_pct, vmid span, Kvco over the window, reach, steps, wells capacitance, 2f0 on vtune, pushing, buffer delay per volt, band 8 drift from -40 to 125 C |
 | `loop` | `benches/loop.py`: its own VCO sweep picks band and vtune for N.F = 23.7, then the whole transistor loop with the MASH in ngspice's `d_cosim` (Icarus) and kit `dfrtp_1` output flops, starting with a phase error as near 1 ns as the divider's short first cycle allows (1.5 ns at tt) | locked, power_mw, run_minutes and the lock detail |
 
 Lock means: over the last 50 reference cycles `wide` never rises, every division cycle's VCO count
