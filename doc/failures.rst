@@ -260,6 +260,27 @@ Pump deck stopped at a reference edge
    Gear: it takes 1.3 minutes, and the charge per cycle agrees with trap at a 10 ps step within
    0.7 fC at code 63 (2 ps of balance lag).
 
+Tuning points from clk_out at ss
+   At ss, 125 C, the buffer's output was still growing 7 ns into a point run and stayed under a
+   threshold taken from its first cycles, so bands 10 to 15 showed too few edges. The frequency
+   now comes from the tank's zero crossings.
+
+VCO runs at ff, -40 C
+   An initial condition on the tank let Newton steps take the varactor model's cosh out of range,
+   and point runs stopped ("timestep too small"). With the VCO bench's start-up kick and trap
+   damping (xmu 0.48), 9 of the 46 point runs and the supply run still stop at an 8 ps step. At
+   4 ps one run stops, and the bench takes about 15 minutes. Open, so the model has no ff figures.
+
+Fractional spur one cycle off
+   The spur measurement paired the modulus read on a cycle with the next div edge, but that
+   modulus sets the divide cycle ending two edges later, and the spur read 0 dBc at tt. Paired
+   correctly it reads -57 dBc.
+
+A word that does not lock
+   The bench stopped without figures when one word ended in an error. It now prints the lock time
+   as the harness's 1 ms wait and the error count, and leaves out the loop figures and trim codes,
+   because they stand for the whole range.
+
 VCO rework
 ----------
 
