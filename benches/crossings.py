@@ -30,11 +30,11 @@ CROSSINGS = {
 BENCHES = {
     "bias": ("deck", "benches/bias.sp", None),
     "out_buffer": ("deck", "benches/out_buffer.sp", None),
-    "divider": ("deck", "benches/divider.sp", None),
+    "divider": ("command", "benches/divider_bench.py", None),
     "pump": ("command", "benches/pump.py", None),
     "vco": ("deck", "benches/vco.sp", "benches/vco_post.py"),
 }
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*\.\w+)\s*=\s*(\S+)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 MINUTES = 40
 
 
@@ -57,10 +57,15 @@ def header(process, vdd, temp, res, cap):
     return "\n".join(lines) + "\n"
 
 
-def figures_of(text):
+def figures_of(text, bench=None):
+    """Figures a bench printed: BENCH.NAME from a deck, plain NAME from a command bench."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
+        if match and bench and "." not in match.group(1):
+            match = FIGURE.match(f"{bench}.{line.strip()}")
+        elif match and "." not in match.group(1):
+            continue
         if match:
             try:
                 found[match.group(1)] = float(match.group(2))
@@ -109,7 +114,7 @@ def run_one(crossing, bench):
     except subprocess.TimeoutExpired:
         output, status = f"time-out after {MINUTES} minutes", 124
     (folder / "output.log").write_text(output)
-    figures = figures_of(output)
+    figures = figures_of(output, bench if kind == "command" else None)
     if status == 0 and re.search(r"(?im)^\s*error\b|timestep too small", output):
         status = 2
     if status == 0 and not figures:

@@ -30,3 +30,8 @@ def test_figures_named_by_bench_only():
 
 def test_no_figures_from_garbled_output():
     assert crossings.figures_of("Error: 2205.14 out of range for cosh\n") == {}
+
+
+def test_command_bench_figures_take_its_name():
+    text = "miscounts = 0\ncycles_f2g7 = 30\nnote: ten-cycle run\n"
+    assert crossings.figures_of(text, "divider") == {"divider.miscounts": 0.0, "divider.cycles_f2g7": 30.0}
