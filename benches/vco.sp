@@ -57,17 +57,18 @@ cloadina loadina 0 2f
 ikick xvco.outn xvco.outp pulse(0 1.5m 10p 100p 100p 100p 1)
 
 * operating point
-* The bias block feeds vgate and the mirror gates from current sources, so the first Newton
-* steps from zero can put vgate, and the varactor gates on its ladder, near 100 V, where the
-* varactor model's cosh overflows. They start near their values instead, and the direct
-* iteration gets enough steps to converge without gmin stepping.
+* The bias block feeds vgate and the mirror gates from current sources, so Newton steps from
+* zero can put vgate, and the varactor gates on its ladder, near 100 V, where the varactor
+* model's cosh overflows. Source stepping from zero stays near a solution all the way, so the
+* control block goes to it directly, and vgate and the mirror gates get nodesets near their
+* values.
 .nodeset v(vgate)={vdd/2+0.55} v(xbias.pgp)={vdd-0.666} v(xbias.pgc)={vdd-0.767}
 
 .control
 set num_threads=1
 * trap with a little damping: plain trap rings on the varactor gates, which sit between two
 * capacitors, and at ff -40 C a ringing step sent Newton out of the cosh's range
-option method=trap xmu=0.48 itl1=500
+option method=trap xmu=0.48 noopiter gminsteps=0
 
 * wells capacitance at vmid, behind the well resistor
 ac lin 3 0.5meg 1.5meg
