@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Write the logic bench's model parameter sets, one a corner.
 
-With a model bench run folder per corner (python3 tests/cases/write_params.py tt=RUN ss=RUN ff=RUN)
-each set is that run's model_params.txt with a header naming the run. With no arguments the sets
-come from the plan's figures, and their header says so.
+With a model bench run folder per corner and the commit it ran at
+(python3 tests/cases/write_params.py commit=HASH tt=RUN ss=RUN ff=RUN) each set is that run's
+model_params.txt with a header naming the run. A corner with no run keeps the plan's figures, and its
+header says so.
 """
 
 import math
@@ -69,18 +70,24 @@ def plan_set(corner):
     return "\n".join(lines) + "\n"
 
 
-def run_set(corner, run_folder):
+def run_set(corner, run_folder, commit):
     source = Path(run_folder) / "model_params.txt"
     text = source.read_text()
-    header = (f"# Logic bench parameters, corner {corner}: from the model bench run {Path(run_folder).resolve()}\n"
+    if "trim_target_cycles" not in text:
+        raise SystemExit(f"{source}: no trim_target_cycles, so the run did not finish")
+    header = (f"# Logic bench parameters, corner {corner}: from the sign-off run of the model bench at {corner},\n"
+              f"# commit {commit}, folder {run_folder}\n"
               "# written by tests/cases/write_params.py\n")
     return header + text
 
 
 def main(arguments):
     runs = dict(argument.split("=", 1) for argument in arguments)
+    commit = runs.pop("commit", None)
+    if runs and not commit:
+        raise SystemExit("name the commit the runs were made at: commit=HASH")
     for corner in PLAN:
-        text = run_set(corner, runs[corner]) if corner in runs else plan_set(corner)
+        text = run_set(corner, runs[corner], commit) if corner in runs else plan_set(corner)
         (HERE / f"params_{corner}.txt").write_text(text)
 
 
