@@ -19,10 +19,9 @@ sys.path.insert(0, str(ROOT / "python"))
 from lonsac.loop_response import Filter, closed_loop, highpass, supply_jitter_pp  # noqa: E402
 from lonsac.measure import MeasureError, crossings, figure_line, load_wrdata  # noqa: E402
 from lonsac.model_figures import (BANDS, band_curves, curves_from_params, cycle_charges,  # noqa: E402
-                                  fractional_spur_dbc,
-                                  delays_after, edge_error, filter_values, kvco_at, pump_figures,
-                                  read_params, stair_frequencies, threshold, tone_amplitude,
-                                  vtune_for, worst, write_params)
+                                  delays_after, edge_error, filter_values, fractional_spur_dbc,
+                                  kvco_at, pump_figures, read_params, stair_frequencies, threshold,
+                                  tone_amplitude, worst, write_params)
 from lonsac.spice import SimulationError, run as ngspice  # noqa: E402
 
 PARENTS = ["spice/vco.sp", "spice/divider.sp", "spice/lonsac.sp"]
@@ -30,7 +29,6 @@ F_REF = 100e6
 WORDS = [23.4, 23.55, 23.7, 23.85, 24.01, 24.2, 24.4, 24.6]
 SPUR_WORD = 24.01
 LOOP_WORD = 23.7
-TRIM_BANDWIDTH = 1.85e6
 # the harness's wait for lock, about 1 ms
 NO_LOCK_US = 1e3
 CURVE_BANDS = (0, 8, 15)
