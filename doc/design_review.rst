@@ -89,7 +89,8 @@ First review
      - The whole transistor loop for 3 us is 4 to 7 x 10^5 steps.
      - risk to CI time
      - Measured: 2 us of loop took 60 minutes at tt in the sign-off run of commit e16f3ef, so
-       the one-run form is over 30 minutes. The two-run form is pending.
+       the one-run form is over 30 minutes. The loop bench now runs the two-run form (25 minutes
+       at tt and 15 at ss), and the one-run form stays as ``make loop-long``.
      - Loop bench ``run_minutes``; README.
 
 Second review
