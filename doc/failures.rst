@@ -292,17 +292,17 @@ Ladder tap fed by a current source
 
 Varactor overflow in the operating point
    The error still appears because vgate itself is fed from PMOS mirror outputs. While the bias
-   loops are far from their solution the mirror gates swing by hundreds of volts, and the
-   linearised mirror devices then push vgate, and every varactor gate on the ladder, to 90 to
-   300 V. With vgate driven from an ideal source no operating point logs the error, which
-   confirms the path. The VCO bench now gives vgate and both mirror gates a nodeset and the
-   direct iteration 500 steps. At tt -40 C every operating point of the bench then converges
-   without the error. At the other corners the direct iteration still fails and dynamic gmin
-   stepping logs the overflow two or three times before it converges, so the sign-off tool voids
-   those runs. Tried without success: ``noopiter``, gmin stepping with a gentler factor, source
-   stepping alone, the transient operating point (``optran``), KLU, a 100 kohm load on vgate,
-   nodesets on every node of a converged solution, and holding vgate through a switch for the
-   operating point only. Open.
+   loops are far from their solution, the linearised mirror devices push vgate, and every
+   varactor gate on the ladder, to 90 to 300 V. With vgate driven from an ideal source no
+   operating point logs the error, which confirms the path. The VCO bench now finds every
+   operating point by source stepping alone. That kept all of them in range at ss 125 C and
+   ff 125 C, and at tt 125 C all but the -40 C drift run. At tt -40 C each operating point still
+   logs one overflow on the lowest segment's varactor (about -90 V across it) before it
+   converges, and the sign-off tool voids the run. Tried without success: the direct iteration
+   with nodesets on vgate and the mirror gates and 500 steps (clean at tt -40 C only), gmin
+   stepping with a gentler factor, the transient operating point (``optran``), KLU, a 100 kohm
+   load on vgate, nodesets on every node of a converged solution, holding vgate through a
+   switch for the operating point only, and raising vdd over five operating points. Open.
 
 Bank bias floating when cold
    With a bit set, the off switch's drain bias node hangs on an NMOS follower that carries only
@@ -326,14 +326,14 @@ Transient stopped at ff -40 C
    "timestep too small" after a Newton step left the cosh's range in the middle of the run. The
    bench uses a 6 ps step and trap with ``xmu = 0.48``, which damps the ringing of the varactor
    gates between their two capacitors. It raises the frequency by about 0.1% and lowers the swing
-   by 3% at ff -40 C. One or two runs in about 95 still stop at -40 C (tt and ff). Open.
+   by 3% at ff -40 C. At -40 C one to six of the bench's 95 runs still stop (tt and ff). Open.
    ``xmu = 0.4`` removed the stop in the cases tried but moved the frequency by 0.8%.
 
 Bench run time
    A tuning point took about 9 s on one core with the whole divider as div_in's load and 11 ns
    runs, and the bench about 18 minutes. With the divider's input stage as the load and 9 ns
-   runs at a 6 ps step, a run takes 6.6 to 10.5 minutes (tt 125 C to ss -40 C, two runs side by
-   side), against the 5 minutes planned. The slow corners spend the extra time in gmin stepping.
+   runs at a 6 ps step, and operating points by source stepping, a run takes 6.5 to 8.8 minutes
+   (ss 125 C to tt -40 C, two runs side by side), against the 5 minutes planned.
 
 Settling in 9 ns
    At tt -40 C band 15 at vmid and one point above it still drift by 0.11% between the two
