@@ -131,3 +131,113 @@ Second review
        measures the drift of band 8 from -40 to 125 C. It is about 42 MHz, against 17 to 33 MHz
        of reach, and no varactor within the Kvco target covers it.
      - Own row ``band_reach``, unmet and pending.
+
+Review of the first loop
+------------------------
+
+These cases came from measuring the first transistor loop and its VCO with the project's own
+benches, and from reading its netlists. Figures in the "Covered by" column name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 12
+     - The first VCO flattened at the window top (9 MHz of reach above vmid at tt -40 C), band 8
+       drifted -62 to +36 MHz from -40 to 125 C across the passive corners, and at ff 1.71 V
+       -40 C the bench stopped on the varactor model's cosh overflow.
+     - band lost as the chip warms, no figure at a legal corner
+     - Five varactor segments on a vgate ladder, a CTAT tail, a bleed on each bank bit's drain
+       bias. The overflow comes from Newton steps that push vgate, fed from pmos mirrors, to
+       90 to 300 V; the VCO bench finds its operating points by source stepping.
+     - VCO bench, 17-point curves in bands 0, 8 and 15, own rows ``kvco_window`` and
+       ``band_reach``. Both are unmet and pending, and ff -40 C still logs the overflow in its
+       transients (``doc/failures.rst``). ``make crossings`` runs the VCO bench at the crossings.
+   * - 13
+     - Pushing of 24 to 40 MHz/V and a buffer at 120 ps/V gave about 3 ps pp for 10 mV at
+       10 MHz.
+     - misses supply_jitter
+     - Tank centre tap on ``vco_rail``, filter and vgate referred to vss.
+     - VCO bench ``pushing_mhz_per_v`` and ``buffer_delay_ps_per_v`` from a 10 MHz sine. The
+       model's ``supply_jitter`` reads 1.33 ps at tt and 1.34 ps at ss. The buffer still reads
+       69 to 149 ps/V at ss, over the 40 ps/V aim, and is not fixed yet.
+   * - 14
+     - The first loop ran at code 22 against 146 MHz/V, 3 to 5 times the designed loop gain.
+     - lock says little of the designed loop
+     - Band and code in the loop bench come from the model's calibration at the corner.
+     - Loop bench prints ``icp_code`` and ``model_bandwidth_mhz``.
+   * - 15
+     - VCO edges between div edges equal the modulus on a slipping loop too.
+     - lock rows pass a slipping loop
+     - Lock is one div edge per reference cycle inside ``wide``, no lag trend, vtune in the
+       window; the modulus count is a divider check.
+     - ``tests/test_lock.py`` slipping waveform, which reads unlocked.
+   * - 16
+     - A ten-cycle run cannot start in lock from a behavioural run: the divider has no reset and
+       the tank needs about 10 ns.
+     - lock rows measure a start-up transient
+     - A 30 ns pre-roll with vtune held, the reference placed from the pre-roll's div edges.
+     - Loop bench prints each ten-cycle run's starting lag against its target.
+   * - 17
+     - Kvco varied 4.2x over the window at ff -40 C, so the trim needed codes above 63.
+     - error 2 at ff
+     - Segmented varactor, vgate on vmid, own rows ``trim_code_low`` and ``trim_code_high``.
+     - Model bench trim codes 22 to 33 at tt and 14 to 26 at ss. ff does not run yet.
+   * - 18
+     - The model and the settling run share the oscillator fit, and ten cycles at 23.7 never
+       apply modulus 28.
+     - model agreement passes a 2x Kvco error, a miscount at 28 passes
+     - Lag sequences compared instead of vtune; a transistor divider bench over moduli 20 to 28.
+     - Loop bench ``step_error_pct`` (unmet, pending); divider bench, own row
+       ``divider_miscounts``, 0 at every corner and at the four crossings.
+   * - 19
+     - The whole transistor loop costs about 275 CPU-minutes.
+     - misses the CI time aim
+     - Two-run loop bench, offsets side by side from one pre-roll.
+     - Run times printed by each bench; CI wall time in the README.
+   * - 20
+     - The varactor gates follow the rail's ripple through their coupling MIMs.
+     - erodes the supply_jitter margin
+     - Carried in the supply budget.
+     - Model ``supply_jitter`` from the measured sine run.
+   * - 21
+     - vmid from two 100 kohm resistors took 13.9 us to hold.
+     - half the lock-time budget
+     - vmid from 2 x 2.5 kohm with 40 pF; benches take vmid from the bias block.
+     - Pump bench ``hold_settle_us`` (3.4 us at tt); model ``lock_time``.
+   * - 22
+     - The lock code read a dead pump with a close preset as locked.
+     - lock rows do not show lock
+     - Mean lag within 0.3 ns of the corner's zero-charge lag, start at least 1 ns away, no trend.
+     - ``tests/test_lock.py`` dead-pump waveform, which reads unlocked.
+   * - 23
+     - The buffer's rail regulator only couples vdd at 10 MHz: 276 ps/V at ss 125 C.
+     - misses supply_jitter
+     - Not fixed yet.
+     - VCO bench ``buffer_delay_ps_per_v``; ``make crossings`` reads 276 ps/V slow and cold and
+       113 ps/V at ss with low passives. Open.
+   * - 24
+     - Bank switches at l = 0.15 with many fingers.
+     - not a fault
+     - None needed.
+     - None needed.
+   * - 25
+     - ``wide`` was judged by no configuration.
+     - a flag the logic relies on is unjudged
+     - The pump bench joins the configuration and prints ``wide_margin_ns``.
+     - Own row ``wide_margin``: 1.24 ns at tt; unmet and pending at ss and ff.
+   * - 26
+     - The first loop's settled output carried 6.8 ps rms of modulator error at code 22.
+     - misses jitter by 3x
+     - The trim sets the code at each corner.
+     - Loop bench prints the settling run's and the model's modulator error, unjudged.
+   * - 27
+     - 52 mV at twice the carrier on vtune from the wells.
+     - the comparators see the carrier
+     - Local 2 kohm and MIM at the wells.
+     - VCO bench ``vtune_2f0_mv``.
