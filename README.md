@@ -134,16 +134,15 @@ in the ten cycles. `locked` is 1 only when the settling run and both ten-cycle r
 
 | Corner | Band, code | Model bandwidth | Settled lag (zero-charge lag) | Ten-cycle lag gap | power_mw | step_error_pct | Run |
 |---|---|---|---|---|---|---|---|
-| tt | 7, 32 | 2.35 MHz | 1.489 ns (1.511) | 0.600 to 0.425 ns | 16.48 | 135 | commit 67574a2, 25 min |
+| tt | 7, 28 | 2.15 MHz | 1.474 ns (1.511) | 0.600 to 0.441 ns | 16.41 | 134 | commit 40a3f4a, 16 min |
 | ss | 12, 16 | 1.78 MHz | 2.149 ns (2.213) | 0.600 to 0.498 ns | 12.06 | 126 | commit 6b83124, 15 min |
 
-Both rows are from the schematic. The tt run printed locked = 0 because it still counted the
-`wide` flag left by the pulse that clears the PFD at start-up, and the ss run because it asked the
-lag gap to close to 0.8 of its start. Judged by the rules above, which the next commits apply, the
-saved waveforms of both runs pass every condition. The step comparison with the model misses at
-every corner run, because the model's step mode applies the MASH output one div edge earlier than
-`lonsac_ctrl` does. The noiseless time-interval error from the modulator, 1 to 50 MHz, reads
-1.67 ps in the tt settling run against 1.65 ps in the model, and 3.73 against 1.16 ps at ss.
+Both rows are from the schematic. The tt run printed locked = 1. The ss run printed 0 because it
+still asked the lag gap to close to 0.8 of its start, and its figures pass the rules above, which
+the later commit applies. The step comparison with the model misses at both corners, because the
+model's step mode applies the MASH output one div edge earlier than `lonsac_ctrl` does. The
+noiseless time-interval error from the modulator, 1 to 50 MHz, reads 2.71 ps in the tt settling
+run against 1.88 ps in the model, and 3.73 against 1.16 ps at ss.
 
 At ff the model bench's block runs stop on the varactor model's overflow, so the loop bench gets
 no band or code there and its lock is not shown.
