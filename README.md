@@ -135,11 +135,9 @@ in the ten cycles. `locked` is 1 only when the settling run and both ten-cycle r
 | Corner | Band, code | Model bandwidth | Settled lag (zero-charge lag) | Ten-cycle lag gap | power_mw | step_error_pct | Run |
 |---|---|---|---|---|---|---|---|
 | tt | 7, 28 | 2.15 MHz | 1.474 ns (1.511) | 0.600 to 0.441 ns | 16.41 | 134 | commit 40a3f4a, 16 min |
-| ss | 12, 16 | 1.78 MHz | 2.149 ns (2.213) | 0.600 to 0.498 ns | 12.06 | 126 | commit 6b83124, 15 min |
+| ss | 12, 16 | 1.78 MHz | 2.149 ns (2.213) | 0.600 to 0.498 ns | 12.06 | 126 | commit 6de9a7a, 17 min |
 
-Both rows are from the schematic. The tt run printed locked = 1. The ss run printed 0 because it
-still asked the lag gap to close to 0.8 of its start, and its figures pass the rules above, which
-the later commit applies. The step comparison with the model misses at both corners, because the
+Both rows are from the schematic, and both runs printed locked = 1. The step comparison with the model misses at both corners, because the
 model's step mode applies the MASH output one div edge earlier than `lonsac_ctrl` does. The
 noiseless time-interval error from the modulator, 1 to 50 MHz, reads 2.71 ps in the tt settling
 run against 1.88 ps in the model, and 3.73 against 1.16 ps at ss.
