@@ -130,7 +130,8 @@ def vco_body(vdd, vtune_line, supply="", modulus_bits=0):
             "* Start-up kick and options as in the VCO bench. An initial condition on the tank",
             "* took the varactor model's cosh out of range at ff, -40 C, and the runs stopped.",
             "ikick xvco.outn xvco.outp pulse(0 1.5m 10p 100p 100p 100p 1)",
-            ".option method=trap xmu=0.48 itl1=500"]
+            "* gmin of 0.1 nS and a 4 ps step keep the varactor model's cosh in range at ff -40 C",
+            ".option method=trap xmu=0.48 itl1=500 noopiter gminsteps=0 gmin=1e-10"]
     return body
 
 
@@ -146,7 +147,7 @@ def curve_grid(vdd):
 def point_runs(vdd, band, level, name):
     return alter_bits("b", 4, band, vdd) + [
         f"alter vtune_src dc = {level:.4f}", f"alter @vtune_src[pwl] = [ 0 {level:.4f} 1 {level:.4f} ]",
-        f"tran 4p {POINT_STOP:.3g} 0 8p", f"wrdata {name} v(xvco.outp) v(xvco.outn)", "destroy all"]
+        f"tran 4p {POINT_STOP:.3g} 0 4p", f"wrdata {name} v(xvco.outp) v(xvco.outn)", "destroy all"]
 
 
 def curves_decks(folder, vdd):
@@ -197,7 +198,7 @@ def supply_deck(folder, vdd):
     body = vco_body(vdd, held, supply=supply)
     body.append(f".ic v(vcp)={vmid:.4f} v(vtune)={vmid:.4f} v(xlf.zero)={vmid:.4f}")
     saved = "v(clk_out) v(div_in) v(div_clk) v(xvco.outp) v(xvco.outn)"
-    control = [f"save {saved}", "tran 4p 220n 0 8p",
+    control = [f"save {saved}", "tran 4p 220n 0 4p",
                "let tank = v(xvco.outp) - v(xvco.outn)",
                "wrdata supply.dat v(clk_out) tank v(div_in) v(div_clk)"]
     return write_deck(folder, "model_supply.sp", "model bench: pushing and buffer delay from a supply sine",

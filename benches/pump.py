@@ -122,29 +122,39 @@ def vco_sweep(vdd):
     nets = {"vtune": "vtune", "vgate": "vgate", "ibias": "ivco", "vrref": "vrref",
             "b0": "b0", "b1": "b1", "b2": "b2", "b3": "b3", "en": "en", "vref": "vref",
             "clk_out": "clk_out", "div_in": "div_in", "vdd": "vdd", "vss": "0"}
-    body = [f".include {ROOT / 'spice/vco.sp'}", f".include {ROOT / 'spice/divider.sp'}",
+    body = [f".include {ROOT / 'spice/vco.sp'}",
             "vsupply vdd 0 {vdd}", *static_input("en", "{vdd}")]
     for bit in range(4):
         body += static_input(f"b{bit}", "{vdd}" if BANDS[0] >> bit & 1 else "0")
-    # divider at 23 as the div_in load
-    for bit, level in enumerate((1, 1, 1, 0)):
-        body += static_input(f"p{bit}", "{vdd}" if level else "0")
     body += [f"vtune_src vtune_src 0 {vdd / 2:.4f} ac 1", "rtune vtune_src vtune 1k",
              bias_line(),
              "xmiunit iunit iunit 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 m=2",
              instance("xvco", "vco", vco_text, nets),
-             "xdiv div_in p0 p1 p2 p3 div_clk vdd 0 divider",
              "* ADC clock input and wire", "cload clk_out 0 130f",
-             "* start-up kick, 0.1 pC with slow edges for the varactor model",
-             "ikick 0 xvco.outp pulse(0 0.5m 10p 100p 100p 100p 1)"]
-    control = ["ac lin 3 0.5meg 1.5meg",
+             # div_in load as in the VCO bench: the TSPC latches' floating nodes leave the
+             # operating point without a solution at -40 C
+             "xloadc div_in loadina sky130_fd_pr__cap_mim_m3_1 w=6 l=6",
+             "xloadr loadina loadinb 0 sky130_fd_pr__res_xhigh_po_0p35 l=10",
+             "xloadrn loadinb loadina 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+             "xloadrp loadinb loadina vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "xloadb1n loadckb loadinb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "xloadb1p loadckb loadinb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+             "xloadb2n loadck loadckb 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58",
+             "xloadb2p loadck loadckb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58",
+             "cloadgates loadck 0 40f", "cloadwire loadck 0 6f", "cloadina loadina 0 2f",
+             ".nodeset v(vgate)={vdd/2+0.55} v(xbias.pgp)={vdd-0.666} v(xbias.pgc)={vdd-0.767}",
+             "* start-up kick, 0.3 pC across the tank, as in the VCO bench",
+             "ikick xvco.outn xvco.outp pulse(0 1.5m 10p 100p 100p 100p 1)"]
+    # operating points and steps as in the VCO bench, which keep the varactor model's cosh in range
+    control = ["option method=trap xmu=0.48 noopiter gminsteps=0 gmin=1e-10",
+               "ac lin 3 0.5meg 1.5meg",
                "let cap = real(-imag(i(vtune_src)) / (2 * pi * frequency))",
                "wrdata vco_cap.dat cap", "destroy all", "save v(clk_out)", "set filetype=binary"]
     for band in BANDS:
         for bit in range(4):
             control.append(f"alter vb{bit} dc = {vdd if band >> bit & 1 else 0:.4f}")
         for k, point in enumerate(points):
-            control += [f"alter vtune_src dc = {point:.4f}", f"tran 10p {stop:.3e} 0 10p",
+            control += [f"alter vtune_src dc = {point:.4f}", f"tran 4p {stop:.3e} 0 4p",
                         f"write vco_b{band}_{k}.raw v(clk_out)", "destroy all"]
     ngspice(deck("vco.sp", "pump bench VCO sweep", body, control, params={"vdd": vdd}))
     freqs = {}
@@ -304,7 +314,11 @@ def pfd_run(vdd, code, vtune):
         elif kind == "dn":
             result["wide_dn"].append(level("v(wide)", ref_edges[k] + 5e-9))
             result["dn_lags"].append(-lags[k])
-    result["late_delay"] = flag_delay(t, table["v(late)"], ref_edges, vdd)
+    try:
+        result["late_delay"] = flag_delay(t, table["v(late)"], ref_edges, vdd)
+    except MeasureError as err:
+        print(f"late delay: {err}", file=sys.stderr)
+        result["late_delay"] = None
     try:
         result["wide_delay"] = flag_delay(t, table["v(wide)"], ref_edges, vdd)
     except MeasureError:
@@ -427,7 +441,6 @@ def main():
              figure_line("lock_lag_ns", lock["lag"] * 1e9),
              figure_line("zero_charge_lag_ns", zero * 1e9),
              figure_line("late_threshold_ns", late_threshold * 1e9),
-             figure_line("late_delay_ns", pfd["late_delay"] * 1e9),
              figure_line("hold_settle_us", hold_time * 1e6),
              figure_line("vmid_v", vmid),
              figure_line("icp_code", code),
@@ -441,6 +454,8 @@ def main():
              figure_line("kvco_min_mhz_per_v", kvco_low / 1e6),
              figure_line("wells_pf", wells * 1e12),
              figure_line("run_minutes", (time.time() - started) / 60)]
+    if pfd["late_delay"] is not None:
+        lines.append(figure_line("late_delay_ns", pfd["late_delay"] * 1e9))
     if pfd["wide_delay"] is not None:
         lines.append(figure_line("wide_delay_ns", pfd["wide_delay"] * 1e9))
     if up_threshold is not None:

@@ -68,7 +68,9 @@ ikick xvco.outn xvco.outp pulse(0 1.5m 10p 100p 100p 100p 1)
 set num_threads=1
 * trap with a little damping: plain trap rings on the varactor gates, which sit between two
 * capacitors, and at ff -40 C a ringing step sent Newton out of the cosh's range
-option method=trap xmu=0.48 noopiter gminsteps=0
+* gmin of 0.1 nS bounds the first source step on nodes that only off transistors hold, and a
+* 4 ps step keeps the ff -40 C transients inside the cosh's range
+option method=trap xmu=0.48 noopiter gminsteps=0 gmin=1e-10
 
 * wells capacitance at vmid, behind the well resistor
 ac lin 3 0.5meg 1.5meg
@@ -107,7 +109,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let vt = vddc - 0.35
     end
     alter vtset dc = $&vt
-    tran 6p 9n 0 6p
+    tran 4p 9n 0 4p
     wrdata band{$band}_point{$point}.dat v(xvco.outp) v(xvco.outn) v(clk_out) v(vtune)
     destroy all
   end
@@ -124,7 +126,7 @@ alter vb3 dc = $&vddc
 alter vtset dc = $&vmid
 alter @vsupply[sin] = [ $&vddc 5m 10meg ]
 alter rpump = 10meg
-tran 6p 109n 0 6p
+tran 4p 109n 0 4p
 wrdata supply.dat v(xvco.outp) v(xvco.outn) v(clk_out) v(vdd)
 destroy all
 alter @vsupply[sin] = [ $&vddc 0 10meg ]
@@ -132,11 +134,11 @@ alter rpump = 1k
 
 * drift of band 8 at vmid from -40 to 125 C, bias and all at each temperature
 option temp=-40
-tran 6p 9n 0 6p
+tran 4p 9n 0 4p
 wrdata drift_cold.dat v(xvco.outp) v(xvco.outn) v(clk_out) v(vtune)
 destroy all
 option temp=125
-tran 6p 9n 0 6p
+tran 4p 9n 0 4p
 wrdata drift_hot.dat v(xvco.outp) v(xvco.outn) v(clk_out) v(vtune)
 destroy all
 .endc

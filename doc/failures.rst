@@ -269,7 +269,8 @@ VCO runs at ff, -40 C
    An initial condition on the tank let Newton steps take the varactor model's cosh out of range,
    and point runs stopped ("timestep too small"). With the VCO bench's start-up kick and trap
    damping (xmu 0.48), 9 of the 46 point runs and the supply run still stop at an 8 ps step. At
-   4 ps one run stops, and the bench takes about 15 minutes. Open, so the model has no ff figures.
+   4 ps one run stops. With gmin at 0.1 nS, operating points by source stepping and a 4 ps step,
+   as in the VCO bench, every run completes at ff and the bench takes about 14 minutes.
 
 Fractional spur one cycle off
    The spur measurement paired the modulus read on a cycle with the next div edge, but that
@@ -302,7 +303,11 @@ Varactor overflow in the operating point
    with nodesets on vgate and the mirror gates and 500 steps (clean at tt -40 C only), gmin
    stepping with a gentler factor, the transient operating point (``optran``), KLU, a 100 kohm
    load on vgate, nodesets on every node of a converged solution, holding vgate through a
-   switch for the operating point only, and raising vdd over five operating points. Open.
+   switch for the operating point only, and raising vdd over five operating points. Fixed with
+   gmin at 0.1 nS (``option gmin=1e-10``) beside source stepping: the first source step puts
+   nodes that only off transistors hold at I/gmin, and a 100 times larger gmin keeps them, and
+   vgate, within a few volts. 0.1 nS on a node is 10 Gohm, which moves no figure we read.
+   No overflow is logged at any corner and temperature end since.
 
 Bank bias floating when cold
    With a bit set, the off switch's drain bias node hangs on an NMOS follower that carries only
@@ -326,8 +331,10 @@ Transient stopped at ff -40 C
    "timestep too small" after a Newton step left the cosh's range in the middle of the run. The
    bench uses a 6 ps step and trap with ``xmu = 0.48``, which damps the ringing of the varactor
    gates between their two capacitors. It raises the frequency by about 0.1% and lowers the swing
-   by 3% at ff -40 C. At -40 C one to six of the bench's 95 runs still stop (tt and ff). Open.
-   ``xmu = 0.4`` removed the stop in the cases tried but moved the frequency by 0.8%.
+   by 3% at ff -40 C. At -40 C one to six of the bench's 95 runs still stopped (tt and ff).
+   ``xmu = 0.4`` removed the stop in the cases tried but moved the frequency by 0.8%, and Gear
+   stopped as often. A 4 ps step with the gmin above ends every run at all six corner and
+   temperature points.
 
 Bench run time
    A tuning point took about 9 s on one core with the whole divider as div_in's load and 11 ns
@@ -336,8 +343,12 @@ Bench run time
    (ss 125 C to tt -40 C, two runs side by side), against the 5 minutes planned.
 
 Settling in 9 ns
-   At tt -40 C band 15 at vmid and one point above it still drift by 0.11% between the two
-   halves of the settling window at 9 ns, so that run gives no band table. Open.
+   At tt -40 C band 15 at vmid and one point above it still drifted by 0.11% between the two
+   halves of the settling window at 9 ns, and at ss -40 C band 13 at vmid by 0.10% (2.4229,
+   2.4200, 2.4188 GHz at 5.4, 6.7 and 7.9 ns, still falling). Runs of 11 ns settle, but at
+   ff -40 C band 15 then meets a Newton step out of the cosh's range at 9.7 and 10.7 ns. The runs
+   stay at 9 ns and the frequency is read over the last 30% (6.3 to 9 ns) instead of 40%, where
+   every point settles within 0.1%. At ss -40 C band 13 may read about 1 MHz high for it.
 
 PTAT tail current
    A tail current of mostly PTAT units made band 8 at vmid drift -40 MHz from -40 to 125 C at tt

@@ -91,15 +91,16 @@ instantiate leaves.
 | Block | Ports | Design |
 |---|---|---|
 | `coil` | a b ct sub | pi model of the 2 nH differential coil, Q = 11 at 2.4 GHz, metal temperature coefficient on its loss resistors; not drawn |
-| `vco_core` | outp outn vtune vgate ibias vdd vss | NMOS pair 640/0.3 um, 4 mA tail mirror with an RC-filtered gate and 2 pF on the tail node, AC-coupled `cap_var_lvt` varactors with their wells on vtune |
-| `vco_bank` | outp outn b0 b1 b2 b3 vdd vss | fixed 0.74 pF plus a binary MIM-switch-MIM bank, about 21 to 25 MHz a step; bK high removes bit K |
+| `vco_rail` | vref vrail vdd vss | native-NMOS follower from vdd that sets the tank's centre-tap rail, about 0.26 V under vdd |
+| `vco_core` | outp outn vtune vgate ibias vdd vss | NMOS pair 640/0.3 um, CTAT tail mirror with an RC-filtered gate, five AC-coupled `cap_var_lvt` segments whose gates sit on a ladder under vgate, wells on vtune behind a local RC |
+| `vco_bank` | outp outn b0 b1 b2 b3 vdd vss | fixed MIM plus a binary MIM-switch-MIM bank, 15 to 18 MHz a step at ff -40 C; bK high removes bit K |
 | `out_buffer` | inp inn en vref clk_out div_in vdd vss | AC-coupled lvt differential pair, then self-biased lvt inverter chains to the 100 fF ADC clock input and to the divider, all on a 1.47 V native-NMOS rail regulated from vref |
 | `div23_tspc` | clk p modin out modout vdd vss | first 2/3 cell in TSPC logic with an AC-coupled input stage, divides 3.2 GHz at ss 125 C |
 | `div23` | clk p modin out modout vdd vss | static CMOS 2/3 cell, cells 2 to 4 |
 | `pfd` | ref div up upb dn dnb offs late wide vdd vss | tri-state PFD, 1.5 ns offset pulse, `late` latched at the end of the offset pulse, `wide` beyond 3.5 ns |
-| `charge_pump` | up upb dn dnb offs icp0..icp5 hold iunit vmid vtune vt_low vt_high vdd vss | current steering, 10 uA units, codes 1 to 63, own sink for the offset, hold to vmid, vtune comparators; `vtune` here is the pump output |
-| `loop_filter` | in vtune vdd | C1 1.5 pF, R2 18 k with C2 47 pF, R3 15 k, C3 0.6 pF, returned to vdd |
-| `bias` | en ivco iunit vmid vgate vref vdd vss | PNP bandgap with start-up, V-to-I through the filter's poly type, 100 uA to the VCO, 10 uA to the pump |
+| `charge_pump` | up upb dn dnb offs icp0..icp5 hold iunit vmid vtune vt_low vt_high vdd vss | current steering, 5 uA units, codes 1 to 63, own sink for the offset, hold to vmid, vtune comparators; `vtune` here is the pump output |
+| `loop_filter` | in vtune vss | C1 1.5 pF, R2 18 k with C2 47 pF, R3 15 k, C3 0.6 pF, returned to vss |
+| `bias` | en ivco iunit vmid vgate vref vrref vdd vss | PNP bandgap with start-up, V-to-I through the filter's poly type, 100 uA to the VCO, 10 uA to the pump, vmid from 2 x 2.5 kohm with 40 pF, vgate on vmid through an lvt replica, the rail's reference vrref |
 | `mash111` (RTL) | clk rst_n n_int[4:0] frac[19:0] first_order p[3:0] | three 20-bit accumulators, p = N - 16 + c in 4..12, asynchronous reset to p = 0 |
 
 ## Benches
@@ -109,6 +110,10 @@ instantiate leaves.
 | `vco` | `benches/vco.sp`: bias block, VCO with coil, rail, bank and buffer, div_in loaded by a copy of the divider's input stage, 16 bands at 0.35 V, vdd/2 and vdd - 0.35 V, 17 points in bands 0, 8 and 15, a 10 MHz supply sine | f_low_ghz, f_high_ghz, overlap_min_pct, vmid span, Kvco over the window, reach, steps, wells capacitance, 2f0 on vtune, pushing, buffer delay per volt, band 8 drift from -40 to 125 C |
 | `loop` | `benches/loop.py`: the model bench's block runs and calibration give band and pump code at N.F = 23.7, an 11-point sweep of that band fits `d_osc`, then a 2 us settling run (transistor bias, PFD, pump and filter, divider and MASH in `d_cosim`) and two ten-cycle runs with every block on transistors | locked, power_mw, step_error_pct, with `settle_*` and `cycles_*` detail |
 | `divider` | `benches/divider_bench.py` runs `benches/divider.sp` at 2.7 and 3.2 GHz: the transistor divider with p stepped over moduli 20 to 28, the -3 and +4 jumps included, retimed by flops on div_clk | miscounts |
+| `pump` | `benches/pump.py`: PFD, pump and filter on transistors in integer lock, filter preset to the bench's own lock point, vmid from the bias block, at the window's highest Kvco from the bench's own VCO sweep; 10 mismatch samples at tt | ref_spur_dbc, zero-charge lag, hold settling, flag delays, wide thresholds and wide_margin_ns |
+| `model` | `benches/model.py`: tuning curves, wells, pump gain, offset and balance, pushing, buffer delay and the filter measured on transistors at the corner, then the SystemVerilog model under Verilator with the C bring-up over eight words | lock_time_us, bringup_errors, bandwidth, peaking, supply_jitter_ps, frac_spur_dbc, trim codes |
+| `logic` | `benches/logic.py`: `tb/logic_tb.sv` closes the loop around `lonsac_ctrl` with the model and the parameter sets in `tests/cases/` (42 cases) | failures, cal_error_flagged |
+| `reset` | `benches/reset.py`: `tb/reset_tb.sv` in Icarus, every output of `lonsac_ctrl` after reset with div_clk running and stopped | unknown_outputs |
 | `loop_long` | `benches/loop_long.py`, the whole transistor loop in one 2 us run at tt (`make loop-long`, about an hour); no row reads it, so the sign-off run leaves it out | locked, power_mw and the lock detail |
 
 The whole transistor loop is too slow for a sign-off bench (2 us took 60 minutes at tt in the
@@ -147,6 +152,25 @@ no band or code there and its lock is not shown.
 
 Other benches, run by hand while designing (not part of the sign-off run): `benches/bias.sp`,
 `benches/out_buffer.sp`, `benches/pump.sp`, `benches/mash_cosim.sp`.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings that the specification's
+ranges allow but no sign-off corner holds (`benches/crossings.py`, results in
+`build/crossings/summary.md`). All figures are from the schematic.
+
+| Crossing | Transistors, supply, temperature, passives | bias | out_buffer delay per volt of 10 MHz ripple | divider miscounts (2.7 and 3.2 GHz) |
+|---|---|---|---|---|
+| slow_cold | ss, 1.71 V, -40 C, high | ran, 107.9 uA to the VCO, start 18.3 us | 275.9 ps/V | 0 |
+| fast_hot_1v71 | ff, 1.71 V, 125 C, low | ran, 102.1 uA, start 18.1 us | 40.3 ps/V | 0 |
+| ss_passives_low | ss, 1.71 V, 125 C, low | ran, 103.8 uA, start 18.0 us | 112.6 ps/V | 0 |
+| ff_passives_high | ff, 1.89 V, -40 C, high | ran, 106.2 uA, start 16.9 us | 39.3 ps/V | 0 |
+
+The bias and buffer runs are at commit 8490cd0 and the divider runs at commit 1a6fdba; neither
+block has changed since. Every bench ran to its end. The buffer's delay per volt misses the 40 ps/V
+budget at the slow crossings, as at the ss corner: its rail regulator couples vdd at 10 MHz
+instead of rejecting it, which is open in `doc/design_review.rst`. The VCO and pump benches have
+not been run at the crossings yet.
 
 ## Documents
 
