@@ -347,8 +347,10 @@ Settling in 9 ns
    halves of the settling window at 9 ns, and at ss -40 C band 13 at vmid by 0.10% (2.4229,
    2.4200, 2.4188 GHz at 5.4, 6.7 and 7.9 ns, still falling). Runs of 11 ns settle, but at
    ff -40 C band 15 then meets a Newton step out of the cosh's range at 9.7 and 10.7 ns. The runs
-   stay at 9 ns and the frequency is read over the last 30% (6.3 to 9 ns) instead of 40%, where
-   every point settles within 0.1%. At ss -40 C band 13 may read about 1 MHz high for it.
+   stay at 9 ns and the frequency is read over the last 35% (5.85 to 9 ns) instead of 40%, where
+   every point settles within 0.1%. At ss -40 C band 13 may read about 1 MHz high for it. The
+   last 30% was tried first, but at ss 125 C each half of that window held only two rising
+   edges of clk_out, too few for its rate check.
 
 PTAT tail current
    A tail current of mostly PTAT units made band 8 at vmid drift -40 MHz from -40 to 125 C at tt

@@ -1,6 +1,7 @@
 """Plots for the README: VCO tuning curves and the lock transient, from bench run folders.
 
 usage: python doc/plots.py VCO_RUN_FOLDER VCO_LABEL LOOP_RUN_FOLDER LOOP_LABEL
+       python doc/plots.py curves LABEL FOLDER NAME [FOLDER NAME ...]
 """
 
 import sys
@@ -15,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from lonsac.measure import load_raw  # noqa: E402
-from lonsac.vco_figures import BANDS, read_band_table  # noqa: E402
+from lonsac.vco_figures import BANDS, read_band_table, read_curves  # noqa: E402
 
 OUT = Path(__file__).resolve().parent
 
@@ -36,6 +37,24 @@ def tuning(folder, label):
     fig.savefig(OUT / "vco_tuning.png")
 
 
+def curves(label, runs):
+    """17-point curves of bands 0, 8 and 15, one colour a run."""
+    fig, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for (folder, name), colour in zip(runs, ("C0", "C1", "C2", "C3", "C4", "C5")):
+        for index, (band, curve) in enumerate(sorted(read_curves(folder).items())):
+            tune = [point[0] for point in curve]
+            freq = [point[1] / 1e9 for point in curve]
+            axis.plot(tune, freq, "o-", color=colour, markersize=2, linewidth=1,
+                      label=name if index == 0 else None)
+    axis.axhspan(2.34, 2.46, color="0.9", zorder=0, label="output range")
+    axis.set_xlabel("vtune (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title(f"Bands 0, 8 and 15, schematic, {label}", fontsize=9)
+    axis.legend(loc="upper left", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / "vco_curves.png")
+
+
 def transient(folder, label):
     folder = Path(folder)
     lags = np.loadtxt(folder / "lags.csv", delimiter=",", skiprows=1, ndmin=2)
@@ -53,6 +72,9 @@ def transient(folder, label):
 
 
 if __name__ == "__main__":
+    if len(sys.argv) >= 5 and sys.argv[1] == "curves" and len(sys.argv) % 2 == 1:
+        curves(sys.argv[2], list(zip(sys.argv[3::2], sys.argv[4::2])))
+        sys.exit(0)
     if len(sys.argv) != 5:
         sys.exit(__doc__)
     tuning(sys.argv[1], sys.argv[2])

@@ -15,7 +15,7 @@ CURVE_BANDS = (0, 8, 15)
 NOMINAL = "band8_point8.dat"
 
 
-def settled_frequency(time, wave, settle_share=0.3, tolerance=1e-3):
+def settled_frequency(time, wave, settle_share=0.35, tolerance=1e-3):
     """Frequency of a wave over the last `settle_share` of the run, checked for settling.
 
     The window is split in halves of at least two periods each; if they disagree by more
