@@ -429,3 +429,14 @@ Trim at the edge of a band
    pattern -1 first. The settled window must read the counted way on two cycles at least, or the
    other direction is taken. The ss band step case now trims to code 47, where Kvco is about 0.6 of
    its vmid value, and locks in 26.8 us.
+
+Planted faults
+--------------
+
+Faults that stop a bench
+   The offset sink's swapped steering gates stop the pump bench at every corner, because its net
+   charge never crosses zero over the lag sweep, and the pump reference diode at six units stops
+   the model bench at ff (pump slopes not positive). The sign-off faults check counts only an
+   item that goes from pass to fail, and a bench that stops gives no value, so neither fault
+   counts as caught (sign-off run of commit 5f70a68). Both stay listed as misses until slips
+   are found that leave the benches running with a failing figure.
