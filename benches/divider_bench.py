@@ -13,28 +13,13 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from lonsac.lock import division_counts  # noqa: E402
 from lonsac.measure import MeasureError, crossings, figure_line, load_wrdata  # noqa: E402
-from lonsac.spice import SimulationError, run as ngspice  # noqa: E402
+from lonsac.spice import BenchError, bench_environment, SimulationError, run as ngspice  # noqa: E402
 
 FREQUENCIES = {"f2g7": 2.7e9, "f3g2": 3.2e9}
 # the divider cells have no reset, so the first div edges are not whole cycles
 SKIP_EDGES = 3
 JUMPS = (-3, 4)
 MODULI = range(20, 29)
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not set: " + ", ".join(missing))
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise BenchError(f"{name} names no file")
-    return Path(os.environ["SIGNOFF_DIR"]).resolve(), float(os.environ["SIGNOFF_VDD"])
 
 
 def write_deck(folder, tag, fin):
@@ -68,7 +53,8 @@ def judge(counts, moduli):
 
 
 def main():
-    folder, vdd = environment()
+    folder, vdd = bench_environment()
+    folder = folder.resolve()
     os.chdir(folder)
     Path(".spiceinit").write_text("set num_threads=1\n")
     decks = [write_deck(folder, tag, fin) for tag, fin in FREQUENCIES.items()]

@@ -19,7 +19,7 @@ from lonsac.lock import (cycle_report, division_counts, lock_report, reference_c
                          step_error_pct, tie_rms)
 from lonsac.measure import MeasureError, crossings, figure_line  # noqa: E402
 from lonsac.model_figures import curves_from_params, vtune_for  # noqa: E402
-from lonsac.spice import SimulationError, load_run, run as ngspice  # noqa: E402
+from lonsac.spice import BenchError, bench_environment, SimulationError, load_run, run as ngspice  # noqa: E402
 
 WORD = model_bench.LOOP_WORD
 F_REF = 100e6
@@ -42,21 +42,6 @@ CYCLES = 10
 # the picoseconds that edge interpolation leaves
 CORRECTION_MIN = 0.05e-9
 THREADS = 3
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not set: " + ", ".join(missing))
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise BenchError(f"{name} names no file")
-    return Path(os.environ["SIGNOFF_DIR"]).resolve(), float(os.environ["SIGNOFF_VDD"])
 
 
 def note(text, started):
@@ -262,7 +247,8 @@ def cycles_table(folder, name, stop):
 
 def main():
     started = time.time()
-    folder, vdd = environment()
+    folder, vdd = bench_environment()
+    folder = folder.resolve()
     os.chdir(folder)
     # one thread an ngspice run: the option must be read before the circuit is parsed
     Path(".spiceinit").write_text("set num_threads=1\n")

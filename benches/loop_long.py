@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from lonsac.lock import divider_report, phase_lags  # noqa: E402
 from lonsac.measure import MeasureError, crossings, figure_line, frequency  # noqa: E402
-from lonsac.spice import SimulationError, load_run, run as ngspice  # noqa: E402
+from lonsac.spice import BenchError, bench_environment, SimulationError, load_run, run as ngspice  # noqa: E402
 
 TARGET_NF = 23.7
 F_REF = 100e6
@@ -27,21 +27,6 @@ WINDOW = 50 / F_REF
 STOP = 2e-6
 # vco_rail's follower drop at the tank's current
 RAIL_DROP = 0.26
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not set: " + ", ".join(missing))
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise BenchError(f"{name} names no file")
-    return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
 
 
 def deck(name, title, params, body, control, extra=(), netlist=()):
@@ -175,7 +160,7 @@ def divider_edges(vdd, band, vtune, mash):
 
 def main():
     started = time.time()
-    run, vdd = environment()
+    run, vdd = bench_environment("SIGNOFF_CORNER")
     os.chdir(run)
     # one thread an ngspice run: the option must be read before the circuit is parsed
     Path(".spiceinit").write_text("set num_threads=1\n")

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from lonsac.measure import MeasureError, crossings, figure_line  # noqa: E402
-from lonsac.spice import SimulationError, load_run, run as ngspice  # noqa: E402
+from lonsac.spice import BenchError, bench_environment, SimulationError, load_run, run as ngspice  # noqa: E402
 from lonsac.spur import (flag_threshold, fourier_amplitude, settle_time, spur_dbc,  # noqa: E402
                          zero_charge_lag)
 
@@ -40,21 +40,6 @@ HOLD_STOP = 8e-6
 HOLD_START = 20e-9
 # longest step of the clocked runs; the edges set their own
 STEP = "40p"
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not set: " + ", ".join(missing))
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise BenchError(f"{name} names no file")
-    return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
 
 
 def ports(text, cell):
@@ -398,7 +383,7 @@ def note(text, started):
 
 def main():
     started = time.time()
-    run, vdd = environment()
+    run, vdd = bench_environment("SIGNOFF_CORNER")
     os.chdir(run)
     # one thread an ngspice run: the option must be read before the circuit is parsed
     Path(".spiceinit").write_text("set num_threads=1\n")

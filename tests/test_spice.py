@@ -35,3 +35,25 @@ def test_short_run_fails(tmp_path):
     assert load_run(path, 1e-9)["time"][-1] == pytest.approx(1e-9)
     with pytest.raises(SimulationError):
         load_run(path, 2e-9)
+
+
+def test_bench_environment(tmp_path, monkeypatch):
+    from lonsac.spice import bench_environment
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("*\n")
+    netlist.write_text("*\n")
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist),
+                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.71")):
+        monkeypatch.setenv(name, str(value))
+    assert bench_environment() == (tmp_path, 1.71)
+
+
+def test_bench_environment_refuses_missing_and_absent(tmp_path, monkeypatch):
+    from lonsac.spice import BenchError, bench_environment
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.setenv(name, str(tmp_path))
+    with pytest.raises(BenchError, match="names no file"):
+        bench_environment()
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(BenchError, match="SIGNOFF_CORNER"):
+        bench_environment("SIGNOFF_CORNER")

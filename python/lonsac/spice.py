@@ -1,5 +1,6 @@
 """Running ngspice from a bench and judging whether the run succeeded."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -12,6 +13,22 @@ FAILURE = re.compile(r"(^\s*error.*|simulation\(s\) aborted|timestep too small|i
                      r"no such vector|can't find|could not find|unknown subckt)", re.I | re.M)
 # the varactor model's cosh overflows on a rejected Newton step; ngspice cuts the step and goes on
 RECOVERED = re.compile(r"^\s*error: \S+ out of range for cosh\s*$", re.I)
+
+
+class BenchError(RuntimeError):
+    """A command bench that cannot run as it was called."""
+
+
+def bench_environment(*extra):
+    """Run folder and vdd from the sign-off tool's variables, which must be set and name files."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", *extra]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + ", ".join(missing))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise BenchError(f"{name} names no file")
+    return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
 
 
 class SimulationError(RuntimeError):
