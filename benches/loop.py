@@ -41,7 +41,8 @@ CYCLES = 10
 # the lag gap between the two runs must close by this much over the ten cycles, well clear of
 # the picoseconds that edge interpolation leaves
 CORRECTION_MIN = 0.05e-9
-THREADS = 3
+# ngspice runs side by side; LOOP_THREADS lowers it on a shared machine
+THREADS = int(os.environ.get("LOOP_THREADS", "3"))
 
 
 def note(text, started):
@@ -217,9 +218,13 @@ def cycles_deck(folder, name, vdd, band, code, start, held, release, first_ref, 
             f".ic v(vcp)={start['vcp']:.5f} v(xlf.zero)={start['xlf.zero']:.5f} v(vtune)={start['vtune']:.5f}",
             "* tank started by a current pulse: an initial condition on it takes the varactor model's",
             "* cosh out of range at ff, -40 C",
-            "ikick xvco.outn xvco.outp pulse(0 1.5m 10p 100p 100p 100p 1)"]
+            "ikick xvco.outn xvco.outp pulse(0 1.5m 10p 100p 100p 100p 1)",
+            "* operating point, damping and step as in the VCO bench, which keep the varactor",
+            "* model's cosh in range at ff",
+            f".nodeset v(vgate)={vdd / 2 + 0.55:.4f} v(xbias.pgp)={vdd - 0.666:.4f} v(xbias.pgc)={vdd - 0.767:.4f}",
+            ".option method=trap xmu=0.48 noopiter gminsteps=0 gmin=1e-10"]
     saved = "v(ref_clk) v(div_clk) v(clk_out) v(vtune) v(wide) v(late) v(p0) v(p1) v(p2) v(p3) i(vsupply)"
-    control = [f"save {saved}", f"tran 4p {stop:.4e} 0 8p", "set filetype=binary", f"write {name}.raw {saved}"]
+    control = [f"save {saved}", f"tran 4p {stop:.4e} 0 4p", "set filetype=binary", f"write {name}.raw {saved}"]
     return write_deck(folder, f"{name}.sp", f"loop bench ten-cycle run {name}", body, control)
 
 
