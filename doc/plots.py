@@ -2,8 +2,10 @@
 
 usage: python doc/plots.py VCO_RUN_FOLDER VCO_LABEL LOOP_RUN_FOLDER LOOP_LABEL
        python doc/plots.py curves LABEL FOLDER NAME [FOLDER NAME ...]
+       python doc/plots.py transient LOOP_RUN_FOLDER LOOP_LABEL
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -15,6 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
+from lonsac.lock import reference_cycles, step_overlay  # noqa: E402
 from lonsac.measure import load_raw  # noqa: E402
 from lonsac.vco_figures import BANDS, read_band_table, read_curves  # noqa: E402
 
@@ -55,18 +58,54 @@ def curves(label, runs):
     fig.savefig(OUT / "vco_curves.png")
 
 
+def run_vdd(folder):
+    found = re.search(r"^\.param vdd=([0-9.]+)", (folder / "header.spice").read_text(), re.M)
+    if not found:
+        raise SystemExit(f"{folder}: header.spice sets no vdd")
+    return float(found.group(1))
+
+
+def step_rows(path):
+    """The model's `cycle lag vtune` rows from a step run's log; Verilator's own lines start with '- '."""
+    rows = []
+    for line in path.read_text().splitlines():
+        if line.startswith("- ") or not line.strip():
+            continue
+        parts = line.split()
+        if len(parts) != 3:
+            raise SystemExit(f"{path}: unread line {line!r}")
+        rows.append([float(part) for part in parts])
+    return np.array(rows)
+
+
 def transient(folder, label):
+    """The loop bench's settling run, with the model's step run from its first regular cycle over it."""
     folder = Path(folder)
-    lags = np.loadtxt(folder / "lags.csv", delimiter=",", skiprows=1, ndmin=2)
-    table = load_raw(folder / "loop.raw")
+    vdd = run_vdd(folder)
+    title = (folder / "settle.sp").read_text().splitlines()[0]
+    setting = re.search(r"band (\d+), code (\d+)", title)
+    if not setting:
+        raise SystemExit(f"{folder}: settle.sp names no band and code")
+    table = load_raw(folder / "settle.raw")
+    time = table["time"]
+    ref_edges, counts, lags = reference_cycles(time, table["v(ref_clk)"], table["v(div_clk)"], vdd)
+    model = step_rows(folder / "step_settle/model_step/step.log")
+    at, run_lags, model_lags, model_vtune = step_overlay(ref_edges, counts, lags, model)
+
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    top.plot(lags[:, 0] * 1e6, lags[:, 1] * 1e9, ".", markersize=2)
+    top.plot(at * 1e6, run_lags * 1e9, "o", markersize=2.5, label="settling run")
+    top.plot(at * 1e6, model_lags * 1e9, "x", markersize=3, label="model, step mode")
     top.set_ylabel("div lag behind ref (ns)")
-    top.set_title(f"Lock transient, transistor loop, schematic, {label}", fontsize=9)
-    step = max(1, len(table["time"]) // 20000)
-    bottom.plot(table["time"][::step] * 1e6, table["v(vtune)"][::step], linewidth=0.8)
+    top.legend(loc="upper right", fontsize=7)
+    top.set_title(f"Lock transient, band {setting.group(1)}, code {setting.group(2)}, {label}\n"
+                  "loop bench settling run: PFD, pump, filter and bias on transistors, VCO and divider\n"
+                  "behavioural; the second trace is the loop model from the same start", fontsize=8)
+    step = max(1, len(time) // 20000)
+    bottom.plot(time[::step] * 1e6, table["v(vtune)"][::step], linewidth=0.6, label="settling run")
+    bottom.plot(at * 1e6, model_vtune, "-", linewidth=0.8, label="model, at each ref edge")
     bottom.set_ylabel("vtune (V)")
     bottom.set_xlabel("time (us)")
+    bottom.legend(loc="upper right", fontsize=7)
     fig.tight_layout()
     fig.savefig(OUT / "lock_transient.png")
 
@@ -74,6 +113,9 @@ def transient(folder, label):
 if __name__ == "__main__":
     if len(sys.argv) >= 5 and sys.argv[1] == "curves" and len(sys.argv) % 2 == 1:
         curves(sys.argv[2], list(zip(sys.argv[3::2], sys.argv[4::2])))
+        sys.exit(0)
+    if len(sys.argv) == 4 and sys.argv[1] == "transient":
+        transient(sys.argv[2], sys.argv[3])
         sys.exit(0)
     if len(sys.argv) != 5:
         sys.exit(__doc__)

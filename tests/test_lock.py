@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from lonsac.lock import (LAG_TOLERANCE, TREND_LIMIT, division_counts, lock_report, phase_lags,
-                         reference_cycles, sample_moduli)
+                         reference_cycles, sample_moduli, step_overlay)
 from lonsac.measure import MeasureError
 
 VDD = 1.8
@@ -238,3 +238,39 @@ def test_division_counts_catch_a_missing_edge_and_latency():
         counts, read = division_counts(time, clk, div, p_bits, VDD, edges[3] - 1e-10, edges[-1] + 1e-10,
                                        latency=latency)
         assert np.any(counts != read)
+
+
+def model_rows(lags, vtune=0.9):
+    return np.column_stack([np.arange(1, len(lags) + 1), lags, np.full(len(lags), vtune)])
+
+
+def test_step_overlay_starts_at_first_regular_cycle():
+    edges = np.arange(8) * PERIOD
+    counts = np.array([0, 2, 1, 1, 0, 1, 1, 1])
+    lags = np.array([np.nan, 3e-9, 2e-9, 1.8e-9, np.nan, 1.6e-9, 1.5e-9, 1.4e-9])
+    at, run_lags, model_lags, model_vtune = step_overlay(edges, counts, lags, model_rows([2e-9, 1.9e-9, 1.7e-9]))
+    assert np.allclose(at, edges[2:5])
+    assert np.allclose(run_lags[:2], [2e-9, 1.8e-9])
+    assert np.allclose(model_lags, [2e-9, 1.9e-9, 1.7e-9])
+    assert np.allclose(model_vtune, 0.9)
+
+
+def test_step_overlay_takes_the_shorter_of_both():
+    edges = np.arange(10) * PERIOD
+    counts = np.ones(10, dtype=int)
+    lags = np.linspace(2e-9, 1e-9, 10)
+    assert len(step_overlay(edges, counts, lags, model_rows(np.full(4, 1e-9)))[0]) == 4
+    assert len(step_overlay(edges[:5], counts[:5], lags[:5], model_rows(np.full(9, 1e-9)))[0]) == 5
+
+
+def test_step_overlay_refuses_bad_input():
+    edges = np.arange(6) * PERIOD
+    lags = np.full(6, 1.5e-9)
+    with pytest.raises(MeasureError):
+        step_overlay(edges, np.full(6, 2), lags, model_rows(lags))
+    shifted = model_rows(lags)
+    shifted[:, 0] += 1
+    with pytest.raises(MeasureError):
+        step_overlay(edges, np.ones(6, dtype=int), lags, shifted)
+    with pytest.raises(MeasureError):
+        step_overlay(edges, np.ones(6, dtype=int), lags, model_rows(lags)[:, :2])

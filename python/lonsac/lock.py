@@ -284,6 +284,30 @@ def cycle_report(table, vdd, first_ref, cycles, late_at=8e-9, supply="i(vsupply)
                        power * 1e3, met)
 
 
+def step_overlay(ref_edges, counts, lags, model_rows):
+    """A run's cycles beside the model's step run started at its first cycle with one div edge.
+
+    `model_rows` are the step run's `cycle lag vtune` rows, numbered from 1. Returns the reference
+    edges, the run's lags and the model's lags and vtune over the cycles both have.
+    """
+    counts = np.asarray(counts)
+    regular = np.flatnonzero(counts == 1)
+    if not regular.size:
+        raise MeasureError("no reference cycle with one div edge")
+    rows = np.asarray(model_rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 3 or len(rows) < 3:
+        raise MeasureError("the model's step run needs three or more rows of cycle, lag and vtune")
+    if not np.array_equal(rows[:, 0], np.arange(1, len(rows) + 1)):
+        raise MeasureError("the model's cycles are not numbered 1, 2, 3 and on")
+    first = int(regular[0])
+    count = min(len(counts) - first, len(rows))
+    if count < 3:
+        raise MeasureError("fewer than three cycles to compare")
+    span = slice(first, first + count)
+    return (np.asarray(ref_edges, dtype=float)[span], np.asarray(lags, dtype=float)[span],
+            rows[:count, 1], rows[:count, 2])
+
+
 def step_error_pct(run_lags, model_lags, settled_lag):
     """Rms difference of two lag sequences over their common cycles, in percent of the rms of the
     run's lag less its settled value."""
