@@ -1,7 +1,8 @@
 // Lonsac loop model: lonsac_ctrl unchanged around real-number PFD, pump, filter, VCO and divider.
 // In step mode (+mode=step) the logic is bypassed: band, code and word come from plusargs, the loop
 // starts from vtune0 with its first div edge lag0_s after the first reference edge, a MASH of its own
-// starts from its preset, and every reference cycle prints `cycle lag_s vtune_v`.
+// and the output flop that lonsac_ctrl puts behind it start from their preset, and every reference
+// cycle prints `cycle lag_s vtune_v`.
 `timescale 1ns / 1fs
 
 module lonsac_model (
@@ -71,6 +72,7 @@ module lonsac_model (
             u_step_mash.carry3_d   = 1'b0;
             u_step_mash.carry3_dd  = 1'b0;
             u_step_mash.p          = 4'(step_n_int - 5'd16);
+            step_p                 = 4'(step_n_int - 5'd16);
         end
         ref_clk     = 1'b0;
         ref_count   = 0;
@@ -87,7 +89,7 @@ module lonsac_model (
 
     // logic
     logic       ctrl_en, ctrl_hold;
-    logic [3:0] ctrl_band, ctrl_p, step_p;
+    logic [3:0] ctrl_band, ctrl_p, step_mash_p, step_p;
     logic [5:0] ctrl_icp;
 
     lonsac_ctrl u_ctrl (
@@ -120,8 +122,13 @@ module lonsac_model (
         .n_int(step_n_int),
         .frac(step_frac),
         .first_order(1'b0),
-        .p(step_p)
+        .p(step_mash_p)
     );
+
+    // lonsac_ctrl registers p again after its MASH, so a modulus applies two div edges after the
+    // MASH produced it
+    always @(posedge div_clk)
+        step_p <= step_mash_p;
 
     assign en   = step_mode ? 1'b1 : ctrl_en;
     assign hold = step_mode ? 1'b0 : ctrl_hold;

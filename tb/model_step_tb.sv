@@ -1,0 +1,113 @@
+// Step mode against lonsac_ctrl: the modulus the model's divider applies in each division cycle must
+// be the one lonsac_ctrl presents for that cycle from the same word, compared edge by edge
+`timescale 1ns / 1fs
+
+module model_step_tb;
+
+    localparam int COMPARED = 250;
+    // cycles counted on both sides from their MASH's first running edge
+    localparam int FIRST_COMPARED = 2;
+
+    logic        rst_n = 1'b0;
+    logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+    logic [7:0]  paddr = '0;
+    logic [31:0] pwdata = '0;
+    logic [31:0] prdata;
+    logic        pready, pslverr;
+    logic        ref_clk, div_clk, en, hold, locked, late, wide, vt_low, vt_high;
+    logic [3:0]  band, p;
+    logic [5:0]  icp;
+    real         vtune_v, lag_s, freq_hz;
+
+    lonsac_model dut (.*);
+
+    localparam logic [7:0] CTRL = 8'h00, NF = 8'h04;
+    // enable, fractional, manual band and code: the sequencer goes from START to ACQUIRE
+    localparam logic [31:0] RUN_MANUAL = 32'hF;
+
+    int failures = 0;
+
+    task automatic fail(input string what);
+        failures++;
+        $display("FAIL at %0.3f us: %s", $realtime / 1e3, what);
+    endtask
+
+    task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
+        @(negedge ref_clk);
+        psel = 1'b1; pwrite = 1'b1; paddr = address; pwdata = data;
+        @(negedge ref_clk);
+        penable = 1'b1;
+        @(negedge ref_clk);
+        psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+    endtask
+
+    // per div edge, from each MASH's first running edge: the model's count for the cycle that
+    // starts there and the modulus lonsac_ctrl presents for it (p after the edge before)
+    int  model_moduli [$];
+    int  rtl_moduli [$];
+    real boundary_before;
+    bit  model_running = 1'b0, rtl_running = 1'b0;
+
+    always @(posedge div_clk) begin
+        real boundary_now;
+        boundary_now = dut.u_divider.boundary;
+        if (model_running)
+            model_moduli.push_back($rtoi(boundary_now - boundary_before + 0.5));
+        else if (dut.u_step_mash.run_n) begin
+            model_running = 1'b1;
+            model_moduli.push_back(-1);
+        end
+        boundary_before = boundary_now;
+
+        if (rtl_running || dut.u_ctrl.u_mash.run_n) begin
+            rtl_running = 1'b1;
+            rtl_moduli.push_back(16 + int'(dut.u_ctrl.p));
+            if (!dut.u_ctrl.mash_run || dut.u_ctrl.first_order)
+                fail("lonsac_ctrl's MASH left its second-order run");
+        end
+    end
+
+    initial begin
+        real nf;
+        int  n_int, distinct;
+        if (!$value$plusargs("nf=%f", nf))
+            $fatal(1, "model_step_tb: +nf missing");
+        n_int = $rtoi(nf);
+
+        repeat (4) @(posedge ref_clk);
+        rst_n = 1'b1;
+        apb_write(NF, {7'd0, 5'(n_int), 20'($rtoi((nf - n_int) * 1048576.0 + 0.5))});
+        apb_write(CTRL, RUN_MANUAL);
+
+        // both sequences long enough, bounded by reference cycles
+        for (int cycle = 0; cycle < 2000 && rtl_moduli.size() < FIRST_COMPARED + COMPARED; cycle++)
+            @(posedge ref_clk);
+        if (rtl_moduli.size() < FIRST_COMPARED + COMPARED || model_moduli.size() < FIRST_COMPARED + COMPARED)
+            fail($sformatf("only %0d edges of lonsac_ctrl's MASH and %0d of the model's",
+                           rtl_moduli.size(), model_moduli.size()));
+        else begin
+            // The RTL comes out of reset with p = 0 and the step mode from the loop bench's
+            // preset, so the first two cycles differ by design.
+            for (int k = 0; k < FIRST_COMPARED; k++)
+                if (rtl_moduli[k] != 16)
+                    fail($sformatf("lonsac_ctrl's cycle %0d has modulus %0d, not its reset 16", k, rtl_moduli[k]));
+            if (model_moduli[1] != n_int)
+                fail($sformatf("the model's cycle 1 has modulus %0d, not its preset %0d", model_moduli[1], n_int));
+            distinct = 0;
+            for (int k = FIRST_COMPARED; k < FIRST_COMPARED + COMPARED; k++) begin
+                if (model_moduli[k] != rtl_moduli[k])
+                    fail($sformatf("cycle %0d: model modulus %0d, lonsac_ctrl %0d", k, model_moduli[k],
+                                   rtl_moduli[k]));
+                if (rtl_moduli[k] != rtl_moduli[FIRST_COMPARED])
+                    distinct++;
+            end
+            // a constant sequence would hide a latency error
+            if (distinct == 0)
+                fail("the compared moduli never change");
+            $display("compared = %0d", COMPARED);
+        end
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
