@@ -568,11 +568,12 @@ def params_file(params, folder):
     return path.resolve()
 
 
-def step_run(params, band, code, vtune0, lag0, word=LOOP_WORD, cycles=400, folder=None):
+def step_run(params, band, code, vtune0, lag0, word=LOOP_WORD, cycles=400, folder=None, vin0=None, vzero0=None):
     """The model's step mode: lag (s) and vtune (V) per reference cycle, as an array of rows.
 
-    The logic stays in a fixed state with the given band and code, the filter starts at vtune0 and
-    the first div edge lag0 after the reference, and the MASH runs from its preset.
+    The logic stays in a fixed state with the given band and code, the filter starts at vtune0 (the
+    pump node at vin0 and C2 at vzero0 where given) one reference period before the first reference
+    edge, the first div edge comes lag0 after that edge, and the MASH runs from its preset.
     """
     folder = Path(folder or os.environ.get("SIGNOFF_DIR", ".")) / "model_step"
     folder.mkdir(parents=True, exist_ok=True)
@@ -580,6 +581,7 @@ def step_run(params, band, code, vtune0, lag0, word=LOOP_WORD, cycles=400, folde
     binary = build_model(folder)
     command = [str(binary), f"+params={params_path}", "+mode=step", f"+band={band}", f"+icp={code}",
                f"+vtune0={vtune0}", f"+lag0_s={lag0}", f"+nf={word}", f"+cycles={cycles}"]
+    command += [f"+{name}={value}" for name, value in (("vin0", vin0), ("vzero0", vzero0)) if value is not None]
     done = subprocess.run(command, capture_output=True, text=True, timeout=600)
     (folder / "step.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:

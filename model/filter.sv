@@ -63,10 +63,13 @@ module filter (
         high_v = lonsac_params::get("vt_high_v");
         step_s = lonsac_params::get_or("model_step_s", 20e-12);
 
-        if (!$value$plusargs("vtune0=%f", v_in))
-            v_in = 0.0;
-        v_zero      = v_in;
-        vtune       = v_in;
+        // step mode starts from a run's filter state, all three nodes at vtune0 unless given
+        if (!$value$plusargs("vtune0=%f", vtune))
+            vtune = 0.0;
+        if (!$value$plusargs("vin0=%f", v_in))
+            v_in = vtune;
+        if (!$value$plusargs("vzero0=%f", v_zero))
+            v_zero = vtune;
         vt_low      = v_in < low_v;
         vt_high     = v_in > high_v;
         charge_last = 0.0;

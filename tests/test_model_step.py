@@ -2,7 +2,10 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
+
+from lonsac.model_figures import read_params
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "tests/cases/params_tt.txt"
@@ -51,3 +54,38 @@ def test_step_run_without_a_word_fails(step_tb):
     done = run(step_tb, band=6, icp=20, vtune0=0.9, lag0_s=2.5e-9)
     assert done.returncode != 0
     assert "failures = 0" not in done.stdout
+
+
+def filter_nodes_after(start, duration, values):
+    """The filter's three nodes `duration` after `start` with no pump current, by its eigenmodes."""
+    c1, r2, c2, r3 = values["c1_f"], values["r2_ohm"], values["c2_f"], values["r3_ohm"]
+    c3 = values["c3_f"] + values["wells_f"]
+    g2, g3 = 1 / r2, 1 / r3
+    conductance = np.array([[g2 + g3, -g2, -g3], [-g2, g2, 0.0], [-g3, 0.0, g3]])
+    system = -np.diag(1 / np.array([c1, c2, c3])) @ conductance
+    rates, modes = np.linalg.eig(system)
+    return (modes @ np.diag(np.exp(rates * duration)) @ np.linalg.solve(modes, np.asarray(start))).real
+
+
+def first_vtune(done):
+    rows = [line.split() for line in done.stdout.splitlines() if re.fullmatch(r"\d+ \S+ \S+", line)]
+    assert rows, done.stdout[-2000:] + done.stderr
+    return float(rows[0][2])
+
+
+# The first reference edge comes one period after the start, before any pump pulse, so vtune there
+# is the passive filter's answer. Raising C1 or C2 alone gives different answers, which shows the two
+# node names are not swapped.
+@pytest.mark.parametrize("vin0, vzero0", [(1.0, 0.9), (0.9, 1.0), (0.8, 0.95)])
+def test_step_filter_starts_from_the_nodes_given(step_tb, vin0, vzero0):
+    values = read_params(PARAMS)
+    done = run(step_tb, band=6, icp=20, vtune0=0.9, vin0=vin0, vzero0=vzero0, lag0_s=2.5e-9, nf=23.7)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr
+    expected = filter_nodes_after([vin0, vzero0, 0.9], 1 / values["f_ref"], values)[2]
+    assert first_vtune(done) - 0.9 == pytest.approx(expected - 0.9, rel=0.02)
+
+
+def test_step_filter_starts_at_vtune0_alone(step_tb):
+    done = run(step_tb, band=6, icp=20, vtune0=0.87, lag0_s=2.5e-9, nf=23.7)
+    assert done.returncode == 0
+    assert first_vtune(done) == pytest.approx(0.87, abs=1e-4)
