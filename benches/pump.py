@@ -29,7 +29,9 @@ BANDS = (15, 0)
 
 # lag sweeps of the PFD run, in ns: pump balance, then up-wide and dn-wide (leads)
 CHARGE_LAGS = [round(0.6 + 0.3 * k, 3) for k in range(8)]
-WIDE_LAGS = [round(2.7 + 0.2 * k, 3) for k in range(13)]
+# The wide window is an RC timer that runs about 0.7 (ff) to 1.4 (ss) of its 3.8 ns at tt, so the
+# wide sweeps span 1.9 to 6.3 ns.
+WIDE_LAGS = [round(1.9 + 0.2 * k, 3) for k in range(23)]
 SETTLE_LAG = 1.5
 WARM_CYCLES = 3
 
@@ -225,6 +227,16 @@ def static_pump(vdd, vtune):
             "vt_low": float(low_edge[0]), "vt_high": float(high_edge[0])}
 
 
+def phase_preset():
+    """Both phase flip-flops clear at the start, as in lock.
+
+    Their DC state is otherwise left to mismatch, and a div flip-flop that starts set makes every
+    div edge read as a whole cycle ahead of ref: dn then runs for most of each cycle and, with ref
+    and div at one frequency, nothing brings the detector back.
+    """
+    return ["* phase flip-flops start clear", ".ic v(xpfd.qu)=0 v(xpfd.qd)=0"]
+
+
 def clock_sources():
     """Reference and divider clocks: source, 50 ohm, kit inverter; both on the bench's own supply."""
     return ["vbench vbench 0 {vdd}",
@@ -263,6 +275,7 @@ def pfd_run(vdd, code, vtune):
             f"vrefsrc refsrc 0 pulse({{vdd}} 0 {first:.4e} 30p 30p 5n {PERIOD:.4e})",
             f"vdivsrc divsrc 0 {div_pwl([r + lag * 1e-9 for r, (lag, _) in zip(refs, cycles)], vdd)}",
             "xpfd ref div up upb dn dnb offs late wide vdd 0 pfd",
+            *phase_preset(),
             *pump_body(code, vdd),
             "xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold iunit vmid out vt_low vt_high vdd 0 charge_pump",
             "* pump output held at the lock point through a sense source",
@@ -332,6 +345,7 @@ def lock_run(vdd, code, vtune, lag, wells):
             f"vrefsrc refsrc 0 pulse({{vdd}} 0 {first:.4e} 30p 30p 5n {PERIOD:.4e})",
             f"vdivsrc divsrc 0 {div_pwl([r + lag for r in refs[:-1]], vdd)}",
             "xpfd ref div up upb dn dnb offs late wide vdd 0 pfd",
+            *phase_preset(),
             *pump_body(code, vdd),
             "xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold iunit vmid cp vt_low vt_high vdd 0 charge_pump",
             "xlf cp vtune 0 loop_filter",
