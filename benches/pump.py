@@ -29,7 +29,7 @@ BANDS = (15, 0)
 
 # lag sweeps of the PFD run, in ns: pump balance, then up-wide and dn-wide (leads)
 CHARGE_LAGS = [round(0.6 + 0.3 * k, 3) for k in range(8)]
-# The wide window is an RC timer that runs about 0.7 (ff) to 1.4 (ss) of its 3.8 ns at tt, so the
+# The wide window is an RC timer that runs about 0.7 (ff) to 1.5 (ss) of its 3.8 ns at tt, so the
 # wide sweeps span 1.9 to 6.3 ns.
 WIDE_LAGS = [round(1.9 + 0.2 * k, 3) for k in range(23)]
 SETTLE_LAG = 1.5
