@@ -113,8 +113,9 @@ def cases(values):
     lowest = at_vtune(values, 0, vmid)
     runs.append(("no_bracket", {"case": "no_bracket", "nf": (lowest - 60e6) / f_ref}, None))
 
+    # an eighth of the unit, so the trim wants about 80 to 160 at the three sets
     def weak_pump(changed):
-        changed["icp_unit_a"] = values["icp_unit_a"] / 6
+        changed["icp_unit_a"] = values["icp_unit_a"] / 8
     runs.append(("end_stop", {"case": "end_stop", "nf": 23.7}, weak_pump))
 
     # a leak the pump can only meet with pulses longer than the wide window

@@ -1,11 +1,11 @@
 // Pump current trim by loop response time, on ref_clk, run in lock with the MASH first-order.
 // For each bit of icp[5:0] from the top, the trial code is applied and the loop settles. The divider
-// then takes one VCO cycle more on four divide cycles and one fewer on the next four, or the other
-// way round (a request to the div_clk domain), which pulls the loop off its lock point and lets it
-// come back. We count reference cycles from the end of that pattern until `late`, read over a
-// window, is back where the settled loop had it, and keep the bit when the loop answers slower than
-// the target. A result at either end of the code range is an end stop, and a pattern that never
-// completes means no VCO count.
+// then takes one VCO cycle more on four divide cycles and one fewer on the next four, twice over (a
+// request to the div_clk domain each time), which pulls the loop off its lock point and lets it come
+// back. We count reference cycles from the end of the second pattern until `late`, read over a window,
+// shows the lag back across the threshold, and keep the bit when the loop answers slower than the
+// target. A result at either end of the code range is an end stop, and a pattern that
+// never completes means no VCO count.
 
 module pump_trim (
     input  logic       clk,
@@ -23,11 +23,14 @@ module pump_trim (
     output logic [2:0] error
 );
 
-    localparam int SETTLE_CYCLES  = 48;
+    localparam int SETTLE_CYCLES  = 64;
+    localparam int FIRST_SETTLE   = 128;  // the trim word and first-order MASH move the lock point
     localparam int ANSWER_TIMEOUT = 31;
     localparam int MEASURE_LIMIT  = 127;
+    localparam int PATTERNS       = 2;
     localparam int WINDOW         = 8;    // the first-order dither repeats within it on the trim word
-    localparam int ARM_LIMIT      = 16;
+    localparam int ARM_MARGIN     = 2;
+    localparam int ARM_LIMIT      = 24;
 
     localparam logic [2:0] ERROR_END_STOP = 3'd2;
     localparam logic [2:0] ERROR_NO_COUNT = 3'd4;
@@ -38,11 +41,12 @@ module pump_trim (
     logic [6:0]        timer;
     logic [6:0]        response;
     logic [WINDOW-1:0] history, window;
-    logic [3:0]        late_count;
+    logic [3:0]        late_count, settled, return_count;
+    logic              go_down;
     logic [2:0]        bit_index;
+    logic [1:0]        patterns_left;
     logic [5:0]        kept;
     logic              armed, done_seen;
-    logic [3:0]        settled, settled_early, settled_late, return_count;
     logic              slow;
     logic [5:0]        next_kept;
     logic [8:0]        past_target;
@@ -57,33 +61,35 @@ module pump_trim (
     // last WINDOW samples of late, this cycle's included, turned over when -1 comes first
     assign window = {history[WINDOW-2:0], late ^ step_down};
 
-    // the settled window's reading, in each direction's terms, and the count that marks the return
-    assign settled_late  = late_count;
-    assign settled_early = 4'(WINDOW) - late_count;
-    assign return_count  = (settled > 4'(WINDOW / 2 + 1)) ? 4'(WINDOW / 2 + 1) : settled;
-
     always_comb begin
         late_count = '0;
         for (int i = 0; i < WINDOW; i++)
             late_count = late_count + 4'(window[i]);
     end
 
+    // The pattern is run so that the lag leaves the side of the threshold on which the settled loop
+    // sits, because only then does its return cross it. A loop that sits on the threshold takes the
+    // direction that moves the VCO toward vmid.
+    assign go_down = late_count < 4'(WINDOW / 2) || (late_count == 4'(WINDOW / 2) && band_fast);
+    assign settled = go_down ? 4'(WINDOW) - late_count : late_count;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase        <= IDLE;
-            timer        <= '0;
-            response     <= '0;
-            history      <= '0;
-            bit_index    <= 3'd5;
-            kept         <= '0;
-            code         <= 6'd32;
-            armed        <= 1'b0;
-            done_seen    <= 1'b0;
-            step_request <= 1'b0;
-            step_down    <= 1'b0;
-            settled      <= '0;
-            done         <= 1'b0;
-            error        <= '0;
+            phase         <= IDLE;
+            timer         <= '0;
+            response      <= '0;
+            history       <= '0;
+            bit_index     <= 3'd5;
+            patterns_left <= '0;
+            kept          <= '0;
+            code          <= 6'd32;
+            armed         <= 1'b0;
+            return_count  <= 4'(WINDOW / 2);
+            done_seen     <= 1'b0;
+            step_request  <= 1'b0;
+            step_down     <= 1'b0;
+            done          <= 1'b0;
+            error         <= '0;
         end else begin
             done <= 1'b0;
             case (phase)
@@ -99,35 +105,37 @@ module pump_trim (
                     end
                 end
 
-                // The loop's return should move the VCO toward vmid, where it has range, so a band
-                // that runs fast at vmid gets -1 first. The settled window must read the counted way
-                // on two cycles at least, or the return would not show, and else the other way is
-                // taken.
+                // The return counts once half the window is back, or a quarter window short of the
+                // settled reading when that is lower. A dither that straddles the threshold (a word
+                // on a half) would otherwise need the lag back to its very lock point.
                 SETTLE: begin
                     timer   <= timer + 7'd1;
                     history <= window;
-                    if (timer == 7'(SETTLE_CYCLES - 1)) begin
-                        if (band_fast ? settled_early >= 4'd2 : settled_late < 4'd2) begin
-                            step_down <= 1'b1;
-                            settled   <= settled_early;
-                        end else
-                            settled <= settled_late;
-                        timer        <= '0;
-                        history      <= '1;
-                        done_seen    <= step_done;
-                        step_request <= ~step_request;
-                        phase        <= ANSWER;
+                    if (timer == (bit_index == 3'd5 ? 7'(FIRST_SETTLE - 1) : 7'(SETTLE_CYCLES - 1))) begin
+                        step_down     <= go_down;
+                        return_count  <= (settled < 4'(WINDOW * 3 / 4)) ? settled - 4'(WINDOW / 4)
+                                                                        : 4'(WINDOW / 2);
+                        timer         <= '0;
+                        done_seen     <= step_done;
+                        step_request  <= ~step_request;
+                        patterns_left <= 2'(PATTERNS - 1);
+                        phase         <= ANSWER;
                     end
                 end
 
-                // a fast loop already pulls the lag early while the pattern ends
                 ANSWER: begin
                     timer   <= timer + 7'd1;
                     history <= window;
                     if (step_done != done_seen) begin
-                        timer <= '0;
-                        armed <= window == '0;
-                        phase <= MEASURE;
+                        timer     <= '0;
+                        done_seen <= step_done;
+                        if (patterns_left != 2'd0) begin
+                            patterns_left <= patterns_left - 2'd1;
+                            step_request  <= ~step_request;
+                        end else begin
+                            armed <= 1'b0;
+                            phase <= MEASURE;
+                        end
                     end else if (timer == 7'(ANSWER_TIMEOUT)) begin
                         error <= ERROR_NO_COUNT;
                         done  <= 1'b1;
@@ -136,14 +144,13 @@ module pump_trim (
                 end
 
                 // The first-order dither moves the lag by up to a VCO cycle, so late is read over a
-                // window. The count arms only on a window wholly on the far side soon after the
-                // pattern, which a loop too slow to pull the lag clear of the dither never shows.
-                // It stops when the window reads as the settled loop did (five of eight at most),
-                // half a window after the return.
+                // window of one dither period. The count arms once the window reads mostly on the
+                // far side soon after the patterns, which a loop too slow to pull the lag clear
+                // never shows, and the answer is taken half a window before the window is back.
                 MEASURE: begin
                     timer   <= timer + 7'd1;
                     history <= window;
-                    if (!armed && window == '0 && timer < 7'(ARM_LIMIT))
+                    if (!armed && late_count + 4'(ARM_MARGIN) <= return_count && timer < 7'(ARM_LIMIT))
                         armed <= 1'b1;
                     if (armed && late_count >= return_count) begin
                         response <= timer - 7'(WINDOW / 2);

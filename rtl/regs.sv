@@ -10,7 +10,7 @@
 // | 0x08    | BAND        | band[3:0]: manual code on write, code in use on read                           | 8          |
 // | 0x0C    | ICP         | icp[5:0]: manual code on write, code in use on read                            | 20         |
 // | 0x10    | STATUS      | state[11:8], error[6:4], cal_done[2], lost[1] (sticky, write 1 to clear), locked[0] | 0     |
-// | 0x14    | TRIM_TARGET | target[7:0], pump trim response time in ref cycles                             | 26         |
+// | 0x14    | TRIM_TARGET | target[7:0], pump trim response time in ref cycles                             | 24         |
 //
 // Other addresses read 0 and answer with pslverr.
 
@@ -53,7 +53,7 @@ module regs (
     localparam logic [7:0] ADDR_TRIM_TARGET = 8'h14;
 
     localparam logic [24:0] NF_RESET          = {5'd24, 20'd0};
-    localparam logic [7:0]  TRIM_TARGET_RESET = 8'd26;
+    localparam logic [7:0]  TRIM_TARGET_RESET = 8'd24;
 
     logic [4:0]  n_int;
     logic [19:0] frac;

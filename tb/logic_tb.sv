@@ -17,7 +17,7 @@ module logic_tb;
     lonsac_model dut (.*);
 
     localparam logic [7:0] CTRL = 8'h00, NF = 8'h04, BAND = 8'h08, ICP = 8'h0C,
-                           STATUS = 8'h10, TRIM_TARGET = 8'h14;
+                           STATUS = 8'h10;
     localparam int ENABLE = 1, FRAC_EN = 2, BAND_MANUAL = 4;
     localparam int PARKED = 9, LOCKED_STATE = 7, STEP_STATE = 4;
 
@@ -145,8 +145,8 @@ module logic_tb;
             fail("left the parked state");
     endtask
 
+    // the trim target stays at its reset value, as the bring-up code leaves it
     task automatic start(input real nf, input bit fractional, input int extra);
-        apb_write(TRIM_TARGET, 32'($rtoi(lonsac_params::get("trim_target_cycles"))));
         apb_write(NF, word(nf));
         enabled_ns = $realtime;
         apb_write(CTRL, ENABLE | (fractional ? FRAC_EN : 0) | extra);

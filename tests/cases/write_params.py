@@ -65,7 +65,7 @@ def plan_set(corner):
         f"div_delay_s {figures['div_delay']:.3e}",
         "hold_r_ohm 500",
         "vco_start_s 1.0e-6",
-        "trim_target_cycles 26",
+        "trim_target_cycles 24",
     ]
     return "\n".join(lines) + "\n"
 
