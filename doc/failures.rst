@@ -168,9 +168,8 @@ Pump bench step
 Timers over corners
    The offset and ``wide`` timers are poly R with MIM C, and the corners pair high resistance with
    high capacitance, so both spread about +35% at ss and -30% at ff. The lock point is 2.2 ns at
-   ss and 1.07 ns at ff, ``wide`` misses a 4 ns lag at ss, and at ff the window shrinks toward the
-   largest in-lock up pulse. ``late`` still tracks the lock point. Open; timing both pulses against
-   the reference half period would remove the spread.
+   ss and 1.07 ns at ff. ``late`` and the ``wide`` margin track the lock point, because both
+   timers spread together.
 
 VCO gain from a vtune staircase
    The pump bench first stepped vtune through the window in one transient, and the frequency took
@@ -187,9 +186,27 @@ Pump bench run time
    their own steps, the balance lag moves by 10 ps and the ``wide`` thresholds by 0.08 ns, and the
    whole bench takes under 3 minutes.
 
-``wide`` at ss
-   At ss ``wide`` never sets for a lag or lead of up to 5.1 ns (tt 3.80 and 3.60 ns), because the
-   RC timer spreads with the passive corner, and at ff it is set from 2.7 ns already. Open.
+``wide`` unmeasured at ss and ff
+   The ``wide`` window is 3.8 ns at tt, 5.6 ns at ss and 2.6 ns at ff. The bench swept 2.7 to
+   5.1 ns, so at ss the flag never set and at ff it was set from the first point, and no margin was
+   printed. The balance lag comes from the same kind of timer (1.50, 2.18 and 1.07 ns), so the
+   margin scales with the corner instead of closing. The sweeps now run from 1.9 to 6.3 ns in
+   0.2 ns steps, and wide_margin is 1.40 ns at tt, 2.52 ns at ss and 0.63 ns at ff (pump bench,
+   schematic, commit e47e5a5; tt 27 C, ss 125 C, ff -40 C). The 0.9 ns of modulator excursion does
+   not scale, so ff keeps the least margin. The PFD is unchanged.
+
+Phase flip-flops left to their DC state
+   The pump bench started its PFD and lock runs from an operating point, which leaves the two phase
+   flip-flops in whatever state mismatch tips them to. In tt mismatch samples 3 and 7 the div
+   flip-flop came up set, so every later div edge read as a whole cycle ahead of ref. dn ran for
+   about 98.5 ns of each cycle, ``late`` never set and ``wide`` stayed set, and a tri-state
+   detector with ref and div at one frequency never leaves that state, so the net charge never
+   crossed zero over the lag sweep (sign-off run of commit 5f70a68). The bench now starts both
+   flip-flops clear, as in lock. The ten tt samples then read -89.5 to -84.1 dBc, sample 3
+   -87.4 dBc (pump bench, schematic, commit e47e5a5). The same start state had kicked the ff lock
+   run's preset filter, and the ff spur now reads -89.0 dBc with 1.3 mV of ripple, where it read
+   -85.0 dBc with 63 mV. The loop and model benches still start their PFD decks from the operating
+   point (open).
 
 Pump power
    Steering up, dn and the offset sink draws at least 2 Icp from vdd, 0.91 mW at tt against
