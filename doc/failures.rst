@@ -379,6 +379,64 @@ Varactor steps below the window
    0.2 V low in vtune, since the tank's swing moves the large-signal step. The taps now hang
    from vgate, which sits about 0.5 V over vmid at tt.
 
+Drift of a fixed band at ss and ff
+   With the all-CTAT tail, band 8 at vmid holds within 1 MHz from -40 to 125 C at tt, but moves
+   -31 MHz at ss and +40 MHz at ff (VCO bench, commit 5f70a68). band_reach therefore misses by
+   26 to 33 MHz at ss and ff. Even with no drift, ss -40 C would miss by 2 MHz, because band 15
+   reaches only 15.5 MHz above vmid there against a 23 MHz step. The spread comes from the
+   hot tank's dependence on swing, and the sign of that dependence changes with process. With
+   the tail reference forced by an ideal source, raising the hot swing raises the frequency at
+   ss (0.23 to 0.43 V per side: 2280 to 2297 MHz, falling again above that) and lowers it at ff
+   (0.36 to 0.65 V: 2438 to 2375 MHz). The cold frequency falls with swing at both corners
+   (about -300 MHz/V). The drift also grows with the number of bank bits that are off (ff: +12,
+   +40 and +92 MHz for bands 0, 8 and 15, and ss: -42, -31 and +7 MHz). It does not come from
+   the off drains' bias, because holding those nodes at a fixed 1.2 V left band 15 at ff
+   unchanged within 0.5 MHz. vgate's own temperature slope is small: shifting vgate by 50 mV
+   moves band 8 by only 2 MHz. Screening runs of the VCO bench were cut to bands 0, 14 and 15
+   and the drift runs, with `signoff sim` at ss and ff, in clones of main with the VCO circuit
+   of 5f70a68.
+
+band_reach attempt 1: twice the varactor
+   Every segment went to twice its vm, with coupling MIM of twice the area, and the fixed MIM
+   went from 19.2 to 17.9 um to re-centre the bands. This gave more than twice the reach each
+   side and a smaller drift at ff (+15.5 MHz), but a larger one at ss (-43.4 MHz). Screen
+   estimates of band_reach were +15.2 MHz (ff -40 C), +26.8 MHz (ff 125 C) and -10.8 MHz
+   (ss 125 C). Band 0 between 0.35 and 0.45 V gave 22.7 MHz/V at ff 125 C. The change was
+   dropped because Kvco at vmid doubles, which halves the trim codes (ss 14 to 17 with the
+   trim of commit 1cfca89) and leaves them under trim_code_low's 10.
+
+band_reach attempt 2: tail current that rises with temperature
+   In the ideal-source runs, a hot tail current 1.3 times the cold one left band 8 at vmid
+   within +2 MHz at ff and -14 MHz at ss. The mix of 8 CTAT and 16 PTAT units rose only 12%
+   at ss and gave +20.5 MHz (ff) and -48.6 MHz (ss) in the screen. The mix of 6 CTAT and 36 PTAT
+   units gives 115 uA at ss -40 C and 142 uA at 125 C (unit currents from the bias block's
+   operating point). It gave +6.6 MHz (ff) and -7.1 MHz (ss), with swings per side of 0.76 and
+   0.57 V at ff and 0.60 and 0.43 V at ss. In the full VCO bench (clone of fb81e77 with this
+   change, schematic) every VCO row was met at ff -40 C and ff 125 C (band_reach +0.43 and
+   +6.04 MHz, kvco_window 18.2 and 24.6 MHz/V), with Kvco at vmid unchanged at ff -40 C (42 to
+   44 MHz/V) and lower at ff 125 C (50 to 55 against 69 to 91). At ss 125 C band_reach gave
+   -8.34 MHz, because the hotter, flatter curve leaves band 15 only 18.1 MHz above vmid against
+   a 26.3 MHz step. kvco_window there was 18.4 MHz/V. At ss -40 C every operating point logged
+   the varactor model's cosh overflow, so that run is void. This was the only change, so the
+   new tail mix brings the overflow back. The files of that run give band_reach -8.66 MHz and a
+   vmid_span_high of 2.454 GHz, against 2.46.
+
+band_reach attempt 3: the tail of attempt 2 with larger end segments
+   The segment on vgate went from vm 7 to 22 (coupling MIM 35.1 um) and the lowest from vm 2
+   to 4 (15.0 um), and the fixed MIM went to 17.8 um. The aim was to raise the reach at the
+   window's ends, where these segments sit on their steps, without raising Kvco at vmid. In
+   the full VCO bench (clone of 9a417ce with this change, schematic) every VCO row was met at
+   ss 125 C, ff -40 C and ff 125 C (band_reach +5.3, +16.1 and +23.3 MHz, kvco_window 34.1, 28.8
+   and 35.3 MHz/V, drift -12.0 and +8.3 MHz). At ss -40 C the run is void, because the tail
+   mix of attempt 2 brings back the cosh overflow in every operating point. Its files give
+   band_reach -5.3 MHz (band 15 reaches 25.1 MHz above vmid against a 24.4 MHz step). The
+   tank's large swing spreads every segment's step across the window, so the end segments
+   also add to Kvco at vmid: 74 to 76 MHz/V against 43 to 45 at ff -40 C. The wells
+   capacitance went from 0.97 to 1.55 pF there. Not committed, because the trim code scales as 1/Kvco. The ss codes of 14 to 17 (model
+   bench, trim of commit 1cfca89) would fall to about 7 to 9 if Kvco at vmid doubles at ss as
+   it does at ff -40 C, under trim_code_low's 10. The loop and model benches were not run with
+   this VCO.
+
 Start-up logic and its loop model
 ---------------------------------
 
