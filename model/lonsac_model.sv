@@ -37,7 +37,7 @@ module lonsac_model (
     // step mode settings
     bit          step_mode;
     int          step_band, step_icp, step_cycles;
-    real         step_nf, lag0_s, align_s;
+    real         step_nf, lag0_s, align_s, step_vtune0;
     logic        step_rst_n;
     logic [4:0]  step_n_int;
     logic [19:0] step_frac;
@@ -54,6 +54,7 @@ module lonsac_model (
         step_rst_n = 1'b0;
         if (step_mode) begin
             if (!$value$plusargs("band=%d", step_band) || !$value$plusargs("icp=%d", step_icp)
+                || !$value$plusargs("vtune0=%f", step_vtune0)
                 || !$value$plusargs("lag0_s=%f", lag0_s) || !$value$plusargs("nf=%f", step_nf)
                 || !$value$plusargs("cycles=%d", step_cycles))
                 $fatal(1, "model: step mode needs +band +icp +vtune0 +lag0_s +nf +cycles");

@@ -50,8 +50,11 @@ def test_step_moduli_follow_lonsac_ctrl(step_tb, band, word):
     assert summary(done) == {"compared": 250, "failures": 0}
 
 
-def test_step_run_without_a_word_fails(step_tb):
-    done = run(step_tb, band=6, icp=20, vtune0=0.9, lag0_s=2.5e-9)
+@pytest.mark.parametrize("missing", ["nf", "vtune0", "lag0_s"])
+def test_step_run_without_a_setting_fails(step_tb, missing):
+    settings = dict(band=6, icp=20, vtune0=0.9, lag0_s=2.5e-9, nf=23.7)
+    del settings[missing]
+    done = run(step_tb, **settings)
     assert done.returncode != 0
     assert "failures = 0" not in done.stdout
 
