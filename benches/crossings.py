@@ -74,6 +74,13 @@ def figures_of(text, bench=None):
     return found
 
 
+def bench_figures(kind, output, printed, bench):
+    """A deck's own BENCH.NAME lines, and the plain names its post script or a command bench printed."""
+    figures = figures_of(output) if kind == "deck" else {}
+    figures.update(figures_of(printed, bench))
+    return figures
+
+
 def run_one(crossing, bench):
     process, vdd, temp, res, cap = CROSSINGS[crossing]
     folder = ROOT / "build" / "crossings" / crossing / bench
@@ -101,20 +108,22 @@ def run_one(crossing, bench):
                                   text=True, timeout=MINUTES * 60)
             output = done.stdout + done.stderr
             status = done.returncode
+            printed = ""
             if status == 0 and post:
                 done = subprocess.run([sys.executable, str(ROOT / post), str(folder)], cwd=ROOT, env=env,
                                       capture_output=True, text=True, timeout=600)
                 output += done.stdout + done.stderr
+                printed = done.stdout
                 status = done.returncode
         else:
             done = subprocess.run([sys.executable, str(ROOT / path)], cwd=folder, env=env,
                                   capture_output=True, text=True, timeout=MINUTES * 60)
-            output = done.stdout + done.stderr
+            output = printed = done.stdout + done.stderr
             status = done.returncode
     except subprocess.TimeoutExpired:
-        output, status = f"time-out after {MINUTES} minutes", 124
+        output, printed, status = f"time-out after {MINUTES} minutes", "", 124
     (folder / "output.log").write_text(output)
-    figures = figures_of(output, bench if kind == "command" else None)
+    figures = bench_figures(kind, output, printed, bench)
     if status == 0 and re.search(r"(?im)^\s*error\b|timestep too small", output):
         status = 2
     if status == 0 and not figures:

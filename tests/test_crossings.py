@@ -35,3 +35,14 @@ def test_no_figures_from_garbled_output():
 def test_command_bench_figures_take_its_name():
     text = "miscounts = 0\ncycles_f2g7 = 30\nnote: ten-cycle run\n"
     assert crossings.figures_of(text, "divider") == {"divider.miscounts": 0.0, "divider.cycles_f2g7": 30.0}
+
+
+def test_post_script_figures_take_the_bench_name():
+    output = "vco.f_low_ghz = 2.15\nreach_margin_mhz = -44.5\n"
+    printed = "reach_margin_mhz = -44.5\ndrift_mhz = -41.6\n"
+    assert crossings.bench_figures("deck", output, printed, "vco") == {
+        "vco.f_low_ghz": 2.15, "vco.reach_margin_mhz": -44.5, "vco.drift_mhz": -41.6}
+
+
+def test_deck_without_post_keeps_only_named_lines():
+    assert crossings.bench_figures("deck", "bias.ivco_ua = 107.9\nstray = 1\n", "", "bias") == {"bias.ivco_ua": 107.9}
