@@ -264,6 +264,49 @@ Start-up flag counted as wide
    first reference edge, and the ten-cycle check counted a flag high at its start as a rise. The
    flags are now read once a cycle, 8 ns after the reference edge, as the logic reads them.
 
+Step mode one modulus early
+   The model's step mode drove its divider straight from its own ``mash111``. On the chip
+   ``lonsac_ctrl`` registers p once more after the modulator, and the divider reads p after one
+   div edge for the cycle from the next, so a modulus acts two div edges after the modulator
+   makes it. The step mode applied it one edge early, and from the third cycle on the model's
+   lags parted from the runs'. In the sign-off run of commit 5f70a68 step_error_pct read 134.9%
+   at tt and 126.7% at ss. The step mode now passes p through the same flop, preset with the
+   modulator (commit 41724c2). A testbench feeds the step mode and ``lonsac_ctrl`` the same word
+   and compares the modulus of 250 division cycles edge by edge. The model before the fix fails
+   209 of them. Recomputed offline from the files of the 5f70a68 run with the loop bench's own
+   functions and the fixed model, the figure is 13.6% at tt (settling run 10.3, ten-cycle plus
+   13.6, minus 3.0) and 14.1% at ss (settling 14.1, plus 1.1, minus 1.5). The loop bench at
+   commit 77a28ab reads 10.3% at tt (settling 10.3, plus 1.8, minus 3.2). All figures are for
+   the schematic.
+
+Model started before the clearing pulse
+   The pulse that clears the PFD at 1 ns in the settling run also fires the offset pulse, which
+   pulls the pump node down 90 mV at tt before the first reference edge (vtune is 27 mV below
+   its start there). The model started all three filter nodes at the calibration's vtune. The
+   step mode can now start from the run's pump node, zero and vtune (commit 77a28ab), but the
+   loop bench does not pass them yet. Taken one reference period before the first compared edge,
+   they bring the settling comparison from 10.3 to 6.5% at tt (loop bench files of commit
+   77a28ab, offline) and from 14.1 to 12.8% at ss (files of 5f70a68, offline).
+
+Ten-cycle VCO below the band's curve
+   In the 5f70a68 run at tt the transistor VCO of the ten-cycle decks ran 2.5 MHz (0.1%) below
+   the band's measured curve at the same vtune (2.36748 GHz in the pre-roll at 0.9055 V), so the
+   model's lag fell 10 ps a cycle faster and the plus comparison read 13.6%. Those decks then
+   used neither the damping nor the 4 ps step of the curve's point runs. With both (commit
+   bb7e32f) the pre-roll at commit 77a28ab runs 0.17 MHz below the curve, and the plus comparison
+   reads 1.8%.
+
+Pump balance in the loop (open)
+   Regressing the charge each cycle puts on the filter (from the settling run's three nodes) on
+   the cycle's lag gives a balance of 1.489 ns at tt and 2.165 ns at ss, where the pump deck gives
+   1.511 and 2.213 ns (codes 8 and 63 agree within 8 ps). The settling run's slope is 138 uA
+   against the model's 161 uA at code 32 (tt) and 62 against 69 uA at code 16 (ss). Set from the
+   run itself, as a diagnosis only and with the model started from the run's nodes, the balance
+   alone brings the settling comparison to 4.5% at tt and 6.2% at ss, and balance and slope
+   together to 5.8 and 7.1% (files of 5f70a68). So the balance sets most of what is left at ss.
+   Whether it comes from the drivers' edge rates or from the pump node at 0.78 V (vmid 0.855 V)
+   at ss was not separated, and the model is unchanged for it.
+
 Model bench
 -----------
 
@@ -505,6 +548,59 @@ Trim at the edge of a band
    other direction is taken. The ss band step case now trims to code 47, where Kvco is about 0.6 of
    its vmid value, and locks in 26.8 us.
 
+Trim codes that followed the word, not the loop gain
+   In the sign-off run of commit 5f70a68 (model bench) the trim left 1.74 to 2.46 MHz at tt, 1.64 to
+   2.51 MHz at ss and 1.53 to 2.59 MHz at ff, with 2.88 dB of peaking at ss, 23.4. At ff every word
+   locked at 50 to 53 MHz/V and still trimmed to codes 31 to 55. With the trial codes printed, the
+   counted answer sat between 21 and 27 cycles for every code from 32 to 56 or read as the 32-cycle
+   cut-off. The single +4/-4 pattern leaves the lag only 0.3 to 0.4 ns past its lock point at the
+   target code, which is as much as the first-order dither (one VCO period, 0.42 ns) and the 0.08
+   to 0.15 ns between the pump's balance lag and the ``late`` threshold. How far the window reading
+   had to come back then depended on the dither of the trim word (none at 24.01, two levels at 23.5,
+   eight at 23.375), so the codes followed the word. The lag itself, averaged over the dither, comes
+   back within two cycles of the same time at every word, 40 cycles at code 26 and 34 at code 30
+   (tt), so the information was there. We found this by running the Verilator model on the sign-off
+   run's parameter files with every code from 10 to 58 measured in both directions and the model's
+   lag printed each cycle.
+
+   The trim now runs two patterns back to back, which doubles the excursion after them to 0.6 to
+   0.7 ns. ``late`` is read over one dither period (eight cycles), the direction is taken from the
+   settled reading so that the lag leaves the side the loop sits on, and the count stops when half
+   the window is back, or a quarter window short of the settled reading when that is lower. The
+   first settle is 128 cycles, because the switch to the trim word and the first-order MASH moves
+   the lock point, and the first reading at 64 cycles was half way at ff 23.4 and 24.4, which read
+   the top bit fast. The target is 24 cycles. The lock time grows by about 2.3 us to 24.2 us.
+
+   Attempt 1: two patterns, a 16-cycle window, the count stopping at half the window (target 24 to
+   26). At target 24 the codes were 25 to 30 at tt, 14 to 19 at ss and 42 to 45 at ff, but ff 23.55
+   ended in error 2: the trim word 23.5 has two dither levels that straddle the threshold, the
+   settled reading is exactly half, and half the window back needs the lag at its lock point, so
+   every code read slow. At target 26 ff spread 1.48 to 2.70 MHz.
+
+   Attempt 2: the same with the count stopping at half the settled reading. Target 24 gave 1.56 to
+   2.00 MHz at tt, 1.57 to 1.92 at ss and 1.46 to 2.13 at ff (24.4 at code 31), so bandwidth_min
+   was lost at ff.
+
+   Attempt 3: the count stopping at half the window or a quarter window short of the settled
+   reading, and a 128-cycle first settle. Target 25 gave 1.81 to 2.17 MHz at tt, 1.57 to 1.92 at
+   ss (1.74 dB) and 1.85 to 2.08 at ff. The logic bench's plan-figure ff set (100 MHz/V) failed
+   new_word: at codes 32 and above the loop comes back within 9 cycles, the 16-cycle window never
+   read far enough to arm, every code read slow and the trim ended at 63. An eight-cycle window
+   with an arming margin of two, as built, arms on such a loop.
+
+   Figures of the attempts come from the Verilator model (model/ at commit 3d72ff0 with each
+   variant of rtl/pump_trim.sv) on the model_params.txt files of the sign-off run of commit 5f70a68
+   at tt, ss and ff, over the bench's eight words, with the bench's loop_figures. The design as
+   built gives, in the same way, 1.63 to 2.11 MHz at tt, 1.57 to 1.88 at ss (1.69 dB) and 1.65 to
+   2.13 at ff (1.84 dB), codes 22 to 28, 14 to 17 and 35 to 44. The model bench runs of commit
+   1cfca89 are below.
+
+Logic bench end-stop case at ff
+   With the finer trim, the end_stop case (pump unit a sixth of the set's) trimmed the plan-figure
+   ff set to code 62 and locked, because that set wants about code 10, so 60 lies in range. Its
+   pump is now an eighth of the unit, which wants about 80 to 160 at the three sets, and the case
+   ends in error 2 again. The logic bench passes its 42 cases (commit 1cfca89).
+
 Planted faults
 --------------
 
@@ -513,5 +609,20 @@ Faults that stop a bench
    charge never crosses zero over the lag sweep, and the pump reference diode at six units stops
    the model bench at ff (pump slopes not positive). The sign-off faults check counts only an
    item that goes from pass to fail, and a bench that stops gives no value, so neither fault
-   counts as caught (sign-off run of commit 5f70a68). Both stay listed as misses until slips
-   are found that leave the benches running with a failing figure.
+   counts as caught (sign-off run of commit 5f70a68). With the phase flip-flops started clear the
+   swapped steering still stops the pump bench at tt (commit fb81e77 with the patch). Both stay
+   listed as misses. The two circuit faults below leave their benches running with a failing
+   figure and are caught.
+
+Divider swallow stack drawn long
+   The first divider cell's swallow nand with its three nfets at l=1.5 instead of 0.15 makes the
+   cell miss its swallow at ss, so every odd modulus (21, 23, 25, 27) counts one short. The divider
+   bench reads 23 miscounts at ss (12 of 33 cycles at 2.7 GHz, 11 of 32 at 3.2 GHz) and 0 at tt and
+   ff (divider bench, schematic, commit bb7e32f with the patch). divider_miscounts catches it at ss.
+
+Loop filter C1 with one side a tenth
+   C1 drawn at w=2.724 instead of 27.24 is about 0.17 pF instead of 1.5 pF. Every word still locks,
+   but the trim settles some words on very low codes (4 at word 23.55 at tt, 7 at word 24.2 at ss),
+   and the least bandwidth is 0.367 MHz at tt, 0.723 MHz at ss and 1.425 MHz at ff (model bench,
+   schematic, commit 3f65f97 with the patch). bandwidth_min catches it at every corner, and
+   trim_code_low also misses at tt and ss.
