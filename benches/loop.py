@@ -38,6 +38,7 @@ PREROLL = 30e-9
 PREROLL_STOP = 46e-9
 OFFSET = 0.3e-9
 CYCLES = 10
+FALL_SHIFT = 1.3e-12
 # the lag gap between the two runs must close by this much over the ten cycles, well clear of
 # the picoseconds that edge interpolation leaves
 CORRECTION_MIN = 0.05e-9
@@ -61,7 +62,10 @@ def reference_pwl(vdd, first, count, kick=1e-9, edge=30e-12):
     points = [(0.0, vdd), (kick, vdd), (kick + edge, 0.0), (kick + 1e-9, 0.0), (kick + 1e-9 + edge, vdd)]
     for cycle in range(count):
         rise = first + cycle * PERIOD
-        points += [(rise, vdd), (rise + edge, 0.0), (rise + PERIOD / 2, 0.0), (rise + PERIOD / 2 + edge, vdd)]
+        # Falling edge 1.3 ps past the half period. Exactly at it, both ten-cycle runs at ss put
+        # a time point 2.6e-21 s short of this breakpoint and Newton failed on the step left.
+        fall = rise + PERIOD / 2 + FALL_SHIFT
+        points += [(rise, vdd), (rise + edge, 0.0), (fall, 0.0), (fall + edge, vdd)]
     return "pwl(" + " ".join(f"{at:.5e} {level:.4g}" for at, level in points) + ")"
 
 
