@@ -217,6 +217,12 @@ Hold settling
    Hold pulls the filter through R2 C2 (0.85 us at tt), and reaching 10 mV takes 2.8 us at tt and
    more than 3 us at ss. Open against the band search's time budget.
 
+Window flags at slow_cold (open)
+   At the slow_cold crossing (ss, 1.71 V, -40 C, passives high) the pump bench stops after its
+   VCO sweep, because the vt_low and vt_high flags change only once over the static vtune sweep,
+   so no spur, lag or margin is measured there (make crossings, commit fb81e77). Which comparator
+   fails to switch was not looked into yet.
+
 Modulator
 ---------
 
@@ -479,6 +485,12 @@ band_reach attempt 3: the tail of attempt 2 with larger end segments
    bench, trim of commit 1cfca89) would fall to about 7 to 9 if Kvco at vmid doubles at ss as
    it does at ff -40 C, under trim_code_low's 10. The loop and model benches were not run with
    this VCO.
+
+Overflow at ff_passives_high (open)
+   At the ff_passives_high crossing (ff, 1.89 V, -40 C, passives high) the VCO bench logs the
+   varactor model's cosh overflow, so the run is void even though its post script prints
+   figures (make crossings, commit e4ca415). The nodesets and source stepping of the sign-off
+   corners do not cover this point.
 
 Start-up logic and its loop model
 ---------------------------------

@@ -192,10 +192,27 @@ ranges allow but no sign-off corner holds (`benches/crossings.py`, results in
 | ff_passives_high | ff, 1.89 V, -40 C, high | ran, 106.2 uA, start 16.9 us | 39.3 ps/V | 0 |
 
 The bias and buffer runs are at commit 8490cd0 and the divider runs at commit 1a6fdba; neither
-block has changed since. Every bench ran to its end. The buffer's delay per volt misses the 40 ps/V
-budget at the slow crossings, as at the ss corner: its rail regulator couples vdd at 10 MHz
-instead of rejecting it, which is open in `doc/design_review.rst`. The VCO and pump benches have
-not been run at the crossings yet.
+block has changed since. Every one of those benches ran to its end. The buffer's delay per volt
+misses the 40 ps/V budget at the slow crossings, as at the ss corner: its rail regulator couples
+vdd at 10 MHz instead of rejecting it, which is open in `doc/design_review.rst`.
+
+The VCO bench (`benches/crossings.py --bench vco`, commit e4ca415, whose VCO is that of commit
+5f70a68) and the pump bench (`--bench pump`, commit fb81e77) ran once at each crossing, on the
+schematic.
+
+| Crossing | VCO range at 0.35 and vdd - 0.35 V | vmid span | kvco_window | band_reach margin | band 8 drift | VCO buffer delay | pump ref_spur | wide_margin |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold | 2.143 to 2.492 GHz | 2.165 to 2.477 GHz | 25.2 MHz/V | -44.5 MHz | -41.6 MHz | -151 ps/V | stopped | stopped |
+| fast_hot_1v71 | 2.245 to 2.656 GHz | 2.273 to 2.596 GHz | 17.4 MHz/V | -20.6 MHz | +29.0 MHz | -33.1 ps/V | -80.0 dBc | 0.86 ns |
+| ss_passives_low | 2.262 to 2.665 GHz | 2.295 to 2.629 GHz | 32.6 MHz/V | -36.6 MHz | +50.4 MHz | -71.2 ps/V | -80.5 dBc | 0.90 ns |
+| ff_passives_high | 2.133 to 2.499 GHz (void) | 2.158 to 2.480 GHz (void) | 23.9 MHz/V (void) | -44.5 MHz (void) | -44.7 MHz | -13.8 ps/V | -93.6 dBc | 1.81 ns |
+
+The range, vmid span and kvco_window rows would be met at every crossing, and band_reach misses at
+all four, as it does at the ss and ff corners. At ff_passives_high ngspice logged the varactor
+model's cosh overflow, so that VCO run is void even though its post script printed figures. At
+slow_cold the pump bench stopped after its VCO sweep, because the window comparators' flags
+changed only once over the static vtune sweep, so no spur or margin was measured there. Both stay
+listed in `signoff/pending`.
 
 ## Documents
 
