@@ -156,8 +156,9 @@ benches, and from reading its netlists. Figures in the "Covered by" column name 
        bias. The overflow comes from Newton steps that push vgate, fed from pmos mirrors, to
        90 to 300 V; the VCO bench finds its operating points by source stepping.
      - VCO bench, 17-point curves in bands 0, 8 and 15, own rows ``kvco_window`` and
-       ``band_reach``. Both are unmet and pending, and ff -40 C still logs the overflow in its
-       transients (``doc/failures.rst``). ``make crossings`` runs the VCO bench at the crossings.
+       ``band_reach``. Both are unmet and pending after three recorded attempts at the tail and
+       the varactor (``doc/failures.rst``). ``make crossings`` runs the VCO bench at the
+       crossings, where ff_passives_high still logs the overflow.
    * - 13
      - Pushing of 24 to 40 MHz/V and a buffer at 120 ps/V gave about 3 ps pp for 10 mV at
        10 MHz.
@@ -187,13 +188,15 @@ benches, and from reading its netlists. Figures in the "Covered by" column name 
      - Kvco varied 4.2x over the window at ff -40 C, so the trim needed codes above 63.
      - error 2 at ff
      - Segmented varactor, vgate on vmid, own rows ``trim_code_low`` and ``trim_code_high``.
-     - Model bench trim codes 22 to 33 at tt and 14 to 26 at ss. ff does not run yet.
+     - Model bench trim codes 22 to 28 at tt, 14 to 17 at ss and 35 to 44 at ff with the
+       two-pattern trim (commit 1cfca89).
    * - 18
      - The model and the settling run share the oscillator fit, and ten cycles at 23.7 never
        apply modulus 28.
      - model agreement passes a 2x Kvco error, a miscount at 28 passes
      - Lag sequences compared instead of vtune; a transistor divider bench over moduli 20 to 28.
-     - Loop bench ``step_error_pct`` (unmet, pending); divider bench, own row
+     - Loop bench ``step_error_pct``, 10.3% at tt and 14.1% at ss after the step mode's
+       modulus latency was matched to ``lonsac_ctrl`` (``tb/model_step_tb.sv``); divider bench, own row
        ``divider_miscounts``, 0 at every corner and at the four crossings.
    * - 19
      - The whole transistor loop costs about 275 CPU-minutes.
@@ -230,7 +233,8 @@ benches, and from reading its netlists. Figures in the "Covered by" column name 
      - ``wide`` was judged by no configuration.
      - a flag the logic relies on is unjudged
      - The pump bench joins the configuration and prints ``wide_margin_ns``.
-     - Own row ``wide_margin``: 1.24 ns at tt; unmet and pending at ss and ff.
+     - Own row ``wide_margin``: 1.40 ns at tt, 2.52 ns at ss and 0.63 ns at ff (pump bench,
+       commit e47e5a5).
    * - 26
      - The first loop's settled output carried 6.8 ps rms of modulator error at code 22.
      - misses jitter by 3x
