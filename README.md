@@ -73,9 +73,11 @@ measures on the schematic at that corner, and the logic rows from RTL simulation
 
 The tuning curves come from the VCO bench in the sign-off run of commit 5f70a68, on the
 schematic: bands 0, 8 and 15 over 17 points at three corner and temperature points. The lock
-transient is older: the whole transistor loop at tt in the sign-off run of commit e16f3ef, before
-the VCO rework, starting with the divider 1.5 ns ahead of its lock point. A plot of the two-run
-loop's settling run with the model's response over it is not made yet.
+transient is the loop bench's settling run at tt from `signoff sim` of commit e47e5a5 (band 7,
+code 32, word 23.7): PFD, pump, filter and bias on transistors, with the VCO as `d_osc` on the
+band's measured curve and the divider and MASH in `d_cosim`. The crosses are the loop model's step
+mode, started from the run's first regular cycle at the same band, code and word. Over the first
+100 cycles they differ by 10.3% of the run's own excursion (step_error_pct).
 
 ## Running it
 
