@@ -270,6 +270,32 @@ Start-up flag counted as wide
    first reference edge, and the ten-cycle check counted a flag high at its start as a rise. The
    flags are now read once a cycle, 8 ns after the reference edge, as the logic reads them.
 
+Ten-cycle run stopped at ff
+   In the sign-off run of commit 5f70a68 the loop bench's minus run at ff (1.89 V, -40 C)
+   stopped at 83.4 ns with "timestep too small", after a Newton step took the cosh of one of
+   the core's varactors (xvarn3) out of range. The ten-cycle and pre-roll decks still ran
+   ngspice's default trap with gmin at 1 pS and an 8 ps step, which the VCO bench had already
+   found too loose for the varactor model at ff -40 C. They now use the VCO bench's settings:
+   nodesets on vgate and the two bias mirror gates, operating points by source stepping with
+   gmin at 0.1 nS, trap with xmu 0.48 and a 4 ps step. With these the bench at ff (signoff sim
+   of commit bb7e32f) runs to the end, with no overflow logged by the loop's own runs, and
+   locks (band 6, code 45, settled lag 1.060 ns against a zero-charge lag of 1.079 ns, 21.1 mW) in 29.5 minutes with two
+   ngspice runs side by side. At tt (commit e47e5a5) it still locks (16.47 mW).
+
+Ten-cycle runs stopped at a reference edge at ss
+   With the settings above, both ten-cycle runs at ss (1.71 V, 125 C, signoff sim of commit
+   2cac674) stopped with "timestep too small" at the first falling edge of the reference after
+   the release, 36.26 ns in minus and 35.66 ns in plus. No varactor error was logged. In both
+   runs the last accepted time point lies 2.6e-21 s before the reference source's breakpoint,
+   after a run of exact 4 ps steps, so the step left to reach the breakpoint was a few
+   zeptoseconds and Newton did not converge on it. Attempt 1: 100 iterations a time point
+   (itl4) stopped at the same time. Attempt 2: Gear ran minus to its end, but plus stopped at
+   the next falling edge (50.66 ns). Attempt 3: the reference's falling edges 1.3 ps later, with
+   trap: minus and plus both ran through three falling edges to 60 ns (decks run by hand), and
+   the whole bench at ss with that edit (signoff sim from commit 3791463 with the edit) locks:
+   band 12, code 16, settled lag 2.150 ns against 2.213 ns, 12.04 mW, 21.5 minutes. The bench
+   at commit b8103a3, which carries the shift, locks at tt (16.36 mW) and ff (20.98 mW) too.
+
 Step mode one modulus early
    The model's step mode drove its divider straight from its own ``mash111``. On the chip
    ``lonsac_ctrl`` registers p once more after the modulator, and the divider reads p after one
@@ -282,8 +308,9 @@ Step mode one modulus early
    209 of them. Recomputed offline from the files of the 5f70a68 run with the loop bench's own
    functions and the fixed model, the figure is 13.6% at tt (settling run 10.3, ten-cycle plus
    13.6, minus 3.0) and 14.1% at ss (settling 14.1, plus 1.1, minus 1.5). The loop bench at
-   commit 77a28ab reads 10.3% at tt (settling 10.3, plus 1.8, minus 3.2). All figures are for
-   the schematic.
+   commit 77a28ab reads 10.3% at tt (settling 10.3, plus 1.8, minus 3.2), and at commit
+   b8103a3 it reads 9.2% at tt and 5.2% at ff, with 14.1% at ss (commit 3791463 with the same
+   falling-edge shift). All figures are for the schematic.
 
 Model started before the clearing pulse
    The pulse that clears the PFD at 1 ns in the settling run also fires the offset pulse, which

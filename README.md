@@ -164,18 +164,14 @@ in the ten cycles. `locked` is 1 only when the settling run and both ten-cycle r
 
 | Corner | Band, code | Model bandwidth | Settled lag (zero-charge lag) | Ten-cycle lag gap | power_mw | step_error_pct | Run |
 |---|---|---|---|---|---|---|---|
-| tt | 7, 32 | 2.35 MHz | 1.475 ns (1.511) | 0.600 to 0.425 ns | 16.48 | 135 | sign-off run of commit 5f70a68, 28.8 min |
-| ss | 12, 16 | 1.79 MHz | 2.151 ns (2.213) | 0.600 to 0.502 ns | 12.05 | 127 | sign-off run of commit 5f70a68, 26.1 min |
-| ff | 6, 45 | 2.16 MHz | 1.060 ns, settling run locked | ten-cycle run stopped | | | sign-off run of commit 5f70a68 |
+| tt | 7, 26 | 1.98 MHz | 1.471 ns (1.511) | 0.600 to 0.448 ns | 16.36 | 9.2 | `signoff sim` of commit b8103a3, 20.0 min |
+| ss | 12, 16 | 1.79 MHz | 2.150 ns (2.213) | 0.600 to 0.503 ns | 12.04 | 14.1 | `signoff sim` of commit 3791463 with the falling-edge shift of b8103a3, 21.5 min |
+| ff | 6, 38 | 1.85 MHz | 1.057 ns (1.079) | 0.600 to 0.443 ns | 20.98 | 5.2 | `signoff sim` of commit b8103a3, 22.7 min |
 
-Both rows are from the schematic, and both runs printed locked = 1. The step comparison with the model misses at both corners, because the
-model's step mode applies the MASH output one div edge earlier than `lonsac_ctrl` does. The
-noiseless time-interval error from the modulator, 1 to 50 MHz, reads 2.71 ps in the tt settling
-run against 1.88 ps in the model, and 3.73 against 1.16 ps at ss.
-
-At ff the settling run locks, but the first ten-cycle transistor run stops with ngspice's
-"timestep too small" on the varactor model, so lock at ff is not shown. The ten-cycle decks do not
-yet use the VCO bench's 0.1 nS gmin and 4 ps step.
+All three are from the schematic and printed locked = 1. The tt and ff runs had three ngspice runs
+side by side and the ss run two. The noiseless time-interval error from the modulator, 1 to
+50 MHz, reads 2.35 ps in the tt settling run against 1.26 ps in the model, 2.93 against 0.91 ps
+at ss and 2.71 against 2.03 ps at ff. It is unjudged and is no random-jitter figure.
 
 Other benches, run by hand while designing (not part of the sign-off run): `benches/bias.sp`,
 `benches/out_buffer.sp`, `benches/pump.sp`, `benches/mash_cosim.sp`.
