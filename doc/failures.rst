@@ -340,6 +340,13 @@ Pump balance in the loop (open)
    Whether it comes from the drivers' edge rates or from the pump node at 0.78 V (vmid 0.855 V)
    at ss was not separated, and the model is unchanged for it.
 
+CI wall time over the hour (open)
+   The whole ``.ci/run`` at commit 582dcca took 71.4 minutes on 8 cores, against 59.6 at
+   5f70a68. The ten-cycle decks now step at 4 ps, the trim runs two patterns, and two circuit
+   faults that rerun the model bench at three corners were added. The spec part took 41.6
+   minutes and the faults 29.0. The load reached 14 with three loop corners of three ngspice
+   runs each beside the VCO runs, so the ff loop started its settling run last.
+
 Model bench
 -----------
 
