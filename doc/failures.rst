@@ -342,8 +342,8 @@ Pump balance in the loop (open)
 
 CI wall time over the hour (open)
    The whole ``.ci/run`` at commit 582dcca took 71.4 minutes on 8 cores, against 59.6 at
-   5f70a68. The ten-cycle decks now step at 4 ps, the trim runs two patterns, and two circuit
-   faults that rerun the model bench at three corners were added. The spec part took 41.6
+   5f70a68. Since then the ten-cycle decks step at 4 ps and two circuit faults that rerun the
+   model bench at three corners were added; which of these costs most was not measured. The spec part took 41.6
    minutes and the faults 29.0. The load reached 14 with three loop corners of three ngspice
    runs each beside the VCO runs, so the ff loop started its settling run last.
 
