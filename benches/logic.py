@@ -170,7 +170,7 @@ def parse_run(text):
 def build(work):
     command = ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "--timescale", "1ns/1fs", "--top-module", "logic_tb", "-Mdir", str(work / "obj"),
-               "-o", "Vlogic_tb"] + [str(ROOT / source) for source in SOURCES]
+               f"-I{ROOT / 'tb'}", "-o", "Vlogic_tb"] + [str(ROOT / source) for source in SOURCES]
     result = subprocess.run(command, capture_output=True, text=True, timeout=BUILD_TIMEOUT)
     (work / "build.log").write_text(result.stdout + result.stderr)
     binary = work / "obj" / "Vlogic_tb"

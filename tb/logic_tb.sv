@@ -3,18 +3,7 @@
 
 module logic_tb;
 
-    logic        rst_n = 1'b0;
-    logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
-    logic [7:0]  paddr = '0;
-    logic [31:0] pwdata = '0;
-    logic [31:0] prdata;
-    logic        pready, pslverr;
-    logic        ref_clk, div_clk, en, hold, locked, late, wide, vt_low, vt_high;
-    logic [3:0]  band, p;
-    logic [5:0]  icp;
-    real         vtune_v, lag_s, freq_hz;
-
-    lonsac_model dut (.*);
+    `include "model_harness.svh"
 
     localparam logic [7:0] CTRL = 8'h00, NF = 8'h04, BAND = 8'h08, ICP = 8'h0C,
                            STATUS = 8'h10;
@@ -32,15 +21,6 @@ module logic_tb;
     endtask
 
     // APB
-    task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
-        @(negedge ref_clk);
-        psel = 1'b1; pwrite = 1'b1; paddr = address; pwdata = data;
-        @(negedge ref_clk);
-        penable = 1'b1;
-        @(negedge ref_clk);
-        psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
-    endtask
-
     task automatic apb_read(input logic [7:0] address, output logic [31:0] data);
         @(negedge ref_clk);
         psel = 1'b1; pwrite = 1'b0; paddr = address;

@@ -8,18 +8,7 @@ module model_step_tb;
     // cycles counted on both sides from their MASH's first running edge
     localparam int FIRST_COMPARED = 2;
 
-    logic        rst_n = 1'b0;
-    logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
-    logic [7:0]  paddr = '0;
-    logic [31:0] pwdata = '0;
-    logic [31:0] prdata;
-    logic        pready, pslverr;
-    logic        ref_clk, div_clk, en, hold, locked, late, wide, vt_low, vt_high;
-    logic [3:0]  band, p;
-    logic [5:0]  icp;
-    real         vtune_v, lag_s, freq_hz;
-
-    lonsac_model dut (.*);
+    `include "model_harness.svh"
 
     localparam logic [7:0] CTRL = 8'h00, NF = 8'h04;
     // enable, fractional, manual band and code: the sequencer goes from START to ACQUIRE
@@ -30,15 +19,6 @@ module model_step_tb;
     task automatic fail(input string what);
         failures++;
         $display("FAIL at %0.3f us: %s", $realtime / 1e3, what);
-    endtask
-
-    task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
-        @(negedge ref_clk);
-        psel = 1'b1; pwrite = 1'b1; paddr = address; pwdata = data;
-        @(negedge ref_clk);
-        penable = 1'b1;
-        @(negedge ref_clk);
-        psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
     endtask
 
     // per div edge, from each MASH's first running edge: the model's count for the cycle that

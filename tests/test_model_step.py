@@ -18,7 +18,7 @@ def step_tb(tmp_path_factory):
     sources = sorted(str(path) for pattern in ("model/*.sv", "rtl/*.sv") for path in ROOT.glob(pattern))
     command = ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "--timescale", "1ns/1fs", "--top-module", "model_step_tb", "-Mdir", str(work / "obj"),
-               "-o", "Vmodel_step_tb", *sources, str(ROOT / "tb/model_step_tb.sv")]
+               f"-I{ROOT / 'tb'}", "-o", "Vmodel_step_tb", *sources, str(ROOT / "tb/model_step_tb.sv")]
     built = subprocess.run(command, capture_output=True, text=True, timeout=600)
     binary = work / "obj/Vmodel_step_tb"
     assert built.returncode == 0 and binary.is_file(), built.stdout[-2000:] + built.stderr[-2000:]
