@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import model as model_bench  # noqa: E402
 from lonsac.lock import (cycle_report, division_counts, lock_report, reference_cycles,  # noqa: E402
-                         step_error_pct, tie_rms)
+                         step_error_pct, step_overlay, tie_rms)
 from lonsac.measure import MeasureError, crossings, figure_line  # noqa: E402
 from lonsac.model_figures import curves_from_params, vtune_for  # noqa: E402
 from lonsac.spice import BenchError, bench_environment, SimulationError, load_run, run as ngspice  # noqa: E402
@@ -97,8 +97,7 @@ def write_deck(folder, name, title, body, control):
 # block runs and calibration
 
 def blocks_and_calibration(folder):
-    # the model bench runs its five block decks two at a time; this bench has three cores
-    model_bench.ThreadPoolExecutor = lambda max_workers: ThreadPoolExecutor(max_workers=THREADS)
+    model_bench.WORKERS = THREADS
     params = model_bench.measure_blocks(folder / "blocks")
     band, code, vtune, bandwidth = model_bench.calibrate(params, WORD, folder)
     return params, band, code, vtune, bandwidth
@@ -119,7 +118,7 @@ def band_curve(params, band, folder, vdd):
         for index, level in points[part::THREADS]:
             control += model_bench.point_runs(vdd, band, level, f"band_{index:02d}.dat")
         decks.append(model_bench.write_deck(folder, f"band_{part}.sp", f"loop bench: band {band} tuning curve",
-                                            model_bench.vco_body(vdd, stiff), control))
+                                            model_bench.vco_body(vdd, stiff, first_cell_only=True), control))
     run_all(decks)
     curve = np.array(curves[band], dtype=float)
     for index, _ in points:
@@ -225,7 +224,7 @@ def cycles_deck(folder, name, vdd, band, code, start, held, release, first_ref, 
             "ikick xvco.outn xvco.outp pulse(0 1.5m 10p 100p 100p 100p 1)",
             "* operating point, damping and step as in the VCO bench, which keep the varactor",
             "* model's cosh in range at ff",
-            f".nodeset v(vgate)={vdd / 2 + 0.55:.4f} v(xbias.pgp)={vdd - 0.666:.4f} v(xbias.pgc)={vdd - 0.767:.4f}",
+            model_bench.bias_nodesets(vdd),
             ".option method=trap xmu=0.48 noopiter gminsteps=0 gmin=1e-10"]
     saved = "v(ref_clk) v(div_clk) v(clk_out) v(vtune) v(wide) v(late) v(p0) v(p1) v(p2) v(p3) i(vsupply)"
     control = [f"save {saved}", f"tran 4p {stop:.4e} 0 4p", "set filetype=binary", f"write {name}.raw {saved}"]
@@ -303,12 +302,14 @@ def main():
     note("ten-cycle runs done", started)
 
     # the model from the same starts
-    first = int(np.flatnonzero(counts == 1)[0])
-    run_lags = lags[first:]
-    model_settle = model_bench.step_run(params, band, code, vtune, float(run_lags[0]), WORD,
-                                        cycles=len(run_lags) + 2, folder=folder / "step_settle")
-    compare = min(STEP_CYCLES, len(run_lags), len(model_settle))
-    errors = {"settle": step_error_pct(run_lags[:compare], model_settle[:compare, 1], settled_lag)}
+    regular = np.flatnonzero(counts == 1)
+    if not regular.size:
+        raise MeasureError("settling run: no reference cycle with one div edge")
+    model_settle = model_bench.step_run(params, band, code, vtune, float(lags[regular[0]]), WORD,
+                                        cycles=len(lags) - int(regular[0]) + 2, folder=folder / "step_settle")
+    _, run_lags, model_lags, _ = step_overlay(ref_edges, counts, lags, model_settle)
+    compare = min(STEP_CYCLES, len(run_lags))
+    errors = {"settle": step_error_pct(run_lags[:compare], model_lags[:compare], settled_lag)}
     for name, result in runs.items():
         steps = model_bench.step_run(params, band, code, held["vtune"], float(result.lags[0]), WORD,
                                      cycles=CYCLES + 2, folder=folder / f"step_{name}")

@@ -45,6 +45,8 @@ REF_START = 2e-9
 # the model's default PFD reset pulse
 PFD_RESET = 200e-12
 MODEL_SOURCES = ["model/*.sv", "rtl/*.sv"]
+# ngspice runs side by side in the block measurement
+WORKERS = 3
 
 
 class BenchError(RuntimeError):
@@ -115,7 +117,31 @@ def alter_bits(prefix, count, value, vdd):
     return [f"alter v{prefix}{bit} dc = {vdd * ((value >> bit) & 1)}" for bit in range(count)]
 
 
-def vco_body(vdd, vtune_line, supply="", modulus_bits=0):
+def bias_nodesets(vdd):
+    """vgate and the bias mirror gates near their values, as in the VCO bench.
+
+    The bias block feeds them from current sources, so Newton steps from zero can take vgate, and
+    the varactor gates on its ladder, far enough out that the varactor model's cosh overflows.
+    """
+    return f".nodeset v(vgate)={vdd / 2 + 0.55:.4f} v(xbias.pgp)={vdd - 0.666:.4f} v(xbias.pgc)={vdd - 0.767:.4f}"
+
+
+def divider_lines(first_cell_only):
+    """The divider on div_in, or for a tank frequency its first cell alone.
+
+    The buffer drives only the first cell. With p0 low that cell divides by two whatever modin
+    reads, so its clock load on the buffer is the whole divider's. Band 15 at 0.5 V read the same
+    tank frequency both ways to 0.3 kHz at ss and ff, in 62% of the time.
+    """
+    if not first_cell_only:
+        return ["xdiv div_in p0 p1 p2 p3 div_clk vdd 0 divider"]
+    return ["xcell0 div_in p0 modin1 clk1 div_clk vdd 0 div23_tspc",
+            "vmodin1 modin1 0 0",
+            "* second cell's clock inverter, 3 um of gate",
+            "cclk1 clk1 0 5f"]
+
+
+def vco_body(vdd, vtune_line, supply="", modulus_bits=0, first_cell_only=False):
     """Bias, VCO with its buffer load and the divider on div_in."""
     body = [f"vsupply vdd 0 dc {vdd} {supply}",
             f"ven ens 0 {vdd}", "ren ens en 1k",
@@ -124,13 +150,14 @@ def vco_body(vdd, vtune_line, supply="", modulus_bits=0):
             *bit_sources("p", 4, modulus_bits, vdd),
             instance("xbias", "bias", BIAS_NETS),
             instance("xvco", "vco", VCO_NETS),
-            "xdiv div_in p0 p1 p2 p3 div_clk vdd 0 divider",
+            *divider_lines(first_cell_only),
             "* ADC clock input and wire, PFD and modulator on div_clk",
             "cload clk_out 0 130f", "cdivclk div_clk 0 60f",
             "* Start-up kick and options as in the VCO bench. An initial condition on the tank",
             "* took the varactor model's cosh out of range at ff, -40 C, and the runs stopped.",
             "ikick xvco.outn xvco.outp pulse(0 1.5m 10p 100p 100p 100p 1)",
             "* gmin of 0.1 nS and a 4 ps step keep the varactor model's cosh in range at ff -40 C",
+            bias_nodesets(vdd),
             ".option method=trap xmu=0.48 itl1=500 noopiter gminsteps=0 gmin=1e-10"]
     return body
 
@@ -150,8 +177,8 @@ def point_runs(vdd, band, level, name):
         f"tran 4p {POINT_STOP:.3g} 0 4p", f"wrdata {name} v(xvco.outp) v(xvco.outn)", "destroy all"]
 
 
-def curves_decks(folder, vdd):
-    """Every band at vmid with the wells capacitance and band 0's curve; bands 8 and 15's curves.
+def curves_decks(folder, vdd, parts=2):
+    """Every band at vmid, the wells capacitance and the curves of bands 0, 8 and 15, in `parts` decks.
 
     Each point is its own run from the operating point. Stepping vtune inside one run moves the
     varactor gates through their coupling, and they take about a microsecond to return to vgate,
@@ -159,29 +186,27 @@ def curves_decks(folder, vdd):
     """
     vmid = vdd / 2
     stiff = ["vtune_src vts 0 dc {0} ac 1 pwl(0 {0} 1 {0})".format(f"{vmid:.4f}"), "rtune vts vtune 100"]
-    control = ["save i(vtune_src)"]
+    wells = ["save i(vtune_src)"]
     # wells at the window ends and vmid, the tank at its operating point
     for tag, level in (("low", 0.35), ("mid", vmid), ("high", vdd - 0.35)):
-        control += [f"alter vtune_src dc = {level:.4f}", f"alter @vtune_src[pwl] = [ 0 {level:.4f} 1 {level:.4f} ]",
-                    "ac lin 3 0.5meg 1.5meg",
-                    "let wells = -imag(i(vtune_src))/(2*pi*frequency)",
-                    "let wells_real = real(wells)", f"wrdata wells_{tag}.dat wells_real", "destroy all"]
-    control.append(TANK_SAVE)
-    for band in range(BANDS):
-        control += point_runs(vdd, band, vmid, f"vmid_{band:02d}.dat")
+        wells += [f"alter vtune_src dc = {level:.4f}", f"alter @vtune_src[pwl] = [ 0 {level:.4f} 1 {level:.4f} ]",
+                  "ac lin 3 0.5meg 1.5meg",
+                  "let wells = -imag(i(vtune_src))/(2*pi*frequency)",
+                  "let wells_real = real(wells)", f"wrdata wells_{tag}.dat wells_real", "destroy all"]
+    points = [(band, vmid, f"vmid_{band:02d}.dat") for band in range(BANDS)]
     grid = curve_grid(vdd)
     others = [(index, level) for index, level in enumerate(grid) if abs(level - vmid) > 1e-6]
-    for index, level in others:
-        control += point_runs(vdd, CURVE_BANDS[0], level, f"curve_{CURVE_BANDS[0]:02d}_{index:02d}.dat")
-    deck_a = write_deck(folder, "model_bands.sp", "model bench: bands at vmid, band 0 curve, wells",
-                        vco_body(vdd, stiff), control)
-    control = [TANK_SAVE]
-    for band in CURVE_BANDS[1:]:
-        for index, level in others:
-            control += point_runs(vdd, band, level, f"curve_{band:02d}_{index:02d}.dat")
-    deck_b = write_deck(folder, "model_curves.sp", "model bench: tuning curves in bands 8 and 15",
-                        vco_body(vdd, stiff), control)
-    return deck_a, deck_b, grid
+    points += [(band, level, f"curve_{band:02d}_{index:02d}.dat")
+               for band in CURVE_BANDS for index, level in others]
+    decks = []
+    for part in range(parts):
+        control = (wells if part == 0 else []) + [TANK_SAVE]
+        for band, level, name in points[part::parts]:
+            control += point_runs(vdd, band, level, name)
+        decks.append(write_deck(folder, f"model_points_{part}.sp",
+                                f"model bench: tank frequencies, part {part + 1} of {parts}",
+                                vco_body(vdd, stiff, first_cell_only=True), control))
+    return decks, grid
 
 
 def point_frequency(path):
@@ -284,14 +309,13 @@ def measure_blocks(run_folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
 
-    deck_bands, deck_curves, grid = curves_decks(folder, vdd)
+    # the supply run beside the tank points, which share the other workers
+    decks_points, grid = curves_decks(folder, vdd, max(1, WORKERS - 1))
     deck_supply = supply_deck(folder, vdd)
     deck_pump, pump_stop = pump_deck(folder, vdd)
     deck_filter = filter_deck(folder)
-    # two ngspice at a time, the longest first
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(ngspice, deck) for deck in (deck_curves, deck_bands, deck_supply,
-                                                        deck_pump, deck_filter)]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(ngspice, deck) for deck in (deck_supply, *decks_points, deck_pump, deck_filter)]
         for job in jobs:
             job.result()
     return analyse_blocks(folder, vdd, grid)
