@@ -97,7 +97,6 @@ def write_deck(folder, name, title, body, control):
 # block runs and calibration
 
 def blocks_and_calibration(folder):
-    model_bench.WORKERS = THREADS
     params = model_bench.measure_blocks(folder / "blocks")
     band, code, vtune, bandwidth = model_bench.calibrate(params, WORD, folder)
     return params, band, code, vtune, bandwidth
@@ -118,7 +117,7 @@ def band_curve(params, band, folder, vdd):
         for index, level in points[part::THREADS]:
             control += model_bench.point_runs(vdd, band, level, f"band_{index:02d}.dat")
         decks.append(model_bench.write_deck(folder, f"band_{part}.sp", f"loop bench: band {band} tuning curve",
-                                            model_bench.vco_body(vdd, stiff, first_cell_only=True), control))
+                                            model_bench.vco_body(vdd, stiff, divider_cells=1), control))
     run_all(decks)
     curve = np.array(curves[band], dtype=float)
     for index, _ in points:

@@ -45,8 +45,8 @@ REF_START = 2e-9
 # the model's default PFD reset pulse
 PFD_RESET = 200e-12
 MODEL_SOURCES = ["model/*.sv", "rtl/*.sv"]
-# ngspice runs side by side in the block measurement
-WORKERS = 3
+# ngspice runs side by side in the block measurement: three of tank points, supply, pump, filter
+WORKERS = 6
 
 
 class BenchError(RuntimeError):
@@ -126,22 +126,25 @@ def bias_nodesets(vdd):
     return f".nodeset v(vgate)={vdd / 2 + 0.55:.4f} v(xbias.pgp)={vdd - 0.666:.4f} v(xbias.pgc)={vdd - 0.767:.4f}"
 
 
-def divider_lines(first_cell_only):
-    """The divider on div_in, or for a tank frequency its first cell alone.
+def divider_lines(cells):
+    """The divider on div_in, whole (4 cells) or its first cell alone.
 
     The buffer drives only the first cell. With p0 low that cell divides by two whatever modin
-    reads, so its clock load on the buffer is the whole divider's. Band 15 at 0.5 V read the same
-    tank frequency both ways to 0.3 kHz at ss and ff, in 62% of the time.
+    reads, so its load on the buffer is the whole divider's: band 15 at 0.5 V read the same tank
+    frequency both ways to 0.3 kHz at ss and ff, in 62% of the time. The supply run keeps the
+    whole divider: with the first two cells alone, pushing at ss read 7.70 against 3.64 MHz/V.
     """
-    if not first_cell_only:
+    if cells == 4:
         return ["xdiv div_in p0 p1 p2 p3 div_clk vdd 0 divider"]
-    return ["xcell0 div_in p0 modin1 clk1 div_clk vdd 0 div23_tspc",
-            "vmodin1 modin1 0 0",
-            "* second cell's clock inverter, 3 um of gate",
-            "cclk1 clk1 0 5f"]
+    if cells == 1:
+        return ["xcell0 div_in p0 modin1 clk1 div_clk vdd 0 div23_tspc",
+                "vmodin1 modin1 0 0",
+                "* second cell's clock inverter, 3 um of gate",
+                "cclk1 clk1 0 5f"]
+    raise BenchError(f"no divider of {cells} cells")
 
 
-def vco_body(vdd, vtune_line, supply="", modulus_bits=0, first_cell_only=False):
+def vco_body(vdd, vtune_line, supply="", modulus_bits=0, divider_cells=4):
     """Bias, VCO with its buffer load and the divider on div_in."""
     body = [f"vsupply vdd 0 dc {vdd} {supply}",
             f"ven ens 0 {vdd}", "ren ens en 1k",
@@ -150,7 +153,7 @@ def vco_body(vdd, vtune_line, supply="", modulus_bits=0, first_cell_only=False):
             *bit_sources("p", 4, modulus_bits, vdd),
             instance("xbias", "bias", BIAS_NETS),
             instance("xvco", "vco", VCO_NETS),
-            *divider_lines(first_cell_only),
+            *divider_lines(divider_cells),
             "* ADC clock input and wire, PFD and modulator on div_clk",
             "cload clk_out 0 130f", "cdivclk div_clk 0 60f",
             "* Start-up kick and options as in the VCO bench. An initial condition on the tank",
@@ -205,7 +208,7 @@ def curves_decks(folder, vdd, parts=2):
             control += point_runs(vdd, band, level, name)
         decks.append(write_deck(folder, f"model_points_{part}.sp",
                                 f"model bench: tank frequencies, part {part + 1} of {parts}",
-                                vco_body(vdd, stiff, first_cell_only=True), control))
+                                vco_body(vdd, stiff, divider_cells=1), control))
     return decks, grid
 
 
@@ -309,8 +312,8 @@ def measure_blocks(run_folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
 
-    # the supply run beside the tank points, which share the other workers
-    decks_points, grid = curves_decks(folder, vdd, max(1, WORKERS - 1))
+    # the supply, pump and filter runs beside the tank points, which share the other workers
+    decks_points, grid = curves_decks(folder, vdd, max(1, WORKERS - 3))
     deck_supply = supply_deck(folder, vdd)
     deck_pump, pump_stop = pump_deck(folder, vdd)
     deck_filter = filter_deck(folder)
