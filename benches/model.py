@@ -45,8 +45,9 @@ REF_START = 2e-9
 # the model's default PFD reset pulse
 PFD_RESET = 200e-12
 MODEL_SOURCES = ["model/*.sv", "rtl/*.sv"]
-# ngspice runs side by side in the block measurement: three of tank points, supply, pump, filter
-WORKERS = 6
+# ngspice runs side by side in the block measurement. Six made the sign-off slower: beside
+# the VCO runs and the three loop corners they took the loop benches' share of the cores.
+WORKERS = 3
 
 
 class BenchError(RuntimeError):
@@ -312,8 +313,8 @@ def measure_blocks(run_folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
 
-    # the supply, pump and filter runs beside the tank points, which share the other workers
-    decks_points, grid = curves_decks(folder, vdd, max(1, WORKERS - 3))
+    # the supply run beside the tank points, which share the other workers
+    decks_points, grid = curves_decks(folder, vdd, max(1, WORKERS - 1))
     deck_supply = supply_deck(folder, vdd)
     deck_pump, pump_stop = pump_deck(folder, vdd)
     deck_filter = filter_deck(folder)

@@ -340,12 +340,33 @@ Pump balance in the loop (open)
    Whether it comes from the drivers' edge rates or from the pump node at 0.78 V (vmid 0.855 V)
    at ss was not separated, and the model is unchanged for it.
 
-CI wall time over the hour (open)
+CI wall time over the hour
    The whole ``.ci/run`` at commit 582dcca took 71.4 minutes on 8 cores, against 59.6 at
-   5f70a68. Since then the ten-cycle decks step at 4 ps and two circuit faults that rerun the
-   model bench at three corners were added; which of these costs most was not measured. The spec part took 41.6
-   minutes and the faults 29.0. The load reached 14 with three loop corners of three ngspice
-   runs each beside the VCO runs, so the ff loop started its settling run last.
+   5f70a68: the spec part 41.6 minutes and the faults 29.0.
+
+   Cause, from each bench run alone at tt at commit 8dc8ac2 (CPU time, ``/usr/bin/time``): the
+   loop bench used 2048 s, the model bench 888 s, a VCO run 551 s and the divider bench 190 s.
+   Of the model bench's, about 650 s went on its 46 tank-frequency runs (12 ns each), and the
+   loop bench repeats them in its block measurement. Each run carried the whole divider on
+   div_in, whose four cells took 38% of the run's time. The sign-off starts the benches in the
+   order of the specification's rows, so the six VCO runs start first and the ff loop only when
+   one of them ends, and it runs a fault's corners one after another, so each of the two model
+   faults is three model benches end to end.
+
+   Fix: the tank-frequency runs carry the divider's first cell alone, which with p0 low loads the
+   buffer as the whole divider does (the same tank frequency to 0.3 kHz at ss and ff). The model
+   bench runs three ngspice decks side by side: the 220 ns supply run, which is the longest, and
+   the tank points split over two decks; the pump and filter runs follow. The loop bench's block
+   measurement does the same. The model bench at tt then used 641 s of CPU and 6.6 minutes
+   against 8.3, its figures the same to the fourth digit, and ``.ci/run`` at commit 911bcb7 took
+   55.7 minutes (spec 37.3, faults 17.5). Six decks side by side (tank points in three, beside
+   the supply, pump and filter runs) made the spec part slower, 42.6 minutes at commit e621c7f:
+   beside the six VCO runs and the three loop corners they took the loop benches' cores, and the
+   loop corners ran 29 to 30 minutes. The supply run keeps the whole divider: with only the
+   first two cells it ran in 81% of the time, but pushing at ss read 7.70 against 3.64 MHz/V.
+   The 30-minute aim is not met: the ff loop bench starts only when a VCO run ends, at 11 to 13
+   minutes, and then runs about 22 minutes, and each model fault reruns the model bench at its
+   three corners one after another.
 
 Model bench
 -----------

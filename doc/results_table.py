@@ -28,6 +28,20 @@ def worst(spec, values):
     return min(values, key=lambda item: item[1])
 
 
+def source(spec, netlist):
+    """Where a row's figure comes from: the netlist the bench simulated, or the model or RTL."""
+    bench, figure = spec["figure"].split(".", 1)
+    if bench == "model":
+        return f"model on {netlist} block figures"
+    if bench == "loop" and figure == "step_error_pct":
+        return f"{netlist} against the model"
+    if bench == "logic":
+        return "RTL with the model"
+    if bench == "reset":
+        return "RTL"
+    return netlist
+
+
 def table(values_csv, label):
     measured = {}
     with open(values_csv, newline="") as handle:
@@ -53,7 +67,7 @@ def table(values_csv, label):
         ok = all(("min" not in spec or v >= spec["min"]) and ("max" not in spec or v <= spec["max"])
                  for _, v, _ in values)
         status = "met" if ok else "not met"
-        lines.append(f"| {name} | {limit} | {value:.4g} {unit} | {where} | {status} | {netlist} |")
+        lines.append(f"| {name} | {limit} | {value:.4g} {unit} | {where} | {status} | {source(spec, netlist)} |")
     note = (f"Figures from {label}. Each is the worst over the corners and temperatures run. "
             "Source says whether it comes from the schematic or the model.")
     return "\n".join([START, note, "", *lines, END])
