@@ -32,8 +32,11 @@ BENCHES = {
     "out_buffer": ("deck", "benches/out_buffer.sp", None),
     "divider": ("command", "benches/divider_bench.py", None),
     "pump": ("command", "benches/pump.py", None),
-    "vco": ("deck", "benches/vco.sp", "benches/vco_post.py"),
+    "vco": ("command", "benches/vco.py", None),
 }
+# the sign-off's start-up settings for this kit, which its own deck runs read
+SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+              "set ngbehavior=hsa", f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 MINUTES = 40
 
@@ -92,8 +95,11 @@ def run_one(crossing, bench):
     head.write_text(header(process, vdd, temp, res, cap))
     netlist = folder / "cells.spice"
     netlist.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in CELLS))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    env = dict(os.environ, ROOT=str(ROOT), SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(head),
+    init = folder / "spice"
+    init.mkdir(exist_ok=True)
+    (init / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    env = dict(os.environ, ROOT=str(ROOT), SPICE_USERINIT_DIR=str(init), SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(head),
                SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp),
                SIGNOFF_PROCESS=process, SIGNOFF_CORNER=crossing, SIGNOFF_SEED="1")
     kind, path, post = BENCHES[bench]

@@ -22,7 +22,7 @@ from lonsac.model_figures import (BANDS, band_curves, curves_from_params, cycle_
                                   delays_after, edge_error, filter_values, fractional_spur_dbc,
                                   kvco_at, pump_figures, read_params, stair_frequencies, threshold,
                                   tone_amplitude, worst, write_params)
-from lonsac.spice import SimulationError, run as ngspice  # noqa: E402
+from lonsac.spice import BenchError, SimulationError, run as ngspice  # noqa: E402
 
 PARENTS = ["spice/vco.sp", "spice/divider.sp", "spice/lonsac.sp"]
 F_REF = 100e6
@@ -45,13 +45,9 @@ REF_START = 2e-9
 # the model's default PFD reset pulse
 PFD_RESET = 200e-12
 MODEL_SOURCES = ["model/*.sv", "rtl/*.sv"]
-# ngspice runs side by side in the block measurement. Six made the sign-off slower: beside
-# the VCO runs and the three loop corners they took the loop benches' share of the cores.
+# ngspice runs side by side in the block measurement, and the decks its tank points are split into
 WORKERS = 3
-
-
-class BenchError(RuntimeError):
-    pass
+POINT_DECKS = 3
 
 
 # environment and decks
@@ -313,13 +309,13 @@ def measure_blocks(run_folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
 
-    # the supply run beside the tank points, which share the other workers
-    decks_points, grid = curves_decks(folder, vdd, max(1, WORKERS - 1))
+    # longest first: the 220 ns supply run, the pump run, then the tank points
+    decks_points, grid = curves_decks(folder, vdd, POINT_DECKS)
     deck_supply = supply_deck(folder, vdd)
     deck_pump, pump_stop = pump_deck(folder, vdd)
     deck_filter = filter_deck(folder)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(ngspice, deck) for deck in (deck_supply, *decks_points, deck_pump, deck_filter)]
+        jobs = [pool.submit(ngspice, deck) for deck in (deck_supply, deck_pump, *decks_points, deck_filter)]
         for job in jobs:
             job.result()
     return analyse_blocks(folder, vdd, grid)

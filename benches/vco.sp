@@ -72,17 +72,24 @@ set num_threads=1
 * 4 ps step keeps the ff -40 C transients inside the cosh's range
 option method=trap xmu=0.48 noopiter gminsteps=0 gmin=1e-10
 
+* the bands this run takes, and whether it takes the wells, supply and drift runs too
+* benches/vco.py sets these two lines to split the deck into runs side by side
+set bands = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+set others = 1
+
 * wells capacitance at vmid, behind the well resistor
-ac lin 3 0.5meg 1.5meg
-let wellscap = real(imag(i(vwells)/v(vtune))/(2*pi*frequency))
-wrdata wells_cap.dat wellscap
-destroy all
+if $others = 1
+  ac lin 3 0.5meg 1.5meg
+  let wellscap = real(imag(i(vwells)/v(vtune))/(2*pi*frequency))
+  wrdata wells_cap.dat wellscap
+  destroy all
+end
 
 save v(xvco.outp) v(xvco.outn) v(clk_out) v(vtune) v(vdd)
 
 * tuning points: window ends, the pump's thresholds and 13 between, 17 in all
 * 0, 8 and 16 are vt_low, vmid and vt_high for every band; the rest for bands 0, 8 and 15
-foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach band $bands
   setplot const
   let bits = $band
   let v0 = vddc*(bits % 2)
@@ -117,29 +124,31 @@ end
 
 * pushing and buffer delay: band 8 at vmid, 10 mV pp at 10 MHz on vdd over one whole period
 * 9 ns to settle, then one ripple period
-setplot const
-let vmid = vddc/2
-alter vb0 dc = 0
-alter vb1 dc = 0
-alter vb2 dc = 0
-alter vb3 dc = $&vddc
-alter vtset dc = $&vmid
-alter @vsupply[sin] = [ $&vddc 5m 10meg ]
-alter rpump = 10meg
-tran 4p 109n 0 4p
-wrdata supply.dat v(xvco.outp) v(xvco.outn) v(clk_out) v(vdd)
-destroy all
-alter @vsupply[sin] = [ $&vddc 0 10meg ]
-alter rpump = 1k
+if $others = 1
+  setplot const
+  let vmid = vddc/2
+  alter vb0 dc = 0
+  alter vb1 dc = 0
+  alter vb2 dc = 0
+  alter vb3 dc = $&vddc
+  alter vtset dc = $&vmid
+  alter @vsupply[sin] = [ $&vddc 5m 10meg ]
+  alter rpump = 10meg
+  tran 4p 109n 0 4p
+  wrdata supply.dat v(xvco.outp) v(xvco.outn) v(clk_out) v(vdd)
+  destroy all
+  alter @vsupply[sin] = [ $&vddc 0 10meg ]
+  alter rpump = 1k
 
-* drift of band 8 at vmid from -40 to 125 C, bias and all at each temperature
-option temp=-40
-tran 4p 9n 0 4p
-wrdata drift_cold.dat v(xvco.outp) v(xvco.outn) v(clk_out) v(vtune)
-destroy all
-option temp=125
-tran 4p 9n 0 4p
-wrdata drift_hot.dat v(xvco.outp) v(xvco.outn) v(clk_out) v(vtune)
-destroy all
+  * drift of band 8 at vmid from -40 to 125 C, bias and all at each temperature
+  option temp=-40
+  tran 4p 9n 0 4p
+  wrdata drift_cold.dat v(xvco.outp) v(xvco.outn) v(clk_out) v(vtune)
+  destroy all
+  option temp=125
+  tran 4p 9n 0 4p
+  wrdata drift_hot.dat v(xvco.outp) v(xvco.outn) v(clk_out) v(vtune)
+  destroy all
+end
 .endc
 .end

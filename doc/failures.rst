@@ -353,20 +353,45 @@ CI wall time over the hour
    one of them ends, and it runs a fault's corners one after another, so each of the two model
    faults is three model benches end to end.
 
-   Fix: the tank-frequency runs carry the divider's first cell alone, which with p0 low loads the
-   buffer as the whole divider does (the same tank frequency to 0.3 kHz at ss and ff). The model
-   bench runs three ngspice decks side by side: the 220 ns supply run, which is the longest, and
-   the tank points split over two decks; the pump and filter runs follow. The loop bench's block
-   measurement does the same. The model bench at tt then used 641 s of CPU and 6.6 minutes
-   against 8.3, its figures the same to the fourth digit, and ``.ci/run`` at commit 911bcb7 took
-   55.7 minutes (spec 37.3, faults 17.5). Six decks side by side (tank points in three, beside
-   the supply, pump and filter runs) made the spec part slower, 42.6 minutes at commit e621c7f:
-   beside the six VCO runs and the three loop corners they took the loop benches' cores, and the
-   loop corners ran 29 to 30 minutes. The supply run keeps the whole divider: with only the
-   first two cells it ran in 81% of the time, but pushing at ss read 7.70 against 3.64 MHz/V.
-   The 30-minute aim is not met: the ff loop bench starts only when a VCO run ends, at 11 to 13
-   minutes, and then runs about 22 minutes, and each model fault reruns the model bench at its
-   three corners one after another.
+   Fix, first round: the tank-frequency runs carry the divider's first cell alone, which with p0
+   low loads the buffer as the whole divider does (the same tank frequency to 0.3 kHz at ss and
+   ff), and the model bench runs three ngspice decks side by side, as does the loop bench's block
+   measurement. The model bench at tt then used 641 s of CPU and 6.6 minutes against 8.3, its
+   figures the same to the fourth digit, and ``.ci/run`` at commit 911bcb7 took 55.7 minutes
+   (spec 37.3, faults 17.5). The supply run keeps the whole divider: with only the first two
+   cells it ran in 81% of the time, but pushing at ss read 7.70 against 3.64 MHz/V.
+
+   The same benches at commit 10ef8ff took 61.4 minutes (spec 41.4, faults 19.5), so two runs
+   of one set of benches differ by about 6 minutes here. Six decks side by side at commit
+   e621c7f gave a spec part of 42.6 minutes, inside that spread, so whether they cost time is not
+   settled. In the 10ef8ff run the ff loop bench started at 12.1 minutes, when the first VCO run
+   ended, and ran 29.2 minutes (block runs 7.2, settling run 11.6, ten-cycle runs 8.6). In the
+   faults each fault ran its corners one after another, ss, tt, ff, and a model bench took 4.5
+   to 7.4 minutes of it, its tank points and then its pump run outlasting the supply run. A
+   settling run with a 100 ps step in place of 50 ps ran in 84% of the time at ff but moved the
+   lags by up to 49 ps (15 ps rms), so it was not taken.
+
+   Fix, second round: the VCO bench runs ``benches/vco.sp`` as three runs side by side
+   (``benches/vco.py``), each taking some bands and the first also the wells, supply and drift
+   runs, with the deck's own figures (f_low 2.19196 GHz and f_high 2.51438 GHz at tt -40 C both
+   ways) in 3.6 minutes against 9 alone. The model bench's block runs start longest first:
+   supply, pump, then the tank points in three decks; alone at ff it took 5.8 minutes with the
+   same figures, so its gain was not shown apart from a whole run. The 30-minute aim is not met: the ff loop bench alone takes about 22 minutes
+   after the VCO runs, and each model fault reruns the model bench at three corners in turn.
+
+Command benches without the kit's simulator settings (open)
+   The sign-off gives its deck runs a start-up file with ``ngbehavior=hsa`` among its settings,
+   through ``SPICE_USERINIT_DIR``. Every command bench wrote a ``.spiceinit`` with one thread
+   into its run folder, and ngspice reads that one instead, so the model, loop, pump and divider
+   benches simulate the kit without those settings while the VCO bench has them. Found when the
+   VCO bench became a command bench: its first run read f_low 2.19663 GHz at tt -40 C, against
+   2.19196 as a deck, with the tank's operating point 5 mV apart. The VCO bench now copies the
+   sign-off's file (``spice_init``) and reads as the deck did. With the same copy, the model bench
+   at ss reads its supply run's VCO at 2.279 against 2.232 GHz and pushing 8.0 against 3.6 MHz/V,
+   its rows still met (trim codes 13 to 16, bandwidth 1.58 to 1.84 MHz); at ff it stops, because
+   the pump run's first 14 cycles carry -0.42 pC at code 8 and -3.7 pC at code 63 whatever the
+   lag, after which the charges are those of the run without the settings. The other command
+   benches keep their one-thread file until that start is found; ``signoff/pending`` lists it.
 
 Model bench
 -----------

@@ -57,3 +57,25 @@ def test_bench_environment_refuses_missing_and_absent(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER")
     with pytest.raises(BenchError, match="SIGNOFF_CORNER"):
         bench_environment("SIGNOFF_CORNER")
+
+
+def test_spice_init_carries_the_sign_off_settings_and_one_thread(tmp_path, monkeypatch):
+    from lonsac.spice import spice_init
+    source = tmp_path / "signoff"
+    source.mkdir()
+    (source / ".spiceinit").write_text("set ngbehavior=hsa\nset numdgt=10\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(source))
+    lines = spice_init(run).read_text().splitlines()
+    assert lines == ["set ngbehavior=hsa", "set numdgt=10", "set num_threads=1"]
+
+
+def test_spice_init_refuses_a_missing_start_up_file(tmp_path, monkeypatch):
+    from lonsac.spice import BenchError, spice_init
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    with pytest.raises(BenchError, match="SPICE_USERINIT_DIR"):
+        spice_init(tmp_path)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "absent"))
+    with pytest.raises(BenchError, match="SPICE_USERINIT_DIR"):
+        spice_init(tmp_path)
