@@ -390,8 +390,12 @@ Command benches without the kit's simulator settings (open)
    at ss reads its supply run's VCO at 2.279 against 2.232 GHz and pushing 8.0 against 3.6 MHz/V,
    its rows still met (trim codes 13 to 16, bandwidth 1.58 to 1.84 MHz); at ff it stops, because
    the pump run's first 14 cycles carry -0.42 pC at code 8 and -3.7 pC at code 63 whatever the
-   lag, after which the charges are those of the run without the settings. The other command
-   benches keep their one-thread file until that start is found; ``signoff/pending`` lists it.
+   lag, after which the charges are those of the run without the settings: the phase flip-flops
+   start set, as in the pump bench before its fix. With them started clear (``.ic`` on qu and
+   qd), the pump deck's DC sweep of the held output needed gmin and then source stepping at each
+   point at ff and had not ended after 10 CPU-minutes, where it takes seconds without the
+   settings. The other command benches keep their one-thread file until the pump deck converges
+   under the kit's settings; ``signoff/pending`` lists it.
 
 Model bench
 -----------
