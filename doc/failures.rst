@@ -376,8 +376,13 @@ CI wall time over the hour
    runs, with the deck's own figures (f_low 2.19196 GHz and f_high 2.51438 GHz at tt -40 C both
    ways) in 3.6 minutes against 9 alone. The model bench's block runs start longest first:
    supply, pump, then the tank points in three decks; alone at ff it took 5.8 minutes with the
-   same figures, so its gain was not shown apart from a whole run. The 30-minute aim is not met: the ff loop bench alone takes about 22 minutes
-   after the VCO runs, and each model fault reruns the model bench at three corners in turn.
+   same figures. ``.ci/run`` at commit 48f2f86 then took 58.0 minutes: spec 41.5, faults 15.6.
+   The faults part gained, its model benches taking 4.3 to 7.0 minutes a corner. The spec part
+   did not: with 18 VCO runs and the loop corners' block runs side by side the eight cores were
+   full, the VCO jobs still ended at 12.8 to 13.8 minutes, and the ff loop bench started at 12.8
+   minutes and ran about 29. The 30-minute aim is not met; what is left is CPU time (the loop
+   bench repeats the model bench's block runs at its corner, and each pump mismatch sample its
+   VCO sweep), not the order the runs start in.
 
 Command benches without the kit's simulator settings (open)
    The sign-off gives its deck runs a start-up file with ``ngbehavior=hsa`` among its settings,

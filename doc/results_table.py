@@ -69,7 +69,7 @@ def table(values_csv, label):
         status = "met" if ok else "not met"
         lines.append(f"| {name} | {limit} | {value:.4g} {unit} | {where} | {status} | {source(spec, netlist)} |")
     note = (f"Figures from {label}. Each is the worst over the corners and temperatures run. "
-            "Source says whether it comes from the schematic or the model.")
+            "Source says whether it comes from the schematic, the model or RTL.")
     return "\n".join([START, note, "", *lines, END])
 
 
