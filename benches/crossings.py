@@ -26,13 +26,13 @@ CROSSINGS = {
     "ff_passives_high": ("ff", 1.89, -40, "high", "high"),
 }
 
-# deck benches with an optional post script, and the command benches
+# deck benches and command benches
 BENCHES = {
-    "bias": ("deck", "benches/bias.sp", None),
-    "out_buffer": ("deck", "benches/out_buffer.sp", None),
-    "divider": ("command", "benches/divider_bench.py", None),
-    "pump": ("command", "benches/pump.py", None),
-    "vco": ("command", "benches/vco.py", None),
+    "bias": ("deck", "benches/bias.sp"),
+    "out_buffer": ("deck", "benches/out_buffer.sp"),
+    "divider": ("command", "benches/divider_bench.py"),
+    "pump": ("command", "benches/pump.py"),
+    "vco": ("command", "benches/vco.py"),
 }
 # the sign-off's start-up settings for this kit, which its own deck runs read
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
@@ -97,12 +97,13 @@ def run_one(crossing, bench):
     netlist.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in CELLS))
     init = folder / "spice"
     init.mkdir(exist_ok=True)
-    (init / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
-    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    # the command benches copy it from SPICE_USERINIT_DIR; the decks read the run folder's
+    for place in (init, folder):
+        (place / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
     env = dict(os.environ, ROOT=str(ROOT), SPICE_USERINIT_DIR=str(init), SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(head),
                SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp),
                SIGNOFF_PROCESS=process, SIGNOFF_CORNER=crossing, SIGNOFF_SEED="1")
-    kind, path, post = BENCHES[bench]
+    kind, path = BENCHES[bench]
     started = time.time()
     try:
         if kind == "deck":
@@ -115,12 +116,6 @@ def run_one(crossing, bench):
             output = done.stdout + done.stderr
             status = done.returncode
             printed = ""
-            if status == 0 and post:
-                done = subprocess.run([sys.executable, str(ROOT / post), str(folder)], cwd=ROOT, env=env,
-                                      capture_output=True, text=True, timeout=600)
-                output += done.stdout + done.stderr
-                printed = done.stdout
-                status = done.returncode
         else:
             done = subprocess.run([sys.executable, str(ROOT / path)], cwd=folder, env=env,
                                   capture_output=True, text=True, timeout=MINUTES * 60)

@@ -97,8 +97,7 @@ def write_deck(folder, name, title, body, control):
 # block runs and calibration
 
 def blocks_and_calibration(folder):
-    model_bench.WORKERS = THREADS
-    params = model_bench.measure_blocks(folder / "blocks")
+    params = model_bench.measure_blocks(folder / "blocks", workers=THREADS)
     band, code, vtune, bandwidth = model_bench.calibrate(params, WORD, folder)
     return params, band, code, vtune, bandwidth
 

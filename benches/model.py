@@ -302,7 +302,7 @@ def load_ac(path, columns):
 
 # measurement
 
-def measure_blocks(run_folder):
+def measure_blocks(run_folder, workers=WORKERS):
     """Block figures at the corner into the model's parameters; writes model_params.txt there."""
     vdd = environment()
     folder = Path(run_folder)
@@ -314,7 +314,7 @@ def measure_blocks(run_folder):
     deck_supply = supply_deck(folder, vdd)
     deck_pump, pump_stop = pump_deck(folder, vdd)
     deck_filter = filter_deck(folder)
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [pool.submit(ngspice, deck) for deck in (deck_supply, deck_pump, *decks_points, deck_filter)]
         for job in jobs:
             job.result()

@@ -12,7 +12,7 @@ from lonsac.vco_figures import (band_figures, curve_figures, reach_margin, read_
 
 
 def main(folder=None):
-    # the sign-off tool starts a post script in the project's root
+    # benches/vco.py passes its run folder; alone, the folder given or SIGNOFF_DIR
     folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
     try:
         figures = band_figures(read_band_table(folder))
