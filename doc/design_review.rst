@@ -203,8 +203,8 @@ benches, and from reading its netlists. Figures in the "Covered by" column name 
      - misses the CI time aim
      - Two-run loop bench, offsets side by side from one pre-roll; tank-frequency runs with the
        divider's first cell alone; VCO bench in three runs side by side.
-     - Run times printed by each bench; ``.ci/run`` at commit 48f2f86 took 58.0 minutes (at most
-       60, aim 30 not met), README.
+     - Run times printed by each bench; ``.ci/run`` took 58.0 minutes at commit 48f2f86 and 52.3
+       at commit 9fc63a0 (at most 60, aim 30 not met), README.
    * - 20
      - The varactor gates follow the rail's ripple through their coupling MIMs.
      - erodes the supply_jitter margin

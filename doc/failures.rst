@@ -380,7 +380,8 @@ CI wall time over the hour
    The faults part gained, its model benches taking 4.3 to 7.0 minutes a corner. The spec part
    did not: with 18 VCO runs and the loop corners' block runs side by side the eight cores were
    full, the VCO jobs still ended at 12.8 to 13.8 minutes, and the ff loop bench started at 12.8
-   minutes and ran about 29. The 30-minute aim is not met; what is left is CPU time (the loop
+   minutes and ran about 29. The same benches at commit 9fc63a0 took 52.3 minutes (spec 36.0,
+   faults 15.5). The 30-minute aim is not met; what is left is CPU time (the loop
    bench repeats the model bench's block runs at its corner, and each pump mismatch sample its
    VCO sweep), not the order the runs start in.
 
