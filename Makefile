@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test test-python test-rtl signoff plots clean loop-long crossings
+.PHONY: setup test test-python test-rtl signoff plots clean loop-long crossings vco-supply supply-ends
 
 setup: $(VENV)/.done
 
@@ -39,6 +39,16 @@ plots: setup
 # whole transistor loop in one run at tt, about an hour; its results are recorded in the README
 loop-long: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/lonsac.toml loop_long --corner tt --out build/loop/long
+
+# the VCO bench with its own supply run (the sign-off takes pushing from the model bench's)
+vco-supply: setup
+	VCO_SUPPLY=1 PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/lonsac.toml vco --corner ss --out build/vco/supply
+
+# the model bench with its supply runs at -40 C, 125 C and each corner's own temperature
+supply-ends: setup
+	for corner in tt ss ff; do \
+	  SUPPLY_ENDS=1 PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/lonsac.toml model --corner $$corner --out build/supply/$$corner || exit 1; \
+	done
 
 # each block's shortest bench at the crossings of the specification's ranges; results in the README
 crossings: setup

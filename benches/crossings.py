@@ -13,6 +13,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+from lonsac.spice import spice_init  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 CELLS = ["bias", "loop_filter", "vco_rail", "coil", "vco_core", "vco_bank", "out_buffer", "div23_tspc",
@@ -35,7 +38,7 @@ BENCHES = {
     "vco": ("command", "benches/vco.py"),
 }
 # the sign-off's start-up settings for this kit, which its own deck runs read
-SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+SPICE_INIT = ["set ng_nomodcheck", "set norefvalue", "set numdgt=10",
               "set ngbehavior=hsa", f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 MINUTES = 40
@@ -97,9 +100,9 @@ def run_one(crossing, bench):
     netlist.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in CELLS))
     init = folder / "spice"
     init.mkdir(exist_ok=True)
-    # the command benches copy it from SPICE_USERINIT_DIR; the decks read the run folder's
-    for place in (init, folder):
-        (place / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    # stands in for the sign-off's own start-up folder; the decks read the run folder's copy
+    (init / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    spice_init(folder, init)
     env = dict(os.environ, ROOT=str(ROOT), SPICE_USERINIT_DIR=str(init), SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(head),
                SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp),
                SIGNOFF_PROCESS=process, SIGNOFF_CORNER=crossing, SIGNOFF_SEED="1")

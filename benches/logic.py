@@ -10,7 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from lonsac.measure import figure_line  # noqa: E402
+from lonsac.loop_response import Filter, closed_loop  # noqa: E402
+from lonsac.measure import MeasureError, figure_line  # noqa: E402
+from lonsac.model_figures import curves_from_params, kvco_at  # noqa: E402
 
 SETS = ["tt", "ss", "ff"]
 LOCK_WORDS = [23.4, 23.7, 24.01, 24.6]
@@ -21,6 +23,9 @@ SOURCES = (["model/lonsac_params.sv"] + sorted(str(path.relative_to(ROOT)) for p
 RUN_TIMEOUT = 120
 BUILD_TIMEOUT = 600
 ERROR_CASES = ["no_bracket", "end_stop", "no_lock", "no_count", "rail"]
+# every lock holds the loop bandwidth of the specification's range
+BANDWIDTH_MHZ = (1.5, 2.5)
+MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
 
 
 class BenchError(RuntimeError):
@@ -50,13 +55,12 @@ def tuning(values, band):
 
 
 def at_vtune(values, band, v):
+    """Frequency at v, linear between grid points and with the end segment's slope beyond them."""
     grid, curve = tuning(values, band)
-    if v <= grid[0]:
-        return curve[0]
-    for k in range(1, len(grid)):
-        if v <= grid[k]:
-            return curve[k - 1] + (curve[k] - curve[k - 1]) * (v - grid[k - 1]) / (grid[k] - grid[k - 1])
-    return curve[-1]
+    k = 1
+    while k < len(grid) - 1 and v > grid[k]:
+        k += 1
+    return curve[k - 1] + (curve[k] - curve[k - 1]) * (v - grid[k - 1]) / (grid[k] - grid[k - 1])
 
 
 def flatten(values, band, centre, factor):
@@ -93,6 +97,9 @@ def cases(values):
                 changed[f"vco_f_{band}_{k}"] = knee
     runs.append(("band_step", {"case": "band_step", "nf": word}, step_changes))
 
+    # the same band 0.1 MHz short of the word, the slowest way to a band step
+    runs.append(("band_step_near", {"case": "band_step", "nf": (knee + 0.1e6) / f_ref}, step_changes))
+
     # Pump balance 50 ps below the late threshold, so the trim must count the fall of late. The
     # trim word is whole at 24.01, so no dither blurs the settled reading.
     def low_balance(changed):
@@ -101,6 +108,31 @@ def cases(values):
 
     runs.append(("integer", {"case": "integer", "nf": 24.6}, None))
     runs.append(("new_word", {"case": "new_word", "nf": 23.7, "nf2": 24.3}, None))
+
+    # a new word, or disable and enable, part way through the search or the trim
+    runs.append(("search_word", {"case": "search_word", "nf": 23.4, "nf2": 24.6, "delay": 500}, None))
+    runs.append(("trim_word", {"case": "trim_word", "nf": 23.7, "nf2": 24.3, "delay": 300}, None))
+    runs.append(("search_toggle", {"case": "search_toggle", "nf": 23.7, "delay": 500}, None))
+
+    runs.append(("single_slip", {"case": "single_slip", "nf": 23.7}, None))
+    runs.append(("drift", {"case": "drift", "nf": 23.7}, None))
+
+    # Both end words with every curve shifted so that the end band meets the word at nine tenths of
+    # its reach from vmid to the window edge, where the count reads it well outside one count.
+    def shifted(word, band, edge):
+        reach_v = vmid + 0.9 * (edge - vmid)
+        shift = word * f_ref - at_vtune(values, band, reach_v)
+
+        def changes(changed):
+            points = int(values["vco_points"])
+            for b in range(16):
+                for k in range(points):
+                    changed[f"vco_f_{b}_{k}"] = values[f"vco_f_{b}_{k}"] + shift
+        return changes
+    runs.append(("end_top", {"case": "lock", "nf": 24.6, "want_band": 15, "edge": 1},
+                 shifted(24.6, 15, values["vt_high_v"])))
+    runs.append(("end_bottom", {"case": "lock", "nf": 23.4, "want_band": 0, "edge": 1},
+                 shifted(23.4, 0, values["vt_low_v"])))
 
     # slip: the highest band that stays 10 MHz short of 23.7 at the window top
     top = values["vdd"] - 0.35
@@ -124,7 +156,7 @@ def cases(values):
     runs.append(("no_lock", {"case": "no_lock", "nf": 23.7}, leaky_pump))
 
     def dead_vco(changed):
-        changed["vco_start_s"] = 1.0
+        changed["vco_start_us"] = 1e6
     runs.append(("no_count", {"case": "no_count", "nf": 23.7}, dead_vco))
 
     # both bracketing bands flat, so vtune rails before and after the step
@@ -137,14 +169,58 @@ def cases(values):
     return runs
 
 
-def parse_run(text):
-    """failures, cal_error_flagged and the lock time (or None) printed by one run.
+def read_misses(path):
+    """Listed misses, {"set/case": reason}, one `set/case  reason` a line; any other line is refused."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no list of misses")
+    misses = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = re.fullmatch(r"(\w+)/([\w.]+)\s+(\S.*)", line.strip())
+        if not match or match.group(1) not in SETS:
+            raise BenchError(f"{path}:{number}: unparsed line: {line}")
+        key = f"{match.group(1)}/{match.group(2)}"
+        if key in misses:
+            raise BenchError(f"{path}:{number}: {key} listed twice")
+        misses[key] = match.group(3)
+    return misses
 
-    Every summary or lock time line must parse, each summary comes exactly once, and the failure
-    count must agree with the FAIL lines, or the run is refused.
+
+def judge(outcomes, misses):
+    """failures counted, listed misses and listed cases that passed, from {"set/case": failures}.
+
+    A listed case that fails is not counted; a listed case that passes counts as one failure, so the
+    list stays true. A listed case the bench does not have is refused.
+    """
+    unknown = [key for key in misses if key not in outcomes]
+    if unknown:
+        raise BenchError(f"listed misses the bench does not run: {', '.join(unknown)}")
+    counted = 0
+    listed = []
+    passed = []
+    for key, case_failures in outcomes.items():
+        if key in misses and case_failures:
+            listed.append(key)
+        elif key in misses:
+            passed.append(key)
+            counted += 1
+        else:
+            counted += case_failures
+    return counted, listed, passed
+
+
+def parse_run(text):
+    """failures, cal_error_flagged, the lock time (or None) and the lock points printed by one run.
+
+    Every summary, lock time or lock point line must parse, each summary comes exactly once, every
+    lock time has its lock point, and the failure count must agree with the FAIL lines, or the run
+    is refused. A lock point is (band, code, vtune, word).
     """
     values = {}
     times = []
+    points = []
     failed = 0
     for line in text.splitlines():
         if line.startswith("FAIL "):
@@ -154,6 +230,12 @@ def parse_run(text):
             if not match:
                 raise BenchError(f"unparsed line: {line}")
             times.append(float(match.group(1)))
+        if "lock_point" in line:
+            match = re.fullmatch(r"\S+: lock_point band (\d+) icp (\d+) vtune (-?\d+\.\d+) nf (\d+\.\d+)", line)
+            if not match:
+                raise BenchError(f"unparsed line: {line}")
+            points.append((int(match.group(1)), int(match.group(2)), float(match.group(3)),
+                           float(match.group(4))))
         for name, number in (("failures", r"\d+"), ("cal_error_flagged", r"-?\d+")):
             if line.startswith(name):
                 match = re.fullmatch(rf"{name} = ({number})", line)
@@ -164,7 +246,18 @@ def parse_run(text):
         raise BenchError("the run printed no summary")
     if values["failures"] != failed:
         raise BenchError(f"{values['failures']} failures against {failed} FAIL lines")
-    return values["failures"], values["cal_error_flagged"], (max(times) if times else None)
+    if len(points) != len(times):
+        raise BenchError(f"{len(times)} lock times against {len(points)} lock points")
+    return values["failures"], values["cal_error_flagged"], (max(times) if times else None), points
+
+
+def bandwidth(values, band, code, vtune, word):
+    """Closed-loop bandwidth (Hz) of the model at a lock point, from its parameters."""
+    grid, curves = curves_from_params(values)
+    kvco = kvco_at(grid, curves[band], vtune)
+    filt = Filter(values["c1_f"], values["r2_ohm"], values["c2_f"], values["r3_ohm"], values["c3_f"],
+                  values["wells_f"])
+    return closed_loop(filt, code * values["icp_unit_a"], kvco, word).bandwidth
 
 
 def build(work):
@@ -181,8 +274,8 @@ def build(work):
 
 def run_case(binary, work, set_name, source, values, name, plusargs, changes):
     params = source
+    changed = dict(values)
     if changes:
-        changed = dict(values)
         changes(changed)
         params = work / f"{set_name}_{name}.txt"
         write_params(params, changed, f"{set_name} set with the {name} case's changes, written by benches/logic.py")
@@ -195,13 +288,16 @@ def run_case(binary, work, set_name, source, values, name, plusargs, changes):
     log.write_text(" ".join(arguments) + "\n" + result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"{set_name} {name}: the simulation failed, see {log}")
-    return parse_run(result.stdout)
+    failures, flagged, lock_us, points = parse_run(result.stdout)
+    widths = [bandwidth(changed, *point) for point in points]
+    return failures, flagged, lock_us, widths
 
 
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve() / "logic"
     work.mkdir(parents=True, exist_ok=True)
     only = sys.argv[1:]
+    misses = read_misses(MISSES)
     binary = build(work)
 
     jobs = []
@@ -212,21 +308,34 @@ def main():
             if only and name not in only:
                 continue
             jobs.append((set_name, source, values, name, plusargs, changes))
+    if only:
+        misses = {key: reason for key, reason in misses.items() if key.split("/")[1] in only}
 
     results = [run_case(binary, work, *job) for job in jobs]
 
-    failures = flagged = 0
+    flagged = 0
     lock_times = []
-    print("| set | case | failures | lock time (us) |")
-    print("|---|---|---|---|")
-    for (set_name, _, _, name, _, _), (case_failures, case_flagged, lock_us) in zip(jobs, results):
-        failures += case_failures
+    outcomes = {}
+    print("| set | case | failures | lock time (us) | bandwidth (MHz) |")
+    print("|---|---|---|---|---|")
+    for (set_name, _, _, name, _, _), (case_failures, case_flagged, lock_us, widths) in zip(jobs, results):
+        narrow = [width for width in widths if not BANDWIDTH_MHZ[0] <= width / 1e6 <= BANDWIDTH_MHZ[1]]
+        case_failures += len(narrow)
+        outcomes[f"{set_name}/{name}"] = case_failures
         flagged += case_flagged
-        if lock_us is not None and name.startswith("lock"):
+        if lock_us is not None:
             lock_times.append(lock_us)
         shown = f"{lock_us:.2f}" if lock_us is not None else "-"
-        print(f"| {set_name} | {name} | {case_failures} | {shown} |")
+        shown_widths = ", ".join(f"{width / 1e6:.2f}" for width in widths) or "-"
+        print(f"| {set_name} | {name} | {case_failures} | {shown} | {shown_widths} |")
 
+    failures, listed, passed = judge(outcomes, misses)
+    for key in listed:
+        print(f"listed miss: {key}, {misses[key]}")
+    for key in passed:
+        print(f"listed miss passes, take it off the list: {key}")
+    missed = [key for key, count in outcomes.items() if count and key not in misses]
+    print(f"missed cases: {', '.join(missed) if missed else 'none'}")
     print(figure_line("failures", failures))
     print(figure_line("cal_error_flagged", flagged))
     print(figure_line("cases", len(jobs)))
@@ -237,6 +346,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, subprocess.SubprocessError, OSError) as error:
+    except (BenchError, MeasureError, subprocess.SubprocessError, OSError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -15,11 +15,12 @@ sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model as model_bench  # noqa: E402
-from lonsac.lock import (cycle_report, division_counts, lock_report, reference_cycles,  # noqa: E402
-                         step_error_pct, step_overlay, tie_rms)
+from lonsac.lock import (cycle_check, cycle_report, cycles_verdict, integrated_phase,  # noqa: E402
+                         lock_report, phase_tie, preset_lag_shift, reference_cycles, step_error_pct,
+                         step_overlay, tie_rms)
 from lonsac.measure import MeasureError, crossings, figure_line  # noqa: E402
-from lonsac.model_figures import curves_from_params, vtune_for  # noqa: E402
-from lonsac.spice import BenchError, bench_environment, SimulationError, load_run, run as ngspice  # noqa: E402
+from lonsac.model_figures import curves_from_params, delays_after, vtune_for  # noqa: E402
+from lonsac.spice import BenchError, bench_environment, SimulationError, load_run, run as ngspice, spice_init  # noqa: E402
 
 WORD = model_bench.LOOP_WORD
 F_REF = 100e6
@@ -27,11 +28,16 @@ PERIOD = 1 / F_REF
 STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # settling run
-SETTLE_STOP = 2e-6
+SETTLE_TIME = 1.5e-6
+TIE_WINDOW = 2e-6
+SETTLE_STOP = SETTLE_TIME + TIE_WINDOW
 START_OFFSET = 1.3e-9
 FIRST_COUNT = 40
 STEP_CYCLES = 100
-TIE_CYCLES = 100
+# the clearing pulse on both PFD inputs is over by then
+KICK_END = 3e-9
+# d_osc follows the tuning curve, so its integrated phase over a division cycle is a whole count
+PHASE_COUNT_TOLERANCE = 0.02
 
 # ten-cycle runs
 PREROLL = 30e-9
@@ -39,9 +45,6 @@ PREROLL_STOP = 46e-9
 OFFSET = 0.3e-9
 CYCLES = 10
 FALL_SHIFT = 1.3e-12
-# the lag gap between the two runs must close by this much over the ten cycles, well clear of
-# the picoseconds that edge interpolation leaves
-CORRECTION_MIN = 0.05e-9
 # ngspice runs side by side; LOOP_THREADS lowers it on a shared machine
 THREADS = int(os.environ.get("LOOP_THREADS", "3"))
 
@@ -69,16 +72,18 @@ def reference_pwl(vdd, first, count, kick=1e-9, edge=30e-12):
     return "pwl(" + " ".join(f"{at:.5e} {level:.4g}" for at, level in points) + ")"
 
 
-def front_end(vdd, band, code, first, count, wells=None):
-    """Reference, bias, PFD, pump and filter; the PFD's div input comes from pfd_div.
+def front_end(vdd, band, code, first, count, enable, wells=None):
+    """Reference, bias, PFD, pump and filter; the PFD's div input is div_clk through a kit gate.
 
-    Both PFD inputs get one pulse together at 1 ns, which clears whatever state the operating
-    point left in its flip-flops.
+    The gate passes div_clk while `enable` is high. Both PFD inputs get one pulse together at
+    1 ns, which clears whatever state the operating point left in its flip-flops.
     """
     lines = [f"vsupply vdd 0 {vdd}", f"vbench vbench 0 {vdd}",
              f"vrefsrc refsrc 0 {reference_pwl(vdd, first, count)}", "rrefsrc refsrc refdrv 50",
              "xrefinv refdrv 0 0 vbench vbench ref_clk sky130_fd_sc_hd__inv_2",
-             f"vkick kick 0 pwl(0 0 1n 0 1.03n {vdd} 2n {vdd} 2.03n 0)",
+             "* div_clk and enable, or the clearing pulse, on the bench supply",
+             f"vkicksrc kicksrc 0 pwl(0 0 1n 0 1.03n {vdd} 2n {vdd} 2.03n 0)", "rkick kicksrc kick 1k",
+             f"xdivgate div_clk {enable} kick 0 0 vbench vbench pfd_div sky130_fd_sc_hd__a21o_1",
              *static_inputs(vdd, band, code),
              model_bench.instance("xbias", "bias", model_bench.BIAS_NETS),
              "xpfd ref_clk pfd_div up upb dn dnb offs late wide vdd 0 pfd",
@@ -97,7 +102,7 @@ def write_deck(folder, name, title, body, control):
 # block runs and calibration
 
 def blocks_and_calibration(folder):
-    params = model_bench.measure_blocks(folder / "blocks", workers=THREADS)
+    params = model_bench.measure_blocks(folder / "blocks", workers=THREADS, near_lock=True)
     band, code, vtune, bandwidth = model_bench.calibrate(params, WORD, folder)
     return params, band, code, vtune, bandwidth
 
@@ -157,7 +162,7 @@ def settle_deck(folder, vdd, band, code, vtune, params, grid, curve, stop):
     vvp = cosim_divider(folder)
     cntl = " ".join(f"{level:.5f}" for level in grid)
     freq = " ".join(f"{value:.6e}" for value in curve)
-    body = [*front_end(vdd, band, code, first_ref, count, params["wells_f"]),
+    body = [*front_end(vdd, band, code, first_ref, count, "vbench", params["wells_f"]),
             "* oscillator on the band's measured curve, divider and MASH behind it",
             "aosc vtune osc vco_osc",
             f".model vco_osc d_osc(cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5 init_phase=0"
@@ -166,9 +171,8 @@ def settle_deck(folder, vdd, band, code, vtune, params, grid, curve, stop):
             f".model div_vlog d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay={delay - 25e-12:.4e}",
             "adivdac [div_d] [div_clk] div_dac",
             f".model div_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p)",
-            "bdivpfd pfd_div 0 v = v(div_clk) + v(kick)",
             f".ic v(vcp)={vtune:.4f} v(xlf.zero)={vtune:.4f} v(vtune)={vtune:.4f}"]
-    saved = "v(ref_clk) v(div_clk) v(vtune) v(vcp) v(xlf.zero) v(wide) v(late)"
+    saved = "v(ref_clk) v(div_clk) v(pfd_div) v(vtune) v(vcp) v(xlf.zero) v(wide) v(late)"
     control = [f"save {saved}", f"tran 20p {stop:.4e} 0 50p", "set filetype=binary", f"write settle.raw {saved}"]
     return write_deck(folder, "settle.sp", f"loop bench settling run, band {band}, code {code}", body, control)
 
@@ -202,13 +206,13 @@ def cycles_deck(folder, name, vdd, band, code, start, held, release, first_ref, 
     once the divider runs regularly.
     """
     count = max(int((stop - first_ref) / PERIOD) + 1, 0)
-    body = [*front_end(vdd, band, code, first_ref, count),
+    body = [*front_end(vdd, band, code, first_ref, count, "run"),
             model_bench.instance("xvco", "vco", model_bench.VCO_NETS),
             "xdiv div_in p0 p1 p2 p3 div_clk vdd 0 divider",
             f".include {mash}",
             "xmash div_clk run p0 p1 p2 p3 vdd 0 mash_run_io",
-            f"vrun run 0 pwl(0 0 {release:.5e} 0 {release + 20e-12:.5e} {vdd})",
-            f"bdivpfd pfd_div 0 v = v(div_clk) * v(run) / {vdd} + v(kick)",
+            "* released while div_clk is low, so the gate passes no part of a div pulse",
+            f"vrunsrc runsrc 0 pwl(0 0 {release:.5e} 0 {release + 20e-12:.5e} {vdd})", "rrun runsrc run 1k",
             "* filter held until the release",
             *[line for tag, node in (("cp", "vcp"), ("zero", "xlf.zero"), ("vt", "vtune"))
               for line in (f"vheld{tag} held{tag} 0 pwl(0 {start[node]:.5f} 20n {start[node]:.5f} 25n {held[node]:.5f})",
@@ -225,14 +229,15 @@ def cycles_deck(folder, name, vdd, band, code, start, held, release, first_ref, 
             "* model's cosh in range at ff",
             model_bench.bias_nodesets(vdd),
             ".option method=trap xmu=0.48 noopiter gminsteps=0 gmin=1e-10"]
-    saved = "v(ref_clk) v(div_clk) v(clk_out) v(vtune) v(wide) v(late) v(p0) v(p1) v(p2) v(p3) i(vsupply)"
+    saved = ("v(ref_clk) v(div_clk) v(pfd_div) v(clk_out) v(vtune) v(wide) v(late) v(p0) v(p1) v(p2) v(p3)"
+             " i(vsupply)")
     control = [f"save {saved}", f"tran 4p {stop:.4e} 0 4p", "set filetype=binary", f"write {name}.raw {saved}"]
     return write_deck(folder, f"{name}.sp", f"loop bench ten-cycle run {name}", body, control)
 
 
 def placement(table, vdd, lag):
-    """Release time, the div edge that the ten-cycle runs aim the reference at, and the reference
-    driver's delay from the kick pulse."""
+    """Release time, the div_clk edge that the ten-cycle runs aim the reference at, and the
+    reference driver's delay from the kick pulse."""
     t = table["time"]
     kick = crossings(t, table["v(ref_clk)"], vdd / 2)
     if not len(kick) or not 1e-9 < kick[0] < 1.5e-9:
@@ -258,7 +263,7 @@ def main():
     folder = folder.resolve()
     os.chdir(folder)
     # one thread an ngspice run: the option must be read before the circuit is parsed
-    Path(".spiceinit").write_text("set num_threads=1\n")
+    spice_init(".")
 
     params, band, code, vtune, bandwidth = blocks_and_calibration(folder)
     note(f"calibration: band {band}, code {code}, vtune {vtune:.3f} V, {bandwidth / 1e6:.2f} MHz", started)
@@ -268,68 +273,113 @@ def main():
     for index in range(points):
         params[f"vco_f_{band}_{index}"] = float(curve[index])
     zero_lag = params["zero_charge_lag_s"]
+    f_out = WORD * F_REF
 
     # settling run, and beside it the pre-roll that places the ten-cycle runs' reference
     # The pre-roll holds vtune where the band's curve meets the word, which is where the settling
     # run's oscillator settles, so its div edges are those of the later runs to a few picoseconds.
     mash = cycles_vvp(folder)
-    aim = dict.fromkeys(("vcp", "xlf.zero", "vtune"), vtune_for(grid, curve, WORD * F_REF))
+    aim = dict.fromkeys(("vcp", "xlf.zero", "vtune"), vtune_for(grid, curve, f_out))
     never = 1.0
     decks = [settle_deck(folder, vdd, band, code, vtune, params, grid, curve, SETTLE_STOP),
              cycles_deck(folder, "preroll", vdd, band, code, aim, aim, never, never, PREROLL_STOP, mash)]
     run_all(decks)
     settle = load_run(folder / "settle.raw", SETTLE_STOP)
-    t = settle["time"]
-    report = lock_report(t, settle["v(ref_clk)"], settle["v(div_clk)"], settle["v(wide)"], settle["v(vtune)"],
-                         vdd, zero_lag)
-    ref_edges, counts, lags = reference_cycles(t, settle["v(ref_clk)"], settle["v(div_clk)"], vdd)
+    # lags at the PFD's inputs, after the clearing pulse
+    keep = settle["time"] > KICK_END
+    t = settle["time"][keep]
+    ref, div = settle["v(ref_clk)"][keep], settle["v(pfd_div)"][keep]
+    report = lock_report(t, ref, div, settle["v(wide)"][keep], settle["v(vtune)"][keep], vdd, zero_lag)
+    ref_edges, counts, lags = reference_cycles(t, ref, div, vdd)
     held = settled_values(settle, vdd, report.cycles)
     settled_lag = report.lag_mean_ns * 1e-9
+    _, gate = delays_after(crossings(t, div, vdd / 2), crossings(t, settle["v(div_clk)"][keep], vdd / 2))
+    gate_delay = float(np.median(gate))
     note(f"settling run: locked {report.locked}, lag {report.lag_mean_ns:.3f} ns", started)
 
-    # the two offsets side by side
-    edge, release, driver = placement(cycles_table(folder, "preroll", PREROLL_STOP), vdd, settled_lag)
-    targets = {"minus": settled_lag - OFFSET, "plus": settled_lag + OFFSET}
-    stop = edge - settled_lag + (CYCLES - 1) * PERIOD + 6e-9
-    decks = [cycles_deck(folder, name, vdd, band, code, aim, held, release, edge - target - driver, stop, mash)
-             for name, target in targets.items()]
-    run_all(decks)
-    runs = {}
-    for name, target in targets.items():
-        table = cycles_table(folder, name, stop)
-        runs[name] = cycle_report(table, vdd, edge - target, CYCLES)
-    note("ten-cycle runs done", started)
-
-    # the model from the same starts
+    # the model from the same start: the settling run's filter nodes a reference period before its
+    # first regular cycle
     regular = np.flatnonzero(counts == 1)
     if not regular.size:
         raise MeasureError("settling run: no reference cycle with one div edge")
-    model_settle = model_bench.step_run(params, band, code, vtune, float(lags[regular[0]]), WORD,
-                                        cycles=len(lags) - int(regular[0]) + 2, folder=folder / "step_settle")
+    first = int(regular[0])
+    start_at = max(float(ref_edges[first]) - PERIOD, KICK_END)
+    nodes = {name: float(np.interp(start_at, settle["time"], settle[f"v({name})"]))
+             for name in ("vcp", "xlf.zero", "vtune")}
+    model_settle = model_bench.step_run(params, band, code, nodes["vtune"], float(lags[first]), WORD,
+                                        cycles=len(lags) - first + 2, folder=folder / "step_settle",
+                                        vin0=nodes["vcp"], vzero0=nodes["xlf.zero"])
     _, run_lags, model_lags, _ = step_overlay(ref_edges, counts, lags, model_settle)
     compare = min(STEP_CYCLES, len(run_lags))
+
+    # The ten-cycle runs' modulator starts from its preset, whose division sequence the model's
+    # step run (the same RTL modulator, started the same way) gives; the loop is at rest when the
+    # first div edge comes its mean lag later than the settled lag.
+    preset_counts = np.round(np.diff(model_settle[:, 3])).astype(int)
+    rest_lag = settled_lag + preset_lag_shift(preset_counts, WORD, F_REF)
+
+    # the two offsets side by side, each aimed at the PFD's div input
+    edge, release, driver = placement(cycles_table(folder, "preroll", PREROLL_STOP), vdd, rest_lag - gate_delay)
+    targets = {"minus": rest_lag - OFFSET, "plus": rest_lag + OFFSET}
+    stop = edge + gate_delay - rest_lag + (CYCLES - 1) * PERIOD + 6e-9
+    decks = [cycles_deck(folder, name, vdd, band, code, aim, held, release, edge + gate_delay - target - driver,
+                         stop, mash)
+             for name, target in targets.items()]
+    run_all(decks)
+    runs, checks = {}, {}
+    for name, target in targets.items():
+        result = cycle_report(cycles_table(folder, name, stop), vdd, edge + gate_delay - target, CYCLES,
+                              lag_div="v(pfd_div)")
+        runs[name] = result
+        # a run that missed a div edge has no division to take out, and is not met already
+        if result.bad_cycles == 0:
+            if not np.array_equal(result.vco_counts, preset_counts[:len(result.vco_counts)]):
+                raise MeasureError(f"ten-cycle run {name}: divisions {result.vco_counts.tolist()} are not the "
+                                   "modulator's from its preset")
+            checks[name] = cycle_check(result.lags, result.vco_counts, WORD, F_REF, target, rest_lag,
+                                       result.vtune_end, held["vtune"])
+    note("ten-cycle runs done", started)
+    if len(checks) == len(runs):
+        cycles_met, worst_start_ns, least_correction_ns, late_differs = cycles_verdict(list(runs.values()),
+                                                                                      list(checks.values()))
+    else:
+        cycles_met = 0
+    locked = int(report.locked and cycles_met)
+
     errors = {"settle": step_error_pct(run_lags[:compare], model_lags[:compare], settled_lag)}
     for name, result in runs.items():
         steps = model_bench.step_run(params, band, code, held["vtune"], float(result.lags[0]), WORD,
-                                     cycles=CYCLES + 2, folder=folder / f"step_{name}")
+                                     cycles=CYCLES + 2, folder=folder / f"step_{name}",
+                                     vin0=held["vcp"], vzero0=held["xlf.zero"])
         errors[name] = step_error_pct(result.lags, steps[:, 1], settled_lag)
 
-    # the two runs against each other
-    gap = runs["plus"].lags - runs["minus"].lags
-    vtune_gap = runs["plus"].vtune_end - runs["minus"].vtune_end
-    late_differs = int(np.any(runs["plus"].late != runs["minus"].late))
-    corrected = int(gap[0] > 0 and gap[-1] < gap[0] - CORRECTION_MIN and vtune_gap > 0)
-    cycles_met = int(all(result.met for result in runs.values()) and corrected and late_differs)
-    locked = int(report.locked and cycles_met)
-
-    # modulator time-interval error of the noiseless runs
-    tail = TIE_CYCLES
-    tie_settle = tie_rms(np.interp(ref_edges[-tail - 1:-1], t, settle["v(vtune)"]), grid, curve, WORD * F_REF, F_REF)
-    tie_model = tie_rms(model_settle[-tail:, 2], grid, curve, WORD * F_REF, F_REF)
+    # modulator time-interval error of the noiseless settling run and model, from the VCO's
+    # integrated phase at each div edge over the last TIE_WINDOW
+    window_start = t[-1] - TIE_WINDOW
+    div_edges = crossings(t, div, vdd / 2)
+    window = div_edges[div_edges >= window_start]
+    phase = integrated_phase(t, settle["v(vtune)"][keep], grid, curve, window)
+    # every division cycle must hold a whole number of the oscillator's cycles
+    fraction = float(np.max(np.abs(np.diff(phase) - np.round(np.diff(phase)))))
+    if fraction > PHASE_COUNT_TOLERANCE:
+        raise MeasureError(f"settling run: the integrated phase counts {fraction:.3f} cycles off a whole "
+                           "division; it does not follow the oscillator")
+    tie_settle = tie_rms(phase_tie(window, phase, f_out), F_REF)
+    # the model's reference edge of its cycle 1 stands at the run's first regular one
+    model_times = model_settle[:, 0] * PERIOD + model_settle[:, 1] + float(ref_edges[first]) - PERIOD
+    inside = model_times >= window_start
+    if model_times[-1] < t[-1] - PERIOD:
+        raise MeasureError("the model's step run ends before the settling run's window does")
+    tie_model = tie_rms(phase_tie(model_times[inside], model_settle[inside, 3], f_out), F_REF)
+    in_window = np.flatnonzero((ref_edges >= window_start) & np.isfinite(lags))
+    if len(in_window) < 2 * report.cycles:
+        raise MeasureError("the settling run's window holds too few cycles")
+    drift = lags[in_window[-report.cycles:]].mean() - lags[in_window[:report.cycles]].mean()
 
     for name, result in runs.items():
         print(f"{name}: late " + " ".join(str(int(flag)) for flag in result.late)
-              + "  lag ns " + " ".join(f"{lag * 1e9:.3f}" for lag in result.lags), file=sys.stderr)
+              + "  lag ns " + " ".join(f"{lag * 1e9:.3f}" for lag in result.lags)
+              + "  VCO counts " + " ".join(str(int(count)) for count in result.vco_counts), file=sys.stderr)
     lines = [figure_line("locked", locked),
              figure_line("power_mw", runs["plus"].power_mw),
              figure_line("step_error_pct", max(errors.values())),
@@ -347,8 +397,13 @@ def main():
              figure_line("settle_vtune_min_v", report.vtune_min),
              figure_line("settle_vtune_max_v", report.vtune_max),
              figure_line("settle_step_error_pct", errors["settle"]),
-             figure_line("settle_tie_rms_ps_noiseless", tie_settle * 1e12),
-             figure_line("model_tie_rms_ps_noiseless", tie_model * 1e12)]
+             figure_line("settle_gate_delay_ps", gate_delay * 1e12),
+             figure_line("cycles_rest_lag_ns", rest_lag * 1e9),
+             figure_line("settle_tie_ps_noiseless", tie_settle * 1e12),
+             figure_line("model_tie_ps_noiseless", tie_model * 1e12),
+             figure_line("tie_window_us", (t[-1] - window_start) * 1e6),
+             figure_line("settle_tie_window_drift_ps", drift * 1e12),
+             figure_line("settle_phase_count_error", fraction)]
     for name, result in runs.items():
         lines += [figure_line(f"cycles_{name}_start_lag_ns", result.lags[0] * 1e9),
                   figure_line(f"cycles_{name}_target_lag_ns", targets[name] * 1e9),
@@ -358,11 +413,18 @@ def main():
                   figure_line(f"cycles_{name}_late_count", int(result.late.sum())),
                   figure_line(f"cycles_{name}_power_mw", result.power_mw),
                   figure_line(f"cycles_{name}_step_error_pct", errors[name])]
-    lines += [figure_line("cycles_lag_gap_first_ns", gap[0] * 1e9),
-              figure_line("cycles_lag_gap_last_ns", gap[-1] * 1e9),
-              figure_line("cycles_vtune_gap_mv", vtune_gap * 1e3),
-              figure_line("cycles_late_differs", late_differs),
-              figure_line("cycles_met", cycles_met),
+        if name in checks:
+            check = checks[name]
+            lines += [figure_line(f"cycles_{name}_start_error_ns", check.start_error_ns),
+                      figure_line(f"cycles_{name}_distance_start_ns", check.distance_start_ns),
+                      figure_line(f"cycles_{name}_distance_end_ns", check.distance_end_ns),
+                      figure_line(f"cycles_{name}_vtune_step_mv", check.vtune_step_mv),
+                      figure_line(f"cycles_{name}_met", check.met)]
+    if len(checks) == len(runs):
+        lines += [figure_line("cycles_start_error_max_ns", worst_start_ns),
+                  figure_line("cycles_correction_min_ns", least_correction_ns),
+                  figure_line("cycles_late_differs", late_differs)]
+    lines += [figure_line("cycles_met", cycles_met),
               figure_line("run_minutes", (time.time() - started) / 60)]
     print("\n".join(lines))
 

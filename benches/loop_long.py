@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from lonsac.lock import divider_report, phase_lags  # noqa: E402
 from lonsac.measure import MeasureError, crossings, figure_line, frequency  # noqa: E402
-from lonsac.spice import BenchError, bench_environment, SimulationError, load_run, run as ngspice  # noqa: E402
+from lonsac.spice import BenchError, bench_environment, SimulationError, load_run, run as ngspice, spice_init  # noqa: E402
 
 TARGET_NF = 23.7
 F_REF = 100e6
@@ -163,7 +163,7 @@ def main():
     run, vdd = bench_environment("SIGNOFF_CORNER")
     os.chdir(run)
     # one thread an ngspice run: the option must be read before the circuit is parsed
-    Path(".spiceinit").write_text("set num_threads=1\n")
+    spice_init(".")
     target = TARGET_NF * F_REF
 
     band, measured = pick_band(vdd, target)

@@ -15,14 +15,18 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from lonsac.loop_response import Filter, closed_loop, highpass, supply_jitter_pp  # noqa: E402
 from lonsac.measure import MeasureError, crossings, figure_line, load_wrdata  # noqa: E402
 from lonsac.model_figures import (BANDS, band_curves, curves_from_params, cycle_charges,  # noqa: E402
                                   delays_after, edge_error, filter_values, fractional_spur_dbc,
-                                  kvco_at, pump_figures, read_params, stair_frequencies, threshold,
-                                  tone_amplitude, worst, write_params)
-from lonsac.spice import BenchError, SimulationError, run as ngspice  # noqa: E402
+                                  kvco_at, pump_figures, read_params, settle_time, stair_frequencies,
+                                  tank_frequency, threshold, warm_up_offset, worst, write_params)
+from lonsac.spice import BenchError, SimulationError, load_run, run as ngspice, spice_init  # noqa: E402
+from lonsac.spur import ramp_threshold  # noqa: E402
+from lonsac.supply import read_supply_run  # noqa: E402
+import vco as vco_bench  # noqa: E402
 
 PARENTS = ["spice/vco.sp", "spice/divider.sp", "spice/lonsac.sp"]
 F_REF = 100e6
@@ -35,19 +39,52 @@ CURVE_BANDS = (0, 8, 15)
 CURVE_POINTS = 11
 # one VCO run: the tank settles in about 5 ns, then 5 ns are counted
 POINT_STOP = 12e-9
+# divider delay run: the buffer is up by 30 ns at every corner, then at least four div edges
+DIVIDER_STOP = 70e-9
+DIVIDER_START = 30e-9
 RIPPLE_PP = 10e-3
 RIPPLE_FREQ = 10e6
+# the supply runs take both ends of the temperature range as well as the corner's own
+TEMP_ENDS = (-40.0, 125.0)
 PUMP_CODES = (8, 63)
-# div edge after the reference edge, per cycle (ns), after three warm-up cycles
-PUMP_LAGS = [1.5, 1.5, 1.5, 0.5, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, -0.5, -1.0, -1.5, 1.5, 3.3, 3.6, 3.9, 4.2]
+# div edge after the reference edge, per cycle (ns): warm-up, charge sweep and a gap
 PUMP_WARM = 3
+PUMP_CHARGE = [1.5] * PUMP_WARM + [0.5, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, -0.5, -1.0, -1.5, 1.5]
+# The wide window is a timer of poly and MIM, about 2.6 ns of lag at ff and 5.6 ns at ss in the
+# pump bench. The sweep runs past both, at the top code only, and a gap cycle reads its last flag.
+PUMP_WIDE = [round(3.3 + 0.3 * k, 2) for k in range(14)] + [1.5]
+PUMP_LAGS = PUMP_CHARGE + PUMP_WIDE
+# worst warm-up cycle's lag error against the settled charge line, a third of the lock test's 0.3 ns
+WARM_LIMIT = 0.1e-9
+# window comparators: the held output ramps 0.2 V to vdd - 0.2 V and back, each way in this time
+WINDOW_RAMP = 2e-6
+WINDOW_HOLD = 100e-9
 REF_START = 2e-9
 # the model's default PFD reset pulse
 PFD_RESET = 200e-12
 MODEL_SOURCES = ["model/*.sv", "rtl/*.sv"]
 # ngspice runs side by side in the block measurement, and the decks its tank points are split into
-WORKERS = 3
+WORKERS = int(os.environ.get("MODEL_WORKERS", "5"))
 POINT_DECKS = 3
+# start from enable: the enable edge, the slow run's length and its longest step
+START_EDGE = 5e-9
+START_STOP = 30e-6
+START_STEP = 5e-9
+# tank runs from the slow run's state (s after enable)
+START_WINDOWS = (1.5e-6, 2e-6, 3e-6, 4e-6, 6e-6, 8e-6, 11e-6, 15e-6, 20e-6)
+# nodes on the large capacitors, which hold the start's state
+START_NODES = ("vgate", "vref", "vrref", "vmid", "vtune", "cpo", "xlf.zero", "xbias.pgp", "xbias.pgc",
+               "xcp.dump", "xvco.vrail", "xvco.xcore.tgate", "xvco.xcore.wells",
+               *(f"xvco.xcore.gt{tap}" for tap in range(4)),
+               *(f"xvco.xcore.g{side}{segment}" for side in "pn" for segment in range(5)))
+# each tank run: 5 ns to settle after its kick, then 4 ns counted. An 8 ps step took the varactor
+# model's cosh out of range at ff, -40 C, as in the tank points.
+START_RUN = 9e-9
+START_COUNT = 4e-9
+START_TMAX = 4e-12
+# one count of 256 reference cycles in the band search; bias nodes settle to 10 mV
+COUNT_RESOLUTION = 6.25e6
+BIAS_TOLERANCE = 10e-3
 
 
 # environment and decks
@@ -211,27 +248,56 @@ def curves_decks(folder, vdd, parts=2):
 
 def point_frequency(path):
     """Frequency from the tank's zero crossings over the last 5 ns of a point run."""
-    time_, (outp, outn) = load_wrdata(path, 2)
+    time_, (outp, outn) = load_wrdata(path, 2, drop_repeats=True)
     return stair_frequencies(time_, outp - outn, 0.0, [(POINT_STOP - 5e-9, POINT_STOP)])[0]
 
 
-def supply_deck(folder, vdd):
-    """Band 8 at vmid with a 10 mV pp, 10 MHz sine on vdd; vtune on the loop filter as in the loop."""
+def divider_deck(folder, vdd):
+    """Band 8 at vmid with the whole divider on div_in, for the divider's delay; vtune on the filter."""
     vmid = vdd / 2
     held = [f"vhold vhs 0 {vmid:.4f}", "rhold vhs vcp 1g", "xlf vcp vtune 0 loop_filter"]
-    supply = f"sin({vdd} {RIPPLE_PP / 2} {RIPPLE_FREQ:.4g} 20n)"
-    body = vco_body(vdd, held, supply=supply)
+    body = vco_body(vdd, held)
     body.append(f".ic v(vcp)={vmid:.4f} v(vtune)={vmid:.4f} v(xlf.zero)={vmid:.4f}")
     saved = "v(clk_out) v(div_in) v(div_clk) v(xvco.outp) v(xvco.outn)"
-    control = [f"save {saved}", "tran 4p 220n 0 4p",
+    control = [f"save {saved}", f"tran 4p {DIVIDER_STOP:.3g} 0 4p",
                "let tank = v(xvco.outp) - v(xvco.outn)",
-               "wrdata supply.dat v(clk_out) tank v(div_in) v(div_clk)"]
-    return write_deck(folder, "model_supply.sp", "model bench: pushing and buffer delay from a supply sine",
-                      body, control)
+               "wrdata divider.dat v(clk_out) tank v(div_in) v(div_clk)"]
+    return write_deck(folder, "model_divider.sp", "model bench: divider delay behind the buffer", body, control)
+
+
+def supply_temperatures(ends):
+    """The corner's own temperature in C, and both ends of the range with `ends`."""
+    corner = os.environ.get("SIGNOFF_TEMP")
+    if corner is None:
+        raise BenchError("not set: SIGNOFF_TEMP")
+    return sorted(set(TEMP_ENDS if ends else ()) | {float(corner)})
+
+
+def supply_tag(temp):
+    return f"t{temp:g}".replace("-", "m")
+
+
+def supply_decks(folder, temps):
+    """The VCO bench's own supply run (benches/vco.sp), one deck a temperature, each in its folder."""
+    text = vco_bench.DECK.read_text()
+    decks = []
+    for temp in temps:
+        sub = Path(folder) / f"supply_{supply_tag(temp)}"
+        sub.mkdir(parents=True, exist_ok=True)
+        spice_init(sub)
+        deck = sub / "vco_supply.sp"
+        deck.write_text(vco_bench.part_deck(text, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                            (), False, True, temp=temp))
+        decks.append(deck)
+    return decks
 
 
 def pump_deck(folder, vdd):
-    """PFD, pump and bias with the pump output held at vmid; lags swept cycle by cycle."""
+    """PFD, pump and bias with the pump output held at vmid; lags swept cycle by cycle.
+
+    The lowest code runs the charge sweep alone; the top code goes on through the wide sweep and
+    three cycles with the reference held off, which give the leak.
+    """
     period = 1 / F_REF
     ref_pwl, div_pwl = ["0", "0"], ["0", "0"]
     for cycle, lag in enumerate(PUMP_LAGS):
@@ -242,6 +308,7 @@ def pump_deck(folder, vdd):
         div_pwl += [f"{edge:.5e}", "0", f"{edge + 50e-12:.5e}", f"{vdd}",
                     f"{edge + 3e-9:.5e}", f"{vdd}", f"{edge + 3e-9 + 50e-12:.5e}", "0"]
     stop = REF_START + (len(PUMP_LAGS) + 3) * period
+    charge_stop = REF_START + len(PUMP_CHARGE) * period
     vmid = vdd / 2
     body = [f"vsupply vdd 0 {vdd}", f"ven ens 0 {vdd}", "ren ens en 1k",
             ".subckt model_inv a y vdd vss",
@@ -259,26 +326,142 @@ def pump_deck(folder, vdd):
             "xtaild ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.3 ps=20.6",
             "cvgate vgate 0 1p", "cvref vref 0 1p", "cvrref vrref 0 1p",
             "xpfd ref div up upb dn dnb offs late wide vdd 0 pfd",
+            "* Phase flip-flops start clear, as in lock. Left to the operating point, the div one",
+            "* came up set at ff and every cycle read a whole period of dn.",
+            ".ic v(xpfd.qu)=0 v(xpfd.qd)=0",
             "xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold iunit vmid cpo vt_low vt_high vdd 0 charge_pump",
-            "vsense cpo cpf 0", f"vforce cpf 0 {vmid:.4f}",
+            "vsense cpo cpf 0", f"vforce cpf 0 dc {vmid:.4f} pwl(0 {vmid:.4f} 1 {vmid:.4f})",
             "clate late 0 5f", "cwide wide 0 5f", "cvtl vt_low 0 5f", "cvth vt_high 0 5f",
+            bias_nodesets(vdd),
             "* Gear, not trap: the kit's 50 ohm body resistors ring undamped under trap after each",
             "* clock edge and stopped the run (timestep too small). There is no oscillator here.",
             ".option method=gear"]
-    control = ["op", "print v(vmid)", "wrdata pump_vmid.dat v(vmid)", "destroy all",
-               f"dc vforce 0.2 {vdd - 0.2:.3f} 0.005", "wrdata pump_window.dat v(vt_low) v(vt_high)",
-               "destroy all", f"alter vholds dc = {vdd}"]
+    control = ["op", "print v(vmid)", "wrdata pump_vmid.dat v(vmid)", "destroy all", f"alter vholds dc = {vdd}"]
     for tag, shift in (("minus", -0.05), ("plus", 0.05)):
         control += [f"alter vforce dc = {vmid + shift:.4f}", "op", f"wrdata hold_{tag}.dat i(vsense)",
                     "destroy all"]
     control += ["alter vholds dc = 0", f"alter vforce dc = {vmid:.4f}", "save i(vsense) v(late) v(wide)"]
     for code in PUMP_CODES:
         control += alter_bits("icp", 6, code, vdd)
-        control += [f"tran 10p {stop:.4e} 0 20p", f"wrdata pump_{code:02d}.dat i(vsense) v(late) v(wide)",
+        end = stop if code == PUMP_CODES[-1] else charge_stop
+        control += [f"tran 10p {end:.4e} 0 20p", f"wrdata pump_{code:02d}.dat i(vsense) v(late) v(wide)",
                     "destroy all"]
-    # reference held off for the last three cycles: the leak
+
+    # Window comparators on a slow ramp of the held output, the clocks stopped. Under the kit's
+    # settings a DC sweep needed gmin and then source stepping at every point at ff, because the
+    # bias block's operating point does not converge from its neighbour's, and did not end in 10
+    # minutes. A transient ramp carries each point on from the last.
+    low, high = 0.2, vdd - 0.2
+    ramp = [0, low, WINDOW_HOLD, low, WINDOW_HOLD + WINDOW_RAMP, high, 2 * WINDOW_HOLD + WINDOW_RAMP, high,
+            2 * (WINDOW_HOLD + WINDOW_RAMP), low]
+    control += ["alter @vrefs[pwl] = [ 0 0 1 0 ]", "alter @vdivs[pwl] = [ 0 0 1 0 ]",
+                "alter @vforce[pwl] = [ " + " ".join(f"{value:.6g}" for value in ramp) + " ]",
+                "save v(cpf) v(vt_low) v(vt_high)", f"tran 1n {ramp[-2]:.4e} 0 5n",
+                "wrdata pump_window.dat v(cpf) v(vt_low) v(vt_high)", "destroy all"]
     return write_deck(folder, "model_pump.sp", "model bench: PFD and pump charge over lag, comparators, hold",
                       body, control), stop
+
+
+PUMP_NETS = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "offs": "offs", "hold": "hold",
+             "iunit": "iunit", "vmid": "vmid", "vtune": "cpo", "vt_low": "vt_low", "vt_high": "vt_high",
+             "vdd": "vdd", "vss": "0", **{f"icp{bit}": f"icp{bit}" for bit in range(6)}}
+
+
+def start_body(vdd, enable, divider_cells):
+    """Bias, pump on hold, loop filter and VCO in band 8, with the divider's first cell or none.
+
+    Without the divider the buffer is off too. With the tank at rest its chain and the divider's
+    first cell free-run from their self-biased inputs, which sets the step of the slow run and
+    bears on none of its slow nodes.
+    """
+    vco_nets = VCO_NETS if divider_cells else {**VCO_NETS, "en": "0"}
+    static = [f"v{name} {name}s 0 {level}" for name, level in
+              (("up", 0), ("upb", vdd), ("dn", 0), ("dnb", vdd), ("offs", 0), ("hold", vdd))]
+    static += [f"r{name} {name}s {name} 1k" for name in ("up", "upb", "dn", "dnb", "offs", "hold")]
+    return [f"vsupply vdd 0 dc {vdd}", f"ven ens 0 {enable}", "ren ens en 1k",
+            *bit_sources("b", 4, 8, vdd),
+            *bit_sources("icp", 6, 0, vdd),
+            *bit_sources("p", 1, 0, vdd),
+            *static,
+            instance("xbias", "bias", BIAS_NETS),
+            instance("xcp", "charge_pump", PUMP_NETS),
+            "xlf cpo vtune 0 loop_filter",
+            instance("xvco", "vco", vco_nets),
+            *(divider_lines(divider_cells) + ["cdivclk div_clk 0 60f"] if divider_cells else []),
+            "cload clk_out 0 130f",
+            "cvtl vt_low 0 5f", "cvth vt_high 0 5f"]
+
+
+def start_deck(folder, vdd):
+    """The slow run from enable: backward Euler with long steps, so the tank stays at rest."""
+    body = start_body(vdd, f"dc 0 pwl(0 0 {START_EDGE:.4g} 0 {START_EDGE + 100e-12:.4g} {vdd})", 0)
+    body.append(".option method=gear maxord=1 itl1=500 gmin=1e-10")
+    control = [f"tran 2n {START_STOP:.4g} 0 {START_STEP:.4g}", "set filetype=binary", "write start.raw all"]
+    return write_deck(folder, "model_start.sp", "model bench: bias and VCO from enable", body, control)
+
+
+def start_state(table, at):
+    """The slow run's large-capacitor nodes at time `at`, as .ic lines.
+
+    The operating point then puts every other node where these put it. Forcing every net instead
+    left resistive nodes to jump when the forcing let go, and the run at 1.5 us at ss stopped there.
+    """
+    time_ = table["time"]
+    if not time_[0] <= at <= time_[-1]:
+        raise MeasureError(f"the slow run does not reach {at * 1e6:.2f} us")
+    lines = []
+    for node in START_NODES:
+        if f"v({node})" not in table:
+            raise MeasureError(f"the slow run has no node {node}")
+        lines.append(f".ic v({node})={np.interp(at, time_, table[f'v({node})']):.6f}")
+    return lines
+
+
+def start_window_deck(folder, vdd, name, state):
+    """A short tank run from the slow run's state at one time, or from the settled state."""
+    body = start_body(vdd, f"dc {vdd}", 1)
+    body += ["ikick xvco.outn xvco.outp pulse(0 1.5m 10p 100p 100p 100p 1)",
+             *(state or [bias_nodesets(vdd)]),
+             ".option method=trap xmu=0.48 itl1=500 noopiter gminsteps=0 gmin=1e-10"]
+    saved = "v(xvco.outp) v(xvco.outn) v(vgate) v(vrref)"
+    control = [f"save {saved}", f"tran {START_TMAX:.3g} {START_RUN:.3g} 0 {START_TMAX:.3g}",
+               f"wrdata {name}.dat {saved}"]
+    return write_deck(folder, f"model_{name}.sp", "model bench: VCO tank from the start's state", body, control)
+
+
+def start_window(path):
+    """Tank frequency over a window run's last nanoseconds, with vgate and vrref at its start."""
+    time_, (outp, outn, gate, rail) = load_wrdata(path, 4, drop_repeats=True)
+    return tank_frequency(time_, outp - outn, START_RUN - START_COUNT, START_RUN), gate[0], rail[0]
+
+
+def start_figures(folder):
+    """vco_start_us from the tank runs, and the settling of vgate and vrref, from the start runs."""
+    folder = Path(folder)
+    slow = load_run(folder / "start.raw", START_STOP)
+    settled, gate_final, rail_final = start_window(folder / "start_settled.dat")
+    if settled <= 0:
+        raise MeasureError("the VCO does not oscillate from its settled operating point")
+    freqs = [start_window(folder / f"start_{index:02d}.dat")[0] for index in range(len(START_WINDOWS))]
+    for at, freq in zip(START_WINDOWS, freqs):
+        print(f"start: {at * 1e6:.1f} us after enable, band 8 at {freq / 1e9:.4f} GHz "
+              f"({(freq - settled) / 1e6:+.1f} MHz)", file=sys.stderr)
+    start_us = settle_time(np.array(START_WINDOWS) * 1e6, freqs, settled, COUNT_RESOLUTION)
+    after = (slow["time"] - START_EDGE) * 1e6
+    figures = {"vco_start_us": start_us,
+               "vgate_settle_us": settle_time(after, slow["v(vgate)"], gate_final, BIAS_TOLERANCE),
+               "vrref_settle_us": settle_time(after, slow["v(vrref)"], rail_final, BIAS_TOLERANCE),
+               "start_settled_ghz": settled / 1e9}
+    return start_us, figures
+
+
+def start_runs(folder, vdd):
+    """The slow run from enable, then the tank at each window time and settled, one run at a time."""
+    ngspice(start_deck(folder, vdd))
+    table = load_run(Path(folder) / "start.raw", START_STOP)
+    ngspice(start_window_deck(folder, vdd, "start_settled", None))
+    for index, at in enumerate(START_WINDOWS):
+        ngspice(start_window_deck(folder, vdd, f"start_{index:02d}", start_state(table, START_EDGE + at)))
 
 
 def filter_deck(folder):
@@ -302,26 +485,40 @@ def load_ac(path, columns):
 
 # measurement
 
-def measure_blocks(run_folder, workers=WORKERS):
-    """Block figures at the corner into the model's parameters; writes model_params.txt there."""
+def measure_blocks(run_folder, workers=WORKERS, supply_temps=None, near_lock=False):
+    """Block figures at the corner into the model's parameters; writes model_params.txt there.
+
+    The supply runs are at `supply_temps` (C), or at the corner's own temperature alone.
+    With `near_lock` there are neither supply nor start runs, for a loop that starts near lock on
+    a quiet supply: pushing and the start time then play no part, so they are set to zero.
+    """
     vdd = environment()
     folder = Path(run_folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    spice_init(folder)
+    if near_lock:
+        supply_temps = []
+    elif supply_temps is None:
+        supply_temps = [float(os.environ.get("SIGNOFF_TEMP", "nan"))]
+    if not near_lock and (not supply_temps or not all(math.isfinite(temp) for temp in supply_temps)):
+        raise BenchError(f"supply runs need temperatures, not {supply_temps}")
 
-    # longest first: the 220 ns supply run, the pump run, then the tank points
+    # longest first: the start runs, the 502 ns supply runs, the pump run, then the tank points
     decks_points, grid = curves_decks(folder, vdd, POINT_DECKS)
-    deck_supply = supply_deck(folder, vdd)
+    decks_supply = supply_decks(folder, supply_temps)
+    deck_divider = divider_deck(folder, vdd)
     deck_pump, pump_stop = pump_deck(folder, vdd)
     deck_filter = filter_deck(folder)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(ngspice, deck) for deck in (deck_supply, deck_pump, *decks_points, deck_filter)]
+        jobs = [] if near_lock else [pool.submit(start_runs, folder, vdd)]
+        jobs += [pool.submit(ngspice, deck)
+                 for deck in (*decks_supply, deck_pump, *decks_points, deck_divider, deck_filter)]
         for job in jobs:
             job.result()
-    return analyse_blocks(folder, vdd, grid)
+    return analyse_blocks(folder, vdd, grid, supply_temps, near_lock)
 
 
-def analyse_blocks(folder, vdd, grid):
+def analyse_blocks(folder, vdd, grid, supply_temps, near_lock=False):
     """Parameters from the block runs' files in `folder`."""
     params = {"vdd": vdd, "f_ref": F_REF}
     figures = {}
@@ -360,69 +557,95 @@ def analyse_blocks(folder, vdd, grid):
     freq, (v_in, v_zero, v_tune) = load_ac(folder / "filter.dat", 3)
     params.update(filter_values(freq, v_in, v_zero, v_tune))
 
-    # supply sine: tank pushing, buffer and divider delay
-    time_, (clock, tank, div_in, div_clk) = load_wrdata(folder / "supply.dat", 4)
-    start = 30e-9
+    # supply sine at each temperature, by the VCO bench's deck and method; the corner's own
+    # temperature gives the model's pushing
+    corner = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    params["supply_runs"] = len(supply_temps)
+    for index, temp in enumerate(supply_temps):
+        run = read_supply_run(folder / f"supply_{supply_tag(temp)}" / "supply.dat")
+        params[f"supply_temp_{index}"] = temp
+        params[f"pushing_hz_per_v_{index}"] = run["pushing_hz_per_v"]
+        params[f"buffer_s_per_v_{index}"] = run["buffer_s_per_v"]
+        figures[f"supply_drift_khz_{supply_tag(temp)}"] = run["drift_hz"] / 1e3
+        figures[f"supply_tone_khz_{supply_tag(temp)}"] = run["tone_hz"] / 1e3
+        if temp == corner:
+            params["pushing_hz_per_v"] = run["pushing_hz_per_v"]
+            params["buffer_s_per_v"] = run["buffer_s_per_v"]
+    if near_lock:
+        params["pushing_hz_per_v"] = params["buffer_s_per_v"] = 0.0
+        params["near_lock"] = 1
+    if "pushing_hz_per_v" not in params:
+        raise MeasureError(f"no supply run at the corner's own temperature, {corner} C")
+
+    # divider delay behind the buffer
+    time_, (clock, tank, div_in, div_clk) = load_wrdata(folder / "divider.dat", 4, drop_repeats=True)
     tank_edges = crossings(time_, tank, 0.0)
-    tank_edges = tank_edges[tank_edges > start]
-    error, f_vco = edge_error(tank_edges)
-    peak = RIPPLE_PP / 2
-    tie = tone_amplitude(tank_edges, error, RIPPLE_FREQ)
-    params["pushing_hz_per_v"] = tie * f_vco * 2 * math.pi * RIPPLE_FREQ / peak
-    clk_level = 0.5 * (clock[time_ > start].max() + clock[time_ > start].min())
-    clk_edges = crossings(time_, clock, clk_level)
-    clk_edges = clk_edges[clk_edges > start + 1e-9]
-    at, delay = delays_after(clk_edges, tank_edges)
-    params["buffer_s_per_v"] = tone_amplitude(at, delay, RIPPLE_FREQ) / peak
-    in_level = 0.5 * (div_in[time_ > start].max() + div_in[time_ > start].min())
+    tank_edges = tank_edges[tank_edges > DIVIDER_START]
+    _, f_vco = edge_error(tank_edges)
+    settled = time_ > DIVIDER_START
+    in_level = 0.5 * (div_in[settled].max() + div_in[settled].min())
     in_edges = crossings(time_, div_in, in_level)
     out_edges = crossings(time_, div_clk, vdd / 2)
-    out_edges = out_edges[out_edges > start]
+    out_edges = out_edges[out_edges > DIVIDER_START]
     _, div_delay = delays_after(out_edges, in_edges)
     params["div_delay_s"] = float(np.median(div_delay))
-    figures["f_supply_run_ghz"] = f_vco / 1e9
+    figures["f_divider_run_ghz"] = f_vco / 1e9
 
     # pump
     _, (level_vmid,) = load_wrdata_op(folder / "pump_vmid.dat")
     params["vmid_v"] = level_vmid
-    sweep, (low_flag, high_flag) = load_dc(folder / "pump_window.dat", 2)
-    params["vt_low_v"] = float(flag_edge(sweep, low_flag, vdd, falling=True))
-    params["vt_high_v"] = float(flag_edge(sweep, high_flag, vdd, falling=False))
+    time_, (ramp, low_flag, high_flag) = load_wrdata(folder / "pump_window.dat", 3, drop_repeats=True)
+    params["vt_low_v"], low_gap = ramp_threshold(time_, ramp, low_flag, vdd / 2, rising=False)
+    params["vt_high_v"], high_gap = ramp_threshold(time_, ramp, high_flag, vdd / 2, rising=True)
+    figures["window_ramp_gap_mv"] = 1e3 * max(low_gap, high_gap)
     _, (minus,) = load_wrdata_op(folder / "hold_minus.dat")
     _, (plus,) = load_wrdata_op(folder / "hold_plus.dat")
     # i(vsense) flows from the pump into the held node, so hold draws it back from vmid
     params["hold_r_ohm"] = 0.1 / abs(minus - plus)
     period = 1 / F_REF
     ref_edges = REF_START + period * np.arange(len(PUMP_LAGS))
-    ups, figures_pump = {}, {}
+    lags = np.array(PUMP_LAGS) * 1e-9
+    charged = len(PUMP_CHARGE)
+    ups, warm = {}, {}
     for code in PUMP_CODES:
         time_, (current, late, wide) = load_wrdata(folder / f"pump_{code:02d}.dat", 3)
-        charges = cycle_charges(time_, current, ref_edges - 2e-9, period)
-        lags = np.array(PUMP_LAGS) * 1e-9
-        pump = pump_figures(lags[PUMP_WARM:], charges[PUMP_WARM:])
+        charges = cycle_charges(time_, current, ref_edges[:charged] - 2e-9, period)
+        pump = pump_figures(lags[PUMP_WARM:charged], charges[PUMP_WARM:charged])
         ups[code] = pump
+        warm[code] = warm_up_offset(lags[:PUMP_WARM], charges[:PUMP_WARM], pump)
+        print(f"pump code {code}: warm-up cycles {' '.join(f'{q * 1e15:.1f}' for q in charges[:PUMP_WARM])} fC, "
+              f"settled {pump['up_a'] * (lags[0] - pump['balance_s']) * 1e15:.1f} fC at {lags[0] * 1e9:.2f} ns, "
+              f"{warm[code] * 1e9:+.3f} ns of lag", file=sys.stderr)
         if code == PUMP_CODES[-1]:
-            sample = ref_edges + 8e-9
-            wide_flags = np.interp(sample, time_, wide) > vdd / 2
-            late_flags = np.interp(sample, time_, late) > vdd / 2
-            measured = np.arange(len(lags)) >= PUMP_WARM
-            swept = measured & (lags > 0)
-            if wide_flags[swept].any():
-                params["wide_threshold_s"] = threshold(lags[swept], wide_flags[swept])
-            else:
-                # At ss the RC window outlasts the sweep. The model then flags wide only beyond the
-                # longest lag swept, and the figure says so.
-                params["wide_threshold_s"] = float(lags[swept].max())
-                print(f"wide never set up to a lag of {lags[swept].max() * 1e9:.2f} ns; "
-                      "the model takes that as its window", file=sys.stderr)
-            figures["wide_threshold_ns"] = params["wide_threshold_s"] * 1e9
-            figures["wide_set_in_sweep"] = float(wide_flags[swept].any())
-            early = measured & (lags < 3e-9)
+            late_flags = np.interp(ref_edges + 8e-9, time_, late) > vdd / 2
+            early = np.arange(len(lags)) >= PUMP_WARM
+            early &= (np.arange(len(lags)) < charged) & (lags < 3e-9)
             figures["late_threshold_ns"] = threshold(lags[early], late_flags[early]) * 1e9
+            # An up pulse past the window shows at the next cycle's sample, so the flag of cycle
+            # k is read in cycle k + 1.
+            wide_flags = np.interp(ref_edges[1:] + 8e-9, time_, wide) > vdd / 2
+            swept = (np.arange(len(lags) - 1) >= PUMP_WARM) & (lags[:-1] > 0)
+            wide_lags, wide_flags = lags[:-1][swept], wide_flags[swept]
+            if not wide_flags.any():
+                raise MeasureError(f"wide never set up to a lag of {wide_lags.max() * 1e9:.2f} ns")
+            window = threshold(wide_lags, wide_flags)
+            figures["wide_threshold_ns"] = window * 1e9
+            # The model times its pulse from the first edge to the end of its reset, so its window
+            # is the lag threshold plus its reset pulse.
+            params["wide_threshold_s"] = window + PFD_RESET
+            print(f"wide sets beyond {window * 1e9:.2f} ns of lag (swept to {wide_lags.max() * 1e9:.2f} ns)",
+                  file=sys.stderr)
             quiet = time_ > ref_edges[-1] + period + 5e-9
             # the model's leak is drawn out of the filter
             params["pump_leak_a"] = -float(np.trapezoid(current[quiet], time_[quiet])
                                            / (time_[quiet][-1] - time_[quiet][0]))
+    # Judged at the top code: at code 8 a femtocoulomb is already 25 ps, and a detector started in
+    # the wrong state shows at every code.
+    top_code = PUMP_CODES[-1]
+    figures["pump_warm_error_ns"] = warm[top_code] * 1e9
+    if abs(warm[top_code]) > WARM_LIMIT:
+        raise MeasureError(f"pump warm-up cycles at code {top_code} carry charge {warm[top_code] * 1e9:+.3f} ns "
+                           f"of lag from the settled sweep (limit {WARM_LIMIT * 1e9:.2f} ns)")
     codes = np.array(PUMP_CODES, dtype=float)
     up = np.array([ups[code]["up_a"] for code in PUMP_CODES])
     params["icp_unit_a"] = float((codes * up).sum() / (codes * codes).sum())
@@ -436,9 +659,12 @@ def analyse_blocks(folder, vdd, grid):
     figures["offset_width_ns"] = top["offset_s"] * 1e9
     figures["pump_mismatch_pct"] = 100 * max(abs(ups[code]["mismatch"]) for code in PUMP_CODES)
 
-    # the VCO start is not simulated here: the sequencer waits its fixed 1.5 us, which the
-    # tail filter's 0.5 us time constant (50 k, 10 pF) settles well inside
-    params["vco_start_s"] = 1.0e-6
+    # start from enable
+    if near_lock:
+        params["vco_start_us"] = 0.0
+    else:
+        params["vco_start_us"], start = start_figures(folder)
+        figures.update(start)
 
     write_params(folder / "model_params.txt", params, params_comments(params))
     (folder / "model_blocks.txt").write_text(
@@ -477,24 +703,6 @@ def load_wrdata_op(path):
     return None, [float(data[0, 1])]
 
 
-def load_dc(path, columns):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no simulator output")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * columns or data.shape[0] < 3:
-        raise MeasureError(f"{path}: expected {2 * columns} columns")
-    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
-
-
-def flag_edge(sweep, flag, vdd, falling):
-    """Sweep level where a comparator flag crosses vdd/2, once."""
-    found = crossings(sweep, flag, vdd / 2, rising=not falling)
-    if len(found) != 1:
-        raise MeasureError(f"comparator flag crosses {len(found)} times over the sweep")
-    return found[0]
-
-
 # linear loop
 
 def loop_filter(params, wells=None):
@@ -511,10 +719,22 @@ def loop_figures(params, band, code, vtune, word):
     icp = code * params["icp_unit_a"]
     response = closed_loop(loop_filter(params), icp, kvco, word)
     share = highpass(loop_filter(params), icp, kvco, word, RIPPLE_FREQ)
-    jitter = supply_jitter_pp(params["pushing_hz_per_v"], params["buffer_s_per_v"], RIPPLE_PP,
-                              RIPPLE_FREQ, word * params["f_ref"], share)
+    # a near-lock calibration has no supply runs and judges no supply jitter
+    points = [] if params.get("near_lock") else supply_points(params)
+    jitters = {temp: supply_jitter_pp(pushing, buffer, RIPPLE_PP, RIPPLE_FREQ, word * params["f_ref"], share)
+               for temp, pushing, buffer in points}
     return {"kvco": kvco, "icp": icp, "bandwidth": response.bandwidth, "peaking_db": response.peaking_db,
-            "phase_margin": response.phase_margin_deg, "supply_jitter": jitter}
+            "phase_margin": response.phase_margin_deg, "supply_jitter": max(jitters.values(), default=math.nan),
+            "supply_jitters": jitters}
+
+
+def supply_points(params):
+    """(temperature, pushing in Hz/V, buffer delay in s/V) of each supply run."""
+    count = int(params.get("supply_runs", 0))
+    if count < 1:
+        raise MeasureError("the parameters hold no supply run")
+    return [(params[f"supply_temp_{index}"], params[f"pushing_hz_per_v_{index}"], params[f"buffer_s_per_v_{index}"])
+            for index in range(count)]
 
 
 # model under Verilator
@@ -593,7 +813,8 @@ def params_file(params, folder):
 
 
 def step_run(params, band, code, vtune0, lag0, word=LOOP_WORD, cycles=400, folder=None, vin0=None, vzero0=None):
-    """The model's step mode: lag (s) and vtune (V) per reference cycle, as an array of rows.
+    """The model's step mode: lag (s), vtune (V) and the VCO's phase at the div edge (cycles) per
+    reference cycle, as an array of rows that start with the cycle.
 
     The logic stays in a fixed state with the given band and code, the filter starts at vtune0 (the
     pump node at vin0 and C2 at vzero0 where given) one reference period before the first reference
@@ -613,7 +834,7 @@ def step_run(params, band, code, vtune0, lag0, word=LOOP_WORD, cycles=400, folde
     rows = []
     for line in done.stdout.splitlines():
         parts = line.split()
-        if len(parts) == 3:
+        if len(parts) == 4:
             try:
                 rows.append([float(part) for part in parts])
             except ValueError:
@@ -626,7 +847,10 @@ def step_run(params, band, code, vtune0, lag0, word=LOOP_WORD, cycles=400, folde
 def main():
     started = time.time()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    params = measure_blocks(folder)
+    # Each supply run costs about 13 CPU-minutes and the sign-off reruns this bench under its
+    # planted faults, so the temperature ends run only under `make supply-ends` for now.
+    ends = os.environ.get("SUPPLY_ENDS", "0") == "1"
+    params = measure_blocks(folder, supply_temps=supply_temperatures(ends))
     params_path = (folder / "model_params.txt").resolve()
     binary = build_model(folder)
 
@@ -644,6 +868,7 @@ def main():
                   for word, result in runs.items()}
     lines = []
     bandwidths, jitters, peaks, codes = {}, {}, {}, {}
+    temp_jitters = {temp: {} for temp, _, _ in supply_points(params)}
     for word, result in runs.items():
         if word not in locked:
             print(f"word {word}: band {int(result['band'])} code {int(result['icp'])} "
@@ -653,6 +878,8 @@ def main():
         bandwidths[f"{word}"] = loop["bandwidth"]
         peaks[f"{word}"] = loop["peaking_db"]
         jitters[f"{word}"] = loop["supply_jitter"]
+        for temp, jitter in loop["supply_jitters"].items():
+            temp_jitters[temp][f"{word}"] = jitter
         codes[f"{word}"] = result["icp"]
         print(f"word {word}: band {int(result['band'])} code {int(result['icp'])} vtune {result['vtune_v']:.3f} V "
               f"Kvco {loop['kvco'] / 1e6:.1f} MHz/V bandwidth {loop['bandwidth'] / 1e6:.3f} MHz "
@@ -669,6 +896,8 @@ def main():
         lines.append(figure_line("bandwidth_max_mhz", worst(bandwidths, max)[1] / 1e6))
         lines.append(figure_line("peaking_db", worst(peaks, max)[1]))
         lines.append(figure_line("supply_jitter_ps", worst(jitters, max)[1] * 1e12))
+        for temp, values in temp_jitters.items():
+            lines.append(figure_line(f"supply_jitter_ps_{supply_tag(temp)}", worst(values, max)[1] * 1e12))
     spur_tag = f"{SPUR_WORD:.4f}".replace(".", "p")
     lag_path = folder / f"lags_{spur_tag}.txt"
     if SPUR_WORD in locked and lag_path.is_file():
@@ -680,6 +909,9 @@ def main():
     lines.append(figure_line("trim_target_cycles", params["trim_target_cycles"]))
     lines.append(figure_line("pushing_mhz_per_v", params["pushing_hz_per_v"] / 1e6))
     lines.append(figure_line("buffer_ps_per_v", params["buffer_s_per_v"] * 1e12))
+    for temp, pushing, buffer in supply_points(params):
+        lines.append(figure_line(f"pushing_mhz_per_v_{supply_tag(temp)}", pushing / 1e6))
+        lines.append(figure_line(f"buffer_ps_per_v_{supply_tag(temp)}", buffer * 1e12))
     lines.append(figure_line("wells_pf", params["wells_f"] * 1e12))
     for line in (folder / "model_blocks.txt").read_text().splitlines():
         name, value = line.split()

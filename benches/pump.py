@@ -5,6 +5,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,9 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from lonsac.measure import MeasureError, crossings, figure_line  # noqa: E402
-from lonsac.spice import BenchError, bench_environment, SimulationError, load_run, run as ngspice  # noqa: E402
-from lonsac.spur import (flag_threshold, fourier_amplitude, settle_time, spur_dbc,  # noqa: E402
-                         zero_charge_lag)
+from lonsac.spice import BenchError, bench_environment, SimulationError, load_run, run as ngspice, spice_init  # noqa: E402
+from lonsac.spur import (flag_threshold, fourier_amplitude, ramp_threshold, settle_time,  # noqa: E402
+                         spur_dbc, zero_charge_lag)
 
 F_REF = 100e6
 PERIOD = 1 / F_REF
@@ -29,9 +30,10 @@ BANDS = (15, 0)
 
 # lag sweeps of the PFD run, in ns: pump balance, then up-wide and dn-wide (leads)
 CHARGE_LAGS = [round(0.6 + 0.3 * k, 3) for k in range(8)]
-# The wide window is an RC timer that runs about 0.7 (ff) to 1.5 (ss) of its 3.8 ns at tt, so the
-# wide sweeps span 1.9 to 6.3 ns.
-WIDE_LAGS = [round(1.9 + 0.2 * k, 3) for k in range(23)]
+# The wide window is an RC timer that runs about 0.7 (ff) to 1.5 (ss) of its 3.8 ns at tt. The
+# sweeps span 1.0 to 6.1 ns, so that a window short enough to miss the margin at ff is still
+# measured rather than set from the first point.
+WIDE_LAGS = [round(1.0 + 0.3 * k, 3) for k in range(18)]
 SETTLE_LAG = 1.5
 WARM_CYCLES = 3
 
@@ -40,8 +42,14 @@ LOCK_SETTLE = 6
 LOCK_CYCLES = 10
 HOLD_STOP = 8e-6
 HOLD_START = 20e-9
+# window comparators: the pump output ramps 0.2 V to vdd - 0.2 V and back, each way in this time
+WINDOW_RAMP = 2e-6
+WINDOW_HOLD = 100e-9
 # longest step of the clocked runs; the edges set their own
 STEP = "40p"
+# The lag sweeps take 100 ps: at ff that ran in 83% of the time and moved the balance lag by
+# 6 ps and the flag thresholds by under 1 ps.
+PFD_STEP = "100p"
 
 
 def ports(text, cell):
@@ -102,18 +110,18 @@ def vco_points(vdd):
 def vco_sweep(vdd):
     """Clock frequency at each vtune point of the bands, one short transient a point, each from
     its own operating point: the varactor gates are AC-coupled, so after a vtune step the
-    frequency takes several ns to settle. An AC run at vmid gives the capacitance vtune sees."""
+    frequency takes several ns to settle. An AC run at vmid gives the capacitance vtune sees.
+    Each band is its own deck, and the two run side by side."""
     points = vco_points(vdd)
-    stop, start = 11e-9, 5e-9
+    stop, start = 9e-9, 5e-9
     vco_text = (ROOT / "spice/vco.sp").read_text()
     nets = {"vtune": "vtune", "vgate": "vgate", "ibias": "ivco", "vrref": "vrref",
             "b0": "b0", "b1": "b1", "b2": "b2", "b3": "b3", "en": "en", "vref": "vref",
             "clk_out": "clk_out", "div_in": "div_in", "vdd": "vdd", "vss": "0"}
     body = [f".include {ROOT / 'spice/vco.sp'}",
-            "vsupply vdd 0 {vdd}", *static_input("en", "{vdd}")]
-    for bit in range(4):
-        body += static_input(f"b{bit}", "{vdd}" if BANDS[0] >> bit & 1 else "0")
-    body += [f"vtune_src vtune_src 0 {vdd / 2:.4f} ac 1", "rtune vtune_src vtune 1k",
+            "vsupply vdd 0 {vdd}", *static_input("en", "{vdd}"),
+            *[line for bit in range(4) for line in static_input(f"b{bit}", "{band_%d}" % bit)],
+            f"vtune_src vtune_src 0 {vdd / 2:.4f} ac 1", "rtune vtune_src vtune 1k",
              bias_line(),
              "xmiunit iunit iunit 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 m=2",
              instance("xvco", "vco", vco_text, nets),
@@ -132,18 +140,27 @@ def vco_sweep(vdd):
              ".nodeset v(vgate)={vdd/2+0.55} v(xbias.pgp)={vdd-0.666} v(xbias.pgc)={vdd-0.767}",
              "* start-up kick, 0.3 pC across the tank, as in the VCO bench",
              "ikick xvco.outn xvco.outp pulse(0 1.5m 10p 100p 100p 100p 1)"]
-    # operating points and steps as in the VCO bench, which keep the varactor model's cosh in range
-    control = ["option method=trap xmu=0.48 noopiter gminsteps=0 gmin=1e-10",
-               "ac lin 3 0.5meg 1.5meg",
-               "let cap = real(-imag(i(vtune_src)) / (2 * pi * frequency))",
-               "wrdata vco_cap.dat cap", "destroy all", "save v(clk_out)", "set filetype=binary"]
+    # Operating points as in the VCO bench, but Gear and a 3 ps step in place of its damped trap and
+    # 4 ps. Under the kit's settings at ff, -40 C, trap at 4 ps sent Newton out of the varactor
+    # model's cosh range 6 ns into the fifth point of band 15, and Gear at 4 ps into the second
+    # (timestep too small), while each point run alone passed. Gear reads the tank 0.3% lower than
+    # trap, which Kvco, a ratio of differences, hardly sees.
+    wells = ["ac lin 3 0.5meg 1.5meg",
+             "let cap = real(-imag(i(vtune_src)) / (2 * pi * frequency))",
+             "wrdata vco_cap.dat cap", "destroy all"]
+    decks = []
     for band in BANDS:
-        for bit in range(4):
-            control.append(f"alter vb{bit} dc = {vdd if band >> bit & 1 else 0:.4f}")
+        control = ["option method=gear noopiter gminsteps=0 gmin=1e-10", *(wells if band == BANDS[0] else []),
+                   "save v(clk_out)", "set filetype=binary"]
         for k, point in enumerate(points):
-            control += [f"alter vtune_src dc = {point:.4f}", f"tran 4p {stop:.3e} 0 4p",
+            control += [f"alter vtune_src dc = {point:.4f}", f"tran 3p {stop:.3e} 0 3p",
                         f"write vco_b{band}_{k}.raw v(clk_out)", "destroy all"]
-    ngspice(deck("vco.sp", "pump bench VCO sweep", body, control, params={"vdd": vdd}))
+        levels = {f"band_{bit}": vdd if band >> bit & 1 else 0 for bit in range(4)}
+        decks.append(deck(f"vco_b{band}.sp", f"pump bench VCO sweep, band {band}", body, control,
+                          params={"vdd": vdd, **levels}))
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        for job in [pool.submit(ngspice, path) for path in decks]:
+            job.result()
     freqs = {}
     for band in BANDS:
         freqs[band] = []
@@ -189,13 +206,22 @@ def pump_body(code, vdd, hold="0"):
     return lines
 
 
+def window_ramp(vdd):
+    """PWL points of the comparators' ramp, and its stop time."""
+    low, high = 0.2, vdd - 0.2
+    times = [0, WINDOW_HOLD, WINDOW_HOLD + WINDOW_RAMP, 2 * WINDOW_HOLD + WINDOW_RAMP, 2 * (WINDOW_HOLD + WINDOW_RAMP)]
+    levels = [low, low, high, high, low]
+    return "pwl(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in zip(times, levels)) + ")", times[-1]
+
+
 def static_pump(vdd, vtune):
     """Unit current at code 63 and the window comparators' thresholds."""
+    ramp, ramp_stop = window_ramp(vdd)
     body = ["vsupply vdd 0 {vdd}", *pump_body(63, vdd)]
     for net, level in (("up", "0"), ("upb", "{vdd}"), ("dn", "0"), ("dnb", "{vdd}"), ("offs", "0")):
         body += static_input(net, level)
     body += ["xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold iunit vmid out vt_low vt_high vdd 0 charge_pump",
-             f"vout out 0 {vtune:.4f}", "cflagl vt_low 0 5f", "cflagh vt_high 0 5f"]
+             f"vout out 0 dc {vtune:.4f} {ramp}", "cflagl vt_low 0 5f", "cflagh vt_high 0 5f"]
     high = f"{vdd:.4f}"
     control = ["op", "wrdata static_idle.dat i(vout)",
                f"alter vup dc = {high}", "alter vupb dc = 0", "op", "wrdata static_up.dat i(vout)",
@@ -204,8 +230,12 @@ def static_pump(vdd, vtune):
                "alter vdn dc = 0", f"alter vdnb dc = {high}",
                f"alter voffs dc = {high}", "op", "wrdata static_offs.dat i(vout)",
                "alter voffs dc = 0",
-               f"dc vout 0.2 {vdd - 0.2:.3f} 0.005",
-               "wrdata static_flags.dat v(vt_low) v(vt_high)"]
+               # The thresholds come from a slow ramp, not a DC sweep: under the kit's settings
+               # each DC point at ff needed gmin and then source stepping, because the bias
+               # block's operating point does not converge from its neighbour's, and the sweep
+               # did not end in 10 minutes. A transient carries each point on from the last.
+               "save v(out) v(vt_low) v(vt_high)", "option method=gear", f"tran 1n {ramp_stop:.4e} 0 5n",
+               "wrdata static_flags.dat v(out) v(vt_low) v(vt_high)"]
     ngspice(deck("static.sp", "pump bench static currents", body, control, params={"vdd": vdd}))
     currents = []
     for name in ("idle", "up", "dn", "offs"):
@@ -215,16 +245,14 @@ def static_pump(vdd, vtune):
         currents.append(float(value[0, 1]))
     idle, up, dn, offs = currents
     # i(vout) is the current into the source, so the pump sourcing into it reads positive
-    sweep = np.loadtxt("static_flags.dat", ndmin=2)
-    if sweep.shape[1] != 4:
-        raise MeasureError("static run wrote no flag sweep")
-    out, low, high = sweep[:, 0], sweep[:, 1], sweep[:, 3]
-    low_edge = crossings(out, low, vdd / 2, rising=False)
-    high_edge = crossings(out, high, vdd / 2, rising=True)
-    if len(low_edge) != 1 or len(high_edge) != 1:
-        raise MeasureError(f"window flags change {len(low_edge)} and {len(high_edge)} times over the sweep")
+    ramp = np.loadtxt("static_flags.dat", ndmin=2)
+    if ramp.shape[1] != 6 or ramp.shape[0] < 10:
+        raise MeasureError("static run wrote no flag ramp")
+    time_, out, low, high = ramp[:, 0], ramp[:, 1], ramp[:, 3], ramp[:, 5]
+    vt_low, low_gap = ramp_threshold(time_, out, low, vdd / 2, rising=False)
+    vt_high, high_gap = ramp_threshold(time_, out, high, vdd / 2, rising=True)
     return {"up": up - idle, "dn": idle - dn, "offs": idle - offs,
-            "vt_low": float(low_edge[0]), "vt_high": float(high_edge[0])}
+            "vt_low": vt_low, "vt_high": vt_high, "ramp_gap": max(low_gap, high_gap)}
 
 
 def phase_preset():
@@ -282,7 +310,7 @@ def pfd_run(vdd, code, vtune):
             "vsense out held 0", f"vheld held 0 {vtune:.4f}",
             "* logic inputs", "clate late 0 5f", "cwide wide 0 5f", "cflagl vt_low 0 5f", "cflagh vt_high 0 5f"]
     saved = "v(ref) v(div) v(late) v(wide) i(vsense)"
-    control = [f"save {saved}", f"tran 10p {stop:.4e} 0 {STEP}", "set filetype=binary", f"write pfd.raw {saved}"]
+    control = [f"save {saved}", f"tran 10p {stop:.4e} 0 {PFD_STEP}", "set filetype=binary", f"write pfd.raw {saved}"]
     ngspice(deck("pfd.sp", "pump bench PFD lag sweeps", body, control, extra=[STD_CELLS], params={"vdd": vdd}))
     table = load_run("pfd.raw", stop)
     t = table["time"]
@@ -400,7 +428,7 @@ def main():
     run, vdd = bench_environment("SIGNOFF_CORNER")
     os.chdir(run)
     # one thread an ngspice run: the option must be read before the circuit is parsed
-    Path(".spiceinit").write_text("set num_threads=1\n")
+    spice_init(".")
 
     kvco, vtune, kvco_low, wells = highest_gain(vdd)
     note(f"VCO sweep: {kvco / 1e6:.1f} MHz/V at {vtune:.3f} V", started)
@@ -429,8 +457,10 @@ def main():
 
     lock = lock_run(vdd, code, vtune, zero - pfd["offset"], wells)
     note("lock run", started)
+    # A window shorter than the lock point's pulse sets wide in lock. The spur is still measured,
+    # and wide_margin, which is then negative, is the row that judges it.
     if lock["wide"]:
-        raise BenchError("wide rose in the lock run")
+        print("wide rose in the lock run", file=sys.stderr)
     hold_time, vmid = hold_run(vdd, code, wells)
 
     lines = [figure_line("ref_spur_dbc", spur_dbc(kvco, lock["amplitude"], F_REF)),
@@ -438,6 +468,7 @@ def main():
              figure_line("vtune_ripple_pp_mv", lock["ripple"] * 1e3),
              figure_line("lock_vtune_v", vtune),
              figure_line("lock_lag_ns", lock["lag"] * 1e9),
+             figure_line("lock_wide", int(lock["wide"])),
              figure_line("zero_charge_lag_ns", zero * 1e9),
              figure_line("late_threshold_ns", late_threshold * 1e9),
              figure_line("hold_settle_us", hold_time * 1e6),
@@ -449,6 +480,7 @@ def main():
              figure_line("offs_to_dn_pct", 100 * (static["offs"] / static["dn"] - 1)),
              figure_line("vt_low_threshold_v", static["vt_low"]),
              figure_line("vt_high_threshold_v", static["vt_high"]),
+             figure_line("window_ramp_gap_mv", static["ramp_gap"] * 1e3),
              figure_line("kvco_max_mhz_per_v", kvco / 1e6),
              figure_line("kvco_min_mhz_per_v", kvco_low / 1e6),
              figure_line("wells_pf", wells * 1e12),

@@ -1,7 +1,8 @@
-"""VCO bench: benches/vco.sp in three ngspice runs side by side, then benches/vco_post.py on their files.
+"""VCO bench: benches/vco.sp in four ngspice runs side by side, then benches/vco_post.py on their files.
 
-The deck also runs whole by hand. Here each run takes some of the bands by the deck's own
-`set bands` line, and the first also the wells, supply and drift runs by its `set others` line.
+The deck also runs whole by hand. Here the first run takes the supply run alone by the deck's
+`set supply` line, and three take some of the bands by its `set bands` line, the first of them
+also the wells and drift runs by its `set others` line.
 """
 
 import os
@@ -21,14 +22,25 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "vco.sp"
 ALL_BANDS = "set bands = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )"
 OTHERS = "set others = 1"
-# bands 0, 8 and 15 take 17 points and the rest 3, so each run has 34 or 35 runs' worth
-PARTS = [((0, 1), True), ((2, 3, 4, 5, 6, 7, 8), False), ((9, 10, 11, 12, 13, 14, 15), False)]
+SUPPLY = "set supply = 1"
+# (bands, others, supply): bands 0, 8 and 15 take 17 points and the rest 3, so each band run has
+# 34 or 35 points' worth, a little shorter than the 502 ns supply run, which goes first
+PARTS = [((), False, True), ((0, 1), True, False), ((2, 3, 4, 5, 6, 7, 8), False, False),
+         ((9, 10, 11, 12, 13, 14, 15), False, False)]
+# The sign-off takes pushing from the model bench, which runs this deck's supply run at the
+# corner and both temperature ends, so here the supply run is only for `make vco-supply`.
+SUPPLY_RUN = os.environ.get("VCO_SUPPLY", "0") == "1"
+if not SUPPLY_RUN:
+    PARTS = [part for part in PARTS if not part[2]]
+# runs side by side; VCO_WORKERS lowers it on a shared machine
+WORKERS = int(os.environ.get("VCO_WORKERS", len(PARTS)))
 
 
-def part_deck(text, header, netlist, bands, others):
-    """The deck with the sign-off's header and netlist, taking `bands` and, if `others`, the rest."""
+def part_deck(text, header, netlist, bands, others, supply, temp=None):
+    """The deck with the sign-off's header and netlist, taking `bands`, the wells and drift runs if
+    `others` and the supply run if `supply`, at `temp` (C) where given instead of the header's."""
     lines = text.splitlines()
-    for line in (ALL_BANDS, OTHERS):
+    for line in (ALL_BANDS, OTHERS, SUPPLY, ".control"):
         if sum(1 for item in lines if item.strip() == line) != 1:
             raise BenchError(f"{DECK.name}: no single line '{line}'")
     out = [lines[0], f".include {header}", f".include {netlist}"]
@@ -37,7 +49,11 @@ def part_deck(text, header, netlist, bands, others):
             line = "set bands = ( " + " ".join(str(band) for band in bands) + " )"
         elif line.strip() == OTHERS:
             line = f"set others = {int(others)}"
+        elif line.strip() == SUPPLY:
+            line = f"set supply = {int(supply)}"
         out.append(line.replace("$ROOT", str(ROOT)))
+        if line.strip() == ".control" and temp is not None:
+            out.append(f"option temp={temp:g}")
     return "\n".join(out) + "\n"
 
 
@@ -49,18 +65,18 @@ def main():
         # the sign-off's start-up file and one thread, as its own deck runs read them
         spice_init(folder)
         decks = []
-        for index, (bands, others) in enumerate(PARTS):
+        for index, (bands, others, supply) in enumerate(PARTS):
             deck = folder / f"vco_{index}.sp"
             deck.write_text(part_deck(text, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                      bands, others))
+                                      bands, others, supply))
             decks.append(deck)
-        with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             for job in [pool.submit(ngspice, deck) for deck in decks]:
                 job.result()
     except (BenchError, SimulationError) as err:
         print(f"vco: {err}", file=sys.stderr)
         return 1
-    code = vco_post.main(folder)
+    code = vco_post.main(folder, supply=SUPPLY_RUN)
     if code == 0:
         print(figure_line("run_minutes", (time.time() - started) / 60))
     return code

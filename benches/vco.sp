@@ -72,10 +72,11 @@ set num_threads=1
 * 4 ps step keeps the ff -40 C transients inside the cosh's range
 option method=trap xmu=0.48 noopiter gminsteps=0 gmin=1e-10
 
-* the bands this run takes, and whether it takes the wells, supply and drift runs too
-* benches/vco.py sets these two lines to split the deck into runs side by side
+* the bands this run takes, whether it takes the wells and drift runs, and the supply run
+* benches/vco.py sets these three lines to split the deck into runs side by side
 set bands = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 set others = 1
+set supply = 1
 
 * wells capacitance at vmid, behind the well resistor
 if $others = 1
@@ -122,9 +123,12 @@ foreach band $bands
   end
 end
 
-* pushing and buffer delay: band 8 at vmid, 10 mV pp at 10 MHz on vdd over one whole period
-* 9 ns to settle, then one ripple period
-if $others = 1
+* pushing and buffer delay: band 8 at vmid, 10 mV pp at 10 MHz on vdd
+* The tank is up within 10 ns, but vtune, on the filter's caps alone, settles for a few hundred
+* ns after start-up (4 mV at ss 125 C) and moves the tank by about 0.6 MHz. The figures come from four whole ripple periods after 100 ns, fitted with
+* a cubic drift (lonsac.supply): at ss 125 C that reads within 0.5% of a fit after 1.5 us of
+* settling, which would cost about 35 CPU-minutes a run.
+if $supply = 1
   setplot const
   let vmid = vddc/2
   alter vb0 dc = 0
@@ -134,12 +138,14 @@ if $others = 1
   alter vtset dc = $&vmid
   alter @vsupply[sin] = [ $&vddc 5m 10meg ]
   alter rpump = 10meg
-  tran 4p 109n 0 4p
+  tran 4p 502n 0 4p
   wrdata supply.dat v(xvco.outp) v(xvco.outn) v(clk_out) v(vdd)
   destroy all
   alter @vsupply[sin] = [ $&vddc 0 10meg ]
   alter rpump = 1k
+end
 
+if $others = 1
   * drift of band 8 at vmid from -40 to 125 C, bias and all at each temperature
   option temp=-40
   tran 4p 9n 0 4p

@@ -11,7 +11,7 @@ from lonsac.vco_figures import (band_figures, curve_figures, reach_margin, read_
                                 read_drift, read_supply_sine, swing_per_side, vtune_ripple, wells_capacitance)
 
 
-def main(folder=None):
+def main(folder=None, supply=True):
     # benches/vco.py passes its run folder; alone, the folder given or SIGNOFF_DIR
     folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -20,7 +20,8 @@ def main(folder=None):
         figures["wells_cap_pf"] = wells_capacitance(folder) * 1e12
         figures["vtune_2f0_mv"] = vtune_ripple(folder) * 1e3
         figures["swing_per_side_v"] = swing_per_side(folder)
-        figures.update(read_supply_sine(folder))
+        if supply:
+            figures.update(read_supply_sine(folder))
         drift = read_drift(folder)
         figures["drift_mhz"] = drift
         figures["reach_margin_mhz"] = reach_margin(figures, abs(drift))

@@ -247,3 +247,145 @@ benches, and from reading its netlists. Figures in the "Covered by" column name 
      - the comparators see the carrier
      - Local 2 kohm and MIM at the wells.
      - VCO bench ``vtune_2f0_mv``.
+
+Review of logic, model and corners
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 28
+     - Every bench but the VCO bench wrote its own one-thread start-up file and ran the kit
+       without ``ngbehavior=hsa``.
+     - figures from other device equations
+     - Every bench starts from the sign-off's file through ``lonsac.spice.spice_init``.
+     - ``tests/test_spice.py`` (no bench writes a start-up file of its own); the sign-off run.
+   * - 29
+     - The model bench's pump deck never cleared the PFD's flip-flops (-3.7 pC in the warm-up at
+       ff).
+     - the lock test's reference rests on the start-up state
+     - Flip-flops start clear; warm-up cycles held within 0.1 ns of the settled charge line.
+     - Model bench ``pump_warm_error_ns`` at every corner.
+   * - 30
+     - ``wide`` defaulted to the longest lag swept, and the VCO start was a constant 1 us.
+     - invented figures in the model
+     - The lag sweep runs to 7.2 ns and fails when ``wide`` never sets; the VCO's start from
+       enable is simulated.
+     - Model bench ``wide_threshold_ns`` and ``vco_start_us`` at every corner. The start misses
+       the sequencer's wait (finding 45).
+   * - 31
+     - The ten-cycle runs drove the PFD's div input from a behavioural source.
+     - the transistor runs were not the chip's
+     - ``div_clk`` reaches the PFD through a kit a21o gate on the bench supply.
+     - Loop bench ``settle_gate_delay_ps`` at every corner.
+   * - 32
+     - The ten-cycle check was differential, and the model started from vtune alone.
+     - a loop that does not correct could pass
+     - ``lonsac.lock.cycle_check`` judges each run on its own (start lag, correction, vtune side);
+       the model starts from the three filter nodes.
+     - ``tests/test_loop_cycles.py``: common-drift and dead-pump waveforms fail.
+   * - 33
+     - A new word, start or disable during search or trim was ignored.
+     - error 5 after a firmware rewrite
+     - Both engines restart from any phase on the sequencer's request.
+     - Logic bench search_word, trim_word and search_toggle.
+   * - 34
+     - Control outputs were decodes of the state bits.
+     - a glitch could reset the modulator in lock
+     - Every control from a flop loaded from the next state.
+     - Reset bench ``control_outputs_not_flop`` on the Yosys netlist; logic bench single_slip.
+   * - 35
+     - The trim kept the slow side and timed the return at a word-dependent phase.
+     - bandwidth spread beyond plan
+     - Nearer bracketing code, return timed against the settled reading, end stop under 10.
+     - Each logic bench lock case holds 1.5 to 2.5 MHz; tt lock_24.01 and ss end_top, end_bottom
+       are listed misses (``tests/cases/logic_misses.txt``).
+   * - 36
+     - The band-step path took 30.06 us on a near-miss word.
+     - lock_time missed
+     - No extra count when the counts decide; shorter search settle.
+     - Logic bench band_step_near: 27.02, 23.89 and 23.62 us (tt, ss, ff).
+   * - 37
+     - End bands got one count of tolerance.
+     - error 1 for a reachable word
+     - End bands up to 50 MHz short go to acquisition; the model curve continues past its grid.
+     - Logic bench end_top and end_bottom at every set.
+   * - 38
+     - No warning of drift or a single slip in lock.
+     - the ADC loses its clock as the chip warms
+     - STATUS ``slipped`` and ``vtune_near_rail`` (sticky), in ``lonsac_regs.h``.
+     - Logic bench drift (near-rail before loss of lock at every set) and single_slip.
+   * - 39
+     - The modulator error sampled vtune at reference edges over 1 us.
+     - no trustworthy cross-check of the modulator share
+     - Integrated VCO phase over 2 us after settling, in the run and in the model.
+     - Loop bench ``settle_tie_ps_noiseless`` and ``model_tie_ps_noiseless`` (unjudged; they
+       differ by 3.3x at tt, open).
+   * - 40
+     - band_reach attempt 3 with half the pump unit was not tried.
+     - band_reach and kvco_window not shown out of reach
+     - Not built yet.
+     - VCO bench rows; trim codes from the model.
+   * - 41
+     - Two planted faults stopped their bench.
+     - fault coverage 3 of 5
+     - The swapped steering is replaced by a short ``wide`` timer; the pump deck runs on with the
+       mirror slip.
+     - The sign-off's faults check. Both are still open (``signoff/pending``).
+   * - 42
+     - The model and VCO benches measured pushing by different decks.
+     - supply_jitter unknown
+     - The model bench runs the VCO bench's supply run at -40 C, 125 C and the corner's own
+       temperature and takes the worst.
+     - Model bench ``supply_jitter_ps`` and its per-temperature figures.
+   * - 43
+     - Crossings ran at one temperature.
+     - legal points with no figure
+     - Not built yet.
+     - ``make crossings`` on the extracted VCO.
+   * - 44
+     - The buffer rail's error amplifier had no headroom at 1.71 V cold.
+     - about 1.5 ps pp from the buffer
+     - No loop: the natives' gate on vdd through an RC to vss.
+     - VCO bench ``buffer_delay_ps_per_v``: -42.4 ps/V at ss -40 C (was -146).
+   * - 45
+     - vgate charges about 43 pC from about 12.5 uA after enable.
+     - first band decision on a VCO not yet started
+     - Not built yet (start precharge).
+     - Model bench start runs: ``vco_start_us`` 9.92 us at ss and 5.04 us at ff.
+   * - 46
+     - The window comparators lack headroom at 1.71 V, -40 C.
+     - band step and error 5 fail cold
+     - lvt load in the high comparator.
+     - Static ramp at ss, 1.71 V, -40 C: switches at 1.282 V.
+   * - 47
+     - Off-switch drains and a varactor segment near their limits cold at ff.
+     - device stress
+     - Not built yet.
+     - Not covered yet.
+   * - 48
+     - Gate resistance and extraction of the core.
+     - startup_margin after layout
+     - Comes with the layout.
+     - The analog configuration's startup_margin.
+   * - 49
+     - The dump buffer leaves saturation near the window top, hot.
+     - lock lag moves near the top
+     - Not built yet.
+     - Not covered yet.
+   * - 50
+     - Pushing fitted over one period of an unsettled tank.
+     - supply_jitter unknown in either direction
+     - Four periods after 100 ns with a cubic drift removed, in ``lonsac.supply``.
+     - ``tests/test_supply.py``; one 1.9 us run at ss 125 C agrees within 0.5%.
+   * - 51
+     - The hold switch's PMOS is off and its NMOS too resistive.
+     - reacquisition from the wrong point cold
+     - NMOS w = 8.
+     - Hold runs at ff and at ss, 1.71 V, -40 C.

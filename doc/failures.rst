@@ -728,3 +728,188 @@ Loop filter C1 with one side a tenth
    and the least bandwidth is 0.367 MHz at tt, 0.723 MHz at ss and 1.425 MHz at ff (model bench,
    schematic, commit 3f65f97 with the patch). bandwidth_min catches it at every corner, and
    trim_code_low also misses at tt and ss.
+
+Kit settings, start-up and supply
+---------------------------------
+
+The entries below come from the runs that moved every bench onto the sign-off's own ngspice
+start-up file (``ngbehavior=hsa`` among its settings). Before, the model, loop, pump, divider and
+loop-long benches wrote a one-thread ``.spiceinit`` of their own, which ngspice read in place of
+the sign-off's, so only the VCO bench simulated the kit as the sign-off does. Every bench now
+calls ``lonsac.spice.spice_init``, and ``tests/test_spice.py`` fails when a bench writes a start-up
+file of its own. Figures that moved are given with both values. All are schematic figures.
+
+Pump sweep at ff under the kit's settings
+   Band 15 in the pump bench's VCO sweep at ff moved from 2.4979 to 2.5527 GHz without the settings
+   to 2.4851 to 2.5367 GHz with them, band 0 from 2.2516 to 2.3036 to 2.2465 to 2.2966 GHz, the
+   highest Kvco from 52.3 to 50.3 MHz/V and the code from 35 to 36. The window comparators moved
+   by about 1 mV. Under the settings a Newton step took the varactor model's cosh out of range
+   about 6 ns into a point and the run stopped, with trap at 4 ps and with Gear at 4 ps, while
+   each point passed alone. The sweep runs in Gear at 3 ps, each band in its own deck side by
+   side. Gear reads the tank 0.3% lower than trap.
+
+Pump deck DC sweeps under the kit's settings
+   Each DC point of the held pump output needed gmin and then source stepping at ff, in the model
+   bench's pump deck and in the pump bench's static run, and one sweep had not ended after 10
+   CPU-minutes. With the pump and PFD removed the bias block alone did the same, so the cause is
+   the bias block's operating point, which does not converge from its neighbour's. Both benches
+   now take the window thresholds from a 2 us ramp of the held output up and back, and average
+   the two crossings so the comparators' delay drops out. ff reads 0.4738 and 1.4667 V.
+
+Model pump deck started with a flip-flop set
+   The model bench's pump deck started the PFD from its operating point, so at ff its first 14
+   cycles carried -3.7 pC at code 63. The phase flip-flops now start clear, and the bench fails
+   when a warm-up cycle lies more than 0.1 ns of lag off the settled charge line at code 63 (ff
+   +0.005 ns).
+
+``wide`` window read one cycle late, or defaulted
+   An up pulse past the window shows in the next cycle's flag, but the model bench read the same
+   cycle, so its window came out one lag step late, and where the flag never set the model took
+   the longest lag swept. The deck now sweeps to 7.2 ns, reads the next cycle and fails when
+   ``wide`` never sets. ff reads 2.75 ns of lag.
+
+Hold switch
+   The hold switch's PMOS is off at every corner, so only its NMOS conducts. It is now w = 8
+   instead of 2. From 0 V to within 10 mV of vmid takes 1.75 us at ff instead of 2.26 us, and
+   3.91 us instead of 7.87 us at ss, 1.71 V, -40 C.
+
+High window comparator cold at 1.71 V
+   At ss, 1.71 V, -40 C the high comparator's standard PMOS mirror load left its NMOS pair no
+   drain-source voltage, and ``vt_high`` never rose over a ramp to 1.51 V. The load is now lvt and
+   the comparator switches at 1.282 V there. The low comparator switched at 0.428 V and is
+   unchanged.
+
+VCO start from enable beyond the sequencer's wait (open)
+   The model bench now starts the bias, the pump on hold, the filter and the VCO from enable, with
+   vgate's real load, and counts band 8 at window times after enable. ``vco_start_us``, the time
+   from which the tank stays within 6.25 MHz of its settled frequency, is 9.92 us at ss and
+   5.04 us at ff against the sequencer's 1.6 us wait (model bench, commit 7bcbbeb). At ss the
+   tank has not started at 1.5 us. The bias core brings the tail diode up about 1 us after enable,
+   and the tail filter (50 kohm, 10 pF) then holds the tail current under the start-up gm until
+   about 2 us. vgate charges from about 11 uA into about 36 pF (its 20 pF, the ladder's tap
+   capacitors and the varactor gates) and reaches 0.41 V at 1.5 us and 1.07 V at 4 us against
+   1.415 V, and vrref falls from vdd with a time constant of about 7 us. Band 8 reads +30 MHz at
+   3 to 4 us. With the measured start every word at ss ends in error 4. A smaller vgate
+   capacitor alone leaves about 2 us of charge in the ladder and gates. The fix to build is a
+   start pulse of about 1 us from enable that bypasses the vrref and tail filter resistors and
+   precharges vgate. No attempt has been simulated yet.
+
+Pushing read from an unsettled tank
+   The VCO bench fitted one 10 MHz period from 9 ns after the kick, while vtune, floating on the
+   filter's capacitors, still settled by about 4 mV. At ss 125 C that moved the tank by about
+   0.6 MHz over 400 ns against a tone of 37 kHz, so pushing read -12.2 MHz/V (-27.7 at ss -40 C),
+   and the model bench's own deck read 3.6. Both benches now use one method in ``lonsac.supply``
+   on the VCO bench's deck: four whole ripple periods after 100 ns, fitted with a cubic drift.
+   At ss 125 C it reads -7.32 MHz/V against -7.29 MHz/V from a fit after 1.5 us of settling (one
+   1.9 us run, commit be9aa61). At 100 ns the drift over the fit window is still 189 to 300 kHz
+   against tones of 16 to 37 kHz, and the method was reconciled at that one corner only.
+
+Buffer rail regulator without headroom
+   At 1.71 V the natives' gate had to sit about 0.25 V above a 1.45 V rail, so the error
+   amplifier's output PMOS ran in triode and tied the gate to vdd, giving -8.7 dB of rejection and
+   -146 ps/V at ss -40 C. Attempt 1 sensed the rail directly with a wider output pair: -25.6 dB,
+   but at a 1.345 V rail clk_out stops switching. Attempt 2, built: no loop, with the natives'
+   gate on vdd through 54 kohm into 10 pF to vss, which gives -18.4 dB and -42.4 ps/V in the VCO
+   bench at ss -40 C (commit a5dde93), still above the 40 ps/V budget. Attempt 3 (five natives at
+   L = 0.9 um) dropped the rail to 1.32 V and the chain stops. The chain needs about 1.44 V of
+   rail at ss -40 C, so 0.35 V across the natives at 1.71 V cannot be had with it.
+
+Loop bench cost under the kit's settings
+   With the settings, the settling run of 4 us took about 30 CPU-minutes at tt and each ten-cycle
+   run 13 to 19, about twice the loop bench before. The loop bench now calibrates from block runs
+   without the supply and start runs (the loop starts near lock on a quiet supply, where pushing
+   and the start time play no part), and settles for 1.5 us before its 2 us error window.
+
+Ten-cycle runs started off the loop's rest point
+   Started from its preset, the modulator repeats a sequence (23 23 23 25 23 24 24 23 23) whose
+   mean lag puts the loop's rest point 1.40 VCO periods (0.59 ns) after the settled lag at tt, so
+   both ten-cycle runs started early of rest and corrected the same way. The runs now aim at the
+   rest lag plus and minus 0.3 ns, taken from the same modulator's sequence in the model's step
+   run, and the bench checks that the runs' divisions equal that sequence.
+
+Early ten-cycle run correcting too little (open)
+   At tt (schematic, loop bench at commit ad61df6) the early run corrects 0.0499 ns against the
+   0.05 ns margin and the late run 0.111 ns, so ``locked`` reads 0 although the settling run
+   locks. The preset sequence drives the early run's lags to 0.84 to 1.76 ns, where the pump
+   gives less charge per unit of lag than near its balance. That cause is not separated yet.
+
+Modulator error, transistor settling run against the model (open)
+   The time-interval error from the integrated VCO phase over a 2 us window reads 2.68 ps at tt in
+   the settling run and 0.80 ps in the model at the same word and code (commit f860f56). The run's
+   error sits in the 1 to 1.5 MHz bins, the model's bins all stay under 0.4 ps. Both are noiseless
+   and unjudged.
+
+Start-up logic after the review
+-------------------------------
+
+Search and trim took no restart
+   Both engines accepted ``start`` only when idle, so a new word during the search ended in the
+   old search's band (error 5 at tt). They now restart on ``start`` in any phase and go idle when
+   the sequencer's ``run`` is low. Cases search_word, trim_word and search_toggle.
+
+Control outputs were decodes
+   en, hold, band, icp, locked, mash_run, first_order and mash_rst_n were gates on the state bits
+   or on rst_n, and the synthesised netlist showed 8 of 14 control nets driven by gates. Every
+   control is now a flop loaded from the next state, and mash_rst_n is the mash_run flop. The reset
+   bench checks 17 control nets on the Yosys netlist and finds no gate driver.
+
+Trim with a low bias
+   The trim kept the largest code that read slow and timed the return against a fixed half
+   window, and the lock cases read 1.36 to 2.16 MHz. It now keeps the nearer bracketing code,
+   times against the settled reading and stops under code 10, and the lock cases read 1.71 to
+   2.47 MHz. A 16-phase window (the trim word on odd sixteenths) was tried and dropped, because on
+   words with a slow dither ramp the loop follows the dither and the trim ran to code 63.
+
+Rail read during the release transient
+   After release the pump node can sit at one rail for over a microsecond while the first cycle
+   slips unwind. At ff the loop sat at the low rail for more than 128 cycles, so the sequencer
+   stepped into band 6 and locked there, and at ss the loop slipped a cycle, read lock and trimmed
+   to code 63. Only the rail on the band's own side, known from the search's count at vmid, now
+   counts toward a band step, counted from release over 64 cycles, and a lock is taken only 256
+   cycles after vtune last sat at that rail. Both rail cases park with error 5 again.
+
+Flat model curve past the measured grid
+   At the end words the trim's pattern takes vtune below the lowest measured point, where the
+   model's curve was flat, so the loop lost its gain and every code read slow. A varactor keeps
+   tuning there, so the model now continues with the slope of the end segment.
+
+Trim at the window edge at ss (listed misses)
+   Band 15's gain at ss falls from 70 MHz/V at its lock point (1.24 V) to 38 MHz/V 0.1 V higher,
+   and band 0's from 44 to 31 MHz/V below 0.475 V. The trim's pattern swings vtune into the low-gain
+   side, so end_top trims to code 49 (2.62 MHz) and end_bottom to code 63. A smaller pattern or a
+   return judged nearer the lock point are the candidate fixes. Both are listed misses in
+   ``tests/cases/logic_misses.txt``.
+
+Whole trim word at tt (listed miss)
+   At 24.01 the word rounds to a whole trim word, so the first-order modulator has no dither and
+   the settled lag sits 50 ps from the ``late`` threshold. The return then reads about 4 cycles
+   late and the trim keeps code 28 (2.62 MHz) where code 20 gives 1.96 MHz. A +1/-1 dither on
+   whole trim words overcorrected elsewhere (1.38 MHz at tt band_step) and was dropped.
+
+Band-step lock time
+   The near-miss band-step word took 30.06 us at tt. The search skips the extra count when the
+   counts at hand already decide the nearer band, and its settle is 8 cycles. The case now takes
+   27.02, 23.89 and 23.62 us at tt, ss and ff (logic bench, commit 57764ea). Dropping the band
+   step's 1.5 us hold saved more, but ff band_step then trimmed to 2.58 MHz, so the hold stays.
+
+Planted pump faults
+   The swapped offset steering stopped the pump bench, which gives no value, so it is replaced by
+   the ``wide`` timer's resistor drawn at l = 24 instead of 46 (row wide_margin). At ff that
+   window lies so close to the offset sample that a set during the held flag's clear pulse is lost,
+   and the bench again gives no value there (open). With the pump mirror slip the model bench's
+   pump deck now runs on at ff (+0.029 ns warm-up error), but bringup misses without the patch
+   wherever the VCO start exceeds the sequencer's wait, so the patch cannot turn it from passing
+   to failing (open).
+
+Model bench at tt and ff on the present benches (open)
+   ``signoff sim`` of the model bench at tt gives vco_start_us 7.11 us, and with it every word
+   ends in error 4 (lock_time 1000 us, 8 bring-up errors). At ff the bench stops in a tank-point
+   run (model_points_1, timestep too small), which ran before the kit's settings were used there.
+   The ff tank points need the VCO bench's step and damping under the settings. The loop bench's
+   block runs share those decks.
+
+Divider delay run too short
+   The model bench's divider delay run stopped at 50 ns and held only two div edges after the
+   buffer is up at 30 ns, against the four the delay fit needs, and the repeated last time point
+   of ngspice's output stopped it first. The run now goes to 70 ns and equal time points are
+   dropped.

@@ -2,7 +2,7 @@
 // In step mode (+mode=step) the logic is bypassed: band, code and word come from plusargs, the loop
 // starts from vtune0 with its first div edge lag0_s after the first reference edge, a MASH of its own
 // and the output flop that lonsac_ctrl puts behind it start from their preset, and every reference
-// cycle prints `cycle lag_s vtune_v`.
+// cycle prints `cycle lag_s vtune_v phase`, the last the VCO's phase in cycles at the div edge.
 `timescale 1ns / 1fs
 
 module lonsac_model (
@@ -139,7 +139,7 @@ module lonsac_model (
 
     // loop
     logic up, dn, offs, tick;
-    real  charge_c, current_a, time_s, v_in, v_zero, phase_cycles;
+    real  charge_c, current_a, time_s, v_in, v_zero, phase_cycles, phase_at_s;
 
     pfd u_pfd (
         .ref_clk(ref_clk),
@@ -179,6 +179,7 @@ module lonsac_model (
         .band(band),
         .vtune(vtune_v),
         .phase_cycles(phase_cycles),
+        .phase_at_s(phase_at_s),
         .freq_hz(freq_hz),
         .tick(tick)
     );
@@ -207,7 +208,9 @@ module lonsac_model (
             cycle = cycle + 1;
         end
         if (step_mode) begin
-            $display("%0d %.6e %.6f", cycle, lag_s, vtune_at_ref);
+            // the frequency holds from the VCO's last step, which may or may not have run at this time
+            $display("%0d %.6e %.6f %.6f", cycle, lag_s, vtune_at_ref,
+                     phase_cycles + freq_hz * ($realtime / 1e9 - phase_at_s));
             if (cycle >= step_cycles)
                 $finish;
         end

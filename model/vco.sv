@@ -1,4 +1,5 @@
-// VCO from the measured tuning curves, with pushing, off until the bias and start-up time have passed
+// VCO from the measured tuning curves, with pushing, stopped from enable until its start time at the
+// corner (vco_start_us) has passed
 `timescale 1ns / 1fs
 
 module vco (
@@ -6,6 +7,7 @@ module vco (
     input  logic [3:0] band,
     input  real        vtune,
     output real        phase_cycles,   // at the last step
+    output real        phase_at_s,     // time of the last step
     output real        freq_hz,        // held over the next step
     output logic       tick            // toggles after each step
 );
@@ -17,15 +19,15 @@ module vco (
     real curve_hz [16][MAX_POINTS];
     real step_s, start_s, pushing, ripple_v, ripple_hz, enabled_at_s;
 
-    // linear in vtune between grid points, flat beyond the ends
+    // Linear in vtune between grid points, and on with the slope of the end segment beyond the
+    // grid, because the varactor keeps tuning past the window where the pump can take vtune.
     function automatic real tuning(input int b, input real v);
-        if (v <= grid_v[0])
-            return curve_hz[b][0];
-        for (int k = 1; k < points; k++)
+        int k;
+        for (k = 1; k < points - 1; k++)
             if (v <= grid_v[k])
-                return curve_hz[b][k - 1] + (curve_hz[b][k] - curve_hz[b][k - 1])
-                       * (v - grid_v[k - 1]) / (grid_v[k] - grid_v[k - 1]);
-        return curve_hz[b][points - 1];
+                break;
+        return curve_hz[b][k - 1] + (curve_hz[b][k] - curve_hz[b][k - 1])
+               * (v - grid_v[k - 1]) / (grid_v[k] - grid_v[k - 1]);
     endfunction
 
     initial begin
@@ -38,7 +40,7 @@ module vco (
                 curve_hz[b][k] = lonsac_params::get($sformatf("vco_f_%0d_%0d", b, k));
         end
         step_s    = lonsac_params::get_or("model_step_s", 20e-12);
-        start_s   = lonsac_params::get("vco_start_s");
+        start_s   = lonsac_params::get("vco_start_us") * 1e-6;
 
         // step mode starts with the oscillator already running
         if ($test$plusargs("mode=step"))
@@ -49,6 +51,7 @@ module vco (
 
         enabled_at_s = 0.0;
         phase_cycles = 0.0;
+        phase_at_s   = 0.0;
         freq_hz      = 0.0;
         tick         = 1'b0;
 
@@ -57,6 +60,7 @@ module vco (
             #(step_s * 1e9);
             now_s        = $realtime / 1e9;
             phase_cycles = phase_cycles + freq_hz * step_s;
+            phase_at_s   = now_s;
             if (!en || now_s < enabled_at_s + start_s)
                 freq_hz = 0.0;
             else

@@ -4,7 +4,8 @@
 // forces p = 0 at once. The Gray counter reaches ref_clk through two flops, the trim pattern goes out
 // and back as toggles through two flops, and the MASH word only changes while the MASH is in reset.
 // `late` and `wide` settle after the PFD's sample a little past the rising ref edge, so they are
-// taken on the falling edge.
+// taken on the falling edge. Every control that leaves the block or enters the div_clk domain comes
+// straight from a flop.
 
 module lonsac_ctrl (
     input  logic        ref_clk,
@@ -44,10 +45,10 @@ module lonsac_ctrl (
     logic [2:0]  error;
     logic        cal_done;
 
-    logic        search_start, search_done, search_fast;
+    logic        search_start, search_run, search_done, search_fast;
     logic [3:0]  search_band;
     logic [2:0]  search_error;
-    logic        trim_start, trim_done, trim_fast;
+    logic        trim_start, trim_run, trim_done, trim_fast;
     logic [5:0]  trim_code;
     logic [2:0]  trim_error;
     logic        lock_seen, lock_lost, lock_clear;
@@ -123,7 +124,9 @@ module lonsac_ctrl (
         .error(error),
         .cal_done(cal_done),
         .locked(locked),
-        .lost_event(lock_lost && state == 4'd7),
+        .lost_event(lock_lost && locked),
+        .slip_event(wide_sample && locked),
+        .rail_event((vt_low_sync[1] || vt_high_sync[1]) && locked),
         .band_in_use(band),
         .icp_in_use(icp),
         .enable(enable),
@@ -150,6 +153,7 @@ module lonsac_ctrl (
         .clk(ref_clk),
         .rst_n(rst_n),
         .start(search_start),
+        .run(search_run),
         .word(word_in_use),
         .div_count(count_ref),
         .band(search_band),
@@ -162,6 +166,7 @@ module lonsac_ctrl (
         .clk(ref_clk),
         .rst_n(rst_n),
         .start(trim_start),
+        .run(trim_run),
         .target(trim_target),
         .band_fast(trim_fast),
         .late(late_sample),
@@ -195,11 +200,13 @@ module lonsac_ctrl (
         .vt_low(vt_low_sync[1]),
         .vt_high(vt_high_sync[1]),
         .search_start(search_start),
+        .search_run(search_run),
         .search_done(search_done),
         .search_band(search_band),
         .search_fast(search_fast),
         .search_error(search_error),
         .trim_start(trim_start),
+        .trim_run(trim_run),
         .trim_fast(trim_fast),
         .trim_done(trim_done),
         .trim_code(trim_code),
@@ -221,12 +228,13 @@ module lonsac_ctrl (
 
     // div_clk domain ---------------------------------------------------------------------------
 
-    // resets, asserted at once and released through two flops
+    // Resets, asserted at once and released through two flops. mash_run is a flop cleared by rst_n,
+    // so it serves as the MASH reset with no gate in between.
     logic       mash_rst_n;
     logic [1:0] count_reset_sync, run_reset_sync;
     logic       count_run_n, run_n;
 
-    assign mash_rst_n = rst_n & mash_run;
+    assign mash_rst_n = mash_run;
 
     always_ff @(posedge div_clk or negedge rst_n) begin
         if (!rst_n)

@@ -9,7 +9,7 @@
 // | 0x04    | NF          | n_int[24:20], frac[19:0]                                                       | 24.0       |
 // | 0x08    | BAND        | band[3:0]: manual code on write, code in use on read                           | 8          |
 // | 0x0C    | ICP         | icp[5:0]: manual code on write, code in use on read                            | 20         |
-// | 0x10    | STATUS      | state[11:8], error[6:4], cal_done[2], lost[1] (sticky, write 1 to clear), locked[0] | 0     |
+// | 0x10    | STATUS      | vtune_near_rail[13], slipped[12] (both sticky, write 1 to clear), state[11:8], error[6:4], cal_done[2], lost[1] (sticky, write 1 to clear), locked[0] | 0 |
 // | 0x14    | TRIM_TARGET | target[7:0], pump trim response time in ref cycles                             | 24         |
 //
 // Other addresses read 0 and answer with pslverr.
@@ -32,6 +32,8 @@ module regs (
     input  logic        cal_done,
     input  logic        locked,
     input  logic        lost_event,
+    input  logic        slip_event,    // wide in lock, a cycle slip
+    input  logic        rail_event,    // a window comparator set in lock
     input  logic [3:0]  band_in_use,
     input  logic [5:0]  icp_in_use,
 
@@ -57,7 +59,7 @@ module regs (
 
     logic [4:0]  n_int;
     logic [19:0] frac;
-    logic        lost;
+    logic        lost, slipped, near_rail;
     logic        frac_en;
     logic        setup, access, write_access, mapped;
 
@@ -119,14 +121,27 @@ module regs (
         end
     end
 
-    // sticky loss of lock
+    // Sticky loss of lock, slip and vtune near a rail. Near a rail the band is drifting out of
+    // reach, and firmware recalibrates when it suits.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            lost <= 1'b0;
-        else if (lost_event)
-            lost <= 1'b1;
-        else if (write_access && paddr == ADDR_STATUS && pwdata[1])
-            lost <= 1'b0;
+        if (!rst_n) begin
+            lost      <= 1'b0;
+            slipped   <= 1'b0;
+            near_rail <= 1'b0;
+        end else begin
+            if (lost_event)
+                lost <= 1'b1;
+            else if (write_access && paddr == ADDR_STATUS && pwdata[1])
+                lost <= 1'b0;
+            if (slip_event)
+                slipped <= 1'b1;
+            else if (write_access && paddr == ADDR_STATUS && pwdata[12])
+                slipped <= 1'b0;
+            if (rail_event)
+                near_rail <= 1'b1;
+            else if (write_access && paddr == ADDR_STATUS && pwdata[13])
+                near_rail <= 1'b0;
+        end
     end
 
     // Read data is registered in the setup phase, so prdata never follows an unknown paddr
@@ -140,7 +155,7 @@ module regs (
                 ADDR_NF:          prdata <= {7'd0, n_int, frac};
                 ADDR_BAND:        prdata <= {28'd0, band_in_use};
                 ADDR_ICP:         prdata <= {26'd0, icp_in_use};
-                ADDR_STATUS:      prdata <= {20'd0, state, 1'b0, error, 1'b0, cal_done, lost, locked};
+                ADDR_STATUS:      prdata <= {18'd0, near_rail, slipped, state, 1'b0, error, 1'b0, cal_done, lost, locked};
                 ADDR_TRIM_TARGET: prdata <= {24'd0, trim_target};
                 default:          prdata <= '0;
             endcase

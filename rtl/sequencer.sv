@@ -3,7 +3,8 @@
 // loop to acquire, steps the band once if vtune sits at a rail (holding vtune at vmid again before
 // the second acquisition), trims the pump current and confirms lock. A lost lock is waited for three
 // times before a full recalibration. Every state is bounded by a cycle count, and any failure parks
-// the loop with hold on and the error code set until the next enable or recalibration.
+// the loop with hold on and the error code set until the next enable or recalibration. Every output
+// is a flop loaded from the state being entered, so none can glitch when several state bits change.
 
 module sequencer (
     input  logic       clk,
@@ -19,12 +20,14 @@ module sequencer (
     input  logic       vt_high,
 
     output logic       search_start,
+    output logic       search_run,    // low aborts the search in any phase
     input  logic       search_done,
     input  logic [3:0] search_band,
     input  logic       search_fast,
     input  logic [2:0] search_error,
 
     output logic       trim_start,
+    output logic       trim_run,
     output logic       trim_fast,     // the band runs fast at vmid, so the loop locks below vmid
     input  logic       trim_done,
     input  logic [5:0] trim_code,
@@ -46,11 +49,12 @@ module sequencer (
     output logic       locked
 );
 
-    localparam int START_CYCLES    = 150;   // 1.5 us
+    localparam int START_CYCLES    = 160;   // the VCO start (1.5 us) and ten cycles
     localparam int SEARCH_TIMEOUT  = 2000;
     localparam int ACQUIRE_TIMEOUT = 800;
     localparam int ACQUIRE_SETTLE  = 300;   // 3 us, so a loop pulling toward a rail gets there
-    localparam int RAIL_CYCLES     = 128;
+    localparam int RAIL_CYCLES     = 64;
+    localparam int QUIET_CYCLES    = 256;   // longer than a slipping band stays off its rail
     localparam int STEP_HOLD       = 150;   // 1.5 us, C2 back within 0.2 V of vmid
     localparam int TRIM_TIMEOUT    = 2000;
     localparam int CONFIRM_TIMEOUT = 512;
@@ -77,52 +81,33 @@ module sequencer (
         PARKED  = 4'd9
     } state_t;
 
-    state_t      current;
+    state_t      current, following;
     logic [10:0] timer;
     logic [7:0]  rail_count;
     logic [1:0]  failed_relocks;
-    logic [3:0]  band_chosen;
-    logic [5:0]  icp_trimmed;
+    logic [3:0]  band_chosen, chosen;
+    logic [5:0]  icp_trimmed, trimmed;
     logic        stepped;
-    logic        rail;
+    logic [8:0]  quiet_count;
+    logic        rail, end_rail, toward_rail, counted_rail;
 
-    assign rail  = vt_low | vt_high;
+    // A band slow at vmid locks above it, so only vt_high can say it falls short (and vt_low only
+    // for a fast band). The other rail is the release transient, set by the phase at which the loop
+    // was released.
+    assign rail         = vt_low | vt_high;
+    assign end_rail     = (vt_high && band_chosen == 4'd15) || (vt_low && band_chosen == 4'd0);
+    assign toward_rail  = band_manual ? rail : (trim_fast ? vt_low : vt_high);
+    assign counted_rail = toward_rail && !end_rail && (!stepped || timer >= 11'(ACQUIRE_SETTLE));
     assign state = current;
 
-    // outputs by state
-    always_comb begin
-        en          = current != OFF;
-        hold        = current == OFF || current == START || current == SEARCH || current == STEP
-                      || current == PARKED;
-        mash_run    = current == ACQUIRE || current == STEP || current == TRIM
-                      || current == CONFIRM || current == LOCKED || current == RELOCK;
-        first_order = current == TRIM;
-        lock_clear  = !(current == ACQUIRE || current == CONFIRM || current == LOCKED
-                        || current == RELOCK);
-        locked      = current == LOCKED;
-
-        if (current == SEARCH)
-            band = search_band;
-        else if (band_manual)
-            band = band_code;
-        else
-            band = band_chosen;
-
-        // no pump current while held, so hold alone sets vtune during the count
-        case (current)
-            ACQUIRE:                 icp = icp_manual ? icp_code : ACQUIRE_CODE;
-            TRIM:                    icp = trim_code;
-            CONFIRM, LOCKED, RELOCK: icp = icp_manual ? icp_code : icp_trimmed;
-            default:                 icp = '0;
-        endcase
-    end
-
-    // transitions
+    // Transitions. `following`, `chosen` and `trimmed` are this cycle's next values, from which the
+    // outputs below are loaded in the same edge.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             current        <= OFF;
             timer          <= '0;
             rail_count     <= '0;
+            quiet_count    <= '0;
             failed_relocks <= '0;
             band_chosen    <= 4'd8;
             trim_fast      <= 1'b0;
@@ -132,17 +117,31 @@ module sequencer (
             cal_done       <= 1'b0;
             search_start   <= 1'b0;
             trim_start     <= 1'b0;
+            search_run     <= 1'b0;
+            trim_run       <= 1'b0;
+            en             <= 1'b0;
+            hold           <= 1'b1;
+            mash_run       <= 1'b0;
+            first_order    <= 1'b0;
+            lock_clear     <= 1'b1;
+            locked         <= 1'b0;
+            band           <= 4'd8;
+            icp            <= '0;
         end else begin
+            following = current;
+            chosen    = band_chosen;
+            trimmed   = icp_trimmed;
+
             search_start <= 1'b0;
             trim_start   <= 1'b0;
             timer        <= timer + 11'd1;
 
             if (!enable) begin
-                current  <= OFF;
+                following = OFF;
                 error    <= '0;
                 cal_done <= 1'b0;
             end else if (recalibrate || current == OFF) begin
-                current        <= START;
+                following = START;
                 timer          <= '0;
                 error          <= '0;
                 cal_done       <= 1'b0;
@@ -154,12 +153,13 @@ module sequencer (
                         if (timer == 11'(START_CYCLES - 1)) begin
                             timer        <= '0;
                             rail_count   <= '0;
+                            quiet_count  <= '0;
                             trim_fast    <= 1'b0;
                             search_start <= !band_manual;
                             if (band_manual)
-                                current <= ACQUIRE;
+                                following = ACQUIRE;
                             else
-                                current <= SEARCH;
+                                following = SEARCH;
                         end
                     end
 
@@ -167,49 +167,54 @@ module sequencer (
                         if (search_done) begin
                             timer       <= '0;
                             rail_count  <= '0;
-                            band_chosen <= search_band;
+                            quiet_count <= '0;
+                            chosen      = search_band;
                             trim_fast   <= search_fast;
                             if (search_error != 3'd0) begin
-                                error   <= search_error;
-                                current <= PARKED;
+                                error     <= search_error;
+                                following = PARKED;
                             end else
-                                current <= ACQUIRE;
+                                following = ACQUIRE;
                         end else if (timer == 11'(SEARCH_TIMEOUT)) begin
-                            error   <= ERROR_NO_COUNT;
-                            current <= PARKED;
+                            error     <= ERROR_NO_COUNT;
+                            following = PARKED;
                         end
                     end
 
                     // Lock must hold with vtune in the window ACQUIRE_SETTLE cycles after the
                     // release, because a band that falls just short still reads locked while vtune
-                    // climbs. A rail for RAIL_CYCLES in a row ends the wait early. After a band step
-                    // that count starts only once ACQUIRE_SETTLE has passed, because the loop
-                    // released from vmid into a band that runs fast or slow there can sit at the
-                    // other rail while its first cycle slips unwind.
+                    // climbs, and QUIET_CYCLES after vtune last sat at the rail on the band's side,
+                    // because a band that slips cycles reads locked for a while after each slip. A
+                    // rail on the band's side for RAIL_CYCLES in a row ends the wait early. After a
+                    // band step that count starts only once ACQUIRE_SETTLE has passed, because the
+                    // new band runs fast or slow at vmid. An end band at the rail beyond it has no
+                    // band to step to and may still be pulling in toward the window edge, so there
+                    // only a lock inside the window or the timeout ends the wait.
                     ACQUIRE: begin
-                        rail_count <= (rail && (!stepped || timer >= 11'(ACQUIRE_SETTLE)))
-                                      ? rail_count + 8'd1 : 8'd0;
-                        if (lock_seen && !rail && timer >= 11'(ACQUIRE_SETTLE)) begin
+                        rail_count  <= counted_rail ? rail_count + 8'd1 : 8'd0;
+                        quiet_count <= counted_rail ? 9'd0
+                                       : quiet_count + 9'(quiet_count != 9'(QUIET_CYCLES));
+                        if (lock_seen && !rail && timer >= 11'(ACQUIRE_SETTLE)
+                            && quiet_count == 9'(QUIET_CYCLES)) begin
                             timer      <= '0;
                             trim_start <= !icp_manual;
                             if (icp_manual)
-                                current <= LOCKED;
+                                following = LOCKED;
                             else
-                                current <= TRIM;
+                                following = TRIM;
                             cal_done   <= icp_manual;
                         end else if (rail_count == 8'(RAIL_CYCLES - 1) || timer == 11'(ACQUIRE_TIMEOUT)
-                                     || (lock_seen && rail && timer >= 11'(ACQUIRE_SETTLE))) begin
+                                     || (lock_seen && toward_rail && !end_rail
+                                         && timer >= 11'(ACQUIRE_SETTLE))) begin
                             timer <= '0;
-                            if (rail && !stepped && !band_manual
-                                && !(vt_high && band_chosen == 4'd15)
-                                && !(vt_low && band_chosen == 4'd0)) begin
-                                stepped     <= 1'b1;
-                                band_chosen <= vt_high ? band_chosen + 4'd1 : band_chosen - 4'd1;
-                                trim_fast   <= vt_high;
-                                current     <= STEP;
+                            if (toward_rail && !stepped && !band_manual && !end_rail) begin
+                                stepped   <= 1'b1;
+                                chosen    = vt_high ? band_chosen + 4'd1 : band_chosen - 4'd1;
+                                trim_fast <= vt_high;
+                                following = STEP;
                             end else begin
-                                error   <= (rail && !band_manual) ? ERROR_RAIL : ERROR_NO_LOCK;
-                                current <= PARKED;
+                                error     <= (rail && !band_manual) ? ERROR_RAIL : ERROR_NO_LOCK;
+                                following = PARKED;
                             end
                         end
                     end
@@ -219,54 +224,55 @@ module sequencer (
                     // back at vmid first, as it was for the first acquisition.
                     STEP: begin
                         if (timer == 11'(STEP_HOLD - 1)) begin
-                            timer      <= '0;
-                            rail_count <= '0;
-                            current    <= ACQUIRE;
+                            timer       <= '0;
+                            rail_count  <= '0;
+                            quiet_count <= '0;
+                            following   = ACQUIRE;
                         end
                     end
 
                     TRIM: begin
                         if (trim_done) begin
-                            timer       <= '0;
-                            icp_trimmed <= trim_code;
+                            timer   <= '0;
+                            trimmed = trim_code;
                             if (trim_error != 3'd0) begin
-                                error   <= trim_error;
-                                current <= PARKED;
+                                error     <= trim_error;
+                                following = PARKED;
                             end else
-                                current <= CONFIRM;
+                                following = CONFIRM;
                         end else if (timer == 11'(TRIM_TIMEOUT)) begin
-                            error   <= ERROR_END_STOP;
-                            current <= PARKED;
+                            error     <= ERROR_END_STOP;
+                            following = PARKED;
                         end
                     end
 
                     CONFIRM: begin
                         if (lock_seen) begin
-                            cal_done <= 1'b1;
-                            current  <= LOCKED;
+                            cal_done  <= 1'b1;
+                            following = LOCKED;
                         end else if (timer == 11'(CONFIRM_TIMEOUT)) begin
-                            error   <= ERROR_NO_LOCK;
-                            current <= PARKED;
+                            error     <= ERROR_NO_LOCK;
+                            following = PARKED;
                         end
                     end
 
                     LOCKED: begin
                         timer <= '0;
                         if (lock_lost)
-                            current <= RELOCK;
+                            following = RELOCK;
                     end
 
                     RELOCK: begin
                         if (lock_seen) begin
                             failed_relocks <= '0;
-                            current        <= LOCKED;
+                            following      = LOCKED;
                         end else if (timer == 11'(RELOCK_TIMEOUT)) begin
                             timer <= '0;
                             if (failed_relocks == 2'(RELOCK_TRIES - 1)) begin
                                 failed_relocks <= '0;
                                 stepped        <= 1'b0;
                                 cal_done       <= 1'b0;
-                                current        <= START;
+                                following      = START;
                             end else
                                 failed_relocks <= failed_relocks + 2'd1;
                         end
@@ -274,9 +280,41 @@ module sequencer (
 
                     PARKED: timer <= '0;
 
-                    default: current <= OFF;
+                    default: following = OFF;
                 endcase
             end
+
+            current     <= following;
+            band_chosen <= chosen;
+            icp_trimmed <= trimmed;
+
+            // outputs of the state entered
+            en          <= following != OFF;
+            hold        <= following == OFF || following == START || following == SEARCH
+                           || following == STEP || following == PARKED;
+            mash_run    <= following == ACQUIRE || following == STEP || following == TRIM
+                           || following == CONFIRM || following == LOCKED || following == RELOCK;
+            first_order <= following == TRIM;
+            lock_clear  <= !(following == ACQUIRE || following == CONFIRM || following == LOCKED
+                             || following == RELOCK);
+            locked      <= following == LOCKED;
+            search_run  <= following == SEARCH;
+            trim_run    <= following == TRIM;
+
+            if (following == SEARCH)
+                band <= search_band;
+            else if (band_manual)
+                band <= band_code;
+            else
+                band <= chosen;
+
+            // no pump current while held, so hold alone sets vtune during the count
+            case (following)
+                ACQUIRE:                 icp <= icp_manual ? icp_code : ACQUIRE_CODE;
+                TRIM:                    icp <= trim_code;
+                CONFIRM, LOCKED, RELOCK: icp <= icp_manual ? icp_code : trimmed;
+                default:                 icp <= '0;
+            endcase
         end
     end
 

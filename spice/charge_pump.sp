@@ -95,10 +95,13 @@ XMb6 dump iunit vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=2 mult=2 ad=2.32 as=2.
 XCc b1 dump sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 XCd dump vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=2 mult=2
 
-* hold, about 500 ohm so the filter's R2 sets the settling
+* hold, so that the filter's R2 sets the settling
 * vmid must supply about 50 uA while C2 recharges
+* With vmid near 0.9 V the PMOS has about 0.9 V of VSG against |Vth| 1.06 to 1.3 V and stays
+* off, so the NMOS carries hold. W 8 gives it under 1 kohm at ss, -40 C, where W 2 had 4 to
+* 5 kohm, and it brought 0 V to within 10 mV of vmid in 1.75 us at ff, -40 C, against 2.26 us.
 Xhi hold holdn vdd vss charge_pump_inv
-XMhn vtune hold vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhn vtune hold vmid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMhp vtune holdn vmid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * window references, 0.25 and 0.75 of vdd, about 4.5 uA through 400 k
@@ -118,11 +121,14 @@ Xli2 l3 l4 vdd vss charge_pump_inv
 Xli3 l4 vt_low vdd vss charge_pump_inv wn=0.84 wp=1.68
 
 * high comparator, nmos pair for the high input range, sized as the low one
+* The mirror load is lvt. With standard PMOS, whose threshold is near 1.2 V at ss, -40 C, the
+* diode's drop at 1.71 V left the pair no drain-source voltage and vt_high never rose over a
+* ramp to 1.51 V there, while the low comparator still switched at 0.428 V.
 XMht ht iunit vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMh1 h1 vtune ht vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMh2 h2 refh ht vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMh3 h1 h1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMh4 h2 h1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMh3 h1 h1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMh4 h2 h1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 Xhi1 h2 h3 vdd vss charge_pump_inv
 Xhi2 h3 vt_high vdd vss charge_pump_inv wn=0.84 wp=1.68
 

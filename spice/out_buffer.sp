@@ -1,4 +1,4 @@
-* Lonsac output buffer: tank pair and inverter chains on a regulated native follower rail
+* Lonsac output buffer: tank pair and inverter chains on a native follower rail
 .subckt out_buffer inp inn en vref clk_out div_in vdd vss
 
 * enable inverter
@@ -7,36 +7,24 @@ xpen enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xnen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * rail follower
-* A plain native follower gives only about 18 dB at 10 MHz (gm/gds near 9 at L = 0.5 um),
-* so an error amplifier drives its gate and holds the rail near 14/13 of vref, 1.45 V. The
-* rail then moves with vdd by about the amplifier load's gds over the pair's gm.
-* We need 1.4 V or more: at ss -40C the lvt chain stops toggling at 0.3 V input below about
-* 1.39 V. Three natives at L = 0.5 um keep the gate-source voltage near zero, so the gate
-* stays 0.18 V under vdd at 1.71 V; three devices because the kit's bins end at 100 um
+* No loop: a regulator needs a loop gain of 10 at 10 MHz to help, and at 1.71 V its output
+* stage had no headroom under the natives' gate, so it tied the gate to vdd (-149 ps/V at ss
+* -40C). The gate now sits on vdd through an RC to vss, so at 10 MHz it is vss-referred and vdd
+* reaches the rail only through the natives' own gds, about -18 dB. The rail is about 1.5 V at
+* ss -40C, which the chain needs (it stops below about 1.39 V, and at 1.34 V with the first
+* amplifier's setpoint on vref).
+* switch so the gate draws nothing when off; it carries only the RC's charging current
+xpgs gs enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 54k and 10 pF, pole near 300 kHz: 30 dB down at 10 MHz with a time constant of 0.54 us
+xrg gs gate vss sky130_fd_pr__res_xhigh_po_0p35 l=9.5
+xcg gate vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* three natives at L = 0.5 um, 10 um fingers; three because the kit's bins end at 100 um.
+* At L = 0.9 um five of them dropped the rail to 1.32 V, where the chain stops.
 xnfa vdd gate rail vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xnfb vdd gate rail vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xnfc vdd gate rail vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 * 2.4 GHz switching charge reservoir, 20 pF
 xcr rail vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-
-* error amplifier
-* NMOS pair with vref on one side and the divided rail on the other, PMOS mirror to vdd
-* pair at L = 0.5 um for offset, about 1 mS each at 50 uA
-xnpr ma vref tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnpf gate sense tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* L = 1 um load for a low gds, which sets the rejection; wide so that it stays
-* saturated with the gate 0.18 V under vdd at 1.71 V
-xpld ma ma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xplo gate ma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* rail sense divider, one unit over thirteen, about 20 uA
-xrst rail sense vss sky130_fd_pr__res_high_po_0p35 l=4.6
-xrsb sense vss vss sky130_fd_pr__res_high_po_0p35 l=59.8
-
-* tail about 100 uA from the pair's source voltage, switched by en
-xrt tail ts vss sky130_fd_pr__res_high_po_0p35 l=5.5
-xnts ts en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* dominant pole on the gate, loop crossover well under the rail pole near 200 MHz
-xcc gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * off: gate to vss and the rail floats down to where the native cuts off
 xnoffg gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -113,7 +101,4 @@ cwclk clk_out vss 20f
 cwdiv div_in vss 10f
 cwrail rail vss 50f
 cwgate gate vss 10f
-cwma ma vss 3f
-cwtail tail vss 3f
-cwsense sense vss 3f
 .ends out_buffer

@@ -14,6 +14,9 @@ int lonsac_bringup(unsigned n_int, uint32_t frac, unsigned trim_target, unsigned
     if (n_int < 20 || n_int > 27 || frac > NF_FRAC_MASK)
         return BRINGUP_BAD_WORD;
 
+    /* sticky bits from an earlier lock would otherwise read as this one's */
+    apb_write(LONSAC_STATUS, STATUS_STICKY);
+
     /* word and target first, so that enabling starts one calibration */
     apb_write(LONSAC_NF, ((n_int & NF_INT_MASK) << NF_INT_SHIFT) | frac);
     if (trim_target)
@@ -56,4 +59,12 @@ int lonsac_bringup(unsigned n_int, uint32_t frac, unsigned trim_target, unsigned
 void lonsac_disable(void)
 {
     apb_write(LONSAC_CTRL, 0);
+}
+
+int lonsac_recalibration_due(void)
+{
+    uint32_t status = apb_read(LONSAC_STATUS);
+
+    apb_write(LONSAC_STATUS, status & (STATUS_SLIPPED | STATUS_NEAR_RAIL));
+    return (status & (STATUS_SLIPPED | STATUS_NEAR_RAIL)) != 0;
 }

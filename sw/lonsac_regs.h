@@ -29,6 +29,11 @@
 #define STATUS_ERROR_MASK   0x7u
 #define STATUS_STATE_SHIFT  8
 #define STATUS_STATE_MASK   0xFu
+#define STATUS_SLIPPED      (1u << 12)
+#define STATUS_NEAR_RAIL    (1u << 13)
+
+/* sticky STATUS bits, cleared by writing 1 */
+#define STATUS_STICKY       (STATUS_LOST | STATUS_SLIPPED | STATUS_NEAR_RAIL)
 
 /* STATUS error codes */
 #define ERROR_NO_BAND       1u

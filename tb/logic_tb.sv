@@ -8,7 +8,8 @@ module logic_tb;
     localparam logic [7:0] CTRL = 8'h00, NF = 8'h04, BAND = 8'h08, ICP = 8'h0C,
                            STATUS = 8'h10;
     localparam int ENABLE = 1, FRAC_EN = 2, BAND_MANUAL = 4;
-    localparam int PARKED = 9, LOCKED_STATE = 7, STEP_STATE = 4;
+    localparam int PARKED = 9, LOCKED_STATE = 7, STEP_STATE = 4, SEARCH_STATE = 2, TRIM_STATE = 5;
+    localparam int LOST = 1 << 1, SLIPPED = 1 << 12, NEAR_RAIL = 1 << 13;
 
     int    failures = 0;
     int    cal_error_flagged = 0;
@@ -98,12 +99,28 @@ module logic_tb;
             return;
         end
         $display("%s: lock_time_us = %.3f", case_name, (lock_ns - enabled_ns) / 1e3);
+        $display("%s: lock_point band %0d icp %0d vtune %.4f nf %.6f", case_name, band_read[3:0],
+                 icp_read[5:0], vtune_v, nf);
         if (lock_ns - enabled_ns > 30e3)
             fail("lock later than 30 us from enable");
         check_frequency(nf, 500);
         apb_read(STATUS, status);
         if (status[1])
             fail("lost is set");
+        if (status[12])
+            fail("slipped is set in a clean lock");
+        // a lock near the window edge may set it, as it should
+        if (status[13] && !$test$plusargs("edge"))
+            fail("vtune_near_rail is set in a clean lock");
+    endtask
+
+    task automatic wait_state(input int wanted, input int limit);
+        for (int i = 0; i < limit; i++) begin
+            @(posedge ref_clk);
+            if (dut.u_ctrl.u_sequencer.state == wanted)
+                return;
+        end
+        fail($sformatf("state %0d never reached", wanted));
     endtask
 
     task automatic expect_error(input int code);
@@ -147,10 +164,104 @@ module logic_tb;
         case (case_name)
             // lock from enable at a word; also the band step case, whose curves come with it
             "lock", "band_step": begin
+                int          want_band;
+                logic [31:0] band_read;
                 start(nf, 1'b1, 0);
                 expect_lock(nf);
                 if (case_name == "band_step" && !visited[STEP_STATE])
                     fail("no band step was taken");
+                if ($value$plusargs("want_band=%d", want_band)) begin
+                    apb_read(BAND, band_read);
+                    if (band_read[3:0] != 4'(want_band))
+                        fail($sformatf("locked in band %0d, wanted %0d", band_read[3:0], want_band));
+                end
+            end
+
+            // a new word during the search or the trim, or disable and enable during the search:
+            // the calibration starts again and locks at the word now written
+            "search_word", "trim_word", "search_toggle": begin
+                real second;
+                int  delay;
+                if (!$value$plusargs("nf2=%f", second))
+                    second = nf;
+                if (!$value$plusargs("delay=%d", delay))
+                    delay = 300;
+                start(nf, 1'b1, 0);
+                wait_state(case_name == "trim_word" ? TRIM_STATE : SEARCH_STATE, 4000);
+                wait_cycles(delay);
+                visited = '0;
+                enabled_ns = $realtime;
+                if (case_name == "search_toggle") begin
+                    apb_write(CTRL, 0);
+                    wait_cycles(20);
+                    enabled_ns = $realtime;
+                    apb_write(CTRL, ENABLE | FRAC_EN);
+                end else
+                    apb_write(NF, word(second));
+                expect_lock(second);
+                if (!visited[SEARCH_STATE])
+                    fail("no band search after the change");
+            end
+
+            // one cycle slip in lock: the modulus forced to 16 for three divide cycles, as a reset
+            // glitch on the modulator would
+            "single_slip": begin
+                logic [31:0] status;
+                start(nf, 1'b1, 0);
+                expect_lock(nf);
+                apb_write(STATUS, LOST | SLIPPED | NEAR_RAIL);
+                @(posedge div_clk);
+                force dut.p = 4'd0;
+                repeat (3) @(posedge div_clk);
+                release dut.p;
+                wait_cycles(300);
+                apb_read(STATUS, status);
+                $display("%s: status after the slip 0x%04h", case_name, status[15:0]);
+                if (!status[12])
+                    fail("slipped not set after a cycle slip");
+                apb_write(STATUS, SLIPPED);
+                apb_read(STATUS, status);
+                if (status[12])
+                    fail("slipped not cleared by writing 1");
+                wait_cycles(2000);
+                if (!locked)
+                    fail("not locked again after the slip");
+            end
+
+            // The band drifts down at 40 MHz in 100 us after lock, as a fixed band does over
+            // temperature, until lock is lost or for 200 us, so that the widest band reaches the
+            // rail too. vtune_near_rail must be set before lock is lost.
+            "drift": begin
+                logic [31:0] status;
+                real         rail_ns, lost_ns, drift_start_ns, shift_hz;
+                real         curve [64];
+                int          drift_band;
+                start(nf, 1'b1, 0);
+                expect_lock(nf);
+                apb_write(STATUS, LOST | SLIPPED | NEAR_RAIL);
+                drift_band     = band;
+                drift_start_ns = $realtime;
+                rail_ns        = -1.0;
+                lost_ns        = -1.0;
+                for (int k = 0; k < dut.u_vco.points; k++)
+                    curve[k] = dut.u_vco.curve_hz[drift_band][k];
+                while ($realtime - drift_start_ns < 200e3 && lost_ns < 0.0) begin
+                    shift_hz = 40e6 * ($realtime - drift_start_ns) / 100e3;
+                    for (int k = 0; k < dut.u_vco.points; k++)
+                        dut.u_vco.curve_hz[drift_band][k] = curve[k] - shift_hz;
+                    apb_read(STATUS, status);
+                    if (status[13] && rail_ns < 0.0)
+                        rail_ns = $realtime;
+                    if (!locked)
+                        lost_ns = $realtime;
+                end
+                $display("%s: vtune_near_rail at %.2f us, lock lost at %.2f us, drift %.1f MHz, vtune %.3f",
+                         case_name, (rail_ns - drift_start_ns) / 1e3, (lost_ns - drift_start_ns) / 1e3,
+                         shift_hz / 1e6, vtune_v);
+                if (rail_ns < 0.0)
+                    fail("vtune_near_rail never set");
+                else if (lost_ns >= 0.0 && lost_ns <= rail_ns)
+                    fail("lock lost before vtune_near_rail was set");
             end
 
             // frac written with frac_en clear: search and MASH both at the integer word

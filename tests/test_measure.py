@@ -118,3 +118,19 @@ def test_truncated_raw_fails(tmp_path):
     path.write_text("Title: text only\n")
     with pytest.raises(MeasureError):
         load_raw(path)
+
+
+def test_wrdata_repeats_dropped_but_disorder_fails(tmp_path):
+    import numpy as np
+    import pytest
+    from lonsac.measure import MeasureError, load_wrdata
+    path = tmp_path / "run.dat"
+    rows = [[0.0, 0.0], [1e-9, 1.0], [2e-9, 2.0], [2e-9, 3.0]]
+    np.savetxt(path, rows)
+    time, (value,) = load_wrdata(path, 1, drop_repeats=True)
+    assert list(time) == [0.0, 1e-9, 2e-9] and value[-1] == 3.0
+    with pytest.raises(MeasureError, match="not increasing"):
+        load_wrdata(path, 1)
+    np.savetxt(path, [[0.0, 0.0], [2e-9, 1.0], [1e-9, 2.0], [3e-9, 3.0]])
+    with pytest.raises(MeasureError, match="not increasing"):
+        load_wrdata(path, 1, drop_repeats=True)

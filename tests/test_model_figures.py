@@ -7,8 +7,8 @@ from lonsac.measure import MeasureError
 from lonsac.model_figures import (band_curves, curves_from_params, cycle_charges, delays_after,
                                   fractional_spur_dbc,
                                   edge_error, filter_values, kvco_at, pump_figures, read_params,
-                                  stair_frequencies, threshold, tone_amplitude, vtune_for, worst,
-                                  write_params)
+                                  stair_frequencies, threshold, tone_amplitude, vtune_for,
+                                  warm_up_offset, worst, write_params)
 
 GRID = np.linspace(0.35, 1.45, 5)
 VMID = 0.9
@@ -100,6 +100,38 @@ def test_pump_figures_known_currents():
     # a swapped sign shows as a failure
     with pytest.raises(MeasureError):
         pump_figures(lags, -charges)
+
+
+def test_warm_up_offset_reads_the_lag_error():
+    up, down, offs = 300e-6, 310e-6, 1.5e-9
+    pump = {"up_a": up, "balance_s": down * offs / up}
+    lags = np.array([1.5e-9, 1.5e-9, 1.5e-9])
+    settled = up * lags - down * offs
+    assert warm_up_offset(lags, settled, pump) == pytest.approx(0.0, abs=1e-15)
+    # 30 fC short on the second cycle is 0.1 ns early at 300 uA, and the larger error wins
+    shifted = settled + np.array([10e-15, -30e-15, 0.0])
+    assert warm_up_offset(lags, shifted, pump) == pytest.approx(-0.1e-9)
+    assert warm_up_offset(lags[::-1], shifted[::-1], pump) == pytest.approx(-0.1e-9)
+    # a detector started with dn set carries a whole cycle of dn current
+    stuck = np.full(3, -down * 10e-9)
+    assert warm_up_offset(lags, stuck, pump) == pytest.approx(-(down * 10e-9 / up + 1.5e-9 - pump["balance_s"]))
+    # on a pump balanced at the cycles' own lag, half the up current reads twice the error
+    balanced = {"up_a": up / 2, "balance_s": 1.5e-9}
+    assert warm_up_offset(lags, np.array([0.0, -30e-15, 0.0]), balanced) == pytest.approx(-0.2e-9)
+
+
+def test_warm_up_offset_refuses_bad_input():
+    pump = {"up_a": 300e-6, "balance_s": 1.5e-9}
+    with pytest.raises(MeasureError):
+        warm_up_offset([1.5e-9, 1.5e-9], [0.0], pump)
+    with pytest.raises(MeasureError):
+        warm_up_offset([1.5e-9], [float("nan")], pump)
+    with pytest.raises(MeasureError):
+        warm_up_offset([-0.5e-9], [0.0], pump)
+    with pytest.raises(MeasureError):
+        warm_up_offset([1.5e-9], [0.0], {"up_a": -1e-6, "balance_s": 1.5e-9})
+    with pytest.raises(MeasureError):
+        warm_up_offset([1.5e-9], [0.0], {"balance_s": 1.5e-9})
 
 
 def test_cycle_charges():

@@ -71,7 +71,7 @@ def filter_nodes_after(start, duration, values):
 
 
 def first_vtune(done):
-    rows = [line.split() for line in done.stdout.splitlines() if re.fullmatch(r"\d+ \S+ \S+", line)]
+    rows = [line.split() for line in done.stdout.splitlines() if re.fullmatch(r"\d+ \S+ \S+ \S+", line)]
     assert rows, done.stdout[-2000:] + done.stderr
     return float(rows[0][2])
 
@@ -92,3 +92,18 @@ def test_step_filter_starts_at_vtune0_alone(step_tb):
     done = run(step_tb, band=6, icp=20, vtune0=0.87, lag0_s=2.5e-9, nf=23.7)
     assert done.returncode == 0
     assert first_vtune(done) == pytest.approx(0.87, abs=1e-4)
+
+
+def test_step_phase_counts_the_moduli(step_tb):
+    # The phase printed at each div edge lies one divider delay past a whole count, so from edge to
+    # edge it grows by the modulus applied, and over the run by the word on average.
+    done = run(step_tb, band=6, icp=20, vtune0=0.9, lag0_s=1.5e-9, nf=23.7)
+    assert done.returncode == 0
+    rows = np.array([[float(part) for part in line.split()] for line in done.stdout.splitlines()
+                     if re.fullmatch(r"\d+ \S+ \S+ \S+", line)])
+    assert len(rows) > 350
+    counts = np.diff(rows[:, 3])
+    assert np.max(np.abs(counts - np.round(counts))) < 2e-3
+    assert set(np.round(counts).astype(int)) <= set(range(20, 29))
+    # the carries telescope, so 300 cycles hold the mean within 4/300 of the word
+    assert np.round(counts[50:350]).mean() == pytest.approx(23.7, abs=4 / 300)

@@ -79,3 +79,14 @@ def test_spice_init_refuses_a_missing_start_up_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "absent"))
     with pytest.raises(BenchError, match="SPICE_USERINIT_DIR"):
         spice_init(tmp_path)
+
+
+def test_no_bench_writes_a_start_up_file_of_its_own():
+    import re
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[1]
+    writes = re.compile(r"\.spiceinit[\"']?\s*\)?\s*\.(write_text|open)|open\([^)]*\.spiceinit")
+    found = [f"{path.name}:{number}" for path in sorted((root / "benches").glob("*.py"))
+             for number, line in enumerate(path.read_text().splitlines(), 1)
+             if writes.search(line) and "SPICE_INIT" not in line]
+    assert found == []

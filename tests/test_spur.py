@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from lonsac.measure import MeasureError
-from lonsac.spur import (flag_threshold, fourier_amplitude, settle_time, spur_dbc,
+from lonsac.spur import (flag_threshold, fourier_amplitude, ramp_threshold, settle_time, spur_dbc,
                          zero_charge_lag)
 
 
@@ -112,3 +112,52 @@ def test_unsettled_waveform_fails():
     time = np.linspace(0, 1e-6, 1001)
     with pytest.raises(MeasureError):
         settle_time(time, 0.9 * time / 1e-6 * 0.5, 0.9, 0.01, 0.0)
+
+
+def ramp_and_flag(threshold, delay, rising=True, vdd=1.8):
+    """A ramp 0.2 to 1.6 V and back over 2 us each way, and a comparator flag `delay` behind it."""
+    time = np.linspace(0, 4.2e-6, 42001)
+    ramp = np.interp(time, [0, 0.1e-6, 2.1e-6, 2.2e-6, 4.2e-6], [0.2, 0.2, 1.6, 1.6, 0.2])
+    seen = np.interp(time - delay, time, ramp)
+    flag = np.where(seen > threshold, vdd, 0.0) if rising else np.where(seen > threshold, 0.0, vdd)
+    return time, ramp, flag
+
+
+def test_ramp_threshold_takes_out_the_delay():
+    # 20 ns behind a 0.7 mV/ns ramp puts the two crossings 14 mV either side
+    time, ramp, flag = ramp_and_flag(1.35, 20e-9)
+    threshold, half_gap = ramp_threshold(time, ramp, flag, 0.9, rising=True)
+    assert threshold == pytest.approx(1.35, abs=1e-3)
+    assert half_gap == pytest.approx(0.014, abs=1e-3)
+    time, ramp, flag = ramp_and_flag(0.45, 20e-9, rising=False)
+    assert ramp_threshold(time, ramp, flag, 0.9, rising=False)[0] == pytest.approx(0.45, abs=1e-3)
+
+
+def test_ramp_threshold_refuses_the_wrong_sense():
+    time, ramp, flag = ramp_and_flag(0.45, 20e-9, rising=False)
+    with pytest.raises(MeasureError):
+        ramp_threshold(time, ramp, flag, 0.9, rising=True)
+
+
+def test_ramp_threshold_needs_one_crossing_each_way():
+    time, ramp, flag = ramp_and_flag(1.35, 0.0)
+    stuck = np.where(time < 1.5e-6, 0.0, 1.8)
+    with pytest.raises(MeasureError):
+        ramp_threshold(time, ramp, stuck, 0.9, rising=True)
+    never = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        ramp_threshold(time, ramp, never, 0.9, rising=True)
+    chatter = flag.copy()
+    chatter[(time > 0.5e-6) & (time < 0.6e-6)] = 1.8
+    with pytest.raises(MeasureError):
+        ramp_threshold(time, ramp, chatter, 0.9, rising=True)
+
+
+def test_ramp_threshold_refuses_garbled_input():
+    time, ramp, flag = ramp_and_flag(1.35, 0.0)
+    with pytest.raises(MeasureError):
+        ramp_threshold(time, ramp, flag[:-1], 0.9, rising=True)
+    with pytest.raises(MeasureError):
+        ramp_threshold(time, np.where(time < 1e-6, np.nan, ramp), flag, 0.9, rising=True)
+    with pytest.raises(MeasureError):
+        ramp_threshold(time, time, flag, 0.9, rising=True)

@@ -3,7 +3,7 @@ import pytest
 
 from lonsac.measure import MeasureError
 from lonsac.vco_figures import (band_figures, curve_figures, reach_margin, read_band_table, read_drift,
-                                settled_frequency, supply_sine_figures, swing_per_side, tank_frequency, vtune_ripple,
+                                read_supply_sine, settled_frequency, swing_per_side, tank_frequency, vtune_ripple,
                                 wells_capacitance)
 
 
@@ -160,7 +160,8 @@ def test_curve_with_falling_tune_fails():
         curve_figures({0: bad})
 
 
-def supply_run(push_hz_per_v=20e6, delay_s_per_v=30e-12, stop=120e-9, step=4e-12):
+def supply_run(push_hz_per_v=20e6, delay_s_per_v=30e-12, stop=510e-9, step=4e-12):
+    """Columns of supply.dat: outp, outn, clk_out and vdd, each after its time column."""
     time = np.arange(0, stop, step)
     supply = 1.8 + 5e-3 * np.sin(2 * np.pi * 10e6 * time)
     freq = 2.4e9 + push_hz_per_v * (supply - 1.8)
@@ -168,21 +169,23 @@ def supply_run(push_hz_per_v=20e6, delay_s_per_v=30e-12, stop=120e-9, step=4e-12
     tank = np.sin(phase)
     delay = 50e-12 + delay_s_per_v * (supply - 1.8)
     clk = 0.7 + 0.7 * np.sin(phase - 2 * np.pi * 2.4e9 * delay)
-    return time, tank, clk, supply
+    return np.column_stack([time, 0.9 + tank / 2, time, 0.9 - tank / 2, time, clk, time, supply])
 
 
-def test_supply_sine_pushing_and_delay():
-    figures = supply_sine_figures(*supply_run())
-    assert figures["pushing_mhz_per_v"] == pytest.approx(20.0, rel=0.05)
-    assert figures["buffer_delay_ps_per_v"] == pytest.approx(30.0, rel=0.1)
+def test_supply_sine_pushing_and_delay(tmp_path):
+    np.savetxt(tmp_path / "supply.dat", supply_run())
+    figures = read_supply_sine(tmp_path)
+    assert figures["pushing_mhz_per_v"] == pytest.approx(20.0, rel=0.02)
+    assert figures["buffer_delay_ps_per_v"] == pytest.approx(30.0, rel=0.05)
     assert figures["supply_sine_mv"] == pytest.approx(10.0, rel=1e-3)
-    figures = supply_sine_figures(*supply_run(push_hz_per_v=-40e6))
-    assert figures["pushing_mhz_per_v"] == pytest.approx(-40.0, rel=0.05)
+    np.savetxt(tmp_path / "supply.dat", supply_run(push_hz_per_v=-40e6))
+    assert read_supply_sine(tmp_path)["pushing_mhz_per_v"] == pytest.approx(-40.0, rel=0.02)
 
 
-def test_supply_run_too_short_fails():
+def test_supply_run_too_short_fails(tmp_path):
+    np.savetxt(tmp_path / "supply.dat", supply_run(stop=490e-9))
     with pytest.raises(MeasureError):
-        supply_sine_figures(*supply_run(stop=60e-9))
+        read_supply_sine(tmp_path)
 
 
 def test_wells_capacitance(tmp_path):

@@ -231,6 +231,7 @@ def phase_lags(time, ref, div, vdd):
 @dataclass
 class CycleReport:
     lags: np.ndarray
+    vco_counts: np.ndarray
     late: np.ndarray
     count_errors: int
     bad_cycles: int
@@ -240,11 +241,12 @@ class CycleReport:
     met: int
 
 
-def cycle_report(table, vdd, first_ref, cycles, late_at=8e-9, supply="i(vsupply)"):
+def cycle_report(table, vdd, first_ref, cycles, late_at=8e-9, supply="i(vsupply)", lag_div="v(div_clk)"):
     """A ten-cycle run's figures from its waveforms (`table` as load_raw gives it).
 
-    Over the `cycles` reference edges from `first_ref`: one div edge within half a period of each,
-    `wide` and `late` read `late_at` after each reference edge as the logic reads them, every
+    Over the `cycles` reference edges from `first_ref`: one edge of `lag_div` (the PFD's div input)
+    within half a period of each, and its lag, the VCO edges between each of those edges and the
+    next, `wide` and `late` read `late_at` after each reference edge as the logic reads them, every
     division cycle's VCO count equal to its modulus (from the div edge before the first reference
     edge on), vtune at the end and the mean power from the supply named. The flags hold until the
     PFD's next sample, so a flag left from the start-up reads only until the first one.
@@ -254,7 +256,7 @@ def cycle_report(table, vdd, first_ref, cycles, late_at=8e-9, supply="i(vsupply)
     ref_edges = ref_edges[ref_edges >= first_ref - 50e-12][:cycles]
     if len(ref_edges) < cycles:
         raise MeasureError(f"{len(ref_edges)} reference edges from the first, fewer than {cycles}")
-    div_edges = crossings(t, table["v(div_clk)"], vdd / 2)
+    div_edges = crossings(t, table[lag_div], vdd / 2)
     period = float(np.median(np.diff(ref_edges)))
     counts = np.zeros(cycles, dtype=int)
     lags = np.full(cycles, np.nan)
@@ -271,8 +273,11 @@ def cycle_report(table, vdd, first_ref, cycles, late_at=8e-9, supply="i(vsupply)
         raise MeasureError("no div edge near the first reference edge")
 
     bits = [table[f"v(p{k})"] for k in range(4)]
+    clk_edges = crossings(t, table["v(clk_out)"], vdd / 2)
     vco_counts, moduli = division_counts(t, table["v(clk_out)"], table["v(div_clk)"], bits, vdd,
                                          ref_edges[0] - period, stop)
+    # a cycle without its one div edge leaves no division to count
+    between = np.histogram(clk_edges, bins=ref_edges + lags)[0] if bad == 0 else np.zeros(0, dtype=int)
     late = np.interp(ref_edges + late_at, t, table["v(late)"]) > vdd / 2
     wide_cycles = int(np.sum(np.interp(ref_edges + late_at, t, table["v(wide)"]) > vdd / 2))
     inside = (t >= ref_edges[0]) & (t <= stop)
@@ -280,8 +285,108 @@ def cycle_report(table, vdd, first_ref, cycles, late_at=8e-9, supply="i(vsupply)
     power = -vdd * float(np.trapezoid(current, t[inside]) / (t[inside][-1] - t[inside][0]))
     count_errors = int(np.sum(vco_counts != moduli))
     met = int(bad == 0 and wide_cycles == 0 and count_errors == 0)
-    return CycleReport(lags, late, count_errors, bad, wide_cycles, float(np.asarray(table["v(vtune)"])[-1]),
-                       power * 1e3, met)
+    return CycleReport(lags, between, late, count_errors, bad, wide_cycles,
+                       float(np.asarray(table["v(vtune)"])[-1]), power * 1e3, met)
+
+
+# ten-cycle check
+START_TOLERANCE = 0.1e-9
+# Each run's distance from the settled lag must shrink by this much over the ten cycles, well
+# clear of the picoseconds that edge interpolation leaves.
+CORRECTION_MIN = 0.05e-9
+
+
+def quantisation_lags(vco_counts, word, f_ref):
+    """The lag that the division alone adds to each cycle, from the first, at the word's frequency.
+
+    A cycle of M VCO periods moves the next div edge by (M - N.F) periods against the reference.
+    """
+    counts = np.asarray(vco_counts, dtype=float)
+    if counts.ndim != 1 or not counts.size or not np.all(np.isfinite(counts)):
+        raise MeasureError("no VCO counts between the div edges")
+    if word <= 0 or f_ref <= 0:
+        raise MeasureError("the word and reference frequency must be above zero")
+    if np.any(np.abs(counts - word) > 8):
+        raise MeasureError(f"VCO counts {counts.astype(int).tolist()} are not divisions of {word}")
+    return np.concatenate([[0.0], np.cumsum(counts - word)]) / (word * f_ref)
+
+
+# a mean over fewer division cycles than this still carries the sequence's own wander
+PRESET_CYCLES = 200
+
+
+def preset_lag_shift(vco_counts, word, f_ref):
+    """How much later than the settled lag a run's first div edge must come for the loop to start at
+    rest, when its modulator starts from its preset: the division's mean lag over the sequence,
+    negated.
+
+    From its preset the modulator first repeats the integer modulus, so the division's lag does not
+    swing about zero but about its own mean, and the settled loop holds the lag's mean, not the
+    first edge's, on the pump's balance.
+    """
+    if len(vco_counts) < PRESET_CYCLES:
+        raise MeasureError(f"{len(vco_counts)} division cycles, fewer than the {PRESET_CYCLES} the mean needs")
+    return -float(quantisation_lags(vco_counts, word, f_ref).mean())
+
+
+@dataclass
+class CycleCheck:
+    start_error_ns: float
+    distance_start_ns: float
+    distance_end_ns: float
+    correction_ns: float
+    vtune_step_mv: float
+    start_met: int
+    correction_met: int
+    side_met: int
+    met: int
+
+
+def cycle_check(lags, vco_counts, word, f_ref, target, settled_lag, vtune_end, vtune_held):
+    """One ten-cycle run held on its own.
+
+    Its first lag lies within START_TOLERANCE of `target`; its distance from the settled lag, with
+    the modulator's division taken out, shrinks by CORRECTION_MIN from the first cycle to the last;
+    and vtune ends on the side of `vtune_held` that corrects it (above for a run started late,
+    whose div edge the pump must bring forward). `settled_lag` is the first cycle's lag at rest,
+    the settling run's lag moved by preset_lag_shift for a modulator started from its preset.
+    """
+    lags = np.asarray(lags, dtype=float)
+    if len(lags) < 3 or not np.all(np.isfinite(lags)):
+        raise MeasureError("a ten-cycle run needs three or more cycles, each with a lag")
+    if len(vco_counts) != len(lags) - 1:
+        raise MeasureError(f"{len(vco_counts)} VCO counts for {len(lags)} cycles")
+    values = (word, f_ref, target, settled_lag, vtune_end, vtune_held)
+    if not all(np.isfinite(value) for value in values):
+        raise MeasureError("a ten-cycle check input is not a finite number")
+    side = np.sign(target - settled_lag)
+    if side == 0:
+        raise MeasureError("the target lag equals the settled lag, so no correction can be judged")
+    corrected = lags - quantisation_lags(vco_counts, word, f_ref)
+    start_error = abs(lags[0] - target)
+    distance_start = abs(corrected[0] - settled_lag)
+    distance_end = abs(corrected[-1] - settled_lag)
+    step = vtune_end - vtune_held
+    start_met = start_error <= START_TOLERANCE
+    correction_met = distance_end <= distance_start - CORRECTION_MIN
+    side_met = side * step > 0
+    return CycleCheck(start_error * 1e9, distance_start * 1e9, distance_end * 1e9,
+                      (distance_start - distance_end) * 1e9, step * 1e3, int(start_met), int(correction_met),
+                      int(side_met), int(start_met and correction_met and side_met))
+
+
+def cycles_verdict(reports, checks):
+    """The ten-cycle runs' verdict, with the largest start error and the least correction over them.
+
+    Each run must meet its report and its check, and `late` must read differently in the runs
+    somewhere, since they start on either side of the settled lag.
+    """
+    if len(reports) < 2 or len(reports) != len(checks):
+        raise MeasureError("two or more ten-cycle runs, each with its report and its check")
+    late_differs = any(np.any(report.late != reports[0].late) for report in reports[1:])
+    met = all(report.met for report in reports) and all(check.met for check in checks) and late_differs
+    return (int(met), max(check.start_error_ns for check in checks),
+            min(check.correction_ns for check in checks), int(late_differs))
 
 
 def step_overlay(ref_edges, counts, lags, model_rows):
@@ -295,7 +400,7 @@ def step_overlay(ref_edges, counts, lags, model_rows):
     if not regular.size:
         raise MeasureError("no reference cycle with one div edge")
     rows = np.asarray(model_rows, dtype=float)
-    if rows.ndim != 2 or rows.shape[1] != 3 or len(rows) < 3:
+    if rows.ndim != 2 or rows.shape[1] < 3 or len(rows) < 3:
         raise MeasureError("the model's step run needs three or more rows of cycle, lag and vtune")
     if not np.array_equal(rows[:, 0], np.arange(1, len(rows) + 1)):
         raise MeasureError("the model's cycles are not numbered 1, 2, 3 and on")
@@ -325,22 +430,51 @@ def step_error_pct(run_lags, model_lags, settled_lag):
     return 100 * float(np.sqrt(np.mean((run_lags - model_lags) ** 2))) / scale
 
 
-def tie_rms(vtune, grid, curve, f_out, f_ref, low=1e6, high=50e6):
-    """Rms time-interval error of the output in [low, high] from vtune sampled once a reference cycle.
-
-    The frequency over each cycle is the tuning curve at the sample, so the error is the running
-    sum of the frequency error over the cycles, in output periods, less its straight-line fit.
-    """
+def integrated_phase(time, vtune, grid, curve, at):
+    """The VCO's phase in cycles at the times `at`, from the tuning curve's frequency at vtune
+    integrated over the run (trapezoids between its time points), counted from `at[0]`."""
+    time = np.asarray(time, dtype=float)
     vtune = np.asarray(vtune, dtype=float)
-    if len(vtune) < 64 or not np.all(np.isfinite(vtune)):
-        raise MeasureError("need 64 or more finite vtune samples")
+    at = np.asarray(at, dtype=float)
+    if len(time) < 3 or len(time) != len(vtune) or not np.all(np.isfinite(vtune)):
+        raise MeasureError("need a vtune waveform with finite values")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    if not len(at) or at[0] < time[0] or at[-1] > time[-1]:
+        raise MeasureError("the phase is asked for outside the run")
     freq = np.interp(vtune, grid, curve)
-    error = np.cumsum(freq - f_out) / f_ref / f_out
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * np.diff(time))])
+    sampled = np.interp(at, time, phase)
+    return sampled - sampled[0]
+
+
+def phase_tie(times, phase, f_out):
+    """Time-interval error of the output at `times` from its phase in cycles: the time the phase
+    says has passed at the nominal frequency, less the time that has, with a straight line taken
+    out."""
+    times = np.asarray(times, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if len(times) != len(phase) or len(times) < 64:
+        raise MeasureError("need 64 or more phase samples, one for each time")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(phase))):
+        raise MeasureError("a phase sample is not finite")
+    if f_out <= 0:
+        raise MeasureError("the output frequency must be above zero")
+    error = (phase - phase[0]) / f_out - (times - times[0])
     index = np.arange(len(error))
-    error = error - np.polyval(np.polyfit(index, error, 1), index)
+    return error - np.polyval(np.polyfit(index, error, 1), index)
+
+
+def tie_rms(error, f_ref, low=1e6, high=50e6):
+    """Rms of a time-interval error sampled once a reference cycle, over [low, high]."""
+    error = np.asarray(error, dtype=float)
+    if len(error) < 64 or not np.all(np.isfinite(error)):
+        raise MeasureError("need 64 or more finite error samples")
     spectrum = np.fft.rfft(error)
     bins = np.fft.rfftfreq(len(error), 1 / f_ref)
     keep = (bins >= low) & (bins <= high)
+    if not keep.any():
+        raise MeasureError("no frequency bin in the band; the window is too short")
     power = np.abs(spectrum[keep]) ** 2
     # one-sided bins count twice, except a Nyquist bin
     weight = np.where(np.isclose(bins[keep], f_ref / 2), 1.0, 2.0)

@@ -28,7 +28,7 @@ def load_wrdata(path, columns, drop_repeats=False):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite values")
     if drop_repeats:
-        data = data[np.concatenate([np.diff(data[:, 0]) > 0, [True]])]
+        data = data[np.concatenate([np.diff(data[:, 0]) != 0, [True]])]
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time is not increasing")

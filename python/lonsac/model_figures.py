@@ -146,6 +146,31 @@ def pump_figures(lags, charges, up_range=(0.4e-9, 3.1e-9), down_range=(-2e-9, -0
             "mismatch": float(down_slope / up_slope - 1)}
 
 
+def warm_up_offset(lags, charges, pump):
+    """Worst lag error of cycles against the pump's settled charge line, signed, in seconds.
+
+    Each cycle's charge, divided by the up current of `pump` (from pump_figures), is the lag the
+    settled pump would need for it; less the cycle's own lag, that is its error. A detector that
+    starts in the wrong state carries whole cycles of one current and reads nanoseconds off.
+    """
+    lags = np.asarray(lags, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if lags.shape != charges.shape or lags.size < 1:
+        raise MeasureError("warm-up lags and charges do not match")
+    if not (np.all(np.isfinite(lags)) and np.all(np.isfinite(charges))):
+        raise MeasureError("non-finite warm-up lag or charge")
+    if np.any(lags <= 0):
+        raise MeasureError("warm-up cycles must lie on the up side, with div after ref")
+    try:
+        up, balance = float(pump["up_a"]), float(pump["balance_s"])
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError("the pump figures lack up_a or balance_s") from None
+    if not (up > 0 and math.isfinite(balance)):
+        raise MeasureError(f"pump up current {up:.3g} A is not positive")
+    errors = charges / up - (lags - balance)
+    return float(errors[np.argmax(np.abs(errors))])
+
+
 def threshold(lags, flags):
     """Midpoint between the last lag with the flag low and the first with it high (sorted by lag)."""
     order = np.argsort(lags)
@@ -155,6 +180,49 @@ def threshold(lags, flags):
     if len(high) == 0 or high[0] == 0 or not np.all(flags[high[0]:]):
         raise MeasureError("the flag does not change once from low to high over the lags")
     return float(0.5 * (lags[high[0] - 1] + lags[high[0]]))
+
+
+# start from enable
+
+def settle_time(time, value, final, tolerance):
+    """Time from which `value` stays within `tolerance` of `final`.
+
+    The crossing is interpolated linearly between the last sample outside and the next one. When
+    every sample is within, the first sample's time is returned, the earliest time the samples
+    show. A last sample outside the tolerance means no settling in the record, which fails.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
+        raise MeasureError("settling needs matching time and value records of two samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value)) and math.isfinite(final)):
+        raise MeasureError("settling record or final value is not finite")
+    if np.any(np.diff(time) <= 0) or not tolerance > 0:
+        raise MeasureError("settling needs rising times and a positive tolerance")
+    excess = np.abs(value - final) - tolerance
+    if excess[-1] > 0:
+        raise MeasureError(f"still {excess[-1] + tolerance:.4g} from its final value at the record's end")
+    outside = np.nonzero(excess > 0)[0]
+    if len(outside) == 0:
+        return float(time[0])
+    k = outside[-1]
+    return float(time[k] + excess[k] / (excess[k] - excess[k + 1]) * (time[k + 1] - time[k]))
+
+
+def tank_frequency(time, tank, begin, end, min_swing=0.05):
+    """Tank frequency over (begin, end) from its rising zero crossings, or 0 for a tank at rest.
+
+    A tank whose swing in the window stays under `min_swing` (V, differential peak) has not started.
+    A swinging tank with too few crossings fails.
+    """
+    time = np.asarray(time, dtype=float)
+    tank = np.asarray(tank, dtype=float)
+    inside = (time >= begin) & (time <= end)
+    if inside.sum() < 10 or time[0] > begin or time[-1] < end:
+        raise MeasureError(f"the tank record does not cover {begin:.3g} to {end:.3g} s")
+    if np.max(np.abs(tank[inside])) < min_swing:
+        return 0.0
+    return float(stair_frequencies(time, tank, 0.0, [(begin, end)])[0])
 
 
 # fractional spur from the model's settled loop

@@ -31,14 +31,14 @@ def bench_environment(*extra):
     return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
 
 
-def spice_init(folder):
+def spice_init(folder, source=None):
     """The folder's .spiceinit: the sign-off's start-up file, then one thread.
 
     ngspice reads a .spiceinit in its working folder instead of the one in SPICE_USERINIT_DIR,
     where the sign-off keeps the kit's settings (ngbehavior=hsa among them) for its deck runs.
     A run folder's file must carry them, or a command bench simulates the kit differently.
     """
-    source = os.environ.get("SPICE_USERINIT_DIR")
+    source = source or os.environ.get("SPICE_USERINIT_DIR")
     init = Path(source) / ".spiceinit" if source else None
     if init is None or not init.is_file():
         raise BenchError("SPICE_USERINIT_DIR names no folder with a .spiceinit")

@@ -1,10 +1,10 @@
-"""Reference spur, pump balance and flag thresholds from the pump bench's waveforms."""
+"""Reference spur, pump balance and flag thresholds from the pump benches' waveforms."""
 
 import math
 
 import numpy as np
 
-from lonsac.measure import MeasureError
+from lonsac.measure import MeasureError, crossings
 
 
 def fourier_amplitude(time, value, freq, start, cycles):
@@ -107,3 +107,33 @@ def settle_time(time, value, target, band, start):
     edge = target + band * np.sign(value[k] - target)
     t_in = time[k] + (edge - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k])
     return float(max(t_in - start, 0.0))
+
+
+def ramp_threshold(time, ramp, flag, level, rising):
+    """Level of `ramp` at which `flag` crosses `level`, from a ramp that rises and then falls.
+
+    `rising` tells whether the flag rises as the ramp rises. It must cross once on each slope, the
+    other way on the way down, and the threshold is the mean of the two ramp levels, so a
+    comparator's delay, which moves them apart, drops out. Returns the threshold and half the gap
+    between the two levels.
+    """
+    time, ramp, flag = (np.asarray(value, dtype=float) for value in (time, ramp, flag))
+    if not (time.shape == ramp.shape == flag.shape) or time.size < 5:
+        raise MeasureError("time, ramp and flag differ in length, or hold too few points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(ramp)) and np.all(np.isfinite(flag))):
+        raise MeasureError("non-finite samples")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    top = int(np.argmax(ramp))
+    if top == 0 or top == time.size - 1 or np.any(np.diff(ramp[:top + 1]) < 0) or np.any(np.diff(ramp[top:]) > 0):
+        raise MeasureError("the ramp does not rise and then fall")
+    levels = []
+    for part, direction in ((slice(0, top + 1), rising), (slice(top, None), not rising)):
+        found = crossings(time[part], flag[part], level, rising=direction)
+        other = crossings(time[part], flag[part], level, rising=not direction)
+        if len(found) != 1 or len(other):
+            slope = "rising" if part.start == 0 else "falling"
+            raise MeasureError(f"the flag crosses {len(found)} times the expected way and {len(other)} times the "
+                               f"other way on the {slope} ramp")
+        levels.append(float(np.interp(found[0], time, ramp)))
+    return 0.5 * (levels[0] + levels[1]), 0.5 * abs(levels[0] - levels[1])

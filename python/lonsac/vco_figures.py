@@ -4,7 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from lonsac.measure import MeasureError, crossings, frequency, load_wrdata
+from lonsac.measure import MeasureError, frequency, load_wrdata
+from lonsac.supply import read_supply_run as supply_response_file
 
 BANDS = 16
 # tuning point indices of the bench: vt_low, vmid and vt_high are 0, 8 and 16 of 17
@@ -218,62 +219,16 @@ def vtune_ripple(folder):
     return tone_amplitude(time, vtune, 2 * carrier, start)
 
 
-def sine_fit(time, value, freq):
-    """Complex amplitude of `value` at `freq` by least squares with an offset and a slope."""
-    time, value = np.asarray(time), np.asarray(value)
-    basis = np.column_stack([np.ones_like(time), time - time.mean(),
-                             np.cos(2 * np.pi * freq * time), np.sin(2 * np.pi * freq * time)])
-    coef, *_ = np.linalg.lstsq(basis, value, rcond=None)
-    return coef[2] - 1j * coef[3]
-
-
-def supply_sine_figures(time, tank, clock, supply, ripple=10e6, settle=9e-9):
-    """Pushing (Hz/V) and buffer delay change (s/V) from one run with a sine on the supply.
-
-    The frequency of each tank period and the delay from each rising tank zero crossing to the
-    next rising mid crossing of the clock are fitted at the ripple frequency and divided by the
-    supply's own fitted amplitude. Both are given as magnitudes with the sign of their
-    in-phase part.
-    """
-    time = np.asarray(time)
-    if time[-1] - settle < 0.99 / ripple:
-        raise MeasureError("the supply run is shorter than one ripple period after settling")
-    keep = time >= settle
-    level = 0.5 * (clock[keep].max() + clock[keep].min())
-    if clock[keep].max() - clock[keep].min() < 0.2:
-        raise MeasureError("clock swing under 0.2 V: not oscillating")
-    edges = crossings(time, tank, 0.0)
-    edges = edges[edges >= settle]
-    clock_edges = crossings(time, clock, level)
-    if len(edges) < 20 or len(clock_edges) < 20:
-        raise MeasureError("too few edges in the supply run")
-    middle = 0.5 * (edges[1:] + edges[:-1])
-    inst = 1 / np.diff(edges)
-    delays, delay_times = [], []
-    for edge in edges[:-1]:
-        later = clock_edges[clock_edges > edge]
-        if len(later):
-            delays.append(later[0] - edge)
-            delay_times.append(edge)
-    delays = np.array(delays)
-    # a delay that wraps past a whole period is the next edge's
-    period = 1 / np.median(inst)
-    delays -= period * np.round((delays - np.median(delays)) / period)
-    supply_amp = sine_fit(time[keep], supply[keep], ripple)
-    if abs(supply_amp) < 1e-4:
-        raise MeasureError(f"supply sine of {abs(supply_amp) * 1e3:.3g} mV is too small")
-    push = sine_fit(middle, inst, ripple) / supply_amp
-    delay = sine_fit(np.array(delay_times), delays, ripple) / supply_amp
-    return {
-        "pushing_mhz_per_v": np.sign(push.real) * abs(push) / 1e6,
-        "buffer_delay_ps_per_v": np.sign(delay.real) * abs(delay) * 1e12,
-        "supply_sine_mv": 2 * abs(supply_amp) * 1e3,
-    }
-
-
 def read_supply_sine(folder):
-    time, (outp, outn, clock, supply) = load_wrdata(Path(folder) / "supply.dat", 4)
-    return supply_sine_figures(time, outp - outn, clock, supply)
+    """Pushing (MHz/V), buffer delay (ps/V), the sine and the tank's drift over the fit, from supply.dat."""
+    figures = supply_response_file(Path(folder) / "supply.dat")
+    return {
+        "pushing_mhz_per_v": figures["pushing_hz_per_v"] / 1e6,
+        "buffer_delay_ps_per_v": figures["buffer_s_per_v"] * 1e12,
+        "supply_sine_mv": figures["supply_pp_v"] * 1e3,
+        "supply_tone_khz": figures["tone_hz"] / 1e3,
+        "supply_drift_khz": figures["drift_hz"] / 1e3,
+    }
 
 
 def swing_per_side(folder):

@@ -3,8 +3,9 @@
 
 With a model bench run folder per corner and the commit it ran at
 (python3 tests/cases/write_params.py commit=HASH tt=RUN ss=RUN ff=RUN) each set is that run's
-model_params.txt with a header naming the run. A corner with no run keeps the plan's figures, and its
-header says so.
+model_params.txt with a header naming the run. A corner given as CORNER=keep keeps its present set.
+A corner with no run keeps the plan's figures, and its header says so. A set that lacks the VCO start
+time gets the plan figure, marked as such.
 """
 
 import math
@@ -24,6 +25,9 @@ VDD = 1.8
 VMID = 0.9
 POINTS = 17
 WINDOW = 0.55   # vtune from 0.35 V to vdd - 0.35 V
+
+# time from enable until the VCO runs at its frequency
+START_LINES = ["# vco_start_us: plan figure (bias estimate), not simulated", "vco_start_us 1.5"]
 
 
 def plan_set(corner):
@@ -64,7 +68,7 @@ def plan_set(corner):
         "wide_threshold_s 3.5e-9",
         f"div_delay_s {figures['div_delay']:.3e}",
         "hold_r_ohm 500",
-        "vco_start_s 1.0e-6",
+    ] + START_LINES + [
         "trim_target_cycles 24",
     ]
     return "\n".join(lines) + "\n"
@@ -78,17 +82,29 @@ def run_set(corner, run_folder, commit):
     header = (f"# Logic bench parameters, corner {corner}: from the sign-off run of the model bench at {corner},\n"
               f"# commit {commit}, folder {run_folder}\n"
               "# written by tests/cases/write_params.py\n")
-    return header + text
+    return with_start(header + text)
+
+
+def with_start(text):
+    if any(line.startswith("vco_start_us ") for line in text.splitlines()):
+        return text
+    return text + "\n".join(START_LINES) + "\n"
 
 
 def main(arguments):
     runs = dict(argument.split("=", 1) for argument in arguments)
     commit = runs.pop("commit", None)
-    if runs and not commit:
+    if any(run != "keep" for run in runs.values()) and not commit:
         raise SystemExit("name the commit the runs were made at: commit=HASH")
     for corner in PLAN:
-        text = run_set(corner, runs[corner], commit) if corner in runs else plan_set(corner)
-        (HERE / f"params_{corner}.txt").write_text(text)
+        path = HERE / f"params_{corner}.txt"
+        if runs.get(corner) == "keep":
+            text = with_start(path.read_text())
+        elif corner in runs:
+            text = run_set(corner, runs[corner], commit)
+        else:
+            text = plan_set(corner)
+        path.write_text(text)
 
 
 if __name__ == "__main__":
