@@ -7,7 +7,7 @@ bias bench: outputs, temperature, supply and start-up
 vsup vdd 0 dc {vdd} ac 1 pwl(0 0 20u {vdd})
 ven enset 0 dc {vdd} pwl(0 0 20u {vdd} 60u {vdd} 60.1u 0 80u 0 80.1u {vdd})
 ren enset en 1k
-xb en ivco iunit vmid vgate vref vrref vdd 0 bias
+xb en ivco iunit vmid vgate vref vrref pre vdd 0 bias
 
 * loads
 * stand-ins for the VCO tail diode and the pump's unit diode, with ammeters

@@ -116,14 +116,13 @@ def band_curve(params, band, folder, vdd):
     stiff = [f"vtune_src vts 0 dc {vmid:.4f} pwl(0 {vmid:.4f} 1 {vmid:.4f})", "rtune vts vtune 100"]
     # every point measured here, vmid too, so the curve comes from one kind of run
     points = list(enumerate(grid))
-    decks = []
-    for part in range(THREADS):
-        control = ["save v(clk_out) v(xvco.outp) v(xvco.outn)"]
-        for index, level in points[part::THREADS]:
-            control += model_bench.point_runs(vdd, band, level, f"band_{index:02d}.dat")
-        decks.append(model_bench.write_deck(folder, f"band_{part}.sp", f"loop bench: band {band} tuning curve",
-                                            model_bench.vco_body(vdd, stiff, divider_cells=1), control))
-    run_all(decks)
+    body = model_bench.vco_body(vdd, stiff, divider_cells=1)
+    jobs = [(folder, vdd, f"band_{part}", f"loop bench: band {band} tuning curve", body,
+             [(band, level, f"band_{index:02d}.dat") for index, level in points[part::THREADS]])
+            for part in range(THREADS)]
+    with ThreadPoolExecutor(max_workers=THREADS) as pool:
+        for job in [pool.submit(model_bench.run_points, *job) for job in jobs]:
+            job.result()
     curve = np.array(curves[band], dtype=float)
     for index, _ in points:
         curve[index] = model_bench.point_frequency(folder / f"band_{index:02d}.dat")
@@ -225,13 +224,14 @@ def cycles_deck(folder, name, vdd, band, code, start, held, release, first_ref, 
             "* tank started by a current pulse: an initial condition on it takes the varactor model's",
             "* cosh out of range at ff, -40 C",
             "ikick xvco.outn xvco.outp pulse(0 1.5m 10p 100p 100p 100p 1)",
-            "* operating point, damping and step as in the VCO bench, which keep the varactor",
-            "* model's cosh in range at ff",
+            "* operating point, method and step as the tank points that fit the band's curve, so",
+            "* the transistor tank runs at the frequency the curve gives",
             model_bench.bias_nodesets(vdd),
-            ".option method=trap xmu=0.48 noopiter gminsteps=0 gmin=1e-10"]
+            ".option " + model_bench.POINT_METHOD.split(" ", 1)[1]]
     saved = ("v(ref_clk) v(div_clk) v(pfd_div) v(clk_out) v(vtune) v(wide) v(late) v(p0) v(p1) v(p2) v(p3)"
              " i(vsupply)")
-    control = [f"save {saved}", f"tran 4p {stop:.4e} 0 4p", "set filetype=binary", f"write {name}.raw {saved}"]
+    step = model_bench.POINT_STEP
+    control = [f"save {saved}", f"tran {step} {stop:.4e} 0 {step}", "set filetype=binary", f"write {name}.raw {saved}"]
     return write_deck(folder, f"{name}.sp", f"loop bench ten-cycle run {name}", body, control)
 
 

@@ -27,7 +27,7 @@ rp2 p2s p2 1k
 vp3 p3s 0 0
 rp3 p3s p3 1k
 
-xbias en ivco iunit vmid vgate vref vrref vdd 0 bias
-xvco vtune vgate ivco vrref b0 b1 b2 b3 en vref clk_out div_in vdd 0 vco
+xbias en ivco iunit vmid vgate vref vrref pre vdd 0 bias
+xvco vtune vgate ivco vrref b0 b1 b2 b3 en vref clk_out div_in pre vdd 0 vco
 xdiv div_in p0 p1 p2 p3 div_clk vdd 0 divider
 cload clk_out 0 100f

@@ -73,7 +73,7 @@ START_STEP = 5e-9
 # tank runs from the slow run's state (s after enable)
 START_WINDOWS = (1.5e-6, 2e-6, 3e-6, 4e-6, 6e-6, 8e-6, 11e-6, 15e-6, 20e-6)
 # nodes on the large capacitors, which hold the start's state
-START_NODES = ("vgate", "vref", "vrref", "vmid", "vtune", "cpo", "xlf.zero", "xbias.pgp", "xbias.pgc",
+START_NODES = ("vgate", "vref", "vrref", "vmid", "vtune", "cpo", "xlf.zero", "xbias.pgp", "xbias.pgc", "xbias.pt",
                "xcp.dump", "xvco.vrail", "xvco.xcore.tgate", "xvco.xcore.wells",
                *(f"xvco.xcore.gt{tap}" for tap in range(4)),
                *(f"xvco.xcore.g{side}{segment}" for side in "pn" for segment in range(5)))
@@ -122,10 +122,10 @@ def instance(label, cell, nets):
 
 
 BIAS_NETS = {"en": "en", "ivco": "ivco", "iunit": "iunit", "vmid": "vmid", "vgate": "vgate",
-             "vref": "vref", "vrref": "vrref", "vdd": "vdd", "vss": "0"}
+             "vref": "vref", "vrref": "vrref", "pre": "pre", "vdd": "vdd", "vss": "0"}
 VCO_NETS = {"vtune": "vtune", "vgate": "vgate", "ibias": "ivco", "vrref": "vrref", "b0": "b0",
             "b1": "b1", "b2": "b2", "b3": "b3", "en": "en", "vref": "vref", "clk_out": "clk_out",
-            "div_in": "div_in", "vdd": "vdd", "vss": "0"}
+            "div_in": "div_in", "pre": "pre", "vdd": "vdd", "vss": "0"}
 
 
 def write_deck(folder, name, title, body, control):
@@ -208,18 +208,61 @@ def curve_grid(vdd):
     return np.linspace(0.35, vdd - 0.35, CURVE_POINTS)
 
 
+# Tank points under the VCO bench's damped trap at 4 ps. Gear at 3 ps read the tank about 0.3%
+# lower, moved the tt lock points up the curves and left a trim at 1.36 MHz; under either method
+# one ff point of a run went out of the varactor model's cosh range, which run_points meets by
+# running that point again alone.
+POINT_METHOD = "option method=trap xmu=0.48 noopiter gminsteps=0 gmin=1e-10"
+POINT_STEP = "4p"
+
+
 def point_runs(vdd, band, level, name):
     return alter_bits("b", 4, band, vdd) + [
         f"alter vtune_src dc = {level:.4f}", f"alter @vtune_src[pwl] = [ 0 {level:.4f} 1 {level:.4f} ]",
-        f"tran 4p {POINT_STOP:.3g} 0 4p", f"wrdata {name} v(xvco.outp) v(xvco.outn)", "destroy all"]
+        f"tran {POINT_STEP} {POINT_STOP:.3g} 0 {POINT_STEP}", f"wrdata {name} v(xvco.outp) v(xvco.outn)",
+        "destroy all"]
 
 
-def curves_decks(folder, vdd, parts=2):
-    """Every band at vmid, the wells capacitance and the curves of bands 0, 8 and 15, in `parts` decks.
+def point_complete(path):
+    """Whether a tank point's file reaches its stop time (ngspice writes a failed point cut short)."""
+    try:
+        time_, _ = load_wrdata(path, 2)
+    except MeasureError:
+        return False
+    return time_[-1] >= 0.999 * POINT_STOP
+
+
+def run_points(folder, vdd, name, title, body, points, head=(), save=TANK_SAVE):
+    """Tank points (band, vtune, file) one after another in one run, each from its own operating point.
+
+    Each point's operating point starts from the one before it, and at ff -40 C one order took a
+    Newton step out of the varactor model's cosh range where the same point passes from another
+    start. A point cut short is run again alone, under the same method; one that fails alone, or
+    a run in which every point fails, fails the bench.
+    """
+    control = [POINT_METHOD, *head, save]
+    for band, level, dat in points:
+        control += point_runs(vdd, band, level, dat)
+    try:
+        ngspice(write_deck(folder, f"{name}.sp", title, body, control))
+        return
+    except SimulationError:
+        failed = [point for point in points if not point_complete(Path(folder) / point[2])]
+        if not failed or len(failed) == len(points):
+            raise
+    for band, level, dat in failed:
+        print(f"{name}: {dat} cut short, run again alone", file=sys.stderr)
+        ngspice(write_deck(folder, f"{name}_{Path(dat).stem}.sp", f"{title}, one point again", body,
+                           [POINT_METHOD, save, *point_runs(vdd, band, level, dat)]))
+
+
+def curves_jobs(folder, vdd, parts=2):
+    """Every band at vmid, the wells capacitance and the curves of bands 0, 8 and 15, in `parts` runs.
 
     Each point is its own run from the operating point. Stepping vtune inside one run moves the
     varactor gates through their coupling, and they take about a microsecond to return to vgate,
-    so a staircase reads a faster, different curve.
+    so a staircase reads a faster, different curve. Returns the runs as (arguments of run_points)
+    and the grid.
     """
     vmid = vdd / 2
     stiff = ["vtune_src vts 0 dc {0} ac 1 pwl(0 {0} 1 {0})".format(f"{vmid:.4f}"), "rtune vts vtune 100"]
@@ -235,15 +278,11 @@ def curves_decks(folder, vdd, parts=2):
     others = [(index, level) for index, level in enumerate(grid) if abs(level - vmid) > 1e-6]
     points += [(band, level, f"curve_{band:02d}_{index:02d}.dat")
                for band in CURVE_BANDS for index, level in others]
-    decks = []
-    for part in range(parts):
-        control = (wells if part == 0 else []) + [TANK_SAVE]
-        for band, level, name in points[part::parts]:
-            control += point_runs(vdd, band, level, name)
-        decks.append(write_deck(folder, f"model_points_{part}.sp",
-                                f"model bench: tank frequencies, part {part + 1} of {parts}",
-                                vco_body(vdd, stiff, divider_cells=1), control))
-    return decks, grid
+    body = vco_body(vdd, stiff, divider_cells=1)
+    jobs = [(folder, vdd, f"model_points_{part}", f"model bench: tank frequencies, part {part + 1} of {parts}",
+             body, points[part::parts], wells if part == 0 else ())
+            for part in range(parts)]
+    return jobs, grid
 
 
 def point_frequency(path):
@@ -504,15 +543,16 @@ def measure_blocks(run_folder, workers=WORKERS, supply_temps=None, near_lock=Fal
         raise BenchError(f"supply runs need temperatures, not {supply_temps}")
 
     # longest first: the start runs, the 502 ns supply runs, the pump run, then the tank points
-    decks_points, grid = curves_decks(folder, vdd, POINT_DECKS)
+    jobs_points, grid = curves_jobs(folder, vdd, POINT_DECKS)
     decks_supply = supply_decks(folder, supply_temps)
     deck_divider = divider_deck(folder, vdd)
     deck_pump, pump_stop = pump_deck(folder, vdd)
     deck_filter = filter_deck(folder)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [] if near_lock else [pool.submit(start_runs, folder, vdd)]
-        jobs += [pool.submit(ngspice, deck)
-                 for deck in (*decks_supply, deck_pump, *decks_points, deck_divider, deck_filter)]
+        jobs += [pool.submit(ngspice, deck) for deck in (*decks_supply, deck_pump)]
+        jobs += [pool.submit(run_points, *job) for job in jobs_points]
+        jobs += [pool.submit(ngspice, deck) for deck in (deck_divider, deck_filter)]
         for job in jobs:
             job.result()
     return analyse_blocks(folder, vdd, grid, supply_temps, near_lock)

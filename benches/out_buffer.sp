@@ -15,7 +15,7 @@ vtn tn vdd dc 0 sin(0 -0.35 2.4g)
 rtn tn inn 100
 
 * bias block with stand-in loads
-xb en ivco iunit vmid vgate vref vrref vdd 0 bias
+xb en ivco iunit vmid vgate vref vrref pre vdd 0 bias
 xnvco ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.3 ps=20.6
 xnunit iunit iunit 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cvgate vgate 0 200f

@@ -72,7 +72,7 @@ def instance(name, cell, text, nets):
 
 def bias_line():
     nets = {"en": "en", "ivco": "ivco", "iunit": "iunit", "vmid": "vmid", "vgate": "vgate",
-            "vref": "vref", "vrref": "vrref", "vdd": "vdd", "vss": "0"}
+            "vref": "vref", "vrref": "vrref", "pre": "pre", "vdd": "vdd", "vss": "0"}
     return instance("xbias", "bias", Path(os.environ["SIGNOFF_NETLIST"]).read_text(), nets)
 
 
@@ -117,7 +117,7 @@ def vco_sweep(vdd):
     vco_text = (ROOT / "spice/vco.sp").read_text()
     nets = {"vtune": "vtune", "vgate": "vgate", "ibias": "ivco", "vrref": "vrref",
             "b0": "b0", "b1": "b1", "b2": "b2", "b3": "b3", "en": "en", "vref": "vref",
-            "clk_out": "clk_out", "div_in": "div_in", "vdd": "vdd", "vss": "0"}
+            "clk_out": "clk_out", "div_in": "div_in", "pre": "pre", "vdd": "vdd", "vss": "0"}
     body = [f".include {ROOT / 'spice/vco.sp'}",
             "vsupply vdd 0 {vdd}", *static_input("en", "{vdd}"),
             *[line for bit in range(4) for line in static_input(f"b{bit}", "{band_%d}" % bit)],

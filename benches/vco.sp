@@ -9,7 +9,7 @@ vsupply vdd 0 dc {vdd} sin({vdd} 0 10meg)
 * bias block supplies the tail, vgate and both rail references
 ven ensrc 0 {vdd}
 ren ensrc en 1k
-xbias en ibias iunit vmid vgate vref vrref vdd 0 bias
+xbias en ibias iunit vmid vgate vref vrref pre vdd 0 bias
 xunit iunit iunit 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vtune held through the loop filter's caps, preset by the operating point
@@ -31,7 +31,7 @@ rb3 b3src b3 1k
 
 * zero-volt probe for the wells' current
 vwells vtune vtunevco 0
-xvco vtunevco vgate ibias vrref b0 b1 b2 b3 en vref clk_out div_in vdd 0 vco
+xvco vtunevco vgate ibias vrref b0 b1 b2 b3 en vref clk_out div_in pre vdd 0 vco
 
 * ADC clock input and its wire
 cadc clk_out 0 100f

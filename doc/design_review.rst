@@ -277,8 +277,7 @@ Review of logic, model and corners
      - invented figures in the model
      - The lag sweep runs to 7.2 ns and fails when ``wide`` never sets; the VCO's start from
        enable is simulated.
-     - Model bench ``wide_threshold_ns`` and ``vco_start_us`` at every corner. The start misses
-       the sequencer's wait (finding 45).
+     - Model bench ``wide_threshold_ns`` and ``vco_start_us`` at every corner.
    * - 31
      - The ten-cycle runs drove the PFD's div input from a behavioural source.
      - the transistor runs were not the chip's
@@ -347,8 +346,10 @@ Review of logic, model and corners
    * - 43
      - Crossings ran at one temperature.
      - legal points with no figure
-     - Not built yet.
-     - ``make crossings`` on the extracted VCO.
+     - ``make crossings`` runs each bench through ``signoff sim`` at four crossing corners
+       (``benches/crossings.toml``: ss and ff at 1.71 V, both passive ends, ff at 1.89 V), each at
+       -40 and 125 C.
+     - ``make crossings`` on the extracted VCO; not run yet on the present benches.
    * - 44
      - The buffer rail's error amplifier had no headroom at 1.71 V cold.
      - about 1.5 ps pp from the buffer
@@ -357,8 +358,9 @@ Review of logic, model and corners
    * - 45
      - vgate charges about 43 pC from about 12.5 uA after enable.
      - first band decision on a VCO not yet started
-     - Not built yet (start precharge).
-     - Model bench start runs: ``vco_start_us`` 9.92 us at ss and 5.04 us at ff.
+     - A start pulse from enable bypasses the vrref and tail-filter resistors and drives vgate
+       and a 4x ladder from a 4x copy of the follower; the sequencer waits 4 us.
+     - Model bench start runs: ``vco_start_us`` at every corner against the 4 us wait.
    * - 46
      - The window comparators lack headroom at 1.71 V, -40 C.
      - band step and error 5 fail cold

@@ -779,7 +779,7 @@ High window comparator cold at 1.71 V
    the comparator switches at 1.282 V there. The low comparator switched at 0.428 V and is
    unchanged.
 
-VCO start from enable beyond the sequencer's wait (open)
+VCO start from enable beyond the sequencer's wait
    The model bench now starts the bias, the pump on hold, the filter and the VCO from enable, with
    vgate's real load, and counts band 8 at window times after enable. ``vco_start_us``, the time
    from which the tank stays within 6.25 MHz of its settled frequency, is 9.92 us at ss and
@@ -793,6 +793,17 @@ VCO start from enable beyond the sequencer's wait (open)
    capacitor alone leaves about 2 us of charge in the ladder and gates. The fix to build is a
    start pulse of about 1 us from enable that bypasses the vrref and tail filter resistors and
    precharges vgate. No attempt has been simulated yet.
+
+   Built: a start pulse ``pre`` in the bias block (one PTAT unit into 5.8 pF and a NOR with
+   enable, about 1.8 us at tt and 2.4 us at ss), which shorts vrref's 230 kohm and the tail
+   filter's 46 kohm, switches a 4x copy of the vgate follower onto vgate and a 4x ladder beside
+   the gate ladder, so vgate, the taps and the gates charge at 5x current to their own levels;
+   the CTAT gate gets the PTAT gate's start kick. The sequencer's start wait is now 4 us. Start
+   runs of the model bench's decks (schematic, one run at each corner): vco_start_us 7.11 to
+   1.90 us at tt, 1.50 us at ff and 3.65 us at ss, where the bias core's PTAT loop itself settles
+   only about 1.5 us after enable. Tried and dropped: the copy at 6x with a resistor for the
+   ladder's load and no fast ladder left the taps 0.18 V low at 2 us (2.95 us at tt); at 8x with
+   a ladder an eighth long the operating point overflowed the varactor model's cosh at tt.
 
 Pushing read from an unsettled tank
    The VCO bench fitted one 10 MHz period from 9 ns after the kick, while vtune, floating on the
@@ -901,12 +912,35 @@ Planted pump faults
    wherever the VCO start exceeds the sequencer's wait, so the patch cannot turn it from passing
    to failing (open).
 
-Model bench at tt and ff on the present benches (open)
-   ``signoff sim`` of the model bench at tt gives vco_start_us 7.11 us, and with it every word
-   ends in error 4 (lock_time 1000 us, 8 bring-up errors). At ff the bench stops in a tank-point
-   run (model_points_1, timestep too small), which ran before the kit's settings were used there.
-   The ff tank points need the VCO bench's step and damping under the settings. The loop bench's
-   block runs share those decks.
+Model bench at tt and ff on the present benches
+   ``signoff sim`` of the model bench at tt gave vco_start_us 7.11 us, and with it every word
+   ended in error 4 (lock_time 1000 us, 8 bring-up errors). At ff the bench stopped in a
+   tank-point run (model_points_2, timestep too small) under the damped trap at 4 ps, the VCO
+   bench's own settings. With the start pulse every word at tt locks (lock_time 25.4 us, 0
+   bring-up errors, 1.74 to 2.19 MHz, 1.63 dB; model bench on the schematic). Tried: the tank
+   points under Gear at 3 ps, as the pump bench's VCO sweep. At ff all three point decks passed
+   once, but with the same decks in the loop bench's block runs one point went out of the
+   varactor model's cosh range again (timestep too small in model_points_2 at 7.56 ns of
+   curve_15_06, while the next point in the run passed), and at tt Gear's tank, about 0.3% lower,
+   moved the lock points up the curves, where the trim left word 23.55 at 1.36 MHz. The points
+   stay under the VCO bench's trap at 4 ps, and a point cut short is run again alone from its
+   own operating point (``run_points``, ``tests/test_model_points.py``); one that fails alone
+   still fails the bench.
+
+Peaking at ss
+   With the start pulse the ss model locks every word, but word 23.55 trims to code 21, 2.26 MHz,
+   and peaks 2.31 dB against 2 dB (model bench on the schematic). The wells' 0.8 pF adds to C3,
+   so R3 at 15 k put the third pole near 6 MHz and the margin at 45 degrees. The model's own
+   response at that point gives 1.84 dB with R3 at 10 k and 1.63 dB at 7.5 k; R3 is now 7.5 k,
+   which puts the pole near 15 MHz.
+
+Crossings with a start-up file of their own
+   ``make crossings`` wrote corner headers and a stand-in for the sign-off's start-up file itself,
+   because the crossings are not corners of the locked limits, so its runs carried a copy of the
+   kit's settings that could drift from the sign-off's. It now runs ``signoff sim`` on
+   ``benches/crossings.toml``, which includes ``signoff/lonsac.toml`` and adds the four crossings
+   as corners, each at -40 and 125 C (design review 43). It has not been run on the present
+   benches.
 
 Divider delay run too short
    The model bench's divider delay run stopped at 50 ns and held only two div edges after the

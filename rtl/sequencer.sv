@@ -49,7 +49,7 @@ module sequencer (
     output logic       locked
 );
 
-    localparam int START_CYCLES    = 160;   // the VCO start (1.5 us) and ten cycles
+    localparam int START_CYCLES    = 400;   // bias and VCO start (3.65 us at ss), then the count
     localparam int SEARCH_TIMEOUT  = 2000;
     localparam int ACQUIRE_TIMEOUT = 800;
     localparam int ACQUIRE_SETTLE  = 300;   // 3 us, so a loop pulling toward a rail gets there

@@ -1,5 +1,5 @@
-* Lonsac bias: PNP bandgap with start-up, reference currents, vmid, vgate, vref, vrref
-.subckt bias en ivco iunit vmid vgate vref vrref vdd vss
+* Lonsac bias: PNP bandgap with start-up, reference currents, vmid, vgate, vref, vrref, start pulse
+.subckt bias en ivco iunit vmid vgate vref vrref pre vdd vss
 
 * enable inverter
 * minimum logic inverter, drives only gates
@@ -84,6 +84,8 @@ xndet det sn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 xpw det enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * kick limited to tens of uA by its length
 xnk pgp det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* same kick on the CTAT gate, which else slews 0.65 V on its amplifier's few uA (0.8 us)
+xnkc pgc det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * power-down
 * mirror gates to vdd and start-up held off while en is low
@@ -163,6 +165,56 @@ xrm2 vmid vss vss sky130_fd_pr__res_high_po_1p41 l=15.9
 xcm1 vmid vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcm2 vmid vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
+* start pulse
+* pre is high from enable until pt crosses the NOR's threshold: one PTAT unit into 5.8 pF,
+* about 1.4 us after the core's currents start. It bypasses the slow RCs of vrref and the
+* VCO's tail filter, and drives vgate from a 6x copy of its follower.
+* one unit, 3.2 uA PTAT
+xpt pt pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* 5.8 pF, 0.8 V in about 1.4 us
+xcpt pt vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+* reset while disabled
+xptr pt enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pre = not (pt or enb), minimum NOR
+xpn1 pn1 pt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpn2 pre enb pn1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnn1 pre pt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnn2 pre enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* preb for the PMOS switches
+xpi preb pre vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni preb pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* vrref bypass
+* shorts the 230k of the rail reference's RC during pre, so vrref follows nrt in 0.25 us
+xsrr nrt preb vrref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* vgate copy
+* The follower at 4x: 8 PTAT and 4 CTAT units, Rg/4 and the follower device 4x wide. The
+* VCO core puts a 4x ladder beside its own during pre, so vgate with the copy is the same
+* circuit at 5x current and settles where vgate settles, with 5x the current for its 20 pF,
+* the ladder taps and the varactor gates. Switched on from vdd and onto vgate during pre.
+* wide for 1 mV across it at 38 uA, so the copy's current is within 2% of 4x
+xvss vsc preb vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xvcp0 vgc pgp vsc vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xvcp1 vgc pgp vsc vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xvcp2 vgc pgp vsc vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xvcp3 vgc pgp vsc vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xvcp4 vgc pgp vsc vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xvcp5 vgc pgp vsc vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xvcp6 vgc pgp vsc vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xvcp7 vgc pgp vsc vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xvcc0 vgc pgc vsc vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xvcc1 vgc pgc vsc vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xvcc2 vgc pgc vsc vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xvcc3 vgc pgc vsc vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* Rg/4
+xrgc vgc nrsc vss sky130_fd_pr__res_high_po_1p41 l=53
+* follower, four times xprep
+xprepc vss nfg nrsc nrsc sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.22 pd=34.32 ps=38.61
+* onto vgate, a transmission gate
+xtgn vgc pre vgate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtgp vgc preb vgate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * wire estimates
 cwpgp pgp vss 20f
 cwpgc pgc vss 20f
@@ -172,4 +224,5 @@ cwvgate vgate vss 40f
 cwvref vref vss 40f
 cwvmid vmid vss 40f
 cwvrref vrref vss 40f
+cwpre pre vss 20f
 .ends bias

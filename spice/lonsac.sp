@@ -3,10 +3,10 @@
 + div_clk clk_out late wide vt_low vt_high vtune vdd vss
 
 * bias
-xbias en ivco iunit vmid vgate vref vrref vdd vss bias
+xbias en ivco iunit vmid vgate vref vrref pre vdd vss bias
 
 * oscillator and output buffer
-xvco vtune vgate ivco vrref b0 b1 b2 b3 en vref clk_out div_in vdd vss vco
+xvco vtune vgate ivco vrref b0 b1 b2 b3 en vref clk_out div_in pre vdd vss vco
 
 * feedback divider
 xdiv div_in p0 p1 p2 p3 div_clk vdd vss divider

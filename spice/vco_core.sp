@@ -1,5 +1,5 @@
 * NMOS cross-coupled LC VCO core with filtered tail
-.subckt vco_core outp outn vtune vgate ibias vdd vss
+.subckt vco_core outp outn vtune vgate ibias pre vdd vss
 
 * cross-coupled pair
 * L 0.3 because the pair's flicker upconverts through the waveform's asymmetry (the ISF's DC term)
@@ -18,6 +18,9 @@ xtail tail tgate vss vss sky130_fd_pr__nfet_01v8 w=400 l=1 nf=40 ad=58 as=60.9 p
 * 50k and 10 pF put the gate pole near 300 kHz, well inside the loop bandwidth
 xrfilter ibias tgate vss sky130_fd_pr__res_xhigh_po w=0.69 l=16
 xcfilter tgate vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* filter bypass during the bias block's start pulse
+* 2k against the 50k, so tgate follows the diode in 20 ns instead of 0.46 us
+xsfilter ibias pre tgate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2 pF shorts the tail device's noise near twice the carrier, which the pair mixes to the
 * carrier's sidebands ("LC VCO phase noise", section 5)
 xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
@@ -72,6 +75,28 @@ xct3 gt3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xct2 gt2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xct1 gt1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xct0 gt0 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* start ladder
+* During the bias block's start pulse a 4x ladder (each segment a quarter long) sits beside
+* the ladder through transmission gates, and the bias block's 4x vgate copy feeds it, so the
+* taps, their caps and the varactor gates charge 5x faster to the same voltages.
+xpreb preb pre vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpren preb pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* gates 2/4 um, a few hundred ohm against 17.5k
+xsl3n vgate pre sl3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsl3p vgate preb sl3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs3 sl3 gt3 vss sky130_fd_pr__res_high_po_1p41 l=77.25
+xsl2n gt3 pre sl2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsl2p gt3 preb sl2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs2 sl2 gt2 vss sky130_fd_pr__res_high_po_1p41 l=77.25
+xsl1n gt2 pre sl1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsl1p gt2 preb sl1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs1 sl1 gt1 vss sky130_fd_pr__res_high_po_1p41 l=77.25
+xsl0n gt1 pre sl0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsl0p gt1 preb sl0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs0 sl0 gt0 vss sky130_fd_pr__res_high_po_1p41 l=77.25
+* bottom segment's switch at vss, an NMOS alone
+xrs5 gt0 sl5 vss sky130_fd_pr__res_high_po_1p41 l=386.25
+xsl5n sl5 pre vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * well filter
 * The tank's common-mode current at twice the carrier flows into the wells. The local MIM

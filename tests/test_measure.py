@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from lonsac.measure import (MeasureError, crossings, figure_line, frequency,
-                            load_wrdata, period_spread)
+                            load_wrdata, period_spread, samples)
 
 
 def sine(freq, stop=20e-9, step=5e-12, phase=0.0):
@@ -134,3 +134,16 @@ def test_wrdata_repeats_dropped_but_disorder_fails(tmp_path):
     np.savetxt(path, [[0.0, 0.0], [2e-9, 1.0], [1e-9, 2.0], [3e-9, 3.0]])
     with pytest.raises(MeasureError, match="not increasing"):
         load_wrdata(path, 1, drop_repeats=True)
+
+
+def test_samples_checks_shape_count_and_finiteness():
+    time, value = samples([0, 1, 2], [3, 4, 5], least=3, what="time and value")
+    assert time.dtype == float and value.tolist() == [3.0, 4.0, 5.0]
+    with pytest.raises(MeasureError, match="differ in length"):
+        samples([0, 1, 2], [3, 4])
+    with pytest.raises(MeasureError, match="fewer than 3"):
+        samples([0, 1], [3, 4], least=3)
+    with pytest.raises(MeasureError, match="non-finite"):
+        samples([0, 1, 2], [3, float("nan"), 5])
+    with pytest.raises(MeasureError, match="differ in length"):
+        samples([[0, 1], [2, 3]], [[0, 1], [2, 3]])

@@ -35,6 +35,18 @@ def load_wrdata(path, columns, drop_repeats=False):
     return time, [data[:, 2 * k + 1] for k in range(columns)]
 
 
+
+def samples(*arrays, least=1, what="samples"):
+    """Float arrays of one shape, each finite, with at least `least` points; else a MeasureError."""
+    arrays = [np.asarray(array, dtype=float) for array in arrays]
+    if any(array.shape != arrays[0].shape for array in arrays) or arrays[0].ndim != 1:
+        raise MeasureError(f"{what} differ in length")
+    if arrays[0].size < least:
+        raise MeasureError(f"{what} hold {arrays[0].size} points, fewer than {least}")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise MeasureError(f"non-finite {what}")
+    return arrays
+
 def crossings(time, value, level, rising=True):
     """Times where `value` crosses `level` in one direction, linearly interpolated."""
     time = np.asarray(time, dtype=float)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lonsac.measure import MeasureError, crossings
+from lonsac.measure import MeasureError, crossings, samples
 
 BANDS = 16
 
@@ -153,12 +153,7 @@ def warm_up_offset(lags, charges, pump):
     settled pump would need for it; less the cycle's own lag, that is its error. A detector that
     starts in the wrong state carries whole cycles of one current and reads nanoseconds off.
     """
-    lags = np.asarray(lags, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if lags.shape != charges.shape or lags.size < 1:
-        raise MeasureError("warm-up lags and charges do not match")
-    if not (np.all(np.isfinite(lags)) and np.all(np.isfinite(charges))):
-        raise MeasureError("non-finite warm-up lag or charge")
+    lags, charges = samples(lags, charges, what="warm-up lags and charges")
     if np.any(lags <= 0):
         raise MeasureError("warm-up cycles must lie on the up side, with div after ref")
     try:

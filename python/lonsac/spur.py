@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from lonsac.measure import MeasureError, crossings
+from lonsac.measure import MeasureError, crossings, samples
 
 
 def fourier_amplitude(time, value, freq, start, cycles):
@@ -13,12 +13,7 @@ def fourier_amplitude(time, value, freq, start, cycles):
     A drift over the window (the filter still charging) is taken out as the straight line through
     the window's two ends, which leaves a periodic waveform unchanged.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.size < 3:
-        raise MeasureError("time and value differ in length, or hold too few points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("non-finite samples")
+    time, value = samples(time, value, least=3, what="time and value")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time is not increasing")
     if cycles < 1 or int(cycles) != cycles:
@@ -29,18 +24,18 @@ def fourier_amplitude(time, value, freq, start, cycles):
     # at least 20 points a period, on a grid that holds both ends exactly
     count = int(cycles) * 400
     grid = np.linspace(start, stop, count + 1)
-    samples = np.interp(grid, time, value)
+    points = np.interp(grid, time, value)
     inside = (time > start) & (time < stop)
     if np.count_nonzero(inside) < 20 * cycles:
         raise MeasureError(f"{np.count_nonzero(inside)} simulated points over {cycles} cycles")
-    samples = samples - (samples[0] + (samples[-1] - samples[0]) * (grid - start) / (stop - start))
+    points = points - (points[0] + (points[-1] - points[0]) * (grid - start) / (stop - start))
     phase = 2 * np.pi * freq * (grid - start)
     weight = np.full(grid.size, 1.0)
     weight[0] = weight[-1] = 0.5
     span = stop - start
     step = span / count
-    real = 2 / span * np.sum(weight * samples * np.cos(phase)) * step
-    imag = 2 / span * np.sum(weight * samples * np.sin(phase)) * step
+    real = 2 / span * np.sum(weight * points * np.cos(phase)) * step
+    imag = 2 / span * np.sum(weight * points * np.sin(phase)) * step
     return float(math.hypot(real, imag))
 
 
@@ -57,12 +52,7 @@ def zero_charge_lag(lags, charges):
     The pump delivers more charge the later div comes, so the balance point is where the charge
     rises through zero. Exactly one such crossing must lie inside the swept lags.
     """
-    lags = np.asarray(lags, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if lags.shape != charges.shape or lags.size < 2:
-        raise MeasureError("lags and charges differ in length, or hold fewer than two points")
-    if not (np.all(np.isfinite(lags)) and np.all(np.isfinite(charges))):
-        raise MeasureError("non-finite lag or charge")
+    lags, charges = samples(lags, charges, least=2, what="lags and charges")
     order = np.argsort(lags)
     lags, charges = lags[order], charges[order]
     rising = np.nonzero((charges[:-1] < 0) & (charges[1:] >= 0))[0]
@@ -117,11 +107,7 @@ def ramp_threshold(time, ramp, flag, level, rising):
     comparator's delay, which moves them apart, drops out. Returns the threshold and half the gap
     between the two levels.
     """
-    time, ramp, flag = (np.asarray(value, dtype=float) for value in (time, ramp, flag))
-    if not (time.shape == ramp.shape == flag.shape) or time.size < 5:
-        raise MeasureError("time, ramp and flag differ in length, or hold too few points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(ramp)) and np.all(np.isfinite(flag))):
-        raise MeasureError("non-finite samples")
+    time, ramp, flag = samples(time, ramp, flag, least=5, what="time, ramp and flag")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time is not increasing")
     top = int(np.argmax(ramp))

@@ -127,15 +127,15 @@ instantiate leaves.
 |---|---|---|
 | `coil` | a b ct sub | pi model of the 2 nH differential coil, Q = 11 at 2.4 GHz, metal temperature coefficient on its loss resistors; not drawn |
 | `vco_rail` | vref vrail vdd vss | native-NMOS follower from vdd that sets the tank's centre-tap rail, about 0.26 V under vdd |
-| `vco_core` | outp outn vtune vgate ibias vdd vss | NMOS pair 640/0.3 um, CTAT tail mirror with an RC-filtered gate, five AC-coupled `cap_var_lvt` segments whose gates sit on a ladder under vgate, wells on vtune behind a local RC |
+| `vco_core` | outp outn vtune vgate ibias pre vdd vss | NMOS pair 640/0.3 um, CTAT tail mirror with an RC-filtered gate, five AC-coupled `cap_var_lvt` segments whose gates sit on a ladder under vgate, wells on vtune behind a local RC; during `pre` the tail filter is bypassed and a 4x ladder sits beside the gate ladder |
 | `vco_bank` | outp outn b0 b1 b2 b3 vdd vss | fixed MIM plus a binary MIM-switch-MIM bank, 15 to 18 MHz a step at ff -40 C; bK high removes bit K |
 | `out_buffer` | inp inn en vref clk_out div_in vdd vss | AC-coupled lvt differential pair, then self-biased lvt inverter chains to the 100 fF ADC clock input and to the divider, all on a native-NMOS follower rail whose gate sits on vdd through an RC to vss (no regulating loop); `vref` is unused |
 | `div23_tspc` | clk p modin out modout vdd vss | first 2/3 cell in TSPC logic with an AC-coupled input stage, divides 3.2 GHz at ss 125 C |
 | `div23` | clk p modin out modout vdd vss | static CMOS 2/3 cell, cells 2 to 4 |
 | `pfd` | ref div up upb dn dnb offs late wide vdd vss | tri-state PFD, 1.5 ns offset pulse, `late` latched at the end of the offset pulse, `wide` beyond 3.5 ns |
 | `charge_pump` | up upb dn dnb offs icp0..icp5 hold iunit vmid vtune vt_low vt_high vdd vss | current steering, 5 uA units, codes 1 to 63, own sink for the offset, hold to vmid through a w = 8 NMOS, vtune comparators (lvt load in the high one); `vtune` here is the pump output |
-| `loop_filter` | in vtune vss | C1 1.5 pF, R2 18 k with C2 47 pF, R3 15 k, C3 0.6 pF, returned to vss |
-| `bias` | en ivco iunit vmid vgate vref vrref vdd vss | PNP bandgap with start-up, V-to-I through the filter's poly type, 100 uA to the VCO, 10 uA to the pump, vmid from 2 x 2.5 kohm with 40 pF, vgate on vmid through an lvt replica, the rail's reference vrref |
+| `loop_filter` | in vtune vss | C1 1.5 pF, R2 18 k with C2 47 pF, R3 7.5 k, C3 0.6 pF, returned to vss |
+| `bias` | en ivco iunit vmid vgate vref vrref pre vdd vss | PNP bandgap with start-up, V-to-I through the filter's poly type, 100 uA to the VCO, 10 uA to the pump, vmid from 2 x 2.5 kohm with 40 pF, vgate on vmid through an lvt replica, the rail's reference vrref; a start pulse `pre` from enable that bypasses the slow RCs and drives vgate from a 4x copy |
 | `mash111` (RTL) | clk rst_n n_int[4:0] frac[19:0] first_order p[3:0] | three 20-bit accumulators, p = N - 16 + c in 4..12, asynchronous reset to p = 0 |
 
 ## Benches
