@@ -934,6 +934,16 @@ Peaking at ss
    response at that point gives 1.84 dB with R3 at 10 k and 1.63 dB at 7.5 k; R3 is now 7.5 k,
    which puts the pole near 15 MHz.
 
+Bandwidth under 1.5 MHz at ff
+   With the start pulse, R3 at 7.5 k and the points under trap, the model locks every word at
+   every corner, but at ff word 23.4 (band 4, vtune 1.154 V) trims to code 32 and 1.480 MHz, and
+   the corners' bandwidths sit at 1.48 to 2.30 (ff), 1.55 to 2.06 (tt) and 1.66 to 2.20 MHz (ss),
+   under the 2.0 MHz middle of the 1.5 to 2.5 MHz range (model bench on the schematic). Attempt 1:
+   the trim target's reset value at 23 reference cycles instead of 24, about 4% more bandwidth.
+   The logic bench then missed six cases over 2.5 MHz on its own parameter sets (tt band_step 2.51
+   and lock_low_balance 2.54, ff band_step and band_step_near 2.58, ff end_bottom 2.69 MHz, and tt
+   end_bottom with no lock), so the target stays at 24 and bandwidth_min at ff stays open.
+
 Crossings with a start-up file of their own
    ``make crossings`` wrote corner headers and a stand-in for the sign-off's start-up file itself,
    because the crossings are not corners of the locked limits, so its runs carried a copy of the
