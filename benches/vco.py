@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import vco_post  # noqa: E402
-from lonsac.measure import figure_line  # noqa: E402
+from lonsac.measure import MeasureError, figure_line, load_wrdata  # noqa: E402
 from lonsac.spice import BenchError, SimulationError, bench_environment, run as ngspice, spice_init  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,11 +36,16 @@ if not SUPPLY_RUN:
 WORKERS = int(os.environ.get("VCO_WORKERS", len(PARTS)))
 
 
-def part_deck(text, header, netlist, bands, others, supply, temp=None):
+POINT_LISTS = ("set points = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 )", "set points = ( 0 8 16 )")
+POINT_STOP = 9e-9
+
+
+def part_deck(text, header, netlist, bands, others, supply, temp=None, points=None):
     """The deck with the sign-off's header and netlist, taking `bands`, the wells and drift runs if
-    `others` and the supply run if `supply`, at `temp` (C) where given instead of the header's."""
+    `others` and the supply run if `supply`, at `temp` (C) where given instead of the header's,
+    and only the tuning `points` given, where given, in each band."""
     lines = text.splitlines()
-    for line in (ALL_BANDS, OTHERS, SUPPLY, ".control"):
+    for line in (ALL_BANDS, OTHERS, SUPPLY, ".control", *POINT_LISTS):
         if sum(1 for item in lines if item.strip() == line) != 1:
             raise BenchError(f"{DECK.name}: no single line '{line}'")
     out = [lines[0], f".include {header}", f".include {netlist}"]
@@ -51,10 +56,40 @@ def part_deck(text, header, netlist, bands, others, supply, temp=None):
             line = f"set others = {int(others)}"
         elif line.strip() == SUPPLY:
             line = f"set supply = {int(supply)}"
+        elif points is not None and line.strip() in POINT_LISTS:
+            line = line[:len(line) - len(line.lstrip())] + "set points = ( " + " ".join(map(str, points)) + " )"
         out.append(line.replace("$ROOT", str(ROOT)))
         if line.strip() == ".control" and temp is not None:
             out.append(f"option temp={temp:g}")
     return "\n".join(out) + "\n"
+
+
+def band_points(band):
+    """The tuning points the deck runs in `band`: 17 in bands 0, 8 and 15, else both ends and vmid."""
+    return range(17) if band in (0, 8, 15) else (0, 8, 16)
+
+
+def cut_short(folder, bands, error):
+    """(band, point) of the points a failed part left short or missing, to run again alone.
+
+    Each point's operating point starts from the one before it, and at ff -40 C one order took a
+    Newton step out of the varactor model's cosh range where the same point passes from its own
+    start. A part that failed elsewhere (wells, drift or supply runs, or every point) fails.
+    """
+    short = []
+    for band in bands:
+        for point in band_points(band):
+            try:
+                time_, _ = load_wrdata(Path(folder) / f"band{band}_point{point}.dat", 4)
+                if time_[-1] >= 0.999 * POINT_STOP:
+                    continue
+            except MeasureError:
+                pass
+            short.append((band, point))
+    total = sum(len(band_points(band)) for band in bands)
+    if not short or len(short) == total:
+        raise error
+    return short
 
 
 def main():
@@ -71,8 +106,19 @@ def main():
                                       bands, others, supply))
             decks.append(deck)
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            for job in [pool.submit(ngspice, deck) for deck in decks]:
-                job.result()
+            jobs = [pool.submit(ngspice, deck) for deck in decks]
+            failed = []
+            for job, (bands, _, _) in zip(jobs, PARTS):
+                try:
+                    job.result()
+                except SimulationError:
+                    failed.append(cut_short(folder, bands, job.exception()))
+        for band, point in [item for items in failed for item in items]:
+            print(f"vco: band {band} point {point} cut short, run again alone", file=sys.stderr)
+            deck = folder / f"vco_b{band}_p{point}.sp"
+            deck.write_text(part_deck(text, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                      (band,), False, False, points=(point,)))
+            ngspice(deck)
     except (BenchError, SimulationError) as err:
         print(f"vco: {err}", file=sys.stderr)
         return 1

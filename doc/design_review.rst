@@ -324,8 +324,8 @@ Review of logic, model and corners
      - The modulator error sampled vtune at reference edges over 1 us.
      - no trustworthy cross-check of the modulator share
      - Integrated VCO phase over 2 us after settling, in the run and in the model.
-     - Loop bench ``settle_tie_ps_noiseless`` and ``model_tie_ps_noiseless`` (unjudged; they
-       differ by 3.3x at tt, open).
+     - Loop bench ``settle_tie_ps_noiseless`` and ``model_tie_ps_noiseless`` (unjudged; 2.19
+       against 1.22 ps at tt and 1.38 against 0.80 ps at ss, open).
    * - 40
      - band_reach attempt 3 with half the pump unit was not tried.
      - band_reach and kvco_window not shown out of reach
@@ -336,7 +336,7 @@ Review of logic, model and corners
      - fault coverage 3 of 5
      - The swapped steering is replaced by a short ``wide`` timer; the pump deck runs on with the
        mirror slip.
-     - The sign-off's faults check. Both are still open (``signoff/pending``).
+     - The sign-off's faults check; what it caught is in ``signoff/pending`` and the README.
    * - 42
      - The model and VCO benches measured pushing by different decks.
      - supply_jitter unknown

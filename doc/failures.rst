@@ -843,6 +843,12 @@ Early ten-cycle run correcting too little (open)
    0.05 ns margin and the late run 0.111 ns, so ``locked`` reads 0 although the settling run
    locks. The preset sequence drives the early run's lags to 0.84 to 1.76 ns, where the pump
    gives less charge per unit of lag than near its balance. That cause is not separated yet.
+   With R3 at 7.5 k (loop bench, schematic, commit 75b5f71 benches) the early run corrects
+   0.063 ns at tt and ff locks too, but at ss it corrects 0.041 ns (0.317 to 0.276 ns) against
+   0.05 ns while the late run corrects 0.085 ns, so ``locked`` reads 0 at ss. The two runs'
+   lags, taken less the division's own lag, drift the same way by about 3 ps a cycle besides
+   correcting, which points at the rest lag, taken from the settling run's behavioural tank, lying
+   about 0.1 ns off the transistor tank's.
 
 Modulator error, transistor settling run against the model (open)
    The time-interval error from the integrated VCO phase over a 2 us window reads 2.68 ps at tt in

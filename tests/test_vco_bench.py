@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -44,3 +45,39 @@ def test_part_deck_without_the_lines_fails():
     doubled = vco.DECK.read_text().replace(vco.OTHERS, vco.OTHERS + "\n" + vco.OTHERS)
     with pytest.raises(BenchError):
         vco.part_deck(doubled, "h", "n", (0,), True, False)
+
+
+def test_part_deck_takes_only_the_points_given():
+    text = vco.part_deck(vco.DECK.read_text(), "header.spice", "cells.spice", (15,), False, False, points=(11,))
+    assert "set bands = ( 15 )" in text
+    assert text.count("set points = ( 11 )") == 2
+    for line in vco.POINT_LISTS:
+        assert line not in text
+
+
+def write_point(path, stop):
+    time = np.linspace(0, stop, 40)
+    np.savetxt(path, np.column_stack([time, time, time, time, time, time, time, time]))
+
+
+def test_cut_short_names_the_points_to_run_again(tmp_path):
+    for point in vco.band_points(15):
+        write_point(tmp_path / f"band15_point{point}.dat", vco.POINT_STOP)
+    write_point(tmp_path / "band15_point10.dat", 0.88 * vco.POINT_STOP)
+    (tmp_path / "band15_point11.dat").unlink()
+    for point in vco.band_points(14):
+        write_point(tmp_path / f"band14_point{point}.dat", vco.POINT_STOP)
+    error = vco.SimulationError("vco_2.sp: ngspice failed (Timestep too small)")
+    assert vco.cut_short(tmp_path, (14, 15), error) == [(15, 10), (15, 11)]
+
+
+def test_cut_short_fails_a_part_that_failed_elsewhere_or_everywhere(tmp_path):
+    error = vco.SimulationError("vco_1.sp: ngspice failed (Timestep too small)")
+    for point in vco.band_points(9):
+        write_point(tmp_path / f"band9_point{point}.dat", vco.POINT_STOP)
+    with pytest.raises(vco.SimulationError):
+        vco.cut_short(tmp_path, (9,), error)
+    with pytest.raises(vco.SimulationError):
+        vco.cut_short(tmp_path, (10,), error)
+    with pytest.raises(vco.SimulationError):
+        vco.cut_short(tmp_path, (), error)

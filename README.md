@@ -174,25 +174,34 @@ falls in each of the ten reference cycles with `wide` read clear, the start lag 
 0.1 ns of its target, the distance from the rest lag shrinks by at least 50 ps once the division's
 own lag is taken out, and vtune ends on the run's own side of the held value. `locked` is 1 only when the settling run and both ten-cycle runs pass.
 
-| Corner | Band, code | Model bandwidth | Settled lag (zero-charge lag) | Ten-cycle lag gap | power_mw | step_error_pct | Run |
-|---|---|---|---|---|---|---|---|
-| tt | 7, 26 | 1.98 MHz | 1.471 ns (1.511) | 0.600 to 0.448 ns | 16.36 | 9.2 | `signoff sim` of commit b8103a3, 20.0 min |
-| ss | 12, 16 | 1.79 MHz | 2.150 ns (2.213) | 0.600 to 0.503 ns | 12.04 | 14.1 | `signoff sim` of commit 3791463 with the falling-edge shift of b8103a3, 21.5 min |
-| ff | 6, 38 | 1.85 MHz | 1.057 ns (1.079) | 0.600 to 0.443 ns | 20.98 | 5.2 | `signoff sim` of commit b8103a3, 22.7 min |
+| Corner | Band, code | Model bandwidth | Settled lag (zero-charge lag) | Ten-cycle lag gap | Least correction | locked | power_mw | step_error_pct | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 7, 33 | 2.18 MHz | 1.487 ns (1.511) | 0.600 to 0.408 ns | 0.063 ns | 1 | 17.76 | 7.2 | 32.0 min |
+| ss | 12, 17 | 1.91 MHz | 2.162 ns (2.214) | 0.600 to 0.475 ns | 0.041 ns | 0 | 12.99 | 14.4 | 29.3 min |
+| ff | 6, 39 | 1.76 MHz | 1.064 ns (1.071) | 0.600 to 0.420 ns | 0.070 ns | 1 | 22.87 | 5.2 | 46.0 min |
 
-All three are from the schematic and printed locked = 1. The tt and ff runs had three ngspice runs
-side by side and the ss run two. The noiseless time-interval error from the modulator, 1 to
-50 MHz, reads 2.35 ps in the tt settling run against 1.26 ps in the model, 2.93 against 0.91 ps
-at ss and 2.71 against 2.03 ps at ff. It is unjudged and is no random-jitter figure.
+All three are from the schematic, `signoff sim` of the loop bench with the benches of commit
+75b5f71, the three corners side by side with the model bench beside them. At ss the early
+ten-cycle run corrects 0.041 ns against the 50 ps margin, so `locked` is 0 there
+(`signoff/pending`, `doc/failures.rst`). The noiseless time-interval error from the modulator over
+the 2 us window after settling, from the integrated VCO phase, reads 2.19 ps in the tt settling
+run against 1.22 ps in the model, 1.38 against 0.80 ps at ss and 2.53 against 1.32 ps at ff. It
+is unjudged and is no random-jitter figure.
 
 Other benches, run by hand while designing (not part of the sign-off run): `benches/bias.sp`,
 `benches/out_buffer.sp`, `benches/pump.sp`, `benches/mash_cosim.sp`.
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings that the specification's
-ranges allow but no sign-off corner holds (`benches/crossings.py`, results in
-`build/crossings/summary.md`). All figures are from the schematic.
+`make crossings` runs each block's shortest bench at the crossings that the specification's
+ranges allow but no sign-off corner holds: `benches/crossings.py` runs `signoff sim` on
+`benches/crossings.toml`, which adds four crossing corners (ss at 1.71 V with passives high and
+low, ff at 1.71 V with passives low, ff at 1.89 V with passives high) to the sign-off's own, each
+at -40 and 125 C, with results in `build/crossings/summary.md`. It has not been run in that form
+yet. The tables below are from its earlier form, which ran each crossing at one temperature with a
+corner header and start-up file written by the script (design review 43), on the blocks of the
+commits named; the bias block and the VCO core have changed since (start pulse). All figures are
+from the schematic.
 
 | Crossing | Transistors, supply, temperature, passives | bias | out_buffer delay per volt of 10 MHz ripple | divider miscounts (2.7 and 3.2 GHz) |
 |---|---|---|---|---|
