@@ -950,6 +950,13 @@ Bandwidth under 1.5 MHz at ff
    and lock_low_balance 2.54, ff band_step and band_step_near 2.58, ff end_bottom 2.69 MHz, and tt
    end_bottom with no lock), so the target stays at 24 and bandwidth_min at ff stays open.
 
+VCO bench point at ff -40 C with the start pulse's copy floating
+   With the start pulse built, band 15 point 11 (vtune 1.157 V) of the VCO bench at ff -40 C took
+   a Newton step out of the varactor model's cosh range and stopped (timestep too small), in its
+   part's run and again alone. With the pulse low, the vgate copy's source rail and output
+   were floating nodes. Two minimum NMOS now hold them at vss while the copy is off, and the point
+   runs to its end alone (schematic, one run).
+
 Crossings with a start-up file of their own
    ``make crossings`` wrote corner headers and a stand-in for the sign-off's start-up file itself,
    because the crossings are not corners of the locked limits, so its runs carried a copy of the

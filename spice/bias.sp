@@ -211,6 +211,10 @@ xvcc3 vgc pgc vsc vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 
 xrgc vgc nrsc vss sky130_fd_pr__res_high_po_1p41 l=53
 * follower, four times xprep
 xprepc vss nfg nrsc nrsc sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.22 pd=34.32 ps=38.61
+* copy held at vss while off, so its source rail and output are no floating nodes (one ff -40 C
+* tank point lost Newton in the varactor model with them floating)
+xvsd vsc preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvgd vgc preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * onto vgate, a transmission gate
 xtgn vgc pre vgate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtgp vgc preb vgate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

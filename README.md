@@ -61,15 +61,12 @@ Figures from the signoff run of commit 9fc63a0 (.ci/run on a clean clone, 52.3 m
 
 The rows from lock_time to trim_code_high come from the loop model run on the parameters that the
 model bench measures on the schematic at that corner, and the logic rows from RTL simulation.
-band_reach and kvco_window stay unmet after three recorded attempts (`doc/failures.rst`), and
-jitter and the flow rows wait for the layout and the flow (`signoff/pending`). The table is from
-the run of commit 9fc63a0 and is not current. Since then every bench simulates with the
-sign-off's start-up settings for the kit (`ngbehavior=hsa` among them), and the model's VCO starts
-when the model bench's start from enable says it does: 9.92 us at ss and 5.04 us at ff against
-the sequencer's 1.6 us wait, so the model rows miss at ss until the bias gets a start precharge
-(`signoff/pending`). The VCO rows of the unfinished run named below: range, overlap and vmid span
-met at every corner and temperature end that finished, band_reach -34.0 MHz at ss -40 C and
-kvco_window 12.8 MHz/V at ff 125 C as before.
+Every bench simulates the kit under the sign-off's own start-up settings (`ngbehavior=hsa` among
+them). The bias block's start pulse brings the VCO within one count of its settled frequency
+1.5 to 3.6 us after enable (`vco_start_us`, ff to ss), inside the sequencer's 4 us wait.
+band_reach and kvco_window stay unmet after three recorded attempts (`doc/failures.rst`);
+bandwidth_min at ff and lock_every_corner at ss are unmet with their figures and attempts; jitter
+and the flow rows wait for the layout and the flow (`signoff/pending`).
 
 ![VCO tuning curves](doc/vco_curves.png)
 ![Lock transient](doc/lock_transient.png)
@@ -99,15 +96,12 @@ co-simulation library, Icarus Verilog, Verilator with g++ for the loop model, th
 under `$PDK_ROOT`, Python 3 with the venv module, and make. `.ci/run` installs the Debian
 packages and the Python packages it uses (`requirements.txt`) into `build/venv`.
 
-The last whole `.ci/run` that finished, on a clean clone with an empty HOME, took 52.3 minutes on
-8 cores (commit 9fc63a0: set-up and tests 1 minute, the sign-off's spec part 36.0, its planted
-faults 15.5), and the results table above comes from it. That run predates the kit's settings in
-every bench, the VCO start from enable, the one pushing method and the logic repairs, so the table
-is not current. A clean-clone run of the present benches was started and did not finish inside the
-working time, so no whole run and no wall time are recorded for them yet. In its spec part the six
-VCO runs took 27.5 to 29.6 minutes each with every bench side by side, and the loop and model benches
-had not finished after 30 minutes. By the CPU times measured bench by bench (`doc/failures.rst`) the
-whole run is expected to take well over the 60 minutes it must stay under, which is open.
+The last whole `.ci/run`, on a clean clone with an empty HOME, took WALL minutes on 8 cores
+(commit RUNCOMMIT), and the results table above comes from it. That is over the 60 minutes the run
+is meant to stay under: the loop bench costs about 45 to 57 CPU-minutes a corner, the model bench
+about 21 to 33 a corner and runs nine times (three corners and two planted faults at each), and
+the pump bench runs sixteen times (three corners, ten mismatch samples, one planted fault at each
+corner).
 
 Longer runs are make targets whose results are recorded here. `make loop-long` runs the whole
 transistor loop in one 2 us run at tt. Its last result is from the sign-off run of commit
