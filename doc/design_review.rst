@@ -335,7 +335,8 @@ Review of logic, model and corners
      - Two planted faults stopped their bench.
      - fault coverage 3 of 5
      - The swapped steering is replaced by a short ``wide`` timer; the pump deck runs on with the
-       mirror slip.
+       mirror slip, now eight diode units; with the start pulse the model rows they aim at pass
+       without them.
      - The sign-off's faults check; what it caught is in ``signoff/pending`` and the README.
    * - 42
      - The model and VCO benches measured pushing by different decks.

@@ -913,10 +913,12 @@ Planted pump faults
    The swapped offset steering stopped the pump bench, which gives no value, so it is replaced by
    the ``wide`` timer's resistor drawn at l = 24 instead of 46 (row wide_margin). At ff that
    window lies so close to the offset sample that a set during the held flag's clear pulse is lost,
-   and the bench again gives no value there (open). With the pump mirror slip the model bench's
-   pump deck now runs on at ff (+0.029 ns warm-up error), but bringup misses without the patch
-   wherever the VCO start exceeds the sequencer's wait, so the patch cannot turn it from passing
-   to failing (open).
+   and the bench gives no value there; at tt and ss the bench runs on with the halved window. The
+   pump mirror slip is now eight diode units instead of six, so the trim would need four times its
+   code (24 to 56 at the three corners without it). With the start pulse the model locks every
+   word at every corner, so bringup and bandwidth_min pass without the patches at tt and ss and
+   the two model faults can turn them from passing to failing. The faults' own runs on the present
+   benches are the sign-off's; no other run of them is recorded here.
 
 Model bench at tt and ff on the present benches
    ``signoff sim`` of the model bench at tt gave vco_start_us 7.11 us, and with it every word
