@@ -96,12 +96,17 @@ co-simulation library, Icarus Verilog, Verilator with g++ for the loop model, th
 under `$PDK_ROOT`, Python 3 with the venv module, and make. `.ci/run` installs the Debian
 packages and the Python packages it uses (`requirements.txt`) into `build/venv`.
 
-The last whole `.ci/run`, on a clean clone with an empty HOME, took WALL minutes on 8 cores
-(commit RUNCOMMIT), and the results table above comes from it. That is over the 60 minutes the run
-is meant to stay under: the loop bench costs about 45 to 57 CPU-minutes a corner, the model bench
-about 21 to 33 a corner and runs nine times (three corners and two planted faults at each), and
-the pump bench runs sixteen times (three corners, ten mismatch samples, one planted fault at each
-corner).
+The table above is from the whole `.ci/run` of commit 9fc63a0 (clean clone, empty HOME, 52.3
+minutes on 8 cores), before the kit's settings in every bench, the start pulse and the logic
+repairs, and is not current. A clean-clone `.ci/run` of commit adcd55e, the present circuits and
+benches, ran its VCO, pump, model, divider, logic and reset benches at every corner in its first
+47 minutes: every row met except band_reach and kvco_window (as before) and bandwidth_min at ff
+(1.480 MHz), which `signoff/pending` lists with their figures. Its loop bench and planted faults
+had not finished after 47 minutes, so no wall time is recorded for it. By the CPU times measured
+bench by bench it takes well over the 60 minutes it should stay under: the loop bench costs about
+45 to 57 CPU-minutes a corner, the model bench about 21 to 33 and runs nine times (three corners
+and two planted faults at each), and the pump bench sixteen times (three corners, ten mismatch
+samples and one planted fault at each corner).
 
 Longer runs are make targets whose results are recorded here. `make loop-long` runs the whole
 transistor loop in one 2 us run at tt. Its last result is from the sign-off run of commit
