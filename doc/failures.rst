@@ -913,7 +913,8 @@ Planted pump faults
    The swapped offset steering stopped the pump bench, which gives no value, so it is replaced by
    the ``wide`` timer's resistor drawn at l = 24 instead of 46 (row wide_margin). At ff that
    window lies so close to the offset sample that a set during the held flag's clear pulse is lost,
-   and the bench gives no value there; at tt and ss the bench runs on with the halved window. The
+   and the bench gives no value there; at tt and ss the bench runs on with the halved window and
+   wide_margin reads -0.370 and 0.169 ns against 0.3 (sign-off run of commit adcd55e). The
    pump mirror slip is now eight diode units instead of six, so the trim would need four times its
    code (24 to 56 at the three corners without it). With the start pulse the model locks every
    word at every corner, so bringup and bandwidth_min pass without the patches at tt and ss and
