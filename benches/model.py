@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from lonsac.loop_response import Filter, closed_loop, highpass, supply_jitter_pp  # noqa: E402
-from lonsac.measure import MeasureError, crossings, figure_line, load_wrdata  # noqa: E402
+from lonsac.measure import MeasureError, crossings, figure_line, load_wrdata, reaches  # noqa: E402
 from lonsac.model_figures import (BANDS, band_curves, curves_from_params, cycle_charges,  # noqa: E402
                                   delays_after, edge_error, filter_values, fractional_spur_dbc,
                                   kvco_at, pump_figures, read_params, settle_time, stair_frequencies,
@@ -225,11 +225,7 @@ def point_runs(vdd, band, level, name):
 
 def point_complete(path):
     """Whether a tank point's file reaches its stop time (ngspice writes a failed point cut short)."""
-    try:
-        time_, _ = load_wrdata(path, 2)
-    except MeasureError:
-        return False
-    return time_[-1] >= 0.999 * POINT_STOP
+    return reaches(path, 2, POINT_STOP)
 
 
 def run_points(folder, vdd, name, title, body, points, head=(), save=TANK_SAVE):

@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import vco_post  # noqa: E402
-from lonsac.measure import MeasureError, figure_line, load_wrdata  # noqa: E402
+from lonsac.measure import figure_line, reaches  # noqa: E402
 from lonsac.spice import BenchError, SimulationError, bench_environment, run as ngspice, spice_init  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -76,16 +76,8 @@ def cut_short(folder, bands, error):
     Newton step out of the varactor model's cosh range where the same point passes from its own
     start. A part that failed elsewhere (wells, drift or supply runs, or every point) fails.
     """
-    short = []
-    for band in bands:
-        for point in band_points(band):
-            try:
-                time_, _ = load_wrdata(Path(folder) / f"band{band}_point{point}.dat", 4)
-                if time_[-1] >= 0.999 * POINT_STOP:
-                    continue
-            except MeasureError:
-                pass
-            short.append((band, point))
+    short = [(band, point) for band in bands for point in band_points(band)
+             if not reaches(Path(folder) / f"band{band}_point{point}.dat", 4, POINT_STOP)]
     total = sum(len(band_points(band)) for band in bands)
     if not short or len(short) == total:
         raise error

@@ -36,6 +36,15 @@ def load_wrdata(path, columns, drop_repeats=False):
 
 
 
+def reaches(path, columns, stop):
+    """Whether a wrdata file of `columns` vectors reaches `stop` (ngspice writes a failed run cut short)."""
+    try:
+        time, _ = load_wrdata(path, columns)
+    except MeasureError:
+        return False
+    return time[-1] >= 0.999 * stop
+
+
 def samples(*arrays, least=1, what="samples"):
     """Float arrays of one shape, each finite, with at least `least` points; else a MeasureError."""
     arrays = [np.asarray(array, dtype=float) for array in arrays]
