@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from lonsac.lock import division_counts  # noqa: E402
 from lonsac.measure import MeasureError, crossings, figure_line, load_wrdata  # noqa: E402
-from lonsac.spice import BenchError, bench_environment, SimulationError, run as ngspice, spice_init  # noqa: E402
+from lonsac.spice import BenchError, background, bench_environment, SimulationError, run as ngspice, spice_init  # noqa: E402
 
 FREQUENCIES = {"f2g7": 2.7e9, "f3g2": 3.2e9}
 # the divider cells have no reset, so the first div edges are not whole cycles
@@ -53,6 +53,7 @@ def judge(counts, moduli):
 
 
 def main():
+    background()
     folder, vdd = bench_environment()
     folder = folder.resolve()
     os.chdir(folder)

@@ -16,8 +16,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import model as model_bench  # noqa: E402
 from lonsac.lock import (cycle_check, cycle_report, cycles_verdict, integrated_phase,  # noqa: E402
-                         lock_report, phase_tie, preset_lag_shift, reference_cycles, step_error_pct,
-                         step_overlay, tie_rms)
+                         lock_report, phase_tie, preset_lag_shift, reference_cycles, rest_between,
+                         signed_drift, step_error_pct, step_overlay, tie_rms)
 from lonsac.measure import MeasureError, crossings, figure_line  # noqa: E402
 from lonsac.model_figures import curves_from_params, delays_after, vtune_for  # noqa: E402
 from lonsac.spice import BenchError, bench_environment, SimulationError, load_run, run as ngspice, spice_init  # noqa: E402
@@ -46,7 +46,7 @@ OFFSET = 0.3e-9
 CYCLES = 10
 FALL_SHIFT = 1.3e-12
 # ngspice runs side by side; LOOP_THREADS lowers it on a shared machine
-THREADS = int(os.environ.get("LOOP_THREADS", "3"))
+THREADS = int(os.environ.get("LOOP_THREADS", "4"))
 
 
 def note(text, started):
@@ -172,7 +172,9 @@ def settle_deck(folder, vdd, band, code, vtune, params, grid, curve, stop):
             f".model div_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p)",
             f".ic v(vcp)={vtune:.4f} v(xlf.zero)={vtune:.4f} v(vtune)={vtune:.4f}"]
     saved = "v(ref_clk) v(div_clk) v(pfd_div) v(vtune) v(vcp) v(xlf.zero) v(wide) v(late)"
-    control = [f"save {saved}", f"tran 20p {stop:.4e} 0 50p", "set filetype=binary", f"write settle.raw {saved}"]
+    # The oscillator's edges set most time points. Against a 50 ps longest step at ss, 200 ps moved
+    # the cycles' lags by 2.8 ps rms (7 ps at most) and their mean by 0.2 ps, in 70% of the points.
+    control = [f"save {saved}", f"tran 20p {stop:.4e} 0 200p", "set filetype=binary", f"write settle.raw {saved}"]
     return write_deck(folder, "settle.sp", f"loop bench settling run, band {band}, code {code}", body, control)
 
 
@@ -313,10 +315,20 @@ def main():
     compare = min(STEP_CYCLES, len(run_lags))
 
     # The ten-cycle runs' modulator starts from its preset, whose division sequence the model's
-    # step run (the same RTL modulator, started the same way) gives; the loop is at rest when the
-    # first div edge comes its mean lag later than the settled lag.
+    # step run (the same RTL modulator, started the same way) gives. Moving the settled lag by the
+    # sequence's mean lag left the rest about 0.1 ns high at tt and ss, because the loop already
+    # answers the sequence's first cycles, so the model places the rest between two step runs from
+    # the held filter nodes, one each side of that first estimate.
     preset_counts = np.round(np.diff(model_settle[:, 3])).astype(int)
-    rest_lag = settled_lag + preset_lag_shift(preset_counts, WORD, F_REF)
+    mean_rest = settled_lag + preset_lag_shift(preset_counts, WORD, F_REF)
+    drifts = {}
+    for name, lag0 in (("low", mean_rest - OFFSET), ("high", mean_rest + OFFSET)):
+        rows = model_bench.step_run(params, band, code, held["vtune"], lag0, WORD, cycles=CYCLES + 2,
+                                    folder=folder / f"rest_{name}", vin0=held["vcp"], vzero0=held["xlf.zero"])
+        counts = np.round(np.diff(rows[:CYCLES, 3])).astype(int)
+        drifts[name] = (float(rows[0, 1]), signed_drift(rows[:CYCLES, 1], counts, WORD, F_REF))
+    rest_lag = rest_between(*drifts["low"], *drifts["high"])
+    note(f"rest lag {rest_lag * 1e9:.3f} ns from the model, {mean_rest * 1e9:.3f} ns from the mean", started)
 
     # the two offsets side by side, each aimed at the PFD's div input
     edge, release, driver = placement(cycles_table(folder, "preroll", PREROLL_STOP), vdd, rest_lag - gate_delay)
@@ -399,6 +411,9 @@ def main():
              figure_line("settle_step_error_pct", errors["settle"]),
              figure_line("settle_gate_delay_ps", gate_delay * 1e12),
              figure_line("cycles_rest_lag_ns", rest_lag * 1e9),
+             figure_line("cycles_mean_rest_lag_ns", mean_rest * 1e9),
+             figure_line("cycles_rest_drift_low_ns", drifts["low"][1] * 1e9),
+             figure_line("cycles_rest_drift_high_ns", drifts["high"][1] * 1e9),
              figure_line("settle_tie_ps_noiseless", tie_settle * 1e12),
              figure_line("model_tie_ps_noiseless", tie_model * 1e12),
              figure_line("tie_window_us", (t[-1] - window_start) * 1e6),

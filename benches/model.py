@@ -23,7 +23,7 @@ from lonsac.model_figures import (BANDS, band_curves, curves_from_params, cycle_
                                   delays_after, edge_error, filter_values, fractional_spur_dbc,
                                   kvco_at, pump_figures, read_params, settle_time, stair_frequencies,
                                   tank_frequency, threshold, warm_up_offset, worst, write_params)
-from lonsac.spice import BenchError, SimulationError, load_run, run as ngspice, spice_init  # noqa: E402
+from lonsac.spice import BenchError, background, SimulationError, load_run, run as ngspice, spice_init  # noqa: E402
 from lonsac.spur import ramp_threshold  # noqa: E402
 from lonsac.supply import read_supply_run  # noqa: E402
 import vco as vco_bench  # noqa: E402
@@ -44,6 +44,8 @@ DIVIDER_STOP = 70e-9
 DIVIDER_START = 30e-9
 RIPPLE_PP = 10e-3
 RIPPLE_FREQ = 10e6
+# the supply runs' sines (mV), the second inverted
+SUPPLY_SINES = (5, -5)
 # the supply runs take both ends of the temperature range as well as the corner's own
 TEMP_ENDS = (-40.0, 125.0)
 PUMP_CODES = (8, 63)
@@ -313,17 +315,19 @@ def supply_tag(temp):
 
 
 def supply_decks(folder, temps):
-    """The VCO bench's own supply run (benches/vco.sp), one deck a temperature, each in its folder."""
+    """The VCO bench's own supply runs (benches/vco.sp), two decks a temperature, each temperature in
+    its own folder."""
     text = vco_bench.DECK.read_text()
     decks = []
     for temp in temps:
         sub = Path(folder) / f"supply_{supply_tag(temp)}"
         sub.mkdir(parents=True, exist_ok=True)
         spice_init(sub)
-        deck = sub / "vco_supply.sp"
-        deck.write_text(vco_bench.part_deck(text, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                            (), False, True, temp=temp))
-        decks.append(deck)
+        for sine in SUPPLY_SINES:
+            deck = sub / f"vco_supply_{'rising' if sine > 0 else 'falling'}.sp"
+            deck.write_text(vco_bench.part_deck(text, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                                (), False, (sine,), temp=temp))
+            decks.append(deck)
     return decks
 
 
@@ -538,7 +542,7 @@ def measure_blocks(run_folder, workers=WORKERS, supply_temps=None, near_lock=Fal
     if not near_lock and (not supply_temps or not all(math.isfinite(temp) for temp in supply_temps)):
         raise BenchError(f"supply runs need temperatures, not {supply_temps}")
 
-    # longest first: the start runs, the 502 ns supply runs, the pump run, then the tank points
+    # longest first: the start runs, the 232 ns supply runs, the pump run, then the tank points
     jobs_points, grid = curves_jobs(folder, vdd, POINT_DECKS)
     decks_supply = supply_decks(folder, supply_temps)
     deck_divider = divider_deck(folder, vdd)
@@ -598,7 +602,7 @@ def analyse_blocks(folder, vdd, grid, supply_temps, near_lock=False):
     corner = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     params["supply_runs"] = len(supply_temps)
     for index, temp in enumerate(supply_temps):
-        run = read_supply_run(folder / f"supply_{supply_tag(temp)}" / "supply.dat")
+        run = read_supply_run(folder / f"supply_{supply_tag(temp)}")
         params[f"supply_temp_{index}"] = temp
         params[f"pushing_hz_per_v_{index}"] = run["pushing_hz_per_v"]
         params[f"buffer_s_per_v_{index}"] = run["buffer_s_per_v"]
@@ -881,6 +885,7 @@ def step_run(params, band, code, vtune0, lag0, word=LOOP_WORD, cycles=400, folde
 
 
 def main():
+    background()
     started = time.time()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     # Each supply run costs about 13 CPU-minutes and the sign-off reruns this bench under its

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from lonsac.measure import MeasureError, crossings, figure_line  # noqa: E402
-from lonsac.spice import BenchError, bench_environment, SimulationError, load_run, run as ngspice, spice_init  # noqa: E402
+from lonsac.spice import BenchError, background, bench_environment, SimulationError, load_run, run as ngspice, spice_init  # noqa: E402
 from lonsac.spur import (flag_threshold, fourier_amplitude, ramp_threshold, settle_time,  # noqa: E402
                          spur_dbc, zero_charge_lag)
 
@@ -424,6 +424,7 @@ def note(text, started):
 
 
 def main():
+    background()
     started = time.time()
     run, vdd = bench_environment("SIGNOFF_CORNER")
     os.chdir(run)

@@ -1,8 +1,8 @@
 """VCO bench: benches/vco.sp in four ngspice runs side by side, then benches/vco_post.py on their files.
 
-The deck also runs whole by hand. Here the first run takes the supply run alone by the deck's
-`set supply` line, and three take some of the bands by its `set bands` line, the first of them
-also the wells and drift runs by its `set others` line.
+The deck also runs whole by hand. Here three runs take some of the bands by its `set bands` line,
+the first of them also the wells and drift runs by its `set others` line, and under make vco-supply
+two more take one supply run each by its `set supply` line.
 """
 
 import os
@@ -16,17 +16,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import vco_post  # noqa: E402
 from lonsac.measure import figure_line, reaches  # noqa: E402
-from lonsac.spice import BenchError, SimulationError, bench_environment, run as ngspice, spice_init  # noqa: E402
+from lonsac.spice import BenchError, background, SimulationError, bench_environment, run as ngspice, spice_init  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "vco.sp"
 ALL_BANDS = "set bands = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )"
 OTHERS = "set others = 1"
-SUPPLY = "set supply = 1"
-# (bands, others, supply): bands 0, 8 and 15 take 17 points and the rest 3, so each band run has
-# 34 or 35 points' worth, a little shorter than the 502 ns supply run, which goes first
-PARTS = [((), False, True), ((0, 1), True, False), ((2, 3, 4, 5, 6, 7, 8), False, False),
-         ((9, 10, 11, 12, 13, 14, 15), False, False)]
+SUPPLY = "set supply = ( 5 -5 )"
+# (bands, others, supply sines in mV): bands 0, 8 and 15 take 17 points and the rest 3, so each
+# band run has 34 or 35 points' worth, longer than a 232 ns supply run
+PARTS = [((), False, (5,)), ((), False, (-5,)), ((0, 1), True, ()), ((2, 3, 4, 5, 6, 7, 8), False, ()),
+         ((9, 10, 11, 12, 13, 14, 15), False, ())]
 # The sign-off takes pushing from the model bench, which runs this deck's supply run at the
 # corner and both temperature ends, so here the supply run is only for `make vco-supply`.
 SUPPLY_RUN = os.environ.get("VCO_SUPPLY", "0") == "1"
@@ -42,7 +42,7 @@ POINT_STOP = 9e-9
 
 def part_deck(text, header, netlist, bands, others, supply, temp=None, points=None):
     """The deck with the sign-off's header and netlist, taking `bands`, the wells and drift runs if
-    `others` and the supply run if `supply`, at `temp` (C) where given instead of the header's,
+    `others` and a supply run for each sine (mV) in `supply`, at `temp` (C) where given instead of the header's,
     and only the tuning `points` given, where given, in each band."""
     lines = text.splitlines()
     for line in (ALL_BANDS, OTHERS, SUPPLY, ".control", *POINT_LISTS):
@@ -55,7 +55,7 @@ def part_deck(text, header, netlist, bands, others, supply, temp=None, points=No
         elif line.strip() == OTHERS:
             line = f"set others = {int(others)}"
         elif line.strip() == SUPPLY:
-            line = f"set supply = {int(supply)}"
+            line = "set supply = ( " + " ".join(f"{sine:g}" for sine in supply) + " )"
         elif points is not None and line.strip() in POINT_LISTS:
             line = line[:len(line) - len(line.lstrip())] + "set points = ( " + " ".join(map(str, points)) + " )"
         out.append(line.replace("$ROOT", str(ROOT)))
@@ -85,6 +85,7 @@ def cut_short(folder, bands, error):
 
 
 def main():
+    background()
     started = time.time()
     try:
         folder, _ = bench_environment()
@@ -109,7 +110,7 @@ def main():
             print(f"vco: band {band} point {point} cut short, run again alone", file=sys.stderr)
             deck = folder / f"vco_b{band}_p{point}.sp"
             deck.write_text(part_deck(text, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                      (band,), False, False, points=(point,)))
+                                      (band,), False, (), points=(point,)))
             ngspice(deck)
     except (BenchError, SimulationError) as err:
         print(f"vco: {err}", file=sys.stderr)

@@ -72,11 +72,11 @@ set num_threads=1
 * 4 ps step keeps the ff -40 C transients inside the cosh's range
 option method=trap xmu=0.48 noopiter gminsteps=0 gmin=1e-10
 
-* the bands this run takes, whether it takes the wells and drift runs, and the supply run
+* the bands this run takes, whether it takes the wells and drift runs, and the supply runs' sines (mV)
 * benches/vco.py sets these three lines to split the deck into runs side by side
 set bands = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 set others = 1
-set supply = 1
+set supply = ( 5 -5 )
 
 * wells capacitance at vmid, behind the well resistor
 if $others = 1
@@ -124,22 +124,27 @@ foreach band $bands
 end
 
 * pushing and buffer delay: band 8 at vmid, 10 mV pp at 10 MHz on vdd
-* The tank is up within 10 ns, but vtune, on the filter's caps alone, settles for a few hundred
-* ns after start-up (4 mV at ss 125 C) and moves the tank by about 0.6 MHz. The figures come from four whole ripple periods after 100 ns, fitted with
-* a cubic drift (lonsac.supply): at ss 125 C that reads within 0.5% of a fit after 1.5 us of
-* settling, which would cost about 35 CPU-minutes a run.
-if $supply = 1
+* Two runs, the second with the sine inverted. After the kick the tank's amplitude is up within
+* 10 ns, but vtune, on the filter's caps alone, settles for a few hundred ns (4 mV at ss 125 C,
+* about 0.6 MHz of tank). That settling is the same in both runs and drops out of their half
+* difference (lonsac.supply), so two whole ripple periods after 30 ns are enough.
+foreach sine $supply
   setplot const
   let vmid = vddc/2
+  let amplitude = $sine * 1e-3
   alter vb0 dc = 0
   alter vb1 dc = 0
   alter vb2 dc = 0
   alter vb3 dc = $&vddc
   alter vtset dc = $&vmid
-  alter @vsupply[sin] = [ $&vddc 5m 10meg ]
+  alter @vsupply[sin] = [ $&vddc $&amplitude 10meg ]
   alter rpump = 10meg
-  tran 4p 502n 0 4p
-  wrdata supply.dat v(xvco.outp) v(xvco.outn) v(clk_out) v(vdd)
+  tran 4p 232n 0 4p
+  if $sine > 0
+    wrdata supply_rising.dat v(xvco.outp) v(xvco.outn) v(clk_out) v(vdd)
+  else
+    wrdata supply_falling.dat v(xvco.outp) v(xvco.outn) v(clk_out) v(vdd)
+  end
   destroy all
   alter @vsupply[sin] = [ $&vddc 0 10meg ]
   alter rpump = 1k

@@ -813,7 +813,14 @@ Pushing read from an unsettled tank
    on the VCO bench's deck: four whole ripple periods after 100 ns, fitted with a cubic drift.
    At ss 125 C it reads -7.32 MHz/V against -7.29 MHz/V from a fit after 1.5 us of settling (one
    1.9 us run, commit be9aa61). At 100 ns the drift over the fit window is still 189 to 300 kHz
-   against tones of 16 to 37 kHz, and the method was reconciled at that one corner only.
+   against tones of 16 to 37 kHz, and the method was reconciled at that one corner only. Fits of
+   the same 502 ns runs from 50 to 100 ns and over two to four periods moved pushing by up to 30%
+   at ff -40 C, where the tone is smallest. The supply run is now two 232 ns runs, the second with
+   the sine inverted, and the fit takes their half difference over two periods after 30 ns, in
+   which the settling common to both drops out. At tt 27 C the pair reads -3.822 MHz/V and
+   -46.32 ps/V against -3.834 MHz/V and -46.36 ps/V from the 502 ns run, with a common drift of
+   738 kHz over the window (schematic, one pair), and the supply runs' chain in the model bench
+   is 232 ns instead of 502 ns.
 
 Buffer rail regulator without headroom
    At 1.71 V the natives' gate had to sit about 0.25 V above a 1.45 V rail, so the error
@@ -838,17 +845,20 @@ Ten-cycle runs started off the loop's rest point
    rest lag plus and minus 0.3 ns, taken from the same modulator's sequence in the model's step
    run, and the bench checks that the runs' divisions equal that sequence.
 
-Early ten-cycle run correcting too little (open)
+Early ten-cycle run correcting too little
    At tt (schematic, loop bench at commit ad61df6) the early run corrects 0.0499 ns against the
    0.05 ns margin and the late run 0.111 ns, so ``locked`` reads 0 although the settling run
-   locks. The preset sequence drives the early run's lags to 0.84 to 1.76 ns, where the pump
-   gives less charge per unit of lag than near its balance. That cause is not separated yet.
-   With R3 at 7.5 k (loop bench, schematic, commit 75b5f71 benches) the early run corrects
+   locks. With R3 at 7.5 k (loop bench, schematic, commit 75b5f71 benches) the early run corrects
    0.063 ns at tt and ff locks too, but at ss it corrects 0.041 ns (0.317 to 0.276 ns) against
-   0.05 ns while the late run corrects 0.085 ns, so ``locked`` reads 0 at ss. The two runs'
-   lags, taken less the division's own lag, drift the same way by about 3 ps a cycle besides
-   correcting, which points at the rest lag, taken from the settling run's behavioural tank, lying
-   about 0.1 ns off the transistor tank's.
+   0.05 ns while the late run corrects 0.085 ns, so ``locked`` reads 0 at ss. Both runs start
+   0.3 ns from a rest lag that was the settled lag moved by the preset sequence's mean lag. The
+   loop already answers the sequence's first cycles, so that estimate sits about 0.1 ns high: the
+   runs' own drifts close on 2.629 ns at ss against the 2.751 ns used, and the model's step runs
+   from the same filter nodes on 2.636 ns (tt 1.955 against 2.075, ff 1.521 against 1.652, read
+   from the sign-off run of commit adcd55e). The bench now places the rest between two model step
+   runs from the held filter nodes, one each side of the mean estimate (``lonsac.lock.rest_between``),
+   and aims the runs 0.3 ns either side of it. At ss the early run then corrects 0.064 ns and the
+   late run 0.061 ns, and ``locked`` reads 1 (loop bench on the schematic, one run at ss).
 
 Modulator error, transistor settling run against the model (open)
    The time-interval error from the integrated VCO phase over a 2 us window reads 2.68 ps at tt in

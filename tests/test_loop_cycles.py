@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from divider_bench import judge  # noqa: E402
 from lonsac.lock import (CORRECTION_MIN, PRESET_CYCLES, START_TOLERANCE, cycle_check,  # noqa: E402
                          cycle_report, cycles_verdict, integrated_phase, phase_tie, preset_lag_shift,
-                         quantisation_lags, step_error_pct, tie_rms)
+                         quantisation_lags, rest_between, signed_drift, step_error_pct, tie_rms)
 from lonsac.measure import MeasureError  # noqa: E402
 from test_lock import F_OUT, PERIOD, VDD, divided, mash111, pulses  # noqa: E402
 
@@ -157,6 +157,38 @@ def test_preset_lag_shift_known_values():
     assert shift == pytest.approx(1.4 / F_OUT, abs=0.1 / F_OUT)
     with pytest.raises(MeasureError):
         preset_lag_shift(counts[:PRESET_CYCLES - 1], 23.5, 100e6)
+
+
+def test_signed_drift_takes_the_division_out():
+    counts = [23, 24, 24, 23]
+    lags = 2e-9 + quantisation_lags(counts, 23.5, 100e6) + np.linspace(0, 40e-12, 5)
+    assert signed_drift(lags, counts, 23.5, 100e6) == pytest.approx(40e-12, abs=1e-15)
+    assert signed_drift(lags[::-1], counts[::-1], 23.5, 100e6) == pytest.approx(-40e-12, abs=1e-15)
+    assert abs(signed_drift(2e-9 + quantisation_lags(counts, 23.5, 100e6), counts, 23.5, 100e6)) < 1e-15
+    with pytest.raises(MeasureError):
+        signed_drift(lags[:4], counts, 23.5, 100e6)
+    with pytest.raises(MeasureError):
+        signed_drift([1e-9, np.nan, 1e-9, 1e-9, 1e-9], counts, 23.5, 100e6)
+
+
+def test_rest_between_known_values():
+    # drifts +0.072 and -0.122 ns from 2.434 and 3.034 ns close on 2.657 ns
+    assert rest_between(2.434e-9, 0.072e-9, 3.034e-9, -0.122e-9) == pytest.approx(2.6567e-9, abs=1e-13)
+    # equal and opposite drifts put rest halfway
+    assert rest_between(1e-9, 0.05e-9, 2e-9, -0.05e-9) == pytest.approx(1.5e-9)
+    # a larger pull from below moves rest toward the high run
+    assert rest_between(1e-9, 0.1e-9, 2e-9, -0.05e-9) == pytest.approx(1e-9 + 2e-9 / 3)
+
+
+def test_rest_between_refuses_runs_that_do_not_close():
+    with pytest.raises(MeasureError):
+        rest_between(1e-9, -0.05e-9, 2e-9, 0.05e-9)
+    with pytest.raises(MeasureError):
+        rest_between(1e-9, 0.05e-9, 2e-9, 0.02e-9)
+    with pytest.raises(MeasureError):
+        rest_between(2e-9, 0.05e-9, 1e-9, -0.05e-9)
+    with pytest.raises(MeasureError):
+        rest_between(1e-9, np.nan, 2e-9, -0.05e-9)
 
 
 def test_cycle_check_correcting_runs_are_met():

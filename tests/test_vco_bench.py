@@ -21,34 +21,34 @@ def test_parts_take_every_band_once_and_others_and_supply_once():
 
 def test_part_deck_sets_bands_others_header_and_root():
     text = vco.DECK.read_text()
-    deck = vco.part_deck(text, "/h/header.spice", "/h/cells.spice", (2, 8), False, False)
+    deck = vco.part_deck(text, "/h/header.spice", "/h/cells.spice", (2, 8), False, ())
     lines = deck.splitlines()
     assert lines[0] == text.splitlines()[0]
     assert lines[1:3] == [".include /h/header.spice", ".include /h/cells.spice"]
-    assert "set bands = ( 2 8 )" in lines and "set others = 0" in lines and "set supply = 0" in lines
+    assert "set bands = ( 2 8 )" in lines and "set others = 0" in lines and "set supply = (  )" in lines
     assert vco.ALL_BANDS not in lines and vco.OTHERS not in lines and vco.SUPPLY not in lines
     assert "$ROOT" not in deck and f".include {vco.ROOT}/spice/vco.sp" in lines
     assert not any(line.startswith("option temp") for line in lines)
-    assert "set others = 1" in vco.part_deck(text, "h", "n", (0,), True, False).splitlines()
+    assert "set others = 1" in vco.part_deck(text, "h", "n", (0,), True, ()).splitlines()
 
 
-def test_part_deck_for_the_supply_run_at_a_temperature():
-    lines = vco.part_deck(vco.DECK.read_text(), "h", "n", (), False, True, temp=-40).splitlines()
-    assert "set bands = (  )" in lines and "set others = 0" in lines and "set supply = 1" in lines
+def test_part_deck_for_a_supply_run_at_a_temperature():
+    lines = vco.part_deck(vco.DECK.read_text(), "h", "n", (), False, (-5,), temp=-40).splitlines()
+    assert "set bands = (  )" in lines and "set others = 0" in lines and "set supply = ( -5 )" in lines
     assert lines[lines.index(".control") + 1] == "option temp=-40"
 
 
 def test_part_deck_without_the_lines_fails():
     text = vco.DECK.read_text().replace(vco.ALL_BANDS, "set bands = ( 0 )")
     with pytest.raises(BenchError):
-        vco.part_deck(text, "h", "n", (0,), True, False)
+        vco.part_deck(text, "h", "n", (0,), True, ())
     doubled = vco.DECK.read_text().replace(vco.OTHERS, vco.OTHERS + "\n" + vco.OTHERS)
     with pytest.raises(BenchError):
-        vco.part_deck(doubled, "h", "n", (0,), True, False)
+        vco.part_deck(doubled, "h", "n", (0,), True, ())
 
 
 def test_part_deck_takes_only_the_points_given():
-    text = vco.part_deck(vco.DECK.read_text(), "header.spice", "cells.spice", (15,), False, False, points=(11,))
+    text = vco.part_deck(vco.DECK.read_text(), "header.spice", "cells.spice", (15,), False, (), points=(11,))
     assert "set bands = ( 15 )" in text
     assert text.count("set points = ( 11 )") == 2
     for line in vco.POINT_LISTS:

@@ -160,10 +160,10 @@ def test_curve_with_falling_tune_fails():
         curve_figures({0: bad})
 
 
-def supply_run(push_hz_per_v=20e6, delay_s_per_v=30e-12, stop=510e-9, step=4e-12):
-    """Columns of supply.dat: outp, outn, clk_out and vdd, each after its time column."""
+def supply_run(push_hz_per_v=20e6, delay_s_per_v=30e-12, stop=240e-9, step=4e-12, sign=1):
+    """Columns of a supply run's file: outp, outn, clk_out and vdd, each after its time column."""
     time = np.arange(0, stop, step)
-    supply = 1.8 + 5e-3 * np.sin(2 * np.pi * 10e6 * time)
+    supply = 1.8 + sign * 5e-3 * np.sin(2 * np.pi * 10e6 * time)
     freq = 2.4e9 + push_hz_per_v * (supply - 1.8)
     phase = 2 * np.pi * np.cumsum(freq) * step
     tank = np.sin(phase)
@@ -172,18 +172,23 @@ def supply_run(push_hz_per_v=20e6, delay_s_per_v=30e-12, stop=510e-9, step=4e-12
     return np.column_stack([time, 0.9 + tank / 2, time, 0.9 - tank / 2, time, clk, time, supply])
 
 
+def write_supply_runs(folder, **options):
+    np.savetxt(folder / "supply_rising.dat", supply_run(**options))
+    np.savetxt(folder / "supply_falling.dat", supply_run(sign=-1, **options))
+
+
 def test_supply_sine_pushing_and_delay(tmp_path):
-    np.savetxt(tmp_path / "supply.dat", supply_run())
+    write_supply_runs(tmp_path)
     figures = read_supply_sine(tmp_path)
     assert figures["pushing_mhz_per_v"] == pytest.approx(20.0, rel=0.02)
     assert figures["buffer_delay_ps_per_v"] == pytest.approx(30.0, rel=0.05)
     assert figures["supply_sine_mv"] == pytest.approx(10.0, rel=1e-3)
-    np.savetxt(tmp_path / "supply.dat", supply_run(push_hz_per_v=-40e6))
+    write_supply_runs(tmp_path, push_hz_per_v=-40e6)
     assert read_supply_sine(tmp_path)["pushing_mhz_per_v"] == pytest.approx(-40.0, rel=0.02)
 
 
 def test_supply_run_too_short_fails(tmp_path):
-    np.savetxt(tmp_path / "supply.dat", supply_run(stop=490e-9))
+    write_supply_runs(tmp_path, stop=220e-9)
     with pytest.raises(MeasureError):
         read_supply_sine(tmp_path)
 

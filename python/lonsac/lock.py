@@ -329,6 +329,34 @@ def preset_lag_shift(vco_counts, word, f_ref):
     return -float(quantisation_lags(vco_counts, word, f_ref).mean())
 
 
+def signed_drift(lags, vco_counts, word, f_ref):
+    """How far a run's lag moves from its first cycle to its last, with the division taken out."""
+    lags = np.asarray(lags, dtype=float)
+    if len(lags) < 3 or not np.all(np.isfinite(lags)):
+        raise MeasureError("a drift needs three or more finite lags")
+    if len(vco_counts) != len(lags) - 1:
+        raise MeasureError(f"{len(vco_counts)} VCO counts for {len(lags)} cycles")
+    corrected = lags - quantisation_lags(vco_counts, word, f_ref)
+    return float(corrected[-1] - corrected[0])
+
+
+def rest_between(lag_low, drift_low, lag_high, drift_high):
+    """The start lag at which a run would not drift, between two runs that drift toward each other.
+
+    The model's loop pulls a run started below rest upward and one above it downward, and the
+    drift is taken as linear in the start lag between the two.
+    """
+    values = (lag_low, drift_low, lag_high, drift_high)
+    if not all(np.isfinite(value) for value in values):
+        raise MeasureError("a rest lag needs finite start lags and drifts")
+    if not lag_low < lag_high:
+        raise MeasureError("the low run must start below the high one")
+    if not (drift_low > 0 > drift_high):
+        raise MeasureError(f"drifts {drift_low * 1e9:+.3f} and {drift_high * 1e9:+.3f} ns do not close on a "
+                           "rest between the runs")
+    return float(lag_low + (lag_high - lag_low) * drift_low / (drift_low - drift_high))
+
+
 @dataclass
 class CycleCheck:
     start_error_ns: float

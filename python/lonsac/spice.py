@@ -3,6 +3,8 @@
 import os
 import re
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 from lonsac.measure import MeasureError, load_raw
@@ -13,6 +15,11 @@ FAILURE = re.compile(r"(^\s*error.*|simulation\(s\) aborted|timestep too small|i
                      r"no such vector|can't find|could not find|unknown subckt)", re.I | re.M)
 # the varactor model's cosh overflows on a rejected Newton step; ngspice cuts the step and goes on
 RECOVERED = re.compile(r"^\s*error: \S+ out of range for cosh\s*$", re.I)
+
+
+# The loop bench's settling and ten-cycle runs are the sign-off's longest chain, so every other
+# bench runs below it and fills the cores those runs leave.
+BACKGROUND_NICE = 10
 
 
 class BenchError(RuntimeError):
@@ -29,6 +36,11 @@ def bench_environment(*extra):
         if not Path(os.environ[name]).is_file():
             raise BenchError(f"{name} names no file")
     return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+
+
+def background():
+    """Lower this bench's priority, and with it its simulators', below the loop bench's."""
+    os.nice(BACKGROUND_NICE)
 
 
 def spice_init(folder, source=None):
@@ -62,9 +74,11 @@ def run(deck):
     """ngspice -b on a deck in its own folder, which must hold a .spiceinit with one thread."""
     deck = Path(deck)
     log = deck.with_suffix(".log")
+    started = time.time()
     with open(log, "w") as out:
         code = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
                               stderr=subprocess.STDOUT).returncode
+    print(f"{deck.name}: {time.time() - started:.0f} s", file=sys.stderr, flush=True)
     found = log_failures(log.read_text(errors="replace"))
     if code != 0 or found:
         reason = found[0] if found else f"exit {code}"
@@ -79,4 +93,4 @@ def load_run(path, stop):
     return table
 
 
-__all__ = ["MeasureError", "SimulationError", "load_run", "log_failures", "run", "spice_init"]
+__all__ = ["MeasureError", "SimulationError", "background", "load_run", "log_failures", "run", "spice_init"]

@@ -1,4 +1,4 @@
-"""Pushing and buffer delay per volt from a run with a sine on the supply."""
+"""Pushing and buffer delay per volt from two runs with a sine on the supply, one inverted."""
 
 import math
 from pathlib import Path
@@ -8,10 +8,11 @@ import numpy as np
 from lonsac.measure import MeasureError, crossings, load_wrdata
 
 RIPPLE_FREQ = 10e6
-MIN_PERIODS = 4
+MIN_PERIODS = 2
 DRIFT_ORDER = 3
-# vtune, and with it the tank, settles for a few hundred ns after the VCO bench's kick
-SUPPLY_START = 100e-9
+# the tank's amplitude is up 10 ns after the VCO bench's kick; its slower settling is common
+SUPPLY_START = 30e-9
+SUPPLY_FILES = ("supply_rising.dat", "supply_falling.dat")
 
 
 def tone_fit(time, value, freq, drift_order=DRIFT_ORDER):
@@ -54,38 +55,23 @@ def signed(value):
     return float(math.copysign(abs(value), value.real))
 
 
-def supply_response(time, tank, clock, supply, start, freq=RIPPLE_FREQ, min_periods=MIN_PERIODS):
-    """Pushing and buffer delay per volt over whole periods of the supply sine from `start`.
-
-    The frequency of each tank period (between rising zero crossings) and the delay from each
-    rising tank crossing to the next rising mid crossing of the clock are fitted at `freq` with a
-    cubic drift, and divided by the supply's own fitted amplitude. The frequency's drift over
-    the window is returned too, to be read against the tone.
-    """
-    time = np.asarray(time, dtype=float)
-    arrays = [np.asarray(wave, dtype=float) for wave in (tank, clock, supply)]
-    if any(wave.shape != time.shape for wave in arrays):
-        raise MeasureError("tank, clock and supply need one value for each time")
-    if not all(np.all(np.isfinite(wave)) for wave in [time, *arrays]) or np.any(np.diff(time) <= 0):
-        raise MeasureError("the supply run holds non-finite values or times out of order")
-    tank, clock, supply = arrays
-    begin, end = fit_window(start, time[-1], freq, min_periods)
+def edge_series(time, tank, clock, begin, end, min_periods):
+    """Each tank period's frequency at its middle, and each tank edge's delay to the next clock edge,
+    over `begin` to `end`: (middles, frequencies, edge times, delays)."""
     inside = (time >= begin) & (time <= end)
     if clock[inside].max() - clock[inside].min() < 0.2:
         raise MeasureError("clock swing under 0.2 V: the buffer does not switch")
     level = 0.5 * (clock[inside].max() + clock[inside].min())
-
     edges = crossings(time, tank, 0.0)
     edges = edges[(edges >= begin) & (edges <= end)]
-    clock_edges = crossings(time, clock, level)
     if len(edges) < 20 * min_periods:
         raise MeasureError(f"{len(edges)} tank edges in {min_periods} supply periods: not oscillating")
     periods = np.diff(edges)
-    inst = 1 / periods
     if periods.max() > 1.5 * np.median(periods):
         raise MeasureError("a tank period is 1.5 times the median: a missed crossing")
 
     # delay from each tank edge to the next clock edge; one that wraps past a period is the next edge's
+    clock_edges = crossings(time, clock, level)
     later = np.searchsorted(clock_edges, edges, side="right")
     keep = later < len(clock_edges)
     if keep.sum() < 0.9 * len(edges):
@@ -93,26 +79,60 @@ def supply_response(time, tank, clock, supply, start, freq=RIPPLE_FREQ, min_peri
     delays = clock_edges[later[keep]] - edges[keep]
     period = float(np.median(periods))
     delays -= period * np.round((delays - np.median(delays)) / period)
+    return 0.5 * (edges[1:] + edges[:-1]), 1 / periods, edges[keep], delays
 
-    supply_amp, _ = tone_fit(time[inside], supply[inside], freq, drift_order=1)
-    if abs(supply_amp) < 1e-4:
-        raise MeasureError(f"supply sine of {2 * abs(supply_amp) * 1e3:.3g} mV pp is too small")
-    tone, drift = tone_fit(0.5 * (edges[1:] + edges[:-1]), inst, freq)
-    delay_tone, delay_drift = tone_fit(edges[keep], delays, freq)
+
+def checked(run):
+    time, *waves = (np.asarray(wave, dtype=float) for wave in run)
+    if len(waves) != 3 or any(wave.shape != time.shape for wave in waves):
+        raise MeasureError("each supply run needs tank, clock and supply, one value for each time")
+    if not all(np.all(np.isfinite(wave)) for wave in [time, *waves]) or np.any(np.diff(time) <= 0):
+        raise MeasureError("a supply run holds non-finite values or times out of order")
+    return time, *waves
+
+
+def supply_response(rising, falling, start, freq=RIPPLE_FREQ, min_periods=MIN_PERIODS):
+    """Pushing and buffer delay per volt from two runs, the second with the supply sine inverted.
+
+    Each run is (time, tank, clock, supply). Both start the same way, so the tank's own settling is
+    common to them and drops out of their half difference, which is fitted at `freq` over whole
+    periods from `start` with a linear drift and divided by the first run's fitted sine. The common
+    part's drift over the window is returned too, to be read against the tone.
+    """
+    rising, falling = checked(rising), checked(falling)
+    begin, end = fit_window(start, min(rising[0][-1], falling[0][-1]), freq, min_periods)
+    series = [edge_series(time, tank, clock, begin, end, min_periods) for time, tank, clock, _ in (rising, falling)]
+    amplitudes = []
+    for time, _, _, supply in (rising, falling):
+        inside = (time >= begin) & (time <= end)
+        amplitudes.append(tone_fit(time[inside], supply[inside], freq, drift_order=1)[0])
+    if abs(amplitudes[0]) < 1e-4:
+        raise MeasureError(f"supply sine of {2 * abs(amplitudes[0]) * 1e3:.3g} mV pp is too small")
+    if abs(amplitudes[1] + amplitudes[0]) > 0.05 * abs(amplitudes[0]):
+        raise MeasureError("the second run's supply sine is not the first's inverted")
+
+    (middles, inst, edge_times, delays), (middles_2, inst_2, edge_times_2, delays_2) = series
+    inst_2 = np.interp(middles, middles_2, inst_2)
+    delays_2 = np.interp(edge_times, edge_times_2, delays_2)
+    tone, _ = tone_fit(middles, 0.5 * (inst - inst_2), freq, drift_order=1)
+    delay_tone, _ = tone_fit(edge_times, 0.5 * (delays - delays_2), freq, drift_order=1)
+    _, drift = tone_fit(middles, 0.5 * (inst + inst_2), freq)
     return {
-        "pushing_hz_per_v": signed(tone / supply_amp),
-        "buffer_s_per_v": signed(delay_tone / supply_amp),
-        "supply_pp_v": 2 * abs(supply_amp),
+        "pushing_hz_per_v": signed(tone / amplitudes[0]),
+        "buffer_s_per_v": signed(delay_tone / amplitudes[0]),
+        "supply_pp_v": 2 * abs(amplitudes[0]),
         "frequency_hz": float(np.mean(inst)),
         "tone_hz": abs(tone),
         "drift_hz": drift,
-        "delay_drift_s": delay_drift,
         "start_s": begin,
         "periods": round((end - begin) * freq),
     }
 
 
-def read_supply_run(path, start=SUPPLY_START):
-    """supply_response of a wrdata file of the tank's two sides, clk_out and vdd."""
-    time, (outp, outn, clock, supply) = load_wrdata(Path(path), 4, drop_repeats=True)
-    return supply_response(time, outp - outn, clock, supply, start)
+def read_supply_run(folder, start=SUPPLY_START):
+    """supply_response of the wrdata files of the two runs (tank's two sides, clk_out and vdd)."""
+    runs = []
+    for name in SUPPLY_FILES:
+        time, (outp, outn, clock, supply) = load_wrdata(Path(folder) / name, 4, drop_repeats=True)
+        runs.append((time, outp - outn, clock, supply))
+    return supply_response(*runs, start)

@@ -220,8 +220,9 @@ def vtune_ripple(folder):
 
 
 def read_supply_sine(folder):
-    """Pushing (MHz/V), buffer delay (ps/V), the sine and the tank's drift over the fit, from supply.dat."""
-    figures = supply_response_file(Path(folder) / "supply.dat")
+    """Pushing (MHz/V), buffer delay (ps/V), the sine and the tank's drift over the fit, from the
+    two supply runs' files."""
+    figures = supply_response_file(folder)
     return {
         "pushing_mhz_per_v": figures["pushing_hz_per_v"] / 1e6,
         "buffer_delay_ps_per_v": figures["buffer_s_per_v"] * 1e12,
