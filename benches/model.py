@@ -542,7 +542,7 @@ def measure_blocks(run_folder, workers=WORKERS, supply_temps=None, near_lock=Fal
     if not near_lock and (not supply_temps or not all(math.isfinite(temp) for temp in supply_temps)):
         raise BenchError(f"supply runs need temperatures, not {supply_temps}")
 
-    # longest first: the start runs, the 232 ns supply runs, the pump run, then the tank points
+    # longest first: the start runs, the 134 ns supply runs, the pump run, then the tank points
     jobs_points, grid = curves_jobs(folder, vdd, POINT_DECKS)
     decks_supply = supply_decks(folder, supply_temps)
     deck_divider = divider_deck(folder, vdd)

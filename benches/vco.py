@@ -24,7 +24,7 @@ ALL_BANDS = "set bands = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )"
 OTHERS = "set others = 1"
 SUPPLY = "set supply = ( 5 -5 )"
 # (bands, others, supply sines in mV): bands 0, 8 and 15 take 17 points and the rest 3, so each
-# band run has 34 or 35 points' worth, longer than a 232 ns supply run
+# band run has 34 or 35 points' worth, longer than a 134 ns supply run
 PARTS = [((), False, (5,)), ((), False, (-5,)), ((0, 1), True, ()), ((2, 3, 4, 5, 6, 7, 8), False, ()),
          ((9, 10, 11, 12, 13, 14, 15), False, ())]
 # The sign-off takes pushing from the model bench, which runs this deck's supply run at the

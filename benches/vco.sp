@@ -127,7 +127,7 @@ end
 * Two runs, the second with the sine inverted. After the kick the tank's amplitude is up within
 * 10 ns, but vtune, on the filter's caps alone, settles for a few hundred ns (4 mV at ss 125 C,
 * about 0.6 MHz of tank). That settling is the same in both runs and drops out of their half
-* difference (lonsac.supply), so two whole ripple periods after 30 ns are enough.
+* difference (lonsac.supply), so one whole ripple period after 30 ns is enough.
 foreach sine $supply
   setplot const
   let vmid = vddc/2
@@ -139,7 +139,7 @@ foreach sine $supply
   alter vtset dc = $&vmid
   alter @vsupply[sin] = [ $&vddc $&amplitude 10meg ]
   alter rpump = 10meg
-  tran 4p 232n 0 4p
+  tran 4p 134n 0 4p
   if $sine > 0
     wrdata supply_rising.dat v(xvco.outp) v(xvco.outn) v(clk_out) v(vdd)
   else

@@ -815,12 +815,13 @@ Pushing read from an unsettled tank
    1.9 us run, commit be9aa61). At 100 ns the drift over the fit window is still 189 to 300 kHz
    against tones of 16 to 37 kHz, and the method was reconciled at that one corner only. Fits of
    the same 502 ns runs from 50 to 100 ns and over two to four periods moved pushing by up to 30%
-   at ff -40 C, where the tone is smallest. The supply run is now two 232 ns runs, the second with
-   the sine inverted, and the fit takes their half difference over two periods after 30 ns, in
-   which the settling common to both drops out. At tt 27 C the pair reads -3.822 MHz/V and
-   -46.32 ps/V against -3.834 MHz/V and -46.36 ps/V from the 502 ns run, with a common drift of
-   738 kHz over the window (schematic, one pair), and the supply runs' chain in the model bench
-   is 232 ns instead of 502 ns.
+   at ff -40 C, where the tone is smallest. The supply run is now two runs, the second with the
+   sine inverted, and the fit takes their half difference, in which the settling common to both
+   drops out. At tt 27 C a 232 ns pair reads -3.822 MHz/V and -46.32 ps/V over two periods after
+   30 ns against -3.834 MHz/V and -46.36 ps/V from the 502 ns run, with a common drift of 738 kHz
+   over the window. One period after 30 ns reads -3.831 MHz/V and -46.30 ps/V there, and within
+   0.3% of two periods at ss -40 and 125 C too (schematic, one pair each), so the runs stop at
+   134 ns.
 
 Buffer rail regulator without headroom
    At 1.71 V the natives' gate had to sit about 0.25 V above a 1.45 V rail, so the error

@@ -54,7 +54,7 @@ def test_fit_window_whole_periods():
     assert fit_window(20e-9, 245e-9) == pytest.approx((20e-9, 220e-9))
     assert fit_window(20e-9, 220e-9) == pytest.approx((20e-9, 220e-9))
     with pytest.raises(MeasureError):
-        fit_window(20e-9, 210e-9)
+        fit_window(20e-9, 110e-9)
 
 
 def supply_run(push=20e6, delay_per_v=30e-12, stop=240e-9, step=4e-12, drift=0.0, settle=200e-9, sign=1):
@@ -83,6 +83,10 @@ def test_pushing_and_delay_of_a_known_pair():
     assert figures["buffer_s_per_v"] == pytest.approx(30e-12, rel=0.05)
     assert figures["supply_pp_v"] == pytest.approx(10e-3, rel=1e-3)
     assert figures["periods"] == 2
+    one = supply_response(*pair(stop=130e-9), start=20e-9)
+    assert one["periods"] == 1
+    assert one["pushing_hz_per_v"] == pytest.approx(20e6, rel=0.02)
+    assert one["buffer_s_per_v"] == pytest.approx(30e-12, rel=0.05)
     assert figures["tone_hz"] == pytest.approx(0.1e6, rel=0.02)
     assert figures["drift_hz"] < 0.01 * figures["tone_hz"]
 
@@ -108,9 +112,9 @@ def test_common_settling_drops_out_and_is_reported():
     assert figures["drift_hz"] == pytest.approx(20e6 * (math.exp(-0.2) - math.exp(-2.2)), rel=0.05)
 
 
-def test_under_two_periods_fails():
+def test_under_one_period_fails():
     with pytest.raises(MeasureError):
-        supply_response(*pair(stop=200e-9), start=20e-9)
+        supply_response(*pair(stop=110e-9), start=20e-9)
 
 
 def test_runs_not_inverted_fail():

@@ -188,7 +188,7 @@ def test_supply_sine_pushing_and_delay(tmp_path):
 
 
 def test_supply_run_too_short_fails(tmp_path):
-    write_supply_runs(tmp_path, stop=220e-9)
+    write_supply_runs(tmp_path, stop=120e-9)
     with pytest.raises(MeasureError):
         read_supply_sine(tmp_path)
 

@@ -8,7 +8,7 @@ import numpy as np
 from lonsac.measure import MeasureError, crossings, load_wrdata
 
 RIPPLE_FREQ = 10e6
-MIN_PERIODS = 2
+MIN_PERIODS = 1
 DRIFT_ORDER = 3
 # the tank's amplitude is up 10 ns after the VCO bench's kick; its slower settling is common
 SUPPLY_START = 30e-9
@@ -29,7 +29,8 @@ def tone_fit(time, value, freq, drift_order=DRIFT_ORDER):
         raise MeasureError("a tone fit needs finite values")
     if len(time) < 4 * (drift_order + 3) or np.any(np.diff(time) <= 0):
         raise MeasureError("a tone fit needs enough samples at increasing times")
-    if (time[-1] - time[0]) * freq < 1:
+    # a whole ripple period of tank cycles spans one tank cycle less than the period
+    if (time[-1] - time[0]) * freq < 0.9:
         raise MeasureError("the record is shorter than one period of the tone")
     span = time[-1] - time[0]
     centred = (time - 0.5 * (time[0] + time[-1])) / span

@@ -137,7 +137,7 @@ instantiate leaves.
 
 | Bench | What runs | Figures |
 |---|---|---|
-| `vco` | `benches/vco.py` runs `benches/vco.sp` as three runs side by side: bias block, VCO with coil, rail, bank and buffer, div_in loaded by a copy of the divider's input stage, 16 bands at 0.35 V, vdd/2 and vdd - 0.35 V, 17 points in bands 0, 8 and 15. The deck's supply runs (a 10 mV pp, 10 MHz sine, inverted in the second run, their half difference fitted over two periods after 30 ns by `lonsac.supply`) is run by the model bench in the sign-off, and here only by `make vco-supply` | f_low_ghz, f_high_ghz, overlap_min_pct, vmid span, Kvco over the window, reach, steps, wells capacitance, 2f0 on vtune, band 8 drift from -40 to 125 C |
+| `vco` | `benches/vco.py` runs `benches/vco.sp` as three runs side by side: bias block, VCO with coil, rail, bank and buffer, div_in loaded by a copy of the divider's input stage, 16 bands at 0.35 V, vdd/2 and vdd - 0.35 V, 17 points in bands 0, 8 and 15. The deck's supply runs (a 10 mV pp, 10 MHz sine, inverted in the second run, their half difference fitted over one period after 30 ns by `lonsac.supply`) is run by the model bench in the sign-off, and here only by `make vco-supply` | f_low_ghz, f_high_ghz, overlap_min_pct, vmid span, Kvco over the window, reach, steps, wells capacitance, 2f0 on vtune, band 8 drift from -40 to 125 C |
 | `loop` | `benches/loop.py`: the model bench's block runs and calibration give band and pump code at N.F = 23.7, an 11-point sweep of that band fits `d_osc`, then a 3.5 us settling run (transistor bias, PFD, pump and filter, divider and MASH in `d_cosim`) and two ten-cycle runs with every block on transistors, div_clk gated into the PFD by a kit a21o | locked, power_mw, step_error_pct, with `settle_*` and `cycles_*` detail and the unjudged modulator error from the integrated VCO phase |
 | `divider` | `benches/divider_bench.py` runs `benches/divider.sp` at 2.7 and 3.2 GHz: the transistor divider with p stepped over moduli 20 to 28, the -3 and +4 jumps included, retimed by flops on div_clk | miscounts |
 | `pump` | `benches/pump.py`: PFD, pump and filter on transistors in integer lock, filter preset to the bench's own lock point, vmid from the bias block, at the window's highest Kvco from the bench's own VCO sweep; 10 mismatch samples at tt | ref_spur_dbc, zero-charge lag, hold settling, flag delays, wide thresholds and wide_margin_ns |
