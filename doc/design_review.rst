@@ -287,8 +287,10 @@ Review of logic, model and corners
      - The ten-cycle check was differential, and the model started from vtune alone.
      - a loop that does not correct could pass
      - ``lonsac.lock.cycle_check`` judges each run on its own (start lag, correction, vtune side);
-       the model starts from the three filter nodes.
-     - ``tests/test_loop_cycles.py``: common-drift and dead-pump waveforms fail.
+       the model starts from the three filter nodes, and two model step runs place the rest lag
+       the runs are aimed about (``lonsac.lock.rest_between``).
+     - ``tests/test_loop_cycles.py``: common-drift and dead-pump waveforms fail; rest between two
+       drifts, both orders and same-sign drifts refused.
    * - 33
      - A new word, start or disable during search or trim was ignored.
      - error 5 after a firmware rewrite
@@ -341,9 +343,10 @@ Review of logic, model and corners
    * - 42
      - The model and VCO benches measured pushing by different decks.
      - supply_jitter unknown
-     - The model bench runs the VCO bench's supply run at -40 C, 125 C and the corner's own
-       temperature and takes the worst.
-     - Model bench ``supply_jitter_ps`` and its per-temperature figures.
+     - The model bench runs the VCO bench's supply runs at the corner's own temperature, and
+       under ``make supply-ends`` at -40 and 125 C as well, and takes the worst.
+     - Model bench ``supply_jitter_ps`` and its per-temperature figures; the ends are pending
+       in the sign-off (``signoff/pending``, supply_ends).
    * - 43
      - Crossings ran at one temperature.
      - legal points with no figure
@@ -385,8 +388,10 @@ Review of logic, model and corners
    * - 50
      - Pushing fitted over one period of an unsettled tank.
      - supply_jitter unknown in either direction
-     - Four periods after 100 ns with a cubic drift removed, in ``lonsac.supply``.
-     - ``tests/test_supply.py``; one 1.9 us run at ss 125 C agrees within 0.5%.
+     - Two runs, the second with the sine inverted; their half difference over one period after
+       30 ns, in which the common settling drops out (``lonsac.supply``).
+     - ``tests/test_supply.py`` (a drift two hundred times the tone); at tt and ss 125 C within
+       0.5% of the earlier four-period fit of a 502 ns run.
    * - 51
      - The hold switch's PMOS is off and its NMOS too resistive.
      - reacquisition from the wrong point cold
