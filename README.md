@@ -107,7 +107,10 @@ nine times (three corners and two planted faults at each), and the pump bench si
 Longer runs are make targets whose results are recorded here. `make loop-long` runs the whole
 transistor loop in one 2 us run at tt. Its last result is from the sign-off run of commit
 e16f3ef, before the VCO rework: locked, settled lag 1.52 ns, 15.5 mW, 60.3 minutes. It has not
-been run on the current VCO. `make crossings` is described below.
+been run on the current VCO. `make supply-ends` runs the model bench at each corner with its supply
+runs at -40 and 125 C as well (schematic, commits ad8aacd and ec23ee6): supply_jitter_ps is worst
+at 125 C, 1.953 ps at ff (1.89 V), 1.759 ps at tt and 1.670 ps at ss, and 0.37 to 0.65 ps at
+-40 C, so the row holds at both ends too. `make crossings` is described below.
 
 A single bench at one corner, while designing:
 
