@@ -964,6 +964,45 @@ Bandwidth under 1.5 MHz at ff
    and lock_low_balance 2.54, ff band_step and band_step_near 2.58, ff end_bottom 2.69 MHz, and tt
    end_bottom with no lock), so the target stays at 24 and bandwidth_min at ff stays open.
 
+   The cause is the trim's reading, not the loop. With the code held, the mean lag after the
+   patterns comes back on the same path at every ff word that runs the pattern the same way, to
+   about 10 ps, but the answer is the first cycle at which the eight-cycle count of ``late`` is
+   back within two of its settled value. That point lies on the slow tail of the return, about
+   0.1 ns short of the lock point, where the lag moves 10 to 20 ps a cycle, and the count sees the
+   crossing only when the dither next visits the level that crossed, once in eight cycles. The
+   trim word rounded to eighths also has one dither level at 24.01, two at 23.55, four at 23.7 and
+   24.2 and eight at the other words, so the level the count reads back to moves by up to half a
+   VCO period. At ff 23.4 code 32 answers 24 cycles, the target, so it counts as fast, while codes
+   16 to 31 all read the 31-cycle cut-off, and the trim ends at 32. In the model ``late`` sets when the div edge comes
+   after the offset pulse (1.000 ns at ff), 71 ps under the pump's balance lag. The figures here
+   and below come from the Verilator model with the C bring-up on the block figures of the
+   sign-off run of commit adcd55e (tt 1.71 to 2.13, ss 1.78 to 2.20 and ff 1.48 to 2.30 MHz as
+   built), with the trial codes and answers printed from a copy of the trim. The SPICE block
+   figures were not rerun.
+
+   Attempt 2: the trim word on the nearest odd eighth, so every word has eight evenly spaced
+   levels, and the return read three counts from the settled value. At targets 18 to 22 the least
+   ff word still gave 1.02 to 1.45 MHz, because the answers stayed in two groups, about 17 cycles
+   or the cut-off.
+
+   Attempt 3: odd eighths, and the answer the area between the settled count and the count over
+   40 cycles after the patterns, each cycle cut at four counts, with a 192-cycle first settle and
+   the target at 26. Every word met the range: tt 1.60 to 2.20, ss 1.89 to 2.35 and ff 1.92 to
+   2.28 MHz, peaking 1.72 dB at most and lock 28.9 us at most, and the same with the ``late``
+   threshold moved 20 ps either way. The logic bench then counted 8 failures: tt band_step 3.03
+   MHz, band_step_near 2.73 MHz and 30.6 us, integer 2.67, new_word and trim_word 2.64 MHz, tt
+   end_bottom with no lock, and the listed tt/lock_24.01 passing. The area adds up any error of the
+   settled reading over the whole horizon, about ten cycles of answer a count, and on the
+   plan-figure tt set the first trial, after a switch to a trim word up to 12.5 MHz away, read 5
+   to 30 cycles where the later trials read about 20. A 160-cycle first settle at code 63 with
+   32-cycle settles between trials kept the model figures and still failed 8. Not kept.
+
+   Attempt 4: the eighths and the return test as built, with the count summed over its last eight
+   cycles, which weighs the samples of two dither periods in a triangle. At target 22 the model gave
+   tt 1.70 to 2.37, ss 2.01 to 2.29 and ff 2.04 to 2.45 MHz, but the same bring-up on the logic
+   bench's plan-figure tt set reached 2.71 MHz and one ff word ended in an error, and at target 24
+   tt fell to 1.49 MHz. Not kept.
+
 VCO bench point at ff -40 C with the start pulse's copy floating
    With the start pulse built, band 15 point 11 (vtune 1.157 V) of the VCO bench at ff -40 C took
    a Newton step out of the varactor model's cosh range and stopped (timestep too small), in its
