@@ -973,12 +973,12 @@ Bandwidth under 1.5 MHz at ff
    trim word rounded to eighths also has one dither level at 24.01, two at 23.55, four at 23.7 and
    24.2 and eight at the other words, so the level the count reads back to moves by up to half a
    VCO period. At ff 23.4 code 32 answers 24 cycles, the target, so it counts as fast, while codes
-   16 to 31 all read the 31-cycle cut-off, and the trim ends at 32. In the model ``late`` sets when the div edge comes
-   after the offset pulse (1.000 ns at ff), 71 ps under the pump's balance lag. The figures here
-   and below come from the Verilator model with the C bring-up on the block figures of the
-   sign-off run of commit adcd55e (tt 1.71 to 2.13, ss 1.78 to 2.20 and ff 1.48 to 2.30 MHz as
-   built), with the trial codes and answers printed from a copy of the trim. The SPICE block
-   figures were not rerun.
+   16 to 31 all read the 31-cycle cut-off, and the trim ends at 32. In the model ``late`` sets
+   when the div edge comes after the offset pulse (1.000 ns at ff), 71 ps under the pump's balance
+   lag. The figures here and below come from the Verilator model with the C bring-up on the block
+   figures of the sign-off run of commit adcd55e (tt 1.71 to 2.13, ss 1.78 to 2.20 and ff 1.48 to
+   2.30 MHz as built), with the trial codes and answers printed from a copy of the trim. The SPICE
+   block figures were not rerun.
 
    Attempt 2: the trim word on the nearest odd eighth, so every word has eight evenly spaced
    levels, and the return read three counts from the settled value. At targets 18 to 22 the least
