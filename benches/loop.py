@@ -172,9 +172,9 @@ def settle_deck(folder, vdd, band, code, vtune, params, grid, curve, stop):
             f".model div_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p)",
             f".ic v(vcp)={vtune:.4f} v(xlf.zero)={vtune:.4f} v(vtune)={vtune:.4f}"]
     saved = "v(ref_clk) v(div_clk) v(pfd_div) v(vtune) v(vcp) v(xlf.zero) v(wide) v(late)"
-    # The oscillator's edges set most time points. Against a 50 ps longest step at ss, 200 ps moved
-    # the cycles' lags by 2.8 ps rms (7 ps at most) and their mean by 0.2 ps, in 70% of the points.
-    control = [f"save {saved}", f"tran 20p {stop:.4e} 0 200p", "set filetype=binary", f"write settle.raw {saved}"]
+    # A 200 ps longest step saved a third of the time points at ss, but at ff a step rejected after
+    # the co-simulated divider had moved on stopped the run (time reversal in Icarus's shim).
+    control = [f"save {saved}", f"tran 20p {stop:.4e} 0 50p", "set filetype=binary", f"write settle.raw {saved}"]
     return write_deck(folder, "settle.sp", f"loop bench settling run, band {band}, code {code}", body, control)
 
 

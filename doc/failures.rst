@@ -861,6 +861,12 @@ Early ten-cycle run correcting too little
    and aims the runs 0.3 ns either side of it. At ss the early run then corrects 0.064 ns and the
    late run 0.061 ns, and ``locked`` reads 1 (loop bench on the schematic, one run at ss).
 
+Settling run with a longer step
+   With its longest step at 200 ps instead of 50 ps, the settling run at ss took 8 instead of
+   about 12 minutes and moved the cycles' lags by 2.8 ps rms, but at ff ngspice rejected a step
+   after the co-simulated divider had already advanced, and Icarus's shim stopped the run with a
+   time reversal at 265 ns (loop bench, schematic, one run each). The step stays at 50 ps.
+
 Modulator error, transistor settling run against the model (open)
    The time-interval error from the integrated VCO phase over a 2 us window reads 2.68 ps at tt in
    the settling run and 0.80 ps in the model at the same word and code (commit f860f56). The run's
