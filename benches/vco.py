@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import vco_post  # noqa: E402
 from lonsac.measure import figure_line, reaches  # noqa: E402
-from lonsac.spice import BenchError, background, SimulationError, bench_environment, run as ngspice, spice_init  # noqa: E402
+from lonsac.spice import BenchError, SimulationError, bench_environment, run as ngspice, spice_init  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "vco.sp"
@@ -85,7 +85,6 @@ def cut_short(folder, bands, error):
 
 
 def main():
-    background()
     started = time.time()
     try:
         folder, _ = bench_environment()

@@ -17,8 +17,9 @@ FAILURE = re.compile(r"(^\s*error.*|simulation\(s\) aborted|timestep too small|i
 RECOVERED = re.compile(r"^\s*error: \S+ out of range for cosh\s*$", re.I)
 
 
-# The loop bench's settling and ten-cycle runs are the sign-off's longest chain, so every other
-# bench runs below it and fills the cores those runs leave.
+# The loop bench's settling and ten-cycle runs are the sign-off's longest chain. The VCO bench's
+# runs start beside the first two loop corners and hold the slots the third waits for, so they
+# keep the loop bench's priority, and the benches that start later run below it.
 BACKGROUND_NICE = 10
 
 
