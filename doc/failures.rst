@@ -861,6 +861,19 @@ Early ten-cycle run correcting too little
    and aims the runs 0.3 ns either side of it. At ss the early run then corrects 0.064 ns and the
    late run 0.061 ns, and ``locked`` reads 1 (loop bench on the schematic, one run at ss).
 
+Sign-off run over an hour (open)
+   The clean-clone ``.ci/run`` of commit adcd55e took 87.7 minutes, 61.2 of them in the spec part
+   and 25.7 in the planted faults. The model bench's 502 ns supply run was its longest job, and
+   under the faults it reran three corners in a row for each of two faults. The supply run is now
+   a pair of 134 ns runs side by side, and the model, pump and divider benches run at a lower
+   priority than the loop bench. With the VCO bench lowered too, its six runs, which start beside
+   the first two loop corners, still held their slots after 18 minutes, and the third loop corner
+   had not started, so that run was stopped and the VCO bench keeps the loop bench's priority.
+   The run of commit 36f6f97 took 75.7 minutes (spec 53.8, faults 20.8). The third loop corner
+   still starts about 17 minutes in and takes about 32, and the transistor benches add up to about
+   300 CPU-minutes in the spec part and 150 in the faults, which 8 cores finish in under an hour
+   only at full use.
+
 Settling run with a longer step
    With its longest step at 200 ps instead of 50 ps, the settling run at ss took 8 instead of
    about 12 minutes and moved the cycles' lags by 2.8 ps rms, but at ff ngspice rejected a step
