@@ -870,9 +870,10 @@ Sign-off run over an hour (open)
    the first two loop corners, still held their slots after 18 minutes, and the third loop corner
    had not started, so that run was stopped and the VCO bench keeps the loop bench's priority.
    The run of commit 36f6f97 took 75.7 minutes (spec 53.8, faults 20.8). The third loop corner
-   still starts about 17 minutes in and takes about 32, and the transistor benches add up to about
-   300 CPU-minutes in the spec part and 150 in the faults, which 8 cores finish in under an hour
-   only at full use.
+   still starts about 17 minutes in and takes about 32. Summed from single runs' times, the
+   transistor benches come to roughly 300 CPU-minutes in the spec part and 150 in the faults (an
+   estimate, not measured in the sign-off run), which 8 cores finish in under an hour only at full
+   use.
 
 Settling run with a longer step
    With its longest step at 200 ps instead of 50 ps, the settling run at ss took 8 instead of
