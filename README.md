@@ -104,7 +104,7 @@ stay under. The spec part is held up by the loop bench: its third corner waits a
 for a slot behind the six VCO bench runs and then takes about 32 minutes (it measures the model's
 block figures again, then the settling run and the two ten-cycle runs), so the model, pump and
 divider benches run at a lower priority around it (`lonsac.spice.background`). The faults part
-reruns the model bench, about 16 CPU-minutes a run, at three corners under each of two planted
+reruns the model bench (about 16 CPU-minutes a run, summed from its decks' times) at three corners under each of two planted
 faults.
 
 Longer runs are make targets whose results are recorded here. `make loop-long` runs the whole
