@@ -65,7 +65,7 @@ Every bench simulates the kit under the sign-off's own start-up settings (`ngbeh
 them). The bias block's start pulse brings the VCO within one count of its settled frequency
 1.5 to 3.6 us after enable (`vco_start_us`, ff to ss), inside the sequencer's 4 us wait.
 band_reach and kvco_window stay unmet after three recorded attempts (`doc/failures.rst`);
-bandwidth_min at ff and lock_every_corner at ss are unmet with their figures and attempts; jitter
+bandwidth_min at ff is unmet with its figure and four recorded attempts; jitter
 and the flow rows wait for the layout and the flow (`signoff/pending`).
 
 ![VCO tuning curves](doc/vco_curves.png)
@@ -166,28 +166,30 @@ away from the balance point.
 
 Each ten-cycle run first holds the filter for a 30 ns pre-roll while the tank reaches full swing
 and the divider a regular cycle, with the PFD's div input held low through the a21o gate and the
-MASH at its preset. The modulator started from its preset repeats a sequence whose mean lag moves
-the loop's rest point (0.59 ns later than the settled lag at tt), so the reference is placed to
-lead the next div edge by that rest lag minus 0.3 ns in one run and plus 0.3 ns in the other, and
-the filter starts from the settling run's values. `lonsac.lock.cycle_check` then judges each run
-on its own: every division cycle's VCO count equals the preset sequence's modulus, one div edge
-falls in each of the ten reference cycles with `wide` read clear, the start lag lies within
-0.1 ns of its target, the distance from the rest lag shrinks by at least 50 ps once the division's
-own lag is taken out, and vtune ends on the run's own side of the held value. `locked` is 1 only when the settling run and both ten-cycle runs pass.
+MASH at its preset. The modulator started from its preset repeats a sequence that moves the
+loop's rest point away from the settled lag. Its mean lag gives a first estimate, 0.59 ns later
+at tt, but the loop already answers the sequence's first cycles, so the rest lag is placed between
+two model step runs from the held filter nodes, one 0.3 ns each side of that estimate, where their
+drifts would close. The reference is placed to lead the next div edge by that rest lag minus
+0.3 ns in one run and plus 0.3 ns in the other, and the filter starts from the settling run's
+values. `lonsac.lock.cycle_check` then judges each run on its own: every division cycle's VCO
+count equals the preset sequence's modulus, one div edge falls in each of the ten reference
+cycles with `wide` read clear, the start lag lies within 0.1 ns of its target, the distance from
+the rest lag shrinks by at least 50 ps once the division's own lag is taken out, and vtune ends on
+the run's own side of the held value. `locked` is 1 only when the settling run and both ten-cycle
+runs pass.
 
-| Corner | Band, code | Model bandwidth | Settled lag (zero-charge lag) | Ten-cycle lag gap | Least correction | locked | power_mw | step_error_pct | Run |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 7, 33 | 2.18 MHz | 1.487 ns (1.511) | 0.600 to 0.408 ns | 0.063 ns | 1 | 17.76 | 7.2 | 32.0 min |
-| ss | 12, 17 | 1.91 MHz | 2.162 ns (2.214) | 0.600 to 0.475 ns | 0.041 ns | 0 | 12.99 | 14.4 | 29.3 min |
-| ff | 6, 39 | 1.76 MHz | 1.064 ns (1.071) | 0.600 to 0.420 ns | 0.070 ns | 1 | 22.87 | 5.2 | 46.0 min |
+| Corner | Band, code | Model bandwidth | Settled lag (zero-charge lag) | Rest lag (mean estimate) | Ten-cycle lag gap | Least correction | locked | power_mw | step_error_pct | Run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 7, 33 | 2.18 MHz | 1.487 ns (1.511) | 1.955 ns (2.075) | 0.600 to 0.404 ns | 0.092 ns | 1 | 17.75 | 7.2 | 40.3 min |
+| ss | 12, 17 | 1.91 MHz | 2.162 ns (2.214) | 2.638 ns (2.751) | 0.600 to 0.475 ns | 0.060 ns | 1 | 12.99 | 14.4 | 37.7 min |
+| ff | 6, 39 | 1.76 MHz | 1.064 ns (1.071) | 1.521 ns (1.652) | 0.600 to 0.417 ns | 0.073 ns | 1 | 22.86 | 4.8 | 32.3 min |
 
-All three are from the schematic, `signoff sim` of the loop bench with the benches of commit
-75b5f71, the three corners side by side with the model bench beside them. At ss the early
-ten-cycle run corrects 0.041 ns against the 50 ps margin, so `locked` is 0 there
-(`signoff/pending`, `doc/failures.rst`). The noiseless time-interval error from the modulator over
-the 2 us window after settling, from the integrated VCO phase, reads 2.19 ps in the tt settling
-run against 1.22 ps in the model, 1.38 against 0.80 ps at ss and 2.53 against 1.32 ps at ff. It
-is unjudged and is no random-jitter figure.
+All three are from the schematic, the loop bench in the sign-off run of commit 36f6f97. The
+noiseless time-interval error from the modulator over the 2 us window after settling, from the
+integrated VCO phase, reads 2.18 ps in the tt settling run against 1.22 ps in the model, 1.32
+against 0.80 ps at ss and 2.50 against 1.32 ps at ff. It is unjudged and is no random-jitter
+figure.
 
 Other benches, run by hand while designing (not part of the sign-off run): `benches/bias.sp`,
 `benches/out_buffer.sp`, `benches/pump.sp`, `benches/mash_cosim.sp`.
