@@ -63,7 +63,7 @@ The rows from lock_time to trim_code_high come from the loop model run on the pa
 model bench measures on the schematic at that corner, and the logic rows from RTL simulation.
 Every bench simulates the kit under the sign-off's own start-up settings (`ngbehavior=hsa` among
 them). The bias block's start pulse brings the VCO within one count of its settled frequency
-1.5 to 3.6 us after enable (`vco_start_us`, ff to ss), inside the sequencer's 4 us wait.
+1.5 to 3.7 us after enable (`vco_start_us`, ff to ss), inside the sequencer's 4 us wait.
 band_reach and kvco_window stay unmet after three recorded attempts (`doc/failures.rst`);
 bandwidth_min at ff is unmet with its figure and four recorded attempts; jitter
 and the flow rows wait for the layout and the flow (`signoff/pending`).
