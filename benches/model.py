@@ -888,8 +888,8 @@ def main():
     background()
     started = time.time()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    # Each supply run costs about 13 CPU-minutes and the sign-off reruns this bench under its
-    # planted faults, so the temperature ends run only under `make supply-ends` for now.
+    # Each temperature's supply pair costs about 3 CPU-minutes and the sign-off reruns this bench
+    # under its planted faults, so the temperature ends run only under `make supply-ends` for now.
     ends = os.environ.get("SUPPLY_ENDS", "0") == "1"
     params = measure_blocks(folder, supply_temps=supply_temperatures(ends))
     params_path = (folder / "model_params.txt").resolve()
