@@ -308,9 +308,12 @@ def main():
     start_at = max(float(ref_edges[first]) - PERIOD, KICK_END)
     nodes = {name: float(np.interp(start_at, settle["time"], settle[f"v({name})"]))
              for name in ("vcp", "xlf.zero", "vtune")}
+    build = folder / "model_build"
+    build.mkdir(exist_ok=True)
+    model = model_bench.build_model(build)
     model_settle = model_bench.step_run(params, band, code, nodes["vtune"], float(lags[first]), WORD,
                                         cycles=len(lags) - first + 2, folder=folder / "step_settle",
-                                        vin0=nodes["vcp"], vzero0=nodes["xlf.zero"])
+                                        vin0=nodes["vcp"], vzero0=nodes["xlf.zero"], binary=model)
     _, run_lags, model_lags, _ = step_overlay(ref_edges, counts, lags, model_settle)
     compare = min(STEP_CYCLES, len(run_lags))
 
@@ -324,7 +327,8 @@ def main():
     drifts = {}
     for name, lag0 in (("low", mean_rest - OFFSET), ("high", mean_rest + OFFSET)):
         rows = model_bench.step_run(params, band, code, held["vtune"], lag0, WORD, cycles=CYCLES + 2,
-                                    folder=folder / f"rest_{name}", vin0=held["vcp"], vzero0=held["xlf.zero"])
+                                    folder=folder / f"rest_{name}", vin0=held["vcp"], vzero0=held["xlf.zero"],
+                                    binary=model)
         counts = np.round(np.diff(rows[:CYCLES, 3])).astype(int)
         drifts[name] = (float(rows[0, 1]), signed_drift(rows[:CYCLES, 1], counts, WORD, F_REF))
     rest_lag = rest_between(*drifts["low"], *drifts["high"])
@@ -362,7 +366,7 @@ def main():
     for name, result in runs.items():
         steps = model_bench.step_run(params, band, code, held["vtune"], float(result.lags[0]), WORD,
                                      cycles=CYCLES + 2, folder=folder / f"step_{name}",
-                                     vin0=held["vcp"], vzero0=held["xlf.zero"])
+                                     vin0=held["vcp"], vzero0=held["xlf.zero"], binary=model)
         errors[name] = step_error_pct(result.lags, steps[:, 1], settled_lag)
 
     # modulator time-interval error of the noiseless settling run and model, from the VCO's

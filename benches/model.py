@@ -852,18 +852,20 @@ def params_file(params, folder):
     return path.resolve()
 
 
-def step_run(params, band, code, vtune0, lag0, word=LOOP_WORD, cycles=400, folder=None, vin0=None, vzero0=None):
+def step_run(params, band, code, vtune0, lag0, word=LOOP_WORD, cycles=400, folder=None, vin0=None, vzero0=None,
+             binary=None):
     """The model's step mode: lag (s), vtune (V) and the VCO's phase at the div edge (cycles) per
     reference cycle, as an array of rows that start with the cycle.
 
     The logic stays in a fixed state with the given band and code, the filter starts at vtune0 (the
     pump node at vin0 and C2 at vzero0 where given) one reference period before the first reference
-    edge, the first div edge comes lag0 after that edge, and the MASH runs from its preset.
+    edge, the first div edge comes lag0 after that edge, and the MASH runs from its preset. The
+    parameters are read at run time, so a `binary` from build_model serves every step run.
     """
     folder = Path(folder or os.environ.get("SIGNOFF_DIR", ".")) / "model_step"
     folder.mkdir(parents=True, exist_ok=True)
     params_path = params_file(params, folder)
-    binary = build_model(folder)
+    binary = binary or build_model(folder)
     command = [str(binary), f"+params={params_path}", "+mode=step", f"+band={band}", f"+icp={code}",
                f"+vtune0={vtune0}", f"+lag0_s={lag0}", f"+nf={word}", f"+cycles={cycles}"]
     command += [f"+{name}={value}" for name, value in (("vin0", vin0), ("vzero0", vzero0)) if value is not None]
