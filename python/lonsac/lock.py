@@ -329,14 +329,19 @@ def preset_lag_shift(vco_counts, word, f_ref):
     return -float(quantisation_lags(vco_counts, word, f_ref).mean())
 
 
-def signed_drift(lags, vco_counts, word, f_ref):
-    """How far a run's lag moves from its first cycle to its last, with the division taken out."""
+def division_free_lags(lags, vco_counts, word, f_ref):
+    """A run's lags, three or more, with the lag that its division alone adds taken out."""
     lags = np.asarray(lags, dtype=float)
     if len(lags) < 3 or not np.all(np.isfinite(lags)):
-        raise MeasureError("a drift needs three or more finite lags")
+        raise MeasureError("a run needs three or more cycles, each with a lag")
     if len(vco_counts) != len(lags) - 1:
         raise MeasureError(f"{len(vco_counts)} VCO counts for {len(lags)} cycles")
-    corrected = lags - quantisation_lags(vco_counts, word, f_ref)
+    return lags - quantisation_lags(vco_counts, word, f_ref)
+
+
+def signed_drift(lags, vco_counts, word, f_ref):
+    """How far a run's lag moves from its first cycle to its last, with the division taken out."""
+    corrected = division_free_lags(lags, vco_counts, word, f_ref)
     return float(corrected[-1] - corrected[0])
 
 
@@ -376,21 +381,17 @@ def cycle_check(lags, vco_counts, word, f_ref, target, settled_lag, vtune_end, v
     Its first lag lies within START_TOLERANCE of `target`; its distance from the settled lag, with
     the modulator's division taken out, shrinks by CORRECTION_MIN from the first cycle to the last;
     and vtune ends on the side of `vtune_held` that corrects it (above for a run started late,
-    whose div edge the pump must bring forward). `settled_lag` is the first cycle's lag at rest,
-    the settling run's lag moved by preset_lag_shift for a modulator started from its preset.
+    whose div edge the pump must bring forward). `settled_lag` is the first cycle's lag at rest for
+    a modulator started from its preset (the loop bench takes it from rest_between).
     """
     lags = np.asarray(lags, dtype=float)
-    if len(lags) < 3 or not np.all(np.isfinite(lags)):
-        raise MeasureError("a ten-cycle run needs three or more cycles, each with a lag")
-    if len(vco_counts) != len(lags) - 1:
-        raise MeasureError(f"{len(vco_counts)} VCO counts for {len(lags)} cycles")
+    corrected = division_free_lags(lags, vco_counts, word, f_ref)
     values = (word, f_ref, target, settled_lag, vtune_end, vtune_held)
     if not all(np.isfinite(value) for value in values):
         raise MeasureError("a ten-cycle check input is not a finite number")
     side = np.sign(target - settled_lag)
     if side == 0:
         raise MeasureError("the target lag equals the settled lag, so no correction can be judged")
-    corrected = lags - quantisation_lags(vco_counts, word, f_ref)
     start_error = abs(lags[0] - target)
     distance_start = abs(corrected[0] - settled_lag)
     distance_end = abs(corrected[-1] - settled_lag)
