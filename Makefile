@@ -27,10 +27,14 @@ test-rtl:
 	  rtl/band_search.sv rtl/pump_trim.sv rtl/sequencer.sv rtl/lonsac_ctrl.sv tb/reset_tb.sv
 	cd build/rtl && vvp -n reset_tb.vvp | tee reset.log && grep -q '^unknown_outputs = 0$$' reset.log
 
-# every configuration, whole; benches call python3, so the venv goes first on PATH
+# every configuration, whole; benches call python3, so the venv goes first on PATH. Equal block
+# decks run once a sign-off run, the planted faults' runs included, from a store outside the
+# project that each run starts empty (lonsac.spice.run_shared).
 signoff: setup
 	@for config in $(CONFIGS); do \
-	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || exit 1; \
+	  store=$$(mktemp -d -t lonsac-runs.XXXXXX); \
+	  LONSAC_RUN_CACHE=$$store PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config; \
+	  status=$$?; rm -rf $$store; [ $$status -eq 0 ] || exit 1; \
 	done
 
 plots: setup

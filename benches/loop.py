@@ -20,7 +20,7 @@ from lonsac.lock import (cycle_check, cycle_report, cycles_verdict, integrated_p
                          signed_drift, step_error_pct, step_overlay, tie_rms)
 from lonsac.measure import MeasureError, crossings, figure_line  # noqa: E402
 from lonsac.model_figures import curves_from_params, delays_after, vtune_for  # noqa: E402
-from lonsac.spice import BenchError, bench_environment, SimulationError, load_run, run as ngspice, spice_init  # noqa: E402
+from lonsac.spice import LOOP_NICE, BenchError, background, bench_environment, SimulationError, load_run, run as ngspice, spice_init  # noqa: E402
 
 WORD = model_bench.LOOP_WORD
 F_REF = 100e6
@@ -31,6 +31,8 @@ STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 SETTLE_TIME = 1.5e-6
 TIE_WINDOW = 2e-6
 SETTLE_STOP = SETTLE_TIME + TIE_WINDOW
+# the settling run's copy to SETTLE_TIME must follow the run itself this closely
+HELD_AGREEMENT = 1e-3
 START_OFFSET = 1.3e-9
 FIRST_COUNT = 40
 STEP_CYCLES = 100
@@ -131,12 +133,6 @@ def band_curve(params, band, folder, vdd):
     return grid, curve
 
 
-def run_all(decks):
-    with ThreadPoolExecutor(max_workers=THREADS) as pool:
-        for job in [pool.submit(ngspice, deck) for deck in decks]:
-            job.result()
-
-
 # settling run
 
 def cosim_divider(folder):
@@ -148,7 +144,7 @@ def cosim_divider(folder):
     return out
 
 
-def settle_deck(folder, vdd, band, code, vtune, params, grid, curve, stop):
+def settle_deck(folder, vdd, band, code, vtune, params, grid, curve, stop, name="settle"):
     """Transistor bias, PFD, pump and filter; d_osc on the band's curve, counter and MASH in d_cosim."""
     f_start = float(np.interp(vtune, grid, curve))
     delay = params["div_delay_s"]
@@ -174,8 +170,8 @@ def settle_deck(folder, vdd, band, code, vtune, params, grid, curve, stop):
     saved = "v(ref_clk) v(div_clk) v(pfd_div) v(vtune) v(vcp) v(xlf.zero) v(wide) v(late)"
     # A 200 ps longest step saved a third of the time points at ss, but at ff a step rejected after
     # the co-simulated divider had moved on stopped the run (time reversal in Icarus's shim).
-    control = [f"save {saved}", f"tran 20p {stop:.4e} 0 50p", "set filetype=binary", f"write settle.raw {saved}"]
-    return write_deck(folder, "settle.sp", f"loop bench settling run, band {band}, code {code}", body, control)
+    control = [f"save {saved}", f"tran 20p {stop:.4e} 0 50p", "set filetype=binary", f"write {name}.raw {saved}"]
+    return write_deck(folder, f"{name}.sp", f"loop bench settling run, band {band}, code {code}", body, control)
 
 
 def settled_values(table, vdd, cycles):
@@ -183,6 +179,25 @@ def settled_values(table, vdd, cycles):
     t = table["time"]
     edges = crossings(t, table["v(ref_clk)"], vdd / 2)[-cycles - 1:-1] - 1e-9
     return {name: float(np.interp(edges, t, table[f"v({name})"]).mean()) for name in ("vcp", "xlf.zero", "vtune")}
+
+
+def settle_analysis(table, vdd, zero_lag):
+    """Lock report, cycles and gate delay of a settling run, at the PFD's inputs after the kick."""
+    keep = table["time"] > KICK_END
+    t = table["time"][keep]
+    ref, div = table["v(ref_clk)"][keep], table["v(pfd_div)"][keep]
+    report = lock_report(t, ref, div, table["v(wide)"][keep], table["v(vtune)"][keep], vdd, zero_lag)
+    ref_edges, counts, lags = reference_cycles(t, ref, div, vdd)
+    _, gate = delays_after(crossings(t, div, vdd / 2), crossings(t, table["v(div_clk)"][keep], vdd / 2))
+    return {"table": table, "keep": keep, "t": t, "div": div, "report": report, "ref_edges": ref_edges,
+            "counts": counts, "lags": lags, "gate_delay": float(np.median(gate))}
+
+
+def start_apart(short, whole):
+    """Largest vtune difference between a run and its copy over the copy's time."""
+    inside = whole["time"] <= short["time"][-1]
+    return float(np.max(np.abs(whole["v(vtune)"][inside]
+                               - np.interp(whole["time"][inside], short["time"], short["v(vtune)"]))))
 
 
 # ten-cycle runs
@@ -260,6 +275,7 @@ def cycles_table(folder, name, stop):
 
 
 def main():
+    background(LOOP_NICE)
     started = time.time()
     folder, vdd = bench_environment()
     folder = folder.resolve()
@@ -283,65 +299,82 @@ def main():
     mash = cycles_vvp(folder)
     aim = dict.fromkeys(("vcp", "xlf.zero", "vtune"), vtune_for(grid, curve, f_out))
     never = 1.0
+    # The ten-cycle runs start from the filter nodes held over the last cycles before SETTLE_TIME.
+    # A copy of the settling run that stops there gives them, so they run beside the rest of the
+    # settling run, whose error window they do not need.
     decks = [settle_deck(folder, vdd, band, code, vtune, params, grid, curve, SETTLE_STOP),
+             settle_deck(folder, vdd, band, code, vtune, params, grid, curve, SETTLE_TIME, name="settle_held"),
              cycles_deck(folder, "preroll", vdd, band, code, aim, aim, never, never, PREROLL_STOP, mash)]
-    run_all(decks)
-    settle = load_run(folder / "settle.raw", SETTLE_STOP)
-    # lags at the PFD's inputs, after the clearing pulse
-    keep = settle["time"] > KICK_END
-    t = settle["time"][keep]
-    ref, div = settle["v(ref_clk)"][keep], settle["v(pfd_div)"][keep]
-    report = lock_report(t, ref, div, settle["v(wide)"][keep], settle["v(vtune)"][keep], vdd, zero_lag)
-    ref_edges, counts, lags = reference_cycles(t, ref, div, vdd)
-    held = settled_values(settle, vdd, report.cycles)
-    settled_lag = report.lag_mean_ns * 1e-9
-    _, gate = delays_after(crossings(t, div, vdd / 2), crossings(t, settle["v(div_clk)"][keep], vdd / 2))
-    gate_delay = float(np.median(gate))
-    note(f"settling run: locked {report.locked}, lag {report.lag_mean_ns:.3f} ns", started)
+    with ThreadPoolExecutor(max_workers=THREADS) as pool:
+        whole, *early = [pool.submit(ngspice, deck) for deck in decks]
+        for job in early:
+            job.result()
+        short = settle_analysis(load_run(folder / "settle_held.raw", SETTLE_TIME), vdd, zero_lag)
+        held = settled_values(short["table"], vdd, short["report"].cycles)
+        settled_lag = short["report"].lag_mean_ns * 1e-9
+        gate_delay = short["gate_delay"]
+        note(f"settling run to {SETTLE_TIME * 1e6:.1f} us: locked {short['report'].locked}, "
+             f"lag {short['report'].lag_mean_ns:.3f} ns", started)
 
-    # the model from the same start: the settling run's filter nodes a reference period before its
-    # first regular cycle
-    regular = np.flatnonzero(counts == 1)
-    if not regular.size:
-        raise MeasureError("settling run: no reference cycle with one div edge")
-    first = int(regular[0])
-    start_at = max(float(ref_edges[first]) - PERIOD, KICK_END)
-    nodes = {name: float(np.interp(start_at, settle["time"], settle[f"v({name})"]))
-             for name in ("vcp", "xlf.zero", "vtune")}
-    build = folder / "model_build"
-    build.mkdir(exist_ok=True)
-    model = model_bench.build_model(build)
-    model_settle = model_bench.step_run(params, band, code, nodes["vtune"], float(lags[first]), WORD,
-                                        cycles=len(lags) - first + 2, folder=folder / "step_settle",
-                                        vin0=nodes["vcp"], vzero0=nodes["xlf.zero"], binary=model)
+        # the model from the same start: the settling run's filter nodes a reference period before
+        # its first regular cycle
+        regular = np.flatnonzero(short["counts"] == 1)
+        if not regular.size:
+            raise MeasureError("settling run: no reference cycle with one div edge")
+        first = int(regular[0])
+        first_ref = float(short["ref_edges"][first])
+        start_at = max(first_ref - PERIOD, KICK_END)
+        nodes = {name: float(np.interp(start_at, short["table"]["time"], short["table"][f"v({name})"]))
+                 for name in ("vcp", "xlf.zero", "vtune")}
+        build = folder / "model_build"
+        build.mkdir(exist_ok=True)
+        model = model_bench.build_model(build)
+        model_settle = model_bench.step_run(params, band, code, nodes["vtune"], float(short["lags"][first]), WORD,
+                                            cycles=int(np.ceil((SETTLE_STOP - first_ref) / PERIOD)) + 2,
+                                            folder=folder / "step_settle", vin0=nodes["vcp"],
+                                            vzero0=nodes["xlf.zero"], binary=model)
+
+        # The ten-cycle runs' modulator starts from its preset, whose division sequence the model's
+        # step run (the same RTL modulator, started the same way) gives. Moving the settled lag by
+        # the sequence's mean lag left the rest about 0.1 ns high at tt and ss, because the loop
+        # already answers the sequence's first cycles, so the model places the rest between two
+        # step runs from the held filter nodes, one each side of that first estimate.
+        preset_counts = np.round(np.diff(model_settle[:, 3])).astype(int)
+        mean_rest = settled_lag + preset_lag_shift(preset_counts, WORD, F_REF)
+        drifts = {}
+        for name, lag0 in (("low", mean_rest - OFFSET), ("high", mean_rest + OFFSET)):
+            rows = model_bench.step_run(params, band, code, held["vtune"], lag0, WORD, cycles=CYCLES + 2,
+                                        folder=folder / f"rest_{name}", vin0=held["vcp"], vzero0=held["xlf.zero"],
+                                        binary=model)
+            rest_counts = np.round(np.diff(rows[:CYCLES, 3])).astype(int)
+            drifts[name] = (float(rows[0, 1]), signed_drift(rows[:CYCLES, 1], rest_counts, WORD, F_REF))
+        rest_lag = rest_between(*drifts["low"], *drifts["high"])
+        note(f"rest lag {rest_lag * 1e9:.3f} ns from the model, {mean_rest * 1e9:.3f} ns from the mean", started)
+
+        # the two offsets side by side, each aimed at the PFD's div input
+        edge, release, driver = placement(cycles_table(folder, "preroll", PREROLL_STOP), vdd, rest_lag - gate_delay)
+        targets = {"minus": rest_lag - OFFSET, "plus": rest_lag + OFFSET}
+        stop = edge + gate_delay - rest_lag + (CYCLES - 1) * PERIOD + 6e-9
+        decks = [cycles_deck(folder, name, vdd, band, code, aim, held, release, edge + gate_delay - target - driver,
+                             stop, mash)
+                 for name, target in targets.items()]
+        for job in [pool.submit(ngspice, deck) for deck in decks]:
+            job.result()
+        whole.result()
+
+    settle = load_run(folder / "settle.raw", SETTLE_STOP)
+    full = settle_analysis(settle, vdd, zero_lag)
+    report, t, div, ref_edges, counts, lags, keep = (full[key] for key in
+                                                     ("report", "t", "div", "ref_edges", "counts", "lags", "keep"))
+    # the short run is the whole run's start: same vtune and the same first regular cycle
+    apart = start_apart(short["table"], settle)
+    if apart > HELD_AGREEMENT or abs(float(ref_edges[first]) - first_ref) > 1e-12:
+        raise MeasureError(f"the settling run and its copy to {SETTLE_TIME * 1e6:.1f} us part: vtune "
+                           f"{apart * 1e3:.2f} mV apart")
+    note(f"settling run: locked {report.locked}, lag {report.lag_mean_ns:.3f} ns", started)
     _, run_lags, model_lags, _ = step_overlay(ref_edges, counts, lags, model_settle)
     compare = min(STEP_CYCLES, len(run_lags))
 
-    # The ten-cycle runs' modulator starts from its preset, whose division sequence the model's
-    # step run (the same RTL modulator, started the same way) gives. Moving the settled lag by the
-    # sequence's mean lag left the rest about 0.1 ns high at tt and ss, because the loop already
-    # answers the sequence's first cycles, so the model places the rest between two step runs from
-    # the held filter nodes, one each side of that first estimate.
-    preset_counts = np.round(np.diff(model_settle[:, 3])).astype(int)
-    mean_rest = settled_lag + preset_lag_shift(preset_counts, WORD, F_REF)
-    drifts = {}
-    for name, lag0 in (("low", mean_rest - OFFSET), ("high", mean_rest + OFFSET)):
-        rows = model_bench.step_run(params, band, code, held["vtune"], lag0, WORD, cycles=CYCLES + 2,
-                                    folder=folder / f"rest_{name}", vin0=held["vcp"], vzero0=held["xlf.zero"],
-                                    binary=model)
-        counts = np.round(np.diff(rows[:CYCLES, 3])).astype(int)
-        drifts[name] = (float(rows[0, 1]), signed_drift(rows[:CYCLES, 1], counts, WORD, F_REF))
-    rest_lag = rest_between(*drifts["low"], *drifts["high"])
-    note(f"rest lag {rest_lag * 1e9:.3f} ns from the model, {mean_rest * 1e9:.3f} ns from the mean", started)
-
-    # the two offsets side by side, each aimed at the PFD's div input
-    edge, release, driver = placement(cycles_table(folder, "preroll", PREROLL_STOP), vdd, rest_lag - gate_delay)
-    targets = {"minus": rest_lag - OFFSET, "plus": rest_lag + OFFSET}
-    stop = edge + gate_delay - rest_lag + (CYCLES - 1) * PERIOD + 6e-9
-    decks = [cycles_deck(folder, name, vdd, band, code, aim, held, release, edge + gate_delay - target - driver,
-                         stop, mash)
-             for name, target in targets.items()]
-    run_all(decks)
     runs, checks = {}, {}
     for name, target in targets.items():
         result = cycle_report(cycles_table(folder, name, stop), vdd, edge + gate_delay - target, CYCLES,

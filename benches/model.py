@@ -67,6 +67,8 @@ PFD_RESET = 200e-12
 MODEL_SOURCES = ["model/*.sv", "rtl/*.sv"]
 # ngspice runs side by side in the block measurement, and the decks its tank points are split into
 WORKERS = int(os.environ.get("MODEL_WORKERS", "5"))
+# window runs of the start from enable side by side, inside one of the workers
+START_WORKERS = 3
 POINT_DECKS = 3
 # start from enable: the enable edge, the slow run's length and its longest step
 START_EDGE = 5e-9
@@ -242,7 +244,7 @@ def run_points(folder, vdd, name, title, body, points, head=(), save=TANK_SAVE):
     for band, level, dat in points:
         control += point_runs(vdd, band, level, dat)
     try:
-        ngspice(write_deck(folder, f"{name}.sp", title, body, control))
+        ngspice(write_deck(folder, f"{name}.sp", title, body, control), shared=True)
         return
     except SimulationError:
         failed = [point for point in points if not point_complete(Path(folder) / point[2])]
@@ -251,7 +253,7 @@ def run_points(folder, vdd, name, title, body, points, head=(), save=TANK_SAVE):
     for band, level, dat in failed:
         print(f"{name}: {dat} cut short, run again alone", file=sys.stderr)
         ngspice(write_deck(folder, f"{name}_{Path(dat).stem}.sp", f"{title}, one point again", body,
-                           [POINT_METHOD, save, *point_runs(vdd, band, level, dat)]))
+                           [POINT_METHOD, save, *point_runs(vdd, band, level, dat)]), shared=True)
 
 
 def curves_jobs(folder, vdd, parts=2):
@@ -335,7 +337,7 @@ def pump_deck(folder, vdd):
     """PFD, pump and bias with the pump output held at vmid; lags swept cycle by cycle.
 
     The lowest code runs the charge sweep alone; the top code goes on through the wide sweep and
-    three cycles with the reference held off, which give the leak.
+    three cycles with the reference held off, which give the leak. Returns the three decks.
     """
     period = 1 / F_REF
     ref_pwl, div_pwl = ["0", "0"], ["0", "0"]
@@ -375,30 +377,38 @@ def pump_deck(folder, vdd):
             "* Gear, not trap: the kit's 50 ohm body resistors ring undamped under trap after each",
             "* clock edge and stopped the run (timestep too small). There is no oscillator here.",
             ".option method=gear"]
+    # three decks side by side, each from its own operating point: the hold currents and the
+    # lowest code's charge sweep, the top code's sweeps and leak, the window comparators
     control = ["op", "print v(vmid)", "wrdata pump_vmid.dat v(vmid)", "destroy all", f"alter vholds dc = {vdd}"]
     for tag, shift in (("minus", -0.05), ("plus", 0.05)):
         control += [f"alter vforce dc = {vmid + shift:.4f}", "op", f"wrdata hold_{tag}.dat i(vsense)",
                     "destroy all"]
-    control += ["alter vholds dc = 0", f"alter vforce dc = {vmid:.4f}", "save i(vsense) v(late) v(wide)"]
-    for code in PUMP_CODES:
-        control += alter_bits("icp", 6, code, vdd)
+    control += ["alter vholds dc = 0", f"alter vforce dc = {vmid:.4f}"]
+    controls = {"model_pump.sp": control, "model_pump_top.sp": []}
+    for name, code in zip(controls, PUMP_CODES):
         end = stop if code == PUMP_CODES[-1] else charge_stop
-        control += [f"tran 10p {end:.4e} 0 20p", f"wrdata pump_{code:02d}.dat i(vsense) v(late) v(wide)",
-                    "destroy all"]
+        controls[name] += ["save i(vsense) v(late) v(wide)", *alter_bits("icp", 6, code, vdd),
+                           f"tran 10p {end:.4e} 0 20p", f"wrdata pump_{code:02d}.dat i(vsense) v(late) v(wide)",
+                           "destroy all"]
 
-    # Window comparators on a slow ramp of the held output, the clocks stopped. Under the kit's
-    # settings a DC sweep needed gmin and then source stepping at every point at ff, because the
-    # bias block's operating point does not converge from its neighbour's, and did not end in 10
-    # minutes. A transient ramp carries each point on from the last.
+    # Window comparators on a slow ramp of the held output, the clocks stopped, at the top code.
+    # Under the kit's settings a DC sweep needed gmin and then source stepping at every point at
+    # ff, because the bias block's operating point does not converge from its neighbour's, and did
+    # not end in 10 minutes. A transient ramp carries each point on from the last.
     low, high = 0.2, vdd - 0.2
     ramp = [0, low, WINDOW_HOLD, low, WINDOW_HOLD + WINDOW_RAMP, high, 2 * WINDOW_HOLD + WINDOW_RAMP, high,
             2 * (WINDOW_HOLD + WINDOW_RAMP), low]
-    control += ["alter @vrefs[pwl] = [ 0 0 1 0 ]", "alter @vdivs[pwl] = [ 0 0 1 0 ]",
-                "alter @vforce[pwl] = [ " + " ".join(f"{value:.6g}" for value in ramp) + " ]",
-                "save v(cpf) v(vt_low) v(vt_high)", f"tran 1n {ramp[-2]:.4e} 0 5n",
-                "wrdata pump_window.dat v(cpf) v(vt_low) v(vt_high)", "destroy all"]
-    return write_deck(folder, "model_pump.sp", "model bench: PFD and pump charge over lag, comparators, hold",
-                      body, control), stop
+    controls["model_pump_window.sp"] = [
+        *alter_bits("icp", 6, PUMP_CODES[-1], vdd), "alter @vrefs[pwl] = [ 0 0 1 0 ]",
+        "alter @vdivs[pwl] = [ 0 0 1 0 ]",
+        "alter @vforce[pwl] = [ " + " ".join(f"{value:.6g}" for value in ramp) + " ]",
+        "save v(cpf) v(vt_low) v(vt_high)", f"tran 1n {ramp[-2]:.4e} 0 5n",
+        "wrdata pump_window.dat v(cpf) v(vt_low) v(vt_high)", "destroy all"]
+    titles = {"model_pump.sp": "hold and lowest code's charge", "model_pump_top.sp": "top code's charge and leak",
+              "model_pump_window.sp": "window comparators"}
+    decks = [write_deck(folder, name, f"model bench: PFD and pump, {titles[name]}", body, control)
+             for name, control in controls.items()]
+    return decks, stop
 
 
 PUMP_NETS = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "offs": "offs", "hold": "hold",
@@ -494,13 +504,16 @@ def start_figures(folder):
     return start_us, figures
 
 
-def start_runs(folder, vdd):
-    """The slow run from enable, then the tank at each window time and settled, one run at a time."""
-    ngspice(start_deck(folder, vdd))
+def start_runs(folder, vdd, workers=START_WORKERS):
+    """The slow run from enable, then the tank settled and at each window time, side by side."""
+    ngspice(start_deck(folder, vdd), shared=True)
     table = load_run(Path(folder) / "start.raw", START_STOP)
-    ngspice(start_window_deck(folder, vdd, "start_settled", None))
-    for index, at in enumerate(START_WINDOWS):
-        ngspice(start_window_deck(folder, vdd, f"start_{index:02d}", start_state(table, START_EDGE + at)))
+    decks = [start_window_deck(folder, vdd, "start_settled", None)]
+    decks += [start_window_deck(folder, vdd, f"start_{index:02d}", start_state(table, START_EDGE + at))
+              for index, at in enumerate(START_WINDOWS)]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for job in [pool.submit(ngspice, deck, True) for deck in decks]:
+            job.result()
 
 
 def filter_deck(folder):
@@ -546,13 +559,13 @@ def measure_blocks(run_folder, workers=WORKERS, supply_temps=None, near_lock=Fal
     jobs_points, grid = curves_jobs(folder, vdd, POINT_DECKS)
     decks_supply = supply_decks(folder, supply_temps)
     deck_divider = divider_deck(folder, vdd)
-    deck_pump, pump_stop = pump_deck(folder, vdd)
+    decks_pump, pump_stop = pump_deck(folder, vdd)
     deck_filter = filter_deck(folder)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [] if near_lock else [pool.submit(start_runs, folder, vdd)]
-        jobs += [pool.submit(ngspice, deck) for deck in (*decks_supply, deck_pump)]
+        jobs += [pool.submit(ngspice, deck, True) for deck in (*decks_supply, *decks_pump)]
         jobs += [pool.submit(run_points, *job) for job in jobs_points]
-        jobs += [pool.submit(ngspice, deck) for deck in (deck_divider, deck_filter)]
+        jobs += [pool.submit(ngspice, deck, True) for deck in (deck_divider, deck_filter)]
         for job in jobs:
             job.result()
     return analyse_blocks(folder, vdd, grid, supply_temps, near_lock)

@@ -1023,6 +1023,16 @@ Bandwidth under 1.5 MHz at ff
    bench's plan-figure tt set reached 2.71 MHz and one ff word ended in an error, and at target 24
    tt fell to 1.49 MHz. Not kept.
 
+   Model ``late`` at the transistors' threshold (analysis, not an attempt at the design): the
+   model bench's pump deck reads the PFD's ``late`` threshold at 1.625, 2.25 and 1.125 ns (tt, ss,
+   ff; the lag grid's midpoints), against the offset pulse's 1.422, 2.069 and 1.000 ns at which the
+   model samples it. With the model sampling at a given threshold on the ff block figures of the
+   run that follows (model bench at ff, schematic, build/runs/mff2 of the shared-runs change),
+   1.0 ns gave codes 32 to 56 and 1.48 to 2.30 MHz, 1.1 ns 1.58 to 2.32, 1.125 ns 1.41 to 2.20
+   and 1.2 ns 1.58 to 2.56 MHz, with single words moving up to 21 codes (23.55: 56, 40, 35, 58).
+   The answer hangs on where a dither level meets the threshold, so a finer threshold in the model
+   would not settle the row, and the model keeps the offset pulse's end.
+
 VCO bench point at ff -40 C with the start pulse's copy floating
    With the start pulse built, band 15 point 11 (vtune 1.157 V) of the VCO bench at ff -40 C took
    a Newton step out of the varactor model's cosh range and stopped (timestep too small), in its

@@ -364,3 +364,19 @@ def test_divider_judge():
     assert judge(steady, steady) == (0, False)
     with pytest.raises(MeasureError):
         judge(moduli[:-1], moduli)
+
+
+def test_settling_copy_agreement_reads_the_largest_vtune_gap():
+    from loop import start_apart
+    time = np.linspace(0, 2e-6, 2001)
+    whole = {"time": time, "v(vtune)": 0.9 + 0.1 * np.sin(time * 1e7)}
+    cut = time <= 1.5e-6
+    copy = {"time": time[cut], "v(vtune)": whole["v(vtune)"][cut].copy()}
+    assert start_apart(copy, whole) == pytest.approx(0.0, abs=1e-12)
+    copy["v(vtune)"][700] += 2e-3
+    assert start_apart(copy, whole) == pytest.approx(2e-3, rel=1e-6)
+    # only the copy's span counts: a gap after its end is not read
+    whole["v(vtune)"][1800] += 0.5
+    assert start_apart(copy, whole) == pytest.approx(2e-3, rel=1e-6)
+    copy["v(vtune)"][100] -= 4e-3
+    assert start_apart(copy, whole) == pytest.approx(4e-3, rel=1e-6)

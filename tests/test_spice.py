@@ -1,3 +1,4 @@
+import os
 import numpy as np
 import pytest
 
@@ -90,3 +91,118 @@ def test_no_bench_writes_a_start_up_file_of_its_own():
              for number, line in enumerate(path.read_text().splitlines(), 1)
              if writes.search(line) and "SPICE_INIT" not in line]
     assert found == []
+
+
+# shared runs: a fake ngspice that counts its calls and writes the deck's files
+
+FAKE_NGSPICE = """#!/bin/sh
+echo run >> "$CALLS"
+for name in $(sed -n 's/^ *\\(wrdata\\|write\\) \\([^ ]*\\).*/\\2/p' "$2"); do echo "$PWD" > "$name"; done
+echo "Circuit: fake"
+exit ${FAKE_EXIT:-0}
+"""
+
+CELLS = """.subckt leaf a b
+r1 a b 1k
+.ends
+.subckt used a b
+x1 a b leaf
+.ends
+.subckt unused a b
+r1 a b 2k
+.ends
+"""
+
+
+def shared_setup(tmp_path, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "ngspice"
+    fake.write_text(FAKE_NGSPICE)
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    monkeypatch.setenv("CALLS", str(tmp_path / "calls"))
+    monkeypatch.setenv("LONSAC_RUN_CACHE", str(tmp_path / "store"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+
+
+def shared_deck(folder, cells=CELLS, top="x1 a 0 used", init="set num_threads=1\n", control="wrdata out.dat v(a)"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(init)
+    (folder / "cells.spice").write_text(cells)
+    deck = folder / "bench.sp"
+    deck.write_text(f"* bench\n.include {folder / 'cells.spice'}\n.lib /nowhere/kit.lib tt\n"
+                    f"v1 a 0 1\n{top}\n.control\n{control}\n.endc\n.end\n")
+    return deck
+
+
+def calls(tmp_path):
+    path = tmp_path / "calls"
+    return len(path.read_text().splitlines()) if path.exists() else 0
+
+
+def test_deck_key_follows_reached_cells_only(tmp_path, monkeypatch):
+    from lonsac.spice import deck_key
+    shared_setup(tmp_path, monkeypatch)
+    first = deck_key(shared_deck(tmp_path / "a"))
+    assert deck_key(shared_deck(tmp_path / "b")) == first
+    assert deck_key(shared_deck(tmp_path / "c", CELLS.replace("2k", "3k"))) == first
+    assert deck_key(shared_deck(tmp_path / "d", CELLS.replace("1k", "1.1k"))) != first
+    assert deck_key(shared_deck(tmp_path / "e", top="x1 a 0 unused")) != first
+    assert deck_key(shared_deck(tmp_path / "f", init="set num_threads=2\n")) != first
+    assert deck_key(shared_deck(tmp_path / "g", control="wrdata out.dat v(b)")) != first
+
+
+def test_deck_key_refuses_inputs_it_cannot_see(tmp_path, monkeypatch):
+    from lonsac.spice import BenchError, deck_key
+    shared_setup(tmp_path, monkeypatch)
+    with pytest.raises(BenchError, match="cannot be shared"):
+        deck_key(shared_deck(tmp_path / "a", top="x1 a 0 used\nvx b 0 pwl file=wave.txt"))
+    deck = shared_deck(tmp_path / "b")
+    (tmp_path / "b" / "cells.spice").unlink()
+    with pytest.raises(BenchError, match="no file"):
+        deck_key(deck)
+    with pytest.raises(BenchError, match="no .ends"):
+        deck_key(shared_deck(tmp_path / "c", CELLS.replace(".ends\n.subckt unused", ".subckt unused")[:-6]))
+
+
+def test_shared_run_runs_once_and_copies_files(tmp_path, monkeypatch):
+    from lonsac.spice import run
+    shared_setup(tmp_path, monkeypatch)
+    run(shared_deck(tmp_path / "a"), shared=True)
+    run(shared_deck(tmp_path / "b"), shared=True)
+    assert calls(tmp_path) == 1
+    assert (tmp_path / "b" / "out.dat").read_text() == (tmp_path / "a" / "out.dat").read_text()
+    assert "Circuit: fake" in (tmp_path / "b" / "bench.log").read_text()
+    run(shared_deck(tmp_path / "c", CELLS.replace("1k", "1.1k")), shared=True)
+    assert calls(tmp_path) == 2
+    run(shared_deck(tmp_path / "d"))
+    assert calls(tmp_path) == 3
+
+
+def test_failed_shared_run_fails_each_deck_of_its_key(tmp_path, monkeypatch):
+    from lonsac.spice import run
+    shared_setup(tmp_path, monkeypatch)
+    monkeypatch.setenv("FAKE_EXIT", "1")
+    for folder in ("a", "b"):
+        with pytest.raises(SimulationError, match="bench.log"):
+            run(shared_deck(tmp_path / folder), shared=True)
+        assert (tmp_path / folder / "out.dat").is_file()
+    assert calls(tmp_path) == 1
+    monkeypatch.setenv("FAKE_EXIT", "0")
+    run(shared_deck(tmp_path / "c", CELLS.replace("1k", "1.1k")), shared=True)
+    assert calls(tmp_path) == 2
+
+
+def test_same_key_side_by_side_runs_once(tmp_path, monkeypatch):
+    from concurrent.futures import ThreadPoolExecutor
+    from lonsac.spice import run
+    shared_setup(tmp_path, monkeypatch)
+    fake = tmp_path / "bin" / "ngspice"
+    fake.write_text(FAKE_NGSPICE.replace("exit ", "sleep 0.5\nexit "))
+    decks = [shared_deck(tmp_path / folder) for folder in ("a", "b", "c")]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        for job in [pool.submit(run, deck, True) for deck in decks]:
+            job.result()
+    assert calls(tmp_path) == 1
+    assert all((deck.parent / "out.dat").is_file() for deck in decks)

@@ -171,8 +171,10 @@ loop's rest point away from the settled lag. Its mean lag gives a first estimate
 at tt, but the loop already answers the sequence's first cycles, so the rest lag is placed between
 two model step runs from the held filter nodes, one 0.3 ns each side of that estimate, where their
 drifts would close. The reference is placed to lead the next div edge by that rest lag minus
-0.3 ns in one run and plus 0.3 ns in the other, and the filter starts from the settling run's
-values. `lonsac.lock.cycle_check` then judges each run on its own: every division cycle's VCO
+0.3 ns in one run and plus 0.3 ns in the other, and the filter starts from its nodes averaged over
+the last 50 cycles before 1.5 us. A copy of the settling run that stops at 1.5 us gives them, so
+the ten-cycle runs go beside the settling run's 2 us error window instead of after it; the bench
+fails if the copy's vtune parts from the whole run's by more than 1 mV. `lonsac.lock.cycle_check` then judges each run on its own: every division cycle's VCO
 count equals the preset sequence's modulus, one div edge falls in each of the ten reference
 cycles with `wide` read clear, the start lag lies within 0.1 ns of its target, the distance from
 the rest lag shrinks by at least 50 ps once the division's own lag is taken out, and vtune ends on
