@@ -204,7 +204,9 @@ benches, and from reading its netlists. Figures in the "Covered by" column name 
      - Two-run loop bench, offsets side by side from one pre-roll; tank-frequency runs with the
        divider's first cell alone; VCO bench in three runs side by side.
      - Run times printed by each bench; ``.ci/run`` took 58.0 minutes at commit 48f2f86 and 52.3
-       at commit 9fc63a0 (at most 60, aim 30 not met), README.
+       at commit 9fc63a0, 75.7 at commit 36f6f97 under the kit's settings (at most 60, aim 30 not
+       met), README. Equal block decks now run once a sign-off run (``lonsac.spice.run_shared``,
+       ``tests/test_spice.py``), and the ten-cycle runs go beside the settling run's error window.
    * - 20
      - The varactor gates follow the rail's ripple through their coupling MIMs.
      - erodes the supply_jitter margin

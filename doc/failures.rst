@@ -873,7 +873,13 @@ Sign-off run over an hour (open)
    still starts about 17 minutes in and takes about 32. Summed from single runs' times, the
    transistor benches come to roughly 300 CPU-minutes in the spec part and 150 in the faults (an
    estimate, not measured in the sign-off run), which 8 cores finish in under an hour only at full
-   use.
+   use. Alone, the loop bench at ff then took 35.9 minutes (settling run 885 s, ten-cycle runs
+   906 and 974 s after it). Changes since: equal block decks run once a sign-off run
+   (``lonsac.spice.run_shared``), so the loop bench and the planted faults take the model bench's
+   unchanged decks; the model's pump deck as three runs side by side (longest 91 s at ff against
+   165 s); the ten-cycle runs from a copy of the settling run to 1.5 us, beside the rest of it
+   (loop bench at ss alone: 9.7 minutes); the loop bench a little below the VCO bench's priority.
+   The whole run on them is not yet recorded here.
 
 Settling run with a longer step
    With its longest step at 200 ps instead of 50 ps, the settling run at ss took 8 instead of

@@ -99,13 +99,28 @@ packages and the Python packages it uses (`requirements.txt`) into `build/venv`.
 The table above is from the clean-clone `.ci/run` of commit 36f6f97 (empty HOME, 8 cores), whose
 spec part took 53.8 minutes, with set-up and tests about 1 minute before it. Every row that is
 not met there is in `signoff/pending` with its figure. Its planted faults ran after the spec part
-for 20.8 minutes, and the whole run took 75.7 minutes. That is over the 60 minutes the run should
-stay under. The spec part is held up by the loop bench: its third corner waits about 17 minutes
-for a slot behind the six VCO bench runs and then takes about 32 minutes (it measures the model's
-block figures again, then the settling run and the two ten-cycle runs), so the model, pump and
-divider benches run at a lower priority around it (`lonsac.spice.background`). The faults part
-reruns the model bench (about 16 CPU-minutes a run, summed from its decks' times) at three corners under each of two planted
-faults.
+for 20.8 minutes, and the whole run took 75.7 minutes, over the 60 minutes the run should stay
+under. Since then:
+
+- Equal block decks run once a sign-off run (`lonsac.spice.run_shared`, used by `make signoff`).
+  A deck's key is its text with every include outside the kit expanded, only the subcircuits
+  its instances reach, the run folder's start-up file and the simulator's identity, so the loop
+  bench takes the model bench's tuning-curve, pump, divider and filter runs at the same corner,
+  and a planted fault reruns only the decks whose circuit it changes. The store lives outside
+  the project and each `make signoff` starts it empty.
+- The model bench's pump deck is three runs side by side, and its nine start-window runs go
+  three at a time.
+- The ten-cycle runs start from a copy of the settling run stopped at 1.5 us and run beside the
+  rest of it (loop bench, schematic, ss: 9.7 minutes alone, least correction 0.0605 ns against
+  0.0601 before, rest lag 2.611 ns against 2.638).
+- The VCO bench, whose six runs start with the first two loop corners, runs first, the loop
+  bench a little below it (`lonsac.spice.LOOP_NICE`) and the model, pump and divider benches
+  lower still (`lonsac.spice.background`).
+
+With shared runs, the model bench at ff and the loop bench at ff (before the settling copy) print
+the same figures as the sign-off run of commit 36f6f97 to the last digit (schematic, one run
+each). The loop bench at ss was run with the settling copy. The whole `.ci/run` on these changes
+is recorded below when it has run.
 
 Longer runs are make targets whose results are recorded here. `make loop-long` runs the whole
 transistor loop in one 2 us run at tt. Its last result is from the sign-off run of commit
