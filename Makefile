@@ -1,11 +1,12 @@
 # Lonsac build, tests and sign-off
 
 PYTHON_SYS ?= /usr/bin/python3
+PYTHON_EXE ?= /opt/eda/bin/python
 VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test test-python test-rtl signoff plots clean loop-long crossings vco-supply supply-ends
+.PHONY: setup test test-python test-rtl signoff layout layout-png plots clean loop-long crossings vco-supply supply-ends
 
 setup: $(VENV)/.done
 
@@ -27,15 +28,30 @@ test-rtl:
 	  rtl/band_search.sv rtl/pump_trim.sv rtl/sequencer.sv rtl/lonsac_ctrl.sv tb/reset_tb.sv
 	cd build/rtl && vvp -n reset_tb.vvp | tee reset.log && grep -q '^unknown_outputs = 0$$' reset.log
 
-# every configuration, whole; benches call python3, so the venv goes first on PATH. Equal block
-# decks run once a sign-off run, the planted faults' runs included, from a store outside the
-# project that each run starts empty (lonsac.spice.run_shared).
-signoff: setup
-	@for config in $(CONFIGS); do \
-	  store=$$(mktemp -d -t lonsac-runs.XXXXXX); \
-	  LONSAC_RUN_CACHE=$$store PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config; \
-	  status=$$?; rm -rf $$store; [ $$status -eq 0 ] || exit 1; \
-	done
+# every configuration, whole and side by side, each log printed when all have ended; benches call
+# python3, so the venv goes first on PATH. Equal block decks run once a sign-off run, the planted
+# faults' runs included, from a store outside the project that each run starts empty
+# (lonsac.spice.run_shared).
+signoff: setup layout
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( store=$$(mktemp -d -t lonsac-runs.XXXXXX); \
+	    LONSAC_RUN_CACHE=$$store PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config > build/logs/$$name.log 2>&1; \
+	    code=$$?; rm -rf $$store; exit $$code ) & \
+	  pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
+
+# drawn vco_bank and vco_core, GDS under build/layout
+layout:
+	$(PYTHON_EXE) layout/vco_layout.py
+
+# the same, and doc/layout.png of both cells
+layout-png:
+	$(PYTHON_EXE) layout/vco_layout.py doc/layout.png
 
 plots: setup
 	$(PY) doc/plots.py $(VCO_RUN) "$(VCO_LABEL)" $(LOOP_RUN) "$(LOOP_LABEL)"

@@ -380,8 +380,11 @@ Review of logic, model and corners
    * - 48
      - Gate resistance and extraction of the core.
      - startup_margin after layout
-     - Comes with the layout.
-     - The analog configuration's startup_margin.
+     - Drawn: the pair's and tail's gates contacted at both ends, about 2.1 ohm of distributed
+       gate resistance on the pair (an estimate, which a capacitance-only extraction does not
+       show). The fixed MIM is still one device, and the retune after extraction is not done.
+     - The analog configuration's startup_margin: 2.32 at ss 125 C on the extracted core, not met
+       (``signoff/pending``).
    * - 49
      - The dump buffer leaves saturation near the window top, hot.
      - lock lag moves near the top

@@ -879,7 +879,11 @@ Sign-off run over an hour (open)
    unchanged decks; the model's pump deck as three runs side by side (longest 91 s at ff against
    165 s); the ten-cycle runs from a copy of the settling run to 1.5 us, beside the rest of it
    (loop bench at ss alone: 9.7 minutes); the loop bench a little below the VCO bench's priority.
-   The whole run on them is not yet recorded here.
+   The clean-clone ``.ci/run`` of commit fcde87e, with them, took 71.3 minutes (spec 47.4, faults
+   23.7), with other simulations on the machine over its first 20 minutes. Its two model-bench
+   faults took 23 minutes each, three corners in a row, most of it in block decks the spec part had
+   already run ("Planted faults reran unchanged block decks"). The configurations now run side by
+   side under ``make signoff``.
 
 Settling run with a longer step
    With its longest step at 200 ps instead of 50 ps, the settling run at ss took 8 instead of
@@ -1059,3 +1063,67 @@ Divider delay run too short
    buffer is up at 30 ns, against the four the delay fit needs, and the repeated last time point
    of ngspice's output stopped it first. The run now goes to 70 ns and equal time points are
    dropped.
+
+Layout and noise
+----------------
+
+Magic's tap rule on the varactor gates (tool)
+   Magic's full sky130 rules mark every ``cap_var_lvt`` gate of the drawn core with licon.16 ("All
+   taps must be contacted"), 52 marks on the 44 gates, where the gate poly covers the varactor's n
+   tap as the device must. A varactor drawn by Magic's own sky130 generator gets the same marks,
+   and the kit's KLayout deck finds nothing on the core. The drc item stays on ``signoff/pending``
+   as a ``tool:`` row.
+
+Start-up margin at ss 125 C (open)
+   The core bench gives 2.33 on the extracted core and 2.43 on the schematic at ss 125 C against
+   2.5 (sign-off run of the vco_core configuration, 2.7 to 9.9 elsewhere). The CTAT tail gives
+   about 80 uA of reference there, so the pair's negative conductance is 12.3 mS against 4.8 mS of
+   coil and fixed capacitance and 0.4 mS of core loss. The size comment's 2.9x assumed a 30 mS pair.
+   The coil's loss rises from 2.5 mS at -40 C to 4.5 mS at 125 C while the CTAT reference falls.
+   Attempts, each on the schematic in a copy of the project (core bench at tt, ss and ff, -40 and
+   125 C), none built yet:
+
+   ========================================  ===================  ==============  =============
+   Change                                    Margin ss -40/125 C  VCO mW, tt 27   fosc, ss -40 C
+   ========================================  ===================  ==============  =============
+   as built                                  7.46 / 2.43          8.22            0
+   tail mirror ratio 46                      8.25 / 2.70          9.44            -1.8 MHz
+   tail mirror ratio 48                      8.50 / 2.79          9.84            -2.4 MHz
+   pair W 960, L 0.2                         7.88 / 2.44          8.23            -78 MHz
+   pair W 800, L 0.2, ratio 44               8.85 / 2.79          9.04            +8.0 MHz
+   reference 10 CTAT and 10 PTAT units       6.64 / 2.55          7.61            +2.2 MHz
+   reference 12 CTAT and 9 PTAT units        7.28 / 2.71          8.47            +0.5 MHz
+   reference 11 CTAT and 12 PTAT units       7.21 / 2.80          8.56            +0.7 MHz
+   ========================================  ===================  ==============  =============
+
+   A wider pair adds capacitance, and at the lower frequency the coil loses more, which eats most
+   of the gain. The lever is the tail current at 125 C, and a PTAT share of the reference buys it
+   for the least power. The last attempt is the candidate, but a PTAT tail once drifted a fixed
+   band by -40 MHz at tt over temperature, and band_reach already misses, so it waits for the VCO
+   bench's drift and band 15 at ss -40 C before it is built. The extracted core reads about 4%
+   under the schematic, so the candidate should give about 2.7 there.
+
+Pump noise over the jitter budget (open)
+   The noise budget, run by hand on the schematic at ss 125 C, gives 3.97 ps, 3.85 ps of it from
+   the pump against the plan's 0.5 ps. The pump's in-band output noise is about 3.5e-11 A/rtHz at
+   1 MHz. Its 2-unit reference, mirrored up to the code, multiplies the reference devices' noise
+   power by (code/2)^2. With up and offs on, the NMOS that makes vbp gives 31%, bit 4's gate pass
+   switches 31%, the bias block 21% and the PMOS reference 8%.
+
+Extracted VCO slow and low (open)
+   With the extracted core and bank in ``signoff/lonsac.toml`` (a copy of the project, ``signoff
+   sim`` of the VCO bench at ss, one run), the bench took 41 minutes against about 12 on the
+   schematic, and its -40 C part stopped on a point that had not settled (2.2464 then 2.2439 GHz).
+   The flat core holds 719 capacitors. At 125 C the bands sat 4 to 6% lower than on the schematic
+   (band 15 at vmid 2.320 against 2.472 GHz), far past the 5 MHz that vmid_span_high had spare.
+   The extracted core couples about 125 fF from each tank line to the tail and 53 fF across the
+   tank. The loop and model benches run the same tank, so the extracted cells stay out of the loop
+   until the tank is retuned and its netlist simulates faster.
+
+Planted faults reran unchanged block decks
+   A planted fault's model bench reran the tuning-curve points that the sign-off's own model bench
+   had just run, 6 minutes a corner, three corners in a row for each of two faults. The sign-off's
+   start-up file names the project copy it runs in (``setcs sourcepath``), and a fault's copy
+   lives elsewhere, so the shared runs' keys differed. Every include of a shared deck is expanded
+   and every library must be the kit's, so the key now reads that line as the same in every copy,
+   and a library outside the kit is refused.

@@ -58,8 +58,4 @@ xrb3p d3p h3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=32
 xrb3n d3n h3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=32
 xbl3 h3 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=345
 
-* wire estimates
-cwirep outp vss 30f
-cwiren outn vss 30f
-
 .ends vco_bank

@@ -131,7 +131,7 @@ def shared_deck(folder, cells=CELLS, top="x1 a 0 used", init="set num_threads=1\
     (folder / ".spiceinit").write_text(init)
     (folder / "cells.spice").write_text(cells)
     deck = folder / "bench.sp"
-    deck.write_text(f"* bench\n.include {folder / 'cells.spice'}\n.lib /nowhere/kit.lib tt\n"
+    deck.write_text(f"* bench\n.include {folder / 'cells.spice'}\n.lib {os.environ['PDK_ROOT']}/kit.lib tt\n"
                     f"v1 a 0 1\n{top}\n.control\n{control}\n.endc\n.end\n")
     return deck
 
@@ -153,6 +153,15 @@ def test_deck_key_follows_reached_cells_only(tmp_path, monkeypatch):
     assert deck_key(shared_deck(tmp_path / "g", control="wrdata out.dat v(b)")) != first
 
 
+def test_deck_key_ignores_the_project_copy_in_the_search_path(tmp_path, monkeypatch):
+    from lonsac.spice import deck_key
+    shared_setup(tmp_path, monkeypatch)
+    init = "set ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{}' )\nset num_threads=1\n"
+    first = deck_key(shared_deck(tmp_path / "a", init=init.format("/work/project")))
+    assert deck_key(shared_deck(tmp_path / "b", init=init.format("/var/tmp/copy/project"))) == first
+    assert deck_key(shared_deck(tmp_path / "c", init=init.format("/work/project").replace("hsa", "ps"))) != first
+
+
 def test_deck_key_refuses_inputs_it_cannot_see(tmp_path, monkeypatch):
     from lonsac.spice import BenchError, deck_key
     shared_setup(tmp_path, monkeypatch)
@@ -162,6 +171,11 @@ def test_deck_key_refuses_inputs_it_cannot_see(tmp_path, monkeypatch):
     (tmp_path / "b" / "cells.spice").unlink()
     with pytest.raises(BenchError, match="no file"):
         deck_key(deck)
+    for library in ("models/kit.lib", "/elsewhere/kit.lib"):
+        deck = shared_deck(tmp_path / "d")
+        deck.write_text(deck.read_text().replace(f"{os.environ['PDK_ROOT']}/kit.lib", library))
+        with pytest.raises(BenchError, match="outside the kit"):
+            deck_key(deck)
     with pytest.raises(BenchError, match="no .ends"):
         deck_key(shared_deck(tmp_path / "c", CELLS.replace(".ends\n.subckt unused", ".subckt unused")[:-6]))
 

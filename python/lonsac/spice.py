@@ -104,6 +104,9 @@ def run(deck, shared=False):
 CACHE_VARIABLE = "LONSAC_RUN_CACHE"
 CACHE_FORMAT = "lonsac shared run 1"
 INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+[\"']?([^\"'\s]+)", re.I)
+LIBRARY = re.compile(r"^\s*\.lib\s+[\"']?([^\"'\s]+)\s+\S", re.I)
+# the sign-off's start-up file names the project copy it runs in (a planted fault's differs)
+SOURCE_PATH = re.compile(r"^\s*setcs\s+sourcepath\b.*$", re.I | re.M)
 # inputs a key cannot see: co-simulation, data files, scripts
 UNSEEN = re.compile(r"d_cosim|\bfile\s*=|filesource|^\s*(?:load|source|shell|codemodel)\b", re.I | re.M)
 
@@ -125,6 +128,11 @@ def expand_includes(path, kit, depth=0):
             if not target.is_file():
                 raise BenchError(f"{path}: includes {target}, which is no file")
             lines.append(expand_includes(target, kit, depth + 1))
+        elif LIBRARY.match(line):
+            target = Path(LIBRARY.match(line).group(1))
+            if not (target.is_absolute() and kit and str(target.resolve()).startswith(kit)):
+                raise BenchError(f"{path}: library {target} is outside the kit, so it cannot be shared")
+            lines.append(line)
         else:
             lines.append(line)
     return "\n".join(lines)
@@ -199,8 +207,10 @@ def deck_key(deck):
     init = deck.parent / ".spiceinit"
     if not init.is_file():
         raise BenchError(f"{deck.parent} holds no .spiceinit")
+    # Every include is expanded and every library is the kit's, so the search path cannot matter.
+    init = SOURCE_PATH.sub("setcs sourcepath = <project>", init.read_text())
     digest = hashlib.sha256()
-    for part in (CACHE_FORMAT, simulator_identity(), init.read_text(), text):
+    for part in (CACHE_FORMAT, simulator_identity(), init, text):
         digest.update(part.encode())
         digest.update(b"\0")
     return digest.hexdigest()

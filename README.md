@@ -137,7 +137,8 @@ A single bench at one corner, while designing:
 ## Blocks
 
 One leaf block a file under `spice/`. The parents `vco.sp`, `divider.sp` and `lonsac.sp` only
-instantiate leaves.
+instantiate leaves, except for the tank's wire estimates in `vco.sp`, which the drawn core and bank
+can no longer hold.
 
 | Block | Ports | Design |
 |---|---|---|
@@ -166,6 +167,8 @@ instantiate leaves.
 | `logic` | `benches/logic.py`: `tb/logic_tb.sv` closes the loop around `lonsac_ctrl` with the model and the parameter sets in `tests/cases/` (66 cases; the listed misses in `tests/cases/logic_misses.txt` are printed and not counted) | failures, cal_error_flagged |
 | `reset` | `benches/reset.py`: `tb/reset_tb.sv` in Icarus, every output of `lonsac_ctrl` after reset with div_clk running and stopped; Yosys synthesis of `lonsac_ctrl`, each control output's driver a flop | unknown_outputs, control_outputs_not_flop |
 | `loop_long` | `benches/loop_long.py`, the whole transistor loop in one 2 us run at tt (`make loop-long`, about an hour); no row reads it, so the sign-off run leaves it out | locked, power_mw and the lock detail |
+| `core` | `benches/core.sp` in `signoff/vco_core.toml`: the extracted core with the bias block and rail, the coil and a fixed MIM for the bank's middle code, AC admittances with the pair on and with its tail reference cut | startup_margin, fosc_ghz, g_pair_ms, g_tank_ms |
+| `bank` | `benches/bank.sp` in `signoff/vco_bank.toml`: the extracted bank at each of its sixteen codes, one AC point at 2.4 GHz across outp and outn | q_min, q_code0 to q_code15, c_mid_ff |
 
 The whole transistor loop is too slow for a sign-off bench (2 us took 60 minutes at tt in the
 sign-off run of commit e16f3ef, and ff runs 12 to 22 ns of loop time a minute), so the loop bench
@@ -210,6 +213,77 @@ figure.
 
 Other benches, run by hand while designing (not part of the sign-off run): `benches/bias.sp`,
 `benches/out_buffer.sp`, `benches/pump.sp`, `benches/mash_cosim.sp`.
+
+## Layout
+
+`layout/vco_layout.py` draws `vco_core` and `vco_bank` on sky130A with KLayout's Python module,
+device by device as rectangles, and writes `build/layout/vco_core.gds` and
+`build/layout/vco_bank.gds` (`make layout`; `make layout-png` also redraws `doc/layout.png`). The
+coil stays a pi model outside both cells. The tank lines run on met5 along the cells' outer edges,
+the pair and every bank bit are mirrored about the centre line, and the varactor bias, ladder and
+well lines run down the core's centre, away from the tank lines. Each cell has its own analog
+configuration, `signoff/vco_core.toml` and `signoff/vco_bank.toml`, with one row on its extracted
+netlist at every corner and at -40 and 125 C.
+
+| Cell | Size | DRC | LVS | Row | Worst |
+|---|---|---|---|---|---|
+| `vco_bank` | 79.6 x 124.2 um | zero (kit's KLayout deck, Magic) | match | bank_q, at least 25 | 58.5 at ss 125 C |
+| `vco_core` | 107.3 x 297.8 um | zero in the kit's KLayout deck; Magic marks the 44 varactor gates (licon.16), a `tool:` row in `signoff/pending` | match | startup_margin, at least 2.5 | 2.32 at ss 125 C, not met |
+
+The core bench (`benches/core.sp`) drives the tank of the coil and a fixed MIM for the bank's
+middle code, with the bias block and rail at the corner, and takes the pair's negative conductance
+at the oscillation frequency against the loss of the tank and the core with its pair off, so 1.0
+just oscillates. The bank bench (`benches/bank.sp`) reads Im(Y)/Re(Y) across outp and outn at
+2.4 GHz for each of the sixteen codes. The planted layout fault `layout_varactor_tap` ties one
+varactor segment's gate resistors to the wrong ladder tap, and LVS fails.
+
+![Drawn cells](doc/layout.png)
+
+`vco_bank` (left) and `vco_core` (right) as drawn by `layout/vco_layout.py` (`make layout-png`).
+
+The loop's benches still simulate both cells' schematics, with the tank's wire estimates (55 fF
+a side) in `spice/vco.sp`, because LVS refuses them inside the drawn cells. The extracted cells are
+not yet in `signoff/lonsac.toml`. With them in a copy of the project (`signoff sim` of the VCO
+bench at ss, one run), the bands sat 4 to 6% lower at 125 C than in the sign-off run of commit
+fcde87e on the schematic: band 15 at vmid 2.320 against 2.472 GHz and band 0 at 2.024 against
+2.117 GHz. The run took 41 minutes against about 12 on the schematic, and its -40 C part stopped on
+a tuning point that had not settled. The fixed capacitance and the core's tank wiring must give
+back that capacitance, and the extracted tank must simulate faster, before the loop can take it.
+
+## Noise budget
+
+`python/lonsac/noise_budget.py` takes each noise source through the loop's transfer function
+(the model's filter, pump current, Kvco and divide ratio) and integrates the output phase noise from
+10 kHz to 50 MHz. The sources are estimates:
+
+- VCO: `benches/vco_noise.py` kicks the tank with 40 small charges a side at spread phases in one
+  transient for its impulse sensitivity function, and runs `.noise` with the tank held at 24 points
+  of the cycle for each device's current noise.
+- Pump and filter: `.noise` at the lock point (`benches/noise_sources.py`). The switched pump's
+  noise is each state's noise weighted by its share of the period.
+- Reference: an assumed 100 MHz crystal source of -130, -145 and -150 dBc/Hz at 1, 10 and
+  100 kHz, flat at -150 dBc/Hz above, plus the reference input stage's `.noise` as edge jitter.
+- Modulator: the MASH RTL's own divide sequence under Icarus (`tb/mash111_sequence_tb.sv`).
+
+Neither script is called by the sign-off yet, so the `jitter` row prints no figure. Run by hand on
+the schematic at ss 125 C (word 23.7, band 12, code 17, 1.87 MHz bandwidth), the budget gives
+3.97 ps against the specification's 2 ps:
+
+| Source | Jitter (estimate) |
+|---|---|
+| Pump | 3.85 ps |
+| Modulator | 0.81 ps |
+| VCO | 0.50 ps |
+| Filter | 0.25 ps |
+| Reference (assumed profile) | 0.11 ps |
+| Reference input stage | 0.07 ps |
+| Total | 3.97 ps |
+
+The free-running VCO in that run reads -112.0 dBc/Hz at 1 MHz and -133.8 dBc/Hz at 10 MHz at
+ss 125 C (-114.9 and -140.1 at tt 27 C). Its flicker part, through the tail current, is good to
+about 5 dB: it predicts 1.9 times the transient's pushing at ss and 0.63 times at tt. The pump's
+share comes from its 2-unit reference mirrored up to the code, which multiplies the reference
+devices' noise power by (code/2)^2 (`doc/failures.rst`).
 
 ## Crossings
 
