@@ -882,7 +882,16 @@ Sign-off run over an hour (open)
    The clean-clone ``.ci/run`` of commit fcde87e, with them, took 71.3 minutes (spec 47.4, faults
    23.7), with other simulations on the machine over its first 20 minutes. Its two model-bench
    faults took 23 minutes each, three corners in a row, most of it in block decks the spec part had
-   already run ("Planted faults reran unchanged block decks"). The configurations now run side by
+   already run ("Varactor fingers as repeated instances
+   LVS takes no ``vm`` as a multiplier, so the core's varactors were first written as one instance
+   a drawn finger (44 in all). That doubled the VCO bench's run time: one tuning point took 47.9 s
+   against 22.1 s with ``vm`` (tt -40 C, same deck, same load on the machine), and the sign-off's
+   VCO runs passed 31 minutes against about 12. ``m`` on the kit device gives the same frequency
+   as the repeated instances (2.21342 GHz, band 0 at vmid, against 2.21385 with ``vm``) in 11.7 s,
+   and LVS matches, so the schematic uses it. One device of the whole width instead read 24 MHz
+   higher, because the model's edge terms do not scale.
+
+Planted faults reran unchanged block decks"). The configurations now run side by
    side under ``make signoff``.
 
 Settling run with a longer step
@@ -1119,6 +1128,15 @@ Extracted VCO slow and low (open)
    The extracted core couples about 125 fF from each tank line to the tail and 53 fF across the
    tank. The loop and model benches run the same tank, so the extracted cells stay out of the loop
    until the tank is retuned and its netlist simulates faster.
+
+Varactor fingers as repeated instances
+   LVS takes no ``vm`` as a multiplier, so the core's varactors were first written as one instance
+   a drawn finger (44 in all). That doubled the VCO bench's run time: one tuning point took 47.9 s
+   against 22.1 s with ``vm`` (tt -40 C, same deck, same load on the machine), and the sign-off's
+   VCO runs passed 31 minutes against about 12. ``m`` on the kit device gives the same frequency
+   as the repeated instances (2.21342 GHz, band 0 at vmid, against 2.21385 with ``vm``) in 11.7 s,
+   and LVS matches, so the schematic uses it. One device of the whole width instead read 24 MHz
+   higher, because the model's edge terms do not scale.
 
 Planted faults reran unchanged block decks
    A planted fault's model bench reran the tuning-curve points that the sign-off's own model bench

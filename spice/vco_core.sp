@@ -30,67 +30,34 @@ xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * segments are larger because the highest gate can sit only about 0.2 V under vdd at ss,
 * which leaves the top of the window on the tails of the steps. Each pair of gates is
 * AC-coupled through MIM at 5x its Cmax and fed from its ladder tap through 300k.
-* One instance for each drawn finger, since LVS does not take vm as a multiplier.
-xvarp0_0 gp0 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarp0_1 gp0 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarp0_2 gp0 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarp0_3 gp0 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarp0_4 gp0 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarp0_5 gp0 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarp0_6 gp0 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarn0_0 gn0 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarn0_1 gn0 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarn0_2 gn0 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarn0_3 gn0 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarn0_4 gn0 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarn0_5 gn0 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarn0_6 gn0 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+* m on the kit device, since LVS takes no vm as a multiplier; repeated instances simulate the
+* same but twice as slowly.
+xvarp0 gp0 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=7
+xvarn0 gn0 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=7
 xcp0 outp gp0 sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
 xcn0 outn gn0 sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
 xrgp0 gp0 vgate vss sky130_fd_pr__res_xhigh_po w=0.69 l=95
 xrgn0 gn0 vgate vss sky130_fd_pr__res_xhigh_po w=0.69 l=95
-xvarp1_0 gp1 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarp1_1 gp1 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarp1_2 gp1 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarp1_3 gp1 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarp1_4 gp1 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarp1_5 gp1 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarn1_0 gn1 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarn1_1 gn1 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarn1_2 gn1 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarn1_3 gn1 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarn1_4 gn1 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarn1_5 gn1 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvarp1 gp1 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=6
+xvarn1 gn1 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=6
 xcp1 outp gp1 sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
 xcn1 outn gn1 sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
 xrgp1 gp1 gt3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=95
 xrgn1 gn1 gt3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=95
-xvarp2_0 gp2 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarp2_1 gp2 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarp2_2 gp2 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarp2_3 gp2 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarn2_0 gn2 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarn2_1 gn2 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarn2_2 gn2 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarn2_3 gn2 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvarp2 gp2 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=4
+xvarn2 gn2 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=4
 xcp2 outp gp2 sky130_fd_pr__cap_mim_m3_1 w=15.0 l=15.0
 xcn2 outn gn2 sky130_fd_pr__cap_mim_m3_1 w=15.0 l=15.0
 xrgp2 gp2 gt2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=95
 xrgn2 gn2 gt2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=95
-xvarp3_0 gp3 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarp3_1 gp3 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarp3_2 gp3 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarn3_0 gn3 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarn3_1 gn3 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarn3_2 gn3 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvarp3 gp3 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=3
+xvarn3 gn3 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=3
 xcp3 outp gp3 sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0
 xcn3 outn gn3 sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0
 xrgp3 gp3 gt1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=95
 xrgn3 gn3 gt1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=95
-xvarp4_0 gp4 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarp4_1 gp4 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarn4_0 gn4 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
-xvarn4_1 gn4 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvarp4 gp4 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=2
+xvarn4 gn4 wells vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=2
 xcp4 outp gp4 sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 xcn4 outn gn4 sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 xrgp4 gp4 gt0 vss sky130_fd_pr__res_xhigh_po w=0.69 l=95
