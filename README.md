@@ -119,8 +119,13 @@ under. Since then:
 
 With shared runs, the model bench at ff and the loop bench at ff (before the settling copy) print
 the same figures as the sign-off run of commit 36f6f97 to the last digit (schematic, one run
-each). The loop bench at ss was run with the settling copy. The whole `.ci/run` on these changes
-is recorded below when it has run.
+each). The loop bench at ss was run with the settling copy. The clean-clone `.ci/run` of commit
+fcde87e, with these changes, was green (SIGNOFF OPEN, every failure on `signoff/pending`) and took
+71.3 minutes: spec 47.4 and faults 23.7, with other simulations on the machine over its first 20
+minutes, so it is no clean figure. Its planted faults reran block decks that the spec part had
+already run, which the shared runs' key now avoids, and the configurations now run side by side.
+The whole run on the present commit has not been timed here, so the run's wall time against the
+60 minutes it should stay under is still open.
 
 Longer runs are make targets whose results are recorded here. `make loop-long` runs the whole
 transistor loop in one 2 us run at tt. Its last result is from the sign-off run of commit
@@ -223,12 +228,13 @@ coil stays a pi model outside both cells. The tank lines run on met5 along the c
 the pair and every bank bit are mirrored about the centre line, and the varactor bias, ladder and
 well lines run down the core's centre, away from the tank lines. Each cell has its own analog
 configuration, `signoff/vco_core.toml` and `signoff/vco_bank.toml`, with one row on its extracted
-netlist at every corner and at -40 and 125 C.
+netlist at every corner and at -40 and 125 C. The figures below are from the clean-clone
+`.ci/run` of commit a086e71 (extracted layout).
 
 | Cell | Size | DRC | LVS | Row | Worst |
 |---|---|---|---|---|---|
-| `vco_bank` | 79.6 x 124.2 um | zero (kit's KLayout deck, Magic) | match | bank_q, at least 25 | 58.5 at ss 125 C |
-| `vco_core` | 107.3 x 297.8 um | zero in the kit's KLayout deck; Magic marks the 44 varactor gates (licon.16), a `tool:` row in `signoff/pending` | match | startup_margin, at least 2.5 | 2.32 at ss 125 C, not met |
+| `vco_bank` | 79.6 x 124.2 um | zero (kit's KLayout deck, Magic) | match | bank_q, at least 25 | 58.5 at ss 125 C (74.7 to 185 elsewhere) |
+| `vco_core` | 107.3 x 297.8 um | zero in the kit's KLayout deck; Magic marks the 44 varactor gates (licon.16), a `tool:` row in `signoff/pending` | match | startup_margin, at least 2.5 | 2.32 at ss 125 C, not met (2.68 to 9.89 elsewhere) |
 
 The core bench (`benches/core.sp`) drives the tank of the coil and a fixed MIM for the bank's
 middle code, with the bias block and rail at the corner, and takes the pair's negative conductance
@@ -266,7 +272,7 @@ back that capacitance, and the extracted tank must simulate faster, before the l
 - Modulator: the MASH RTL's own divide sequence under Icarus (`tb/mash111_sequence_tb.sv`).
 
 Neither script is called by the sign-off yet, so the `jitter` row prints no figure. Run by hand on
-the schematic at ss 125 C (word 23.7, band 12, code 17, 1.87 MHz bandwidth), the budget gives
+the schematic of commit 4008866 (one run of each script) at ss 125 C (word 23.7, band 12, code 17, 1.87 MHz bandwidth), the budget gives
 3.97 ps against the specification's 2 ps:
 
 | Source | Jitter (estimate) |
