@@ -1118,6 +1118,17 @@ Pump noise over the jitter budget (open)
    1 MHz. Its 2-unit reference, mirrored up to the code, multiplies the reference devices' noise
    power by (code/2)^2. With up and offs on, the NMOS that makes vbp gives 31%, bit 4's gate pass
    switches 31%, the bias block 21% and the PMOS reference 8%.
+   Attempts in a copy of the project (schematic, ss 125 C, code 17, noise budget estimate), none
+   built yet. A 5.9 Mohm and 40 pF filter on the common gate lines, with the bits' gate switches
+   kept, gave 2.12 ps, but off gates leak into the filtered line (up current 11.6% low) and a code
+   step took 450 us. Wider bit pass gates alone gave 3.37 ps. A 4-unit reference with longer NMOS
+   units gave 2.74 ps. Bits that switch their sources' drains, with both gate lines filtered at
+   about 1 kHz through 8.5 Mohm and shorted until lock, a 4-unit reference and 2 um shorting
+   switches, gave 0.95 ps for the pump and 1.375 ps in all, trim steps settled to 1% in 0.7 us,
+   and -78.1 dBc of reference spur (pump bench, ss, no mismatch samples). It needs the
+   sequencer's ``locked`` at the pump, has not been run at tt, ff, -40 C or through the model and
+   loop benches, and moves the offset balance from -0.31 to +0.25 uA, so it is the candidate for
+   the next pump change. What remains is the output devices' own noise during the offset pulse.
 
 Extracted VCO slow and low (open)
    With the extracted core and bank in ``signoff/lonsac.toml`` (a copy of the project, ``signoff
