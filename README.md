@@ -124,8 +124,8 @@ fcde87e, with these changes, was green (SIGNOFF OPEN, every failure on `signoff/
 71.3 minutes: spec 47.4 and faults 23.7, with other simulations on the machine over its first 20
 minutes, so it is no clean figure. Its planted faults reran block decks that the spec part had
 already run, which the shared runs' key now avoids, and the configurations now run side by side.
-The whole run on the present commit has not been timed here, so the run's wall time against the
-60 minutes it should stay under is still open.
+The clean-clone `.ci/run` of commit a086e71 was green and took 64.9 minutes (spec 52.9), with a pump noise run beside it, so the
+60 minutes it should stay under is still not met.
 
 Longer runs are make targets whose results are recorded here. `make loop-long` runs the whole
 transistor loop in one 2 us run at tt. Its last result is from the sign-off run of commit
