@@ -6,7 +6,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test test-python test-rtl signoff layout layout-png plots clean loop-long crossings vco-supply supply-ends
+.PHONY: setup test test-python test-rtl signoff layout layout-png plots clean loop-long crossings vco-supply
 
 setup: $(VENV)/.done
 
@@ -28,21 +28,33 @@ test-rtl:
 	  rtl/band_search.sv rtl/pump_trim.sv rtl/sequencer.sv rtl/lonsac_ctrl.sv tb/reset_tb.sv
 	cd build/rtl && vvp -n reset_tb.vvp | tee reset.log && grep -q '^unknown_outputs = 0$$' reset.log
 
-# every configuration, whole and side by side, each log printed when all have ended; benches call
-# python3, so the venv goes first on PATH. Equal block decks run once a sign-off run, the planted
-# faults' runs included, from a store outside the project that each run starts empty
-# (lonsac.spice.run_shared).
+# every configuration whole, in one pool of at most eight simulator processes (lonsac.spice.slot):
+# the command benches take a slot a run, and each drawn cell's configuration, whose deck benches
+# signoff simulates itself, runs under -j 2 holding two slots (lonsac.pooled). Benches call
+# python3, so the venv goes first on PATH. The peak number of ngspice processes is sampled every
+# second and printed.
+MAIN_CONFIG := signoff/lonsac.toml
+CELL_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+CELL_SLOTS := 2
+
 signoff: setup layout
-	@mkdir -p build/logs; status=0; pids=""; \
-	for config in $(CONFIGS); do \
+	@mkdir -p build/logs; rm -f build/logs/minutes.txt; status=0; \
+	export PATH=$(CURDIR)/$(VENV)/bin:$$PATH PYTHONPATH=$(CURDIR)/python; \
+	python3 -m lonsac.processes ngspice build/logs/peak_ngspice.txt & watcher=$$!; \
+	started=$$(date +%s); pids=""; \
+	for config in $(MAIN_CONFIG) $(CELL_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( store=$$(mktemp -d -t lonsac-runs.XXXXXX); \
-	    LONSAC_RUN_CACHE=$$store PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config > build/logs/$$name.log 2>&1; \
-	    code=$$?; rm -rf $$store; exit $$code ) & \
-	  pids="$$pids $$!"; \
+	  if [ $$config = $(MAIN_CONFIG) ]; then run="signoff run $$config"; \
+	  else run="python3 -m lonsac.pooled $(CELL_SLOTS) signoff run -j $(CELL_SLOTS) $$config"; fi; \
+	  ( $$run > build/logs/$$name.log 2>&1; code=$$?; \
+	    echo "$$name: $$(( ($$(date +%s) - started) / 60 )) minutes from the start" >> build/logs/minutes.txt; \
+	    exit $$code ) & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
+	kill $$watcher; \
 	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
+	echo "== sign-off wall time: $$(( ($$(date +%s) - started) / 60 )) minutes"; cat build/logs/minutes.txt; \
+	echo "peak ngspice processes = $$(cat build/logs/peak_ngspice.txt)"; \
 	exit $$status
 
 # drawn vco_bank and vco_core, GDS under build/layout
@@ -64,15 +76,9 @@ loop-long: setup
 vco-supply: setup
 	VCO_SUPPLY=1 PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/lonsac.toml vco --corner ss --out build/vco/supply
 
-# the model bench with its supply runs at -40 C, 125 C and each corner's own temperature
-supply-ends: setup
-	for corner in tt ss ff; do \
-	  SUPPLY_ENDS=1 PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/lonsac.toml model --corner $$corner --out build/supply/$$corner || exit 1; \
-	done
-
 # each block's shortest bench at the crossings of the specification's ranges; results in the README
 crossings: setup
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/crossings.py -j 4
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/crossings.py
 
 clean:
 	rm -rf build

@@ -1,12 +1,14 @@
 """Each block's shortest bench at the crossings of the specification's ranges (make crossings).
 
-usage: python3 benches/crossings.py [CROSSING ...] [--bench NAME ...] [-j JOBS]
+usage: python3 benches/crossings.py [CROSSING ...] [--bench NAME ...]
 The crossings are corners of benches/crossings.toml, which adds them to the sign-off's own, and
-`signoff sim` runs each bench there at -40 and 125 C. Output goes to build/crossings/<crossing>/
-<bench>/ and a summary to build/crossings/summary.md.
+`signoff sim` runs each bench there at -40 and 125 C. Every simulator run takes a slot of the
+sign-off's pool (lonsac.spice.slot), so all of them start at once and at most eight simulate.
+Output goes to build/crossings/<crossing>/<bench>/ and a summary to build/crossings/summary.md.
 """
 
 import argparse
+import contextlib
 import os
 import re
 import subprocess
@@ -17,10 +19,13 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+from lonsac.spice import slot  # noqa: E402
 CONFIG = "benches/crossings.toml"
 BENCHES = ["bias", "out_buffer", "divider", "pump", "vco"]
+# deck benches run their ngspice under signoff itself, so the script holds a slot for them
+DECK_BENCHES = ("bias", "out_buffer")
 TEMPS = "-40,125"
-MINUTES = 60
 ROW = re.compile(r"^row (\S+), (.*)$")
 
 
@@ -36,12 +41,9 @@ def run_one(crossing, bench):
     command = ["signoff", "sim", CONFIG, bench, "--corner", crossing, "--at", f"temp={TEMPS}",
                "--out", str(folder), "-j", "1"]
     started = time.time()
-    try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=MINUTES * 60,
-                              env=dict(os.environ))
-        output, status = done.stdout + done.stderr, done.returncode
-    except subprocess.TimeoutExpired:
-        output, status = f"time-out after {MINUTES} minutes", 124
+    with slot() if bench in DECK_BENCHES else contextlib.nullcontext():
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=dict(os.environ))
+    output, status = done.stdout + done.stderr, done.returncode
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "output.log").write_text(output)
     rows = [match.groups() for match in map(ROW.match, output.splitlines()) if match]
@@ -50,8 +52,6 @@ def run_one(crossing, bench):
 
 def verdict(status, rows):
     """"ran" for a sim that judged rows (met or missed) and measured at least one; else why not."""
-    if status == 124:
-        return "time-out"
     if status not in (0, 1) or not rows or all("not measured" in text for _, text in rows):
         return f"no figures (exit {status})"
     return "ran"
@@ -62,7 +62,6 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("crossings", nargs="*", default=names)
     parser.add_argument("--bench", nargs="*", default=BENCHES)
-    parser.add_argument("-j", type=int, default=4)
     args = parser.parse_args()
     unknown = [name for name in args.crossings if name not in names]
     unknown += [name for name in args.bench if name not in BENCHES]
@@ -70,7 +69,7 @@ def main():
         parser.error(f"unknown: {', '.join(unknown)}")
 
     jobs = [(crossing, bench) for crossing in args.crossings for bench in args.bench]
-    with ThreadPoolExecutor(max_workers=args.j) as pool:
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         results = list(pool.map(lambda job: run_one(*job), jobs))
 
     lines = ["| Crossing | Bench | Status | Minutes | Rows |", "|---|---|---|---|---|"]

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from lonsac.lock import division_counts  # noqa: E402
 from lonsac.measure import MeasureError, crossings, figure_line, load_wrdata  # noqa: E402
-from lonsac.spice import BenchError, background, bench_environment, SimulationError, run as ngspice, spice_init  # noqa: E402
+from lonsac.spice import BenchError, background, cpu_minutes, bench_environment, SimulationError, run as ngspice, spice_init  # noqa: E402
 
 FREQUENCIES = {"f2g7": 2.7e9, "f3g2": 3.2e9}
 # the divider cells have no reset, so the first div edges are not whole cycles
@@ -71,7 +71,7 @@ def main():
             raise BenchError(f"{tag}: the run applied moduli {sorted(set(moduli.tolist()))} and not every jump")
         total += missed
         lines += [figure_line(f"miscounts_{tag}", missed), figure_line(f"cycles_{tag}", len(counts))]
-    print("\n".join([figure_line("miscounts", total), *lines]))
+    print("\n".join([figure_line("miscounts", total), *lines, figure_line("cpu_minutes", cpu_minutes())]))
 
 
 if __name__ == "__main__":

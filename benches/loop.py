@@ -20,7 +20,7 @@ from lonsac.lock import (cycle_check, cycle_report, cycles_verdict, integrated_p
                          signed_drift, step_error_pct, step_overlay, tie_rms)
 from lonsac.measure import MeasureError, crossings, figure_line  # noqa: E402
 from lonsac.model_figures import curves_from_params, delays_after, vtune_for  # noqa: E402
-from lonsac.spice import LOOP_NICE, BenchError, background, bench_environment, SimulationError, load_run, run as ngspice, spice_init  # noqa: E402
+from lonsac.spice import LOOP_NICE, BenchError, cpu_minutes, background, bench_environment, SimulationError, load_run, run as ngspice, spice_init  # noqa: E402
 
 WORD = model_bench.LOOP_WORD
 F_REF = 100e6
@@ -477,7 +477,8 @@ def main():
                   figure_line("cycles_correction_min_ns", least_correction_ns),
                   figure_line("cycles_late_differs", late_differs)]
     lines += [figure_line("cycles_met", cycles_met),
-              figure_line("run_minutes", (time.time() - started) / 60)]
+              figure_line("run_minutes", (time.time() - started) / 60),
+             figure_line("cpu_minutes", cpu_minutes())]
     print("\n".join(lines))
 
 

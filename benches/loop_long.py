@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from lonsac.lock import divider_report, phase_lags  # noqa: E402
 from lonsac.measure import MeasureError, crossings, figure_line, frequency  # noqa: E402
-from lonsac.spice import BenchError, bench_environment, SimulationError, load_run, run as ngspice, spice_init  # noqa: E402
+from lonsac.spice import BenchError, cpu_minutes, bench_environment, SimulationError, load_run, run as ngspice, spice_init  # noqa: E402
 
 TARGET_NF = 23.7
 F_REF = 100e6
@@ -207,7 +207,8 @@ def main():
              figure_line("worst_cycle_error", report.worst_cycle),
              figure_line("vtune_min_v", report.vtune_min),
              figure_line("vtune_max_v", report.vtune_max),
-             figure_line("run_minutes", (time.time() - started) / 60)]
+             figure_line("run_minutes", (time.time() - started) / 60),
+             figure_line("cpu_minutes", cpu_minutes())]
     with open("lags.csv", "w") as out:
         out.write("time_s,lag_s\n")
         for when, lag in zip(lag_times, lags):

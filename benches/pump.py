@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from lonsac.measure import MeasureError, crossings, figure_line  # noqa: E402
-from lonsac.spice import BenchError, background, bench_environment, SimulationError, load_run, run as ngspice, spice_init  # noqa: E402
+from lonsac.spice import BenchError, cpu_minutes, background, bench_environment, SimulationError, load_run, run as ngspice, spice_init  # noqa: E402
 from lonsac.spur import (flag_threshold, fourier_amplitude, ramp_threshold, settle_time,  # noqa: E402
                          spur_dbc, zero_charge_lag)
 
@@ -485,7 +485,8 @@ def main():
              figure_line("kvco_max_mhz_per_v", kvco / 1e6),
              figure_line("kvco_min_mhz_per_v", kvco_low / 1e6),
              figure_line("wells_pf", wells * 1e12),
-             figure_line("run_minutes", (time.time() - started) / 60)]
+             figure_line("run_minutes", (time.time() - started) / 60),
+             figure_line("cpu_minutes", cpu_minutes())]
     if pfd["late_delay"] is not None:
         lines.append(figure_line("late_delay_ns", pfd["late_delay"] * 1e9))
     if pfd["wide_delay"] is not None:

@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import vco_post  # noqa: E402
 from lonsac.measure import figure_line, reaches  # noqa: E402
-from lonsac.spice import BenchError, SimulationError, bench_environment, run as ngspice, spice_init  # noqa: E402
+from lonsac.spice import BenchError, cpu_minutes, SimulationError, bench_environment, run as ngspice, spice_init  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "vco.sp"
@@ -118,6 +118,7 @@ def main():
     code = vco_post.main(folder, supply=SUPPLY_RUN)
     if code == 0:
         print(figure_line("run_minutes", (time.time() - started) / 60))
+        print(figure_line("cpu_minutes", cpu_minutes()))
     return code
 
 

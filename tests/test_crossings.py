@@ -29,4 +29,12 @@ def test_verdict_needs_a_measured_row():
     assert crossings.verdict(1, unmeasured).startswith("no figures")
     assert crossings.verdict(1, []).startswith("no figures")
     assert crossings.verdict(2, measured).startswith("no figures")
-    assert crossings.verdict(124, measured) == "time-out"
+    assert crossings.verdict(124, measured).startswith("no figures")
+
+
+def test_deck_benches_have_rows_of_their_own():
+    import tomllib
+    with open(crossings.ROOT / crossings.CONFIG, "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    benches = {row["figure"].split(".")[0] for row in rows}
+    assert set(crossings.DECK_BENCHES) <= benches

@@ -34,7 +34,7 @@ def fake_runs(monkeypatch, tmp_path, outcomes):
         deck.write_text("\n".join(control))
         return deck
 
-    def ngspice(deck, shared=False):
+    def ngspice(deck):
         points = [line.split()[1] for line in deck.read_text().splitlines() if line.startswith("wrdata")]
         runs.append(points)
         stops, fails = outcomes[len(runs) - 1]

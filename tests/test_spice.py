@@ -93,130 +93,89 @@ def test_no_bench_writes_a_start_up_file_of_its_own():
     assert found == []
 
 
-# shared runs: a fake ngspice that counts its calls and writes the deck's files
+# the simulator pool
+
+def test_ninth_run_waits_for_a_slot(tmp_path):
+    import threading
+    from lonsac.spice import SLOTS, slot
+    assert SLOTS == 8
+    release, held, got = threading.Event(), [], threading.Event()
+
+    def hold():
+        with slot(tmp_path, poll=0.01) as index:
+            held.append(index)
+            release.wait(10)
+
+    holders = [threading.Thread(target=hold) for _ in range(SLOTS)]
+    for thread in holders:
+        thread.start()
+    for _ in range(500):
+        if len(held) == SLOTS:
+            break
+        threading.Event().wait(0.01)
+    assert sorted(held) == list(range(SLOTS))
+
+    def ninth():
+        with slot(tmp_path, poll=0.01):
+            got.set()
+
+    late = threading.Thread(target=ninth)
+    late.start()
+    assert not got.wait(0.5)
+    release.set()
+    assert got.wait(5)
+    for thread in (*holders, late):
+        thread.join(5)
+
+
+def test_slot_is_freed_when_its_run_fails(tmp_path):
+    from lonsac.spice import slot
+    with pytest.raises(RuntimeError):
+        with slot(tmp_path, count=1, poll=0.01):
+            raise RuntimeError("run failed")
+    with slot(tmp_path, count=1, poll=0.01) as index:
+        assert index == 0
+
 
 FAKE_NGSPICE = """#!/bin/sh
-echo run >> "$CALLS"
-for name in $(sed -n 's/^ *\\(wrdata\\|write\\) \\([^ ]*\\).*/\\2/p' "$2"); do echo "$PWD" > "$name"; done
 echo "Circuit: fake"
 exit ${FAKE_EXIT:-0}
 """
 
-CELLS = """.subckt leaf a b
-r1 a b 1k
-.ends
-.subckt used a b
-x1 a b leaf
-.ends
-.subckt unused a b
-r1 a b 2k
-.ends
-"""
 
-
-def shared_setup(tmp_path, monkeypatch):
+def fake_simulator(tmp_path, monkeypatch):
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     fake = bin_dir / "ngspice"
     fake.write_text(FAKE_NGSPICE)
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
-    monkeypatch.setenv("CALLS", str(tmp_path / "calls"))
-    monkeypatch.setenv("LONSAC_RUN_CACHE", str(tmp_path / "store"))
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
-
-
-def shared_deck(folder, cells=CELLS, top="x1 a 0 used", init="set num_threads=1\n", control="wrdata out.dat v(a)"):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(init)
-    (folder / "cells.spice").write_text(cells)
-    deck = folder / "bench.sp"
-    deck.write_text(f"* bench\n.include {folder / 'cells.spice'}\n.lib {os.environ['PDK_ROOT']}/kit.lib tt\n"
-                    f"v1 a 0 1\n{top}\n.control\n{control}\n.endc\n.end\n")
+    monkeypatch.setenv("LONSAC_SLOTS", str(tmp_path / "slots"))
+    deck = tmp_path / "run" / "bench.sp"
+    deck.parent.mkdir()
+    deck.write_text("* bench\n.end\n")
     return deck
 
 
-def calls(tmp_path):
-    path = tmp_path / "calls"
-    return len(path.read_text().splitlines()) if path.exists() else 0
-
-
-def test_deck_key_follows_reached_cells_only(tmp_path, monkeypatch):
-    from lonsac.spice import deck_key
-    shared_setup(tmp_path, monkeypatch)
-    first = deck_key(shared_deck(tmp_path / "a"))
-    assert deck_key(shared_deck(tmp_path / "b")) == first
-    assert deck_key(shared_deck(tmp_path / "c", CELLS.replace("2k", "3k"))) == first
-    assert deck_key(shared_deck(tmp_path / "d", CELLS.replace("1k", "1.1k"))) != first
-    assert deck_key(shared_deck(tmp_path / "e", top="x1 a 0 unused")) != first
-    assert deck_key(shared_deck(tmp_path / "f", init="set num_threads=2\n")) != first
-    assert deck_key(shared_deck(tmp_path / "g", control="wrdata out.dat v(b)")) != first
-
-
-def test_deck_key_ignores_the_project_copy_in_the_search_path(tmp_path, monkeypatch):
-    from lonsac.spice import deck_key
-    shared_setup(tmp_path, monkeypatch)
-    init = "set ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{}' )\nset num_threads=1\n"
-    first = deck_key(shared_deck(tmp_path / "a", init=init.format("/work/project")))
-    assert deck_key(shared_deck(tmp_path / "b", init=init.format("/var/tmp/copy/project"))) == first
-    assert deck_key(shared_deck(tmp_path / "c", init=init.format("/work/project").replace("hsa", "ps"))) != first
-
-
-def test_deck_key_refuses_inputs_it_cannot_see(tmp_path, monkeypatch):
-    from lonsac.spice import BenchError, deck_key
-    shared_setup(tmp_path, monkeypatch)
-    with pytest.raises(BenchError, match="cannot be shared"):
-        deck_key(shared_deck(tmp_path / "a", top="x1 a 0 used\nvx b 0 pwl file=wave.txt"))
-    deck = shared_deck(tmp_path / "b")
-    (tmp_path / "b" / "cells.spice").unlink()
-    with pytest.raises(BenchError, match="no file"):
-        deck_key(deck)
-    for library in ("models/kit.lib", "/elsewhere/kit.lib"):
-        deck = shared_deck(tmp_path / "d")
-        deck.write_text(deck.read_text().replace(f"{os.environ['PDK_ROOT']}/kit.lib", library))
-        with pytest.raises(BenchError, match="outside the kit"):
-            deck_key(deck)
-    with pytest.raises(BenchError, match="no .ends"):
-        deck_key(shared_deck(tmp_path / "c", CELLS.replace(".ends\n.subckt unused", ".subckt unused")[:-6]))
-
-
-def test_shared_run_runs_once_and_copies_files(tmp_path, monkeypatch):
+def test_run_takes_a_slot_and_fails_on_exit(tmp_path, monkeypatch):
     from lonsac.spice import run
-    shared_setup(tmp_path, monkeypatch)
-    run(shared_deck(tmp_path / "a"), shared=True)
-    run(shared_deck(tmp_path / "b"), shared=True)
-    assert calls(tmp_path) == 1
-    assert (tmp_path / "b" / "out.dat").read_text() == (tmp_path / "a" / "out.dat").read_text()
-    assert "Circuit: fake" in (tmp_path / "b" / "bench.log").read_text()
-    run(shared_deck(tmp_path / "c", CELLS.replace("1k", "1.1k")), shared=True)
-    assert calls(tmp_path) == 2
-    run(shared_deck(tmp_path / "d"))
-    assert calls(tmp_path) == 3
+    deck = fake_simulator(tmp_path, monkeypatch)
+    run(deck)
+    assert "Circuit: fake" in deck.with_suffix(".log").read_text()
+    assert len(list((tmp_path / "slots").glob("slot*"))) >= 1
+    monkeypatch.setenv("FAKE_EXIT", "3")
+    with pytest.raises(SimulationError, match="exit 3"):
+        run(deck)
 
 
-def test_failed_shared_run_fails_each_deck_of_its_key(tmp_path, monkeypatch):
-    from lonsac.spice import run
-    shared_setup(tmp_path, monkeypatch)
-    monkeypatch.setenv("FAKE_EXIT", "1")
-    for folder in ("a", "b"):
-        with pytest.raises(SimulationError, match="bench.log"):
-            run(shared_deck(tmp_path / folder), shared=True)
-        assert (tmp_path / folder / "out.dat").is_file()
-    assert calls(tmp_path) == 1
-    monkeypatch.setenv("FAKE_EXIT", "0")
-    run(shared_deck(tmp_path / "c", CELLS.replace("1k", "1.1k")), shared=True)
-    assert calls(tmp_path) == 2
-
-
-def test_same_key_side_by_side_runs_once(tmp_path, monkeypatch):
-    from concurrent.futures import ThreadPoolExecutor
-    from lonsac.spice import run
-    shared_setup(tmp_path, monkeypatch)
-    fake = tmp_path / "bin" / "ngspice"
-    fake.write_text(FAKE_NGSPICE.replace("exit ", "sleep 0.5\nexit "))
-    decks = [shared_deck(tmp_path / folder) for folder in ("a", "b", "c")]
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        for job in [pool.submit(run, deck, True) for deck in decks]:
-            job.result()
-    assert calls(tmp_path) == 1
-    assert all((deck.parent / "out.dat").is_file() for deck in decks)
+def test_nothing_shares_runs_between_benches():
+    """No run's files may reach another bench, corner or planted fault (design review 52)."""
+    import re
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[1]
+    store = re.compile(r"RUN_CACHE|run_shared|deck_key|shared=True")
+    paths = [root / "Makefile", *sorted((root / "benches").glob("*.py")), *sorted((root / "python").rglob("*.py")),
+             *sorted((root / "signoff").glob("*.toml"))]
+    found = [f"{path.name}:{number}" for path in paths
+             for number, line in enumerate(path.read_text().splitlines(), 1) if store.search(line)]
+    assert found == []
