@@ -22,15 +22,16 @@ from lonsac.measure import MeasureError, crossings, figure_line, load_wrdata, re
 from lonsac.model_figures import (BANDS, band_curves, curves_from_params, cycle_charges,  # noqa: E402
                                   delays_after, edge_error, filter_values, fractional_spur_dbc,
                                   kvco_at, pump_figures, read_params, settle_time, stair_frequencies,
-                                  tank_frequency, threshold, warm_up_offset, worst, write_params)
-from lonsac.spice import BenchError, background, SimulationError, load_run, run as ngspice, spice_init  # noqa: E402
+                                  sweep_words, tank_frequency, threshold, warm_up_offset, worst,
+                                  write_params)
+from lonsac.spice import (BenchError, background, SimulationError, cpu_minutes, load_run, run as ngspice,  # noqa: E402
+                          slot, spice_init)
 from lonsac.spur import ramp_threshold  # noqa: E402
 from lonsac.supply import read_supply_run  # noqa: E402
 import vco as vco_bench  # noqa: E402
 
 PARENTS = ["spice/vco.sp", "spice/divider.sp", "spice/lonsac.sp"]
 F_REF = 100e6
-WORDS = [23.4, 23.55, 23.7, 23.85, 24.01, 24.2, 24.4, 24.6]
 SPUR_WORD = 24.01
 LOOP_WORD = 23.7
 # the harness's wait for lock, about 1 ms
@@ -244,7 +245,7 @@ def run_points(folder, vdd, name, title, body, points, head=(), save=TANK_SAVE):
     for band, level, dat in points:
         control += point_runs(vdd, band, level, dat)
     try:
-        ngspice(write_deck(folder, f"{name}.sp", title, body, control), shared=True)
+        ngspice(write_deck(folder, f"{name}.sp", title, body, control))
         return
     except SimulationError:
         failed = [point for point in points if not point_complete(Path(folder) / point[2])]
@@ -253,7 +254,7 @@ def run_points(folder, vdd, name, title, body, points, head=(), save=TANK_SAVE):
     for band, level, dat in failed:
         print(f"{name}: {dat} cut short, run again alone", file=sys.stderr)
         ngspice(write_deck(folder, f"{name}_{Path(dat).stem}.sp", f"{title}, one point again", body,
-                           [POINT_METHOD, save, *point_runs(vdd, band, level, dat)]), shared=True)
+                           [POINT_METHOD, save, *point_runs(vdd, band, level, dat)]))
 
 
 def curves_jobs(folder, vdd, parts=2):
@@ -304,12 +305,12 @@ def divider_deck(folder, vdd):
     return write_deck(folder, "model_divider.sp", "model bench: divider delay behind the buffer", body, control)
 
 
-def supply_temperatures(ends):
-    """The corner's own temperature in C, and both ends of the range with `ends`."""
+def supply_temperatures():
+    """Both ends of the range and the corner's own temperature, in C."""
     corner = os.environ.get("SIGNOFF_TEMP")
     if corner is None:
         raise BenchError("not set: SIGNOFF_TEMP")
-    return sorted(set(TEMP_ENDS if ends else ()) | {float(corner)})
+    return sorted(set(TEMP_ENDS) | {float(corner)})
 
 
 def supply_tag(temp):
@@ -506,7 +507,7 @@ def start_figures(folder):
 
 def start_runs(folder, vdd, workers=START_WORKERS):
     """The slow run from enable, then the tank settled and at each window time, side by side."""
-    ngspice(start_deck(folder, vdd), shared=True)
+    ngspice(start_deck(folder, vdd))
     table = load_run(Path(folder) / "start.raw", START_STOP)
     decks = [start_window_deck(folder, vdd, "start_settled", None)]
     decks += [start_window_deck(folder, vdd, f"start_{index:02d}", start_state(table, START_EDGE + at))
@@ -832,7 +833,8 @@ def bring_up(binary, params_path, word, folder, lag_cycles=0):
     command = [str(binary), f"+params={params_path}", f"+word={word}"]
     if lag_cycles:
         command += [f"+lag_file={Path(folder) / f'lags_{tag}.txt'}", f"+lag_cycles={lag_cycles}"]
-    done = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    with slot():
+        done = subprocess.run(command, capture_output=True, text=True, timeout=600)
     (Path(folder) / f"bringup_{tag}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"the model run at {word} failed (exit {done.returncode})")
@@ -882,7 +884,8 @@ def step_run(params, band, code, vtune0, lag0, word=LOOP_WORD, cycles=400, folde
     command = [str(binary), f"+params={params_path}", "+mode=step", f"+band={band}", f"+icp={code}",
                f"+vtune0={vtune0}", f"+lag0_s={lag0}", f"+nf={word}", f"+cycles={cycles}"]
     command += [f"+{name}={value}" for name, value in (("vin0", vin0), ("vzero0", vzero0)) if value is not None]
-    done = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    with slot():
+        done = subprocess.run(command, capture_output=True, text=True, timeout=600)
     (folder / "step.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"the model's step run failed (exit {done.returncode})")
@@ -903,17 +906,15 @@ def main():
     background()
     started = time.time()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    # Each temperature's supply pair costs about 3 CPU-minutes and the sign-off reruns this bench
-    # under its planted faults, so the temperature ends run only under `make supply-ends` for now.
-    ends = os.environ.get("SUPPLY_ENDS", "0") == "1"
-    params = measure_blocks(folder, supply_temps=supply_temperatures(ends))
+    params = measure_blocks(folder, supply_temps=supply_temperatures())
     params_path = (folder / "model_params.txt").resolve()
     binary = build_model(folder)
 
-    runs = {}
-    for word in WORDS:
-        runs[word] = bring_up(binary, params_path, word, folder,
-                              lag_cycles=4096 if word == SPUR_WORD else 0)
+    words = sorted(set(sweep_words(params)) | {LOOP_WORD, SPUR_WORD})
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {word: pool.submit(bring_up, binary, params_path, word, folder,
+                                  lag_cycles=4096 if word == SPUR_WORD else 0) for word in words}
+        runs = {word: job.result() for word, job in jobs.items()}
     params["trim_target_cycles"] = runs[LOOP_WORD]["trim_target"]
     write_params(params_path, params, params_comments(params))
 
@@ -922,7 +923,7 @@ def main():
               and result["lock_time_us"] >= 0}
     lock_times = {f"{word}": result["lock_time_us"] if word in locked else NO_LOCK_US
                   for word, result in runs.items()}
-    lines = []
+    lines = [figure_line("words_run", len(words))]
     bandwidths, jitters, peaks, codes = {}, {}, {}, {}
     temp_jitters = {temp: {} for temp, _, _ in supply_points(params)}
     for word, result in runs.items():
@@ -941,19 +942,28 @@ def main():
               f"Kvco {loop['kvco'] / 1e6:.1f} MHz/V bandwidth {loop['bandwidth'] / 1e6:.3f} MHz "
               f"peaking {loop['peaking_db']:.2f} dB supply {loop['supply_jitter'] * 1e12:.2f} ps "
               f"lock {result['lock_time_us']:.2f} us", file=sys.stderr)
-    lines.append(figure_line("lock_time_us", min(worst(lock_times, max)[1], NO_LOCK_US)))
+
+    # each row's worst word beside it
+    def judged(name, values, pick, scale=1.0):
+        word, value = worst(values, pick)
+        lines.append(figure_line(name, value * scale))
+        lines.append(figure_line(f"{name}_word", float(word)))
+
+    slowest, lock_time = worst(lock_times, max)
+    lines.append(figure_line("lock_time_us", min(lock_time, NO_LOCK_US)))
+    lines.append(figure_line("lock_time_us_word", float(slowest)))
     lines.append(figure_line("bringup_errors", errors))
     # These figures stand for the whole range, so a word that did not lock leaves them out. A
     # parked loop reads code 0, whichever end the trim stopped at.
-    if len(locked) == len(WORDS):
-        lines.append(figure_line("trim_code_min", worst(codes, min)[1]))
-        lines.append(figure_line("trim_code_max", worst(codes, max)[1]))
-        lines.append(figure_line("bandwidth_min_mhz", worst(bandwidths, min)[1] / 1e6))
-        lines.append(figure_line("bandwidth_max_mhz", worst(bandwidths, max)[1] / 1e6))
-        lines.append(figure_line("peaking_db", worst(peaks, max)[1]))
-        lines.append(figure_line("supply_jitter_ps", worst(jitters, max)[1] * 1e12))
+    if len(locked) == len(words):
+        judged("trim_code_min", codes, min)
+        judged("trim_code_max", codes, max)
+        judged("bandwidth_min_mhz", bandwidths, min, 1e-6)
+        judged("bandwidth_max_mhz", bandwidths, max, 1e-6)
+        judged("peaking_db", peaks, max)
+        judged("supply_jitter_ps", jitters, max, 1e12)
         for temp, values in temp_jitters.items():
-            lines.append(figure_line(f"supply_jitter_ps_{supply_tag(temp)}", worst(values, max)[1] * 1e12))
+            judged(f"supply_jitter_ps_{supply_tag(temp)}", values, max, 1e12)
     spur_tag = f"{SPUR_WORD:.4f}".replace(".", "p")
     lag_path = folder / f"lags_{spur_tag}.txt"
     if SPUR_WORD in locked and lag_path.is_file():
@@ -973,6 +983,7 @@ def main():
         name, value = line.split()
         lines.append(figure_line(name, float(value)))
     lines.append(figure_line("run_minutes", (time.time() - started) / 60))
+    lines.append(figure_line("cpu_minutes", cpu_minutes()))
     print("\n".join(lines))
 
 

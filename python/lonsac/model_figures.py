@@ -329,3 +329,29 @@ def worst(values, pick):
             raise MeasureError(f"{name}: no finite value")
     name = pick(values, key=values.get)
     return name, values[name]
+
+
+def sweep_words(params, low=23.4, high=24.6, step=0.05, aside=0.1e6):
+    """Words every `step` from `low` to `high`, and each neighbouring band pair's knee words.
+
+    The band search keeps the nearer of two bracketing bands at vmid, so its choice turns half-way
+    between their vmid frequencies. A knee word lies `aside` (Hz) either side of that point.
+    """
+    if not (step > 0 and high > low):
+        raise MeasureError(f"no sweep from {low} to {high} in steps of {step}")
+    count = int(round((high - low) / step))
+    words = {round(low + step * k, 6) for k in range(count + 1)}
+    grid, curves = curves_from_params(params)
+    try:
+        vmid, f_ref = float(params["vmid_v"]), float(params["f_ref"])
+    except KeyError as err:
+        raise MeasureError(f"parameters lack {err}") from None
+    centres = [float(np.interp(vmid, grid, curve)) for curve in curves]
+    if any(upper <= lower for lower, upper in zip(centres, centres[1:])):
+        raise MeasureError("band frequencies at vmid do not rise with the band")
+    for lower, upper in zip(centres, centres[1:]):
+        knee = (lower + upper) / 2
+        for word in ((knee - aside) / f_ref, (knee + aside) / f_ref):
+            if low <= word <= high:
+                words.add(round(word, 6))
+    return sorted(words)
