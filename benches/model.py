@@ -513,7 +513,7 @@ def start_runs(folder, vdd, workers=START_WORKERS):
     decks += [start_window_deck(folder, vdd, f"start_{index:02d}", start_state(table, START_EDGE + at))
               for index, at in enumerate(START_WINDOWS)]
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        for job in [pool.submit(ngspice, deck, True) for deck in decks]:
+        for job in [pool.submit(ngspice, deck) for deck in decks]:
             job.result()
 
 
@@ -564,9 +564,9 @@ def measure_blocks(run_folder, workers=WORKERS, supply_temps=None, near_lock=Fal
     deck_filter = filter_deck(folder)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [] if near_lock else [pool.submit(start_runs, folder, vdd)]
-        jobs += [pool.submit(ngspice, deck, True) for deck in (*decks_supply, *decks_pump)]
+        jobs += [pool.submit(ngspice, deck) for deck in (*decks_supply, *decks_pump)]
         jobs += [pool.submit(run_points, *job) for job in jobs_points]
-        jobs += [pool.submit(ngspice, deck, True) for deck in (deck_divider, deck_filter)]
+        jobs += [pool.submit(ngspice, deck) for deck in (deck_divider, deck_filter)]
         for job in jobs:
             job.result()
     return analyse_blocks(folder, vdd, grid, supply_temps, near_lock)

@@ -159,7 +159,7 @@ def vco_sweep(vdd):
         decks.append(deck(f"vco_b{band}.sp", f"pump bench VCO sweep, band {band}", body, control,
                           params={"vdd": vdd, **levels}))
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        for job in [pool.submit(ngspice, path, True) for path in decks]:
+        for job in [pool.submit(ngspice, path) for path in decks]:
             job.result()
     freqs = {}
     for band in BANDS:

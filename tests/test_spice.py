@@ -173,7 +173,7 @@ def test_nothing_shares_runs_between_benches():
     import re
     from pathlib import Path
     root = Path(__file__).resolve().parents[1]
-    store = re.compile(r"RUN_CACHE|run_shared|deck_key|shared=True")
+    store = re.compile(r"RUN_CACHE|run_shared|deck_key|shared=True|ngspice, \w+, True")
     paths = [root / "Makefile", *sorted((root / "benches").glob("*.py")), *sorted((root / "python").rglob("*.py")),
              *sorted((root / "signoff").glob("*.toml"))]
     found = [f"{path.name}:{number}" for path in paths
