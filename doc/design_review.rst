@@ -345,10 +345,9 @@ Review of logic, model and corners
    * - 42
      - The model and VCO benches measured pushing by different decks.
      - supply_jitter unknown
-     - The model bench runs the VCO bench's supply runs at the corner's own temperature, and
-       under ``make supply-ends`` at -40 and 125 C as well, and takes the worst.
-     - Model bench ``supply_jitter_ps`` and its per-temperature figures; the ends are pending
-       in the sign-off (``signoff/pending``, supply_ends).
+     - The model bench runs the VCO bench's supply runs at the corner's own temperature and at
+       -40 and 125 C (finding 54), and takes the worst.
+     - Model bench ``supply_jitter_ps`` and its per-temperature figures at every corner.
    * - 43
      - Crossings ran at one temperature.
      - legal points with no figure
@@ -402,3 +401,80 @@ Review of logic, model and corners
      - reacquisition from the wrong point cold
      - NMOS w = 8.
      - Hold runs at ff and at ss, 1.71 V, -40 C.
+
+Review of the drawn VCO and the noise budget
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 52
+     - ``make signoff`` ran each distinct deck once and copied its files to every later deck of
+       the same text, the loop bench's block runs and the planted faults' reruns among them.
+     - benches not independent; the recorded CI time no figure of the sign-off's own cost
+     - The store and ``run_shared`` are gone. Every bench simulates each deck it reads.
+     - ``tests/test_spice.py`` (nothing in the Makefile, benches, Python or configurations sets
+       or reads a store of runs); the clean-clone run's wall time and CPU table in the README.
+   * - 53
+     - The configurations ran at once, each bench's decks side by side, at a load of 32 to 34.
+     - time-outs and run times that are not the benches' own
+     - One pool of eight slots (``lonsac.spice.slot``): every ngspice run and every run of the
+       Verilator loop model holds one. The drawn cells' configurations run under ``-j 2`` while
+       holding two slots (``lonsac.pooled``).
+     - ``tests/test_spice.py`` (a ninth run waits), ``tests/test_pooled.py``; ``make signoff``
+       prints the peak number of ngspice processes.
+   * - 54
+     - supply_jitter was judged at each corner's own temperature only.
+     - the row nearest its limit unjudged at the ends
+     - The model bench runs its supply pair at -40 and 125 C as well as the corner's own
+       temperature, and prints the worst as ``supply_jitter_ps`` with each temperature's figure
+       beside it. ``make supply-ends`` is gone.
+     - Model bench at every corner.
+   * - 55
+     - The budget weighted band-limited pump noise by the duty cycle instead of its square.
+     - pump share overstated about twice
+     - Not built yet.
+     - Not covered yet.
+   * - 56
+     - The pump's mirror gates sit behind pass gates and the reference is mirrored up by the code.
+     - jitter at its limit
+     - Not built yet.
+     - Not covered yet.
+   * - 57
+     - The budget ran at a default band, code and reset pulse.
+     - the jitter row can read met where the calibration never goes
+     - Not built yet.
+     - Not covered yet.
+   * - 58
+     - The drawn pair's drain and gate wiring has resistance that nothing simulates.
+     - startup_margin falls further
+     - Not built yet.
+     - Not covered yet.
+   * - 59
+     - The extracted core and bank never entered the loop.
+     - range and jitter after extraction unknown
+     - Not built yet.
+     - Not covered yet (``signoff/pending``, extracted_in_loop).
+   * - 60
+     - Off-switch drains and a varactor reach 1.9 V at ff, 1.89 V, -40 C; the dump buffer's
+       cascode gates sit at vss.
+     - device stress
+     - Not built yet.
+     - Not covered yet.
+FINDINGS_61_TO_66
+   * - 67
+     - ``make crossings`` ran 102 minutes and exited 2: the pump bench past the script's 60-minute
+       time-out at both ff crossings, bias and out_buffer with no rows, vmid_span_high at 2.450 GHz
+       at ff 1.89 V with passives high, 125 C, and the pump's VCO-gain deck stopping at ss 1.71 V,
+       -40 C, sample 6.
+     - a crossings target that cannot pass; a legal sample with no spur figure
+     - The target's runs all start at once and share the sign-off's pool, with no time-out of the
+       script's own; bias and out_buffer have rows in ``benches/crossings.toml``. The top band's
+       retune and the VCO-gain deck's start are not built yet.
+     - ``tests/test_crossings.py``; ``make crossings`` has not been run since.

@@ -1156,3 +1156,23 @@ Planted faults reran unchanged block decks
    lives elsewhere, so the shared runs' keys differed. Every include of a shared deck is expanded
    and every library must be the kit's, so the key now reads that line as the same in every copy,
    and a library outside the kit is refused.
+
+Sign-off run time
+-----------------
+
+Shared runs between benches
+   Equal block decks ran once a sign-off run from a store outside the project, and the loop bench
+   and the planted faults' reruns took their files. The recorded CI time was then no figure of the
+   sign-off's own cost, and one bench's result stood in for another's. The store is gone, and
+   every bench simulates each deck it reads. The model bench's block runs cost about 20 to 25
+   CPU-minutes a corner (tt: 25.1 with supply runs at three temperatures, ``signoff sim`` of
+   commit e1e860c), against the plan's 10, and the loop bench repeats all of them but the start
+   and supply runs. The planted faults that move a model row rerun the whole model bench at
+   every corner, six runs for the two circuit faults. A finer time step was not tried on the
+   tank points, because their 4 ps step keeps the varactor model's cosh in range at ff -40 C.
+
+Configurations side by side
+   Every configuration started at once and each bench ran its decks side by side, so the load
+   stood at 32 to 34 on 8 cores and every time-out and run time depended on what else ran. One
+   pool of eight slots now serves the whole sign-off (``lonsac.spice.slot``), and the drawn cells'
+   configurations hold two of them while they run under ``-j 2``.
