@@ -424,10 +424,10 @@ Review of the drawn VCO and the noise budget
    * - 53
      - The configurations ran at once, each bench's decks side by side, at a load of 32 to 34.
      - time-outs and run times that are not the benches' own
-     - One pool of eight slots (``lonsac.spice.slot``): every ngspice run and every run of the
-       Verilator loop model holds one. The drawn cells' configurations run under ``-j 2`` while
-       holding two slots (``lonsac.pooled``).
-     - ``tests/test_spice.py`` (a ninth run waits), ``tests/test_pooled.py``; ``make signoff``
+     - One pool of eight slots (``lonsac.spice.slot``), served in the order asked: every ngspice
+       run and every run of the Verilator loop model holds one. The drawn cells' configurations
+       run under ``-j 2`` while holding two slots (``lonsac.pooled``).
+     - ``tests/test_spice.py`` (a ninth run waits, slots go in order), ``tests/test_pooled.py``; ``make signoff``
        prints the peak number of ngspice processes.
    * - 54
      - supply_jitter was judged at each corner's own temperature only.

@@ -179,3 +179,42 @@ def test_nothing_shares_runs_between_benches():
     found = [f"{path.name}:{number}" for path in paths
              for number, line in enumerate(path.read_text().splitlines(), 1) if store.search(line)]
     assert found == []
+
+
+def test_slots_go_in_the_order_asked(tmp_path):
+    import threading
+    import time
+    from lonsac.spice import slot
+    order, release = [], threading.Event()
+
+    def hold():
+        with slot(tmp_path, count=1, poll=0.01):
+            release.wait(10)
+
+    def wait(name):
+        with slot(tmp_path, count=1, poll=0.01):
+            order.append(name)
+
+    holder = threading.Thread(target=hold)
+    holder.start()
+    time.sleep(0.2)
+    waiters = []
+    for name in ("first", "second", "third"):
+        waiters.append(threading.Thread(target=wait, args=(name,)))
+        waiters[-1].start()
+        time.sleep(0.1)
+    release.set()
+    for thread in (holder, *waiters):
+        thread.join(5)
+    assert order == ["first", "second", "third"]
+
+
+def test_a_dead_process_ticket_is_dropped(tmp_path):
+    from lonsac.spice import slot
+    queue = tmp_path / "queue"
+    queue.mkdir()
+    # a ticket older than any new one, of a process that no longer runs
+    (queue / f"{0:020d}-999999999-1-0").touch()
+    with slot(tmp_path, count=1, poll=0.01) as index:
+        assert index == 0
+    assert list(queue.iterdir()) == []

@@ -2,8 +2,8 @@
 
 import contextlib
 import fcntl
+import itertools
 import os
-import random
 import re
 import subprocess
 import sys
@@ -80,8 +80,7 @@ def log_failures(text):
 # benches and corners running at once: every run holds one of SLOTS lock files while it simulates.
 SLOTS = 8
 SLOT_FOLDER = "LONSAC_SLOTS"
-# a bench of lower priority asks again less often, so the loop bench's chain gets slots first
-SLOT_POLL = 0.1
+SLOT_POLL = 0.2
 
 
 def slot_folder():
@@ -90,31 +89,59 @@ def slot_folder():
     return folder
 
 
+def _alive(ticket):
+    try:
+        os.kill(int(ticket.name.split("-")[1]), 0)
+    except (ProcessLookupError, ValueError, IndexError):
+        return False
+    except PermissionError:
+        pass
+    return True
+
+
+_tickets = itertools.count()
+
+
 @contextlib.contextmanager
-def slot(folder=None, count=SLOTS, poll=None):
+def slot(folder=None, count=SLOTS, poll=SLOT_POLL):
     """Hold one of `count` slots under `folder` (the sign-off's pool by default) while the body runs.
 
     Each slot is a file held with flock, so a run that dies frees its slot with its process.
+    Requests are served in the order they came: a waiter tries for a slot only while it is among
+    the `count` oldest tickets, so a bench with long runs cannot starve one with short runs.
     """
     folder = Path(folder) if folder else slot_folder()
-    folder.mkdir(parents=True, exist_ok=True)
-    if poll is None:
-        poll = SLOT_POLL * (1 + max(0, os.getpriority(os.PRIO_PROCESS, 0)))
-    while True:
-        for index in random.sample(range(count), count):
-            handle = open(folder / f"slot{index}", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(poll)
+    queue = folder / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
+    ticket = queue / f"{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}-{next(_tickets)}"
+    ticket.touch()
+    handle = None
+    try:
+        while handle is None:
+            waiting = sorted(queue.iterdir())
+            ahead = waiting[:waiting.index(ticket)]
+            for other in ahead:
+                if not _alive(other):
+                    other.unlink(missing_ok=True)
+            if sum(other.exists() for other in ahead) < count:
+                for index in range(count):
+                    candidate = open(folder / f"slot{index}", "a")
+                    try:
+                        fcntl.flock(candidate, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        candidate.close()
+                        continue
+                    handle = candidate
+                    break
+            if handle is None:
+                time.sleep(poll)
+    finally:
+        ticket.unlink(missing_ok=True)
+    try:
+        yield index
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
 
 
 def run(deck):

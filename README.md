@@ -103,10 +103,9 @@ a planted fault's rerun (`tests/test_spice.py` fails on any store of runs). The 
 shares one pool of eight simulator slots (`lonsac.spice.slot`, a lock file a slot). Each ngspice
 run and each run of the Verilator loop model holds a slot while it simulates, whichever bench or
 configuration it belongs to. The drawn cells' configurations, whose deck benches signoff simulates
-itself, run under `signoff run -j 2` while holding two slots (`lonsac.pooled`). `make signoff`
-samples the number of ngspice processes every second and prints the peak. A bench of lower
-priority asks for a slot less often, so the loop bench's settling chain is served before the
-model, pump and divider benches.
+itself, run under `signoff run -j 2` while holding two slots (`lonsac.pooled`). Slots go in the order they were asked for, so a bench of long runs cannot starve one
+of short runs into its time-out. `make signoff` samples the number of ngspice processes every
+second and prints the peak.
 
 Each bench prints the CPU-minutes of its own simulations (`cpu_minutes`, from each run's rusage).
 `doc/cpu_table.py` writes this table from a sign-off run's bench logs.
