@@ -21,9 +21,8 @@ FAILURE = re.compile(r"(^\s*error.*|simulation\(s\) aborted|timestep too small|i
 RECOVERED = re.compile(r"^\s*error: \S+ out of range for cosh\s*$", re.I)
 
 
-# The loop bench's settling and ten-cycle runs are the sign-off's longest chain. The VCO bench's
-# six runs start beside the first two loop corners and hold the slots the third waits for, so
-# they run first, the loop bench a little below them, and the benches that start later below it.
+# CPU priority while the pool's runs share the cores with model builds and the flow: the loop
+# bench's settling chain is the sign-off's longest, the model, pump and divider benches wait most.
 LOOP_NICE = 3
 BACKGROUND_NICE = 10
 
