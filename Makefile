@@ -80,5 +80,16 @@ vco-supply: setup
 crossings: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/crossings.py
 
+.PHONY: flow flow-png
+
+# lonsac_ctrl through the OpenROAD flow scripts to its GDS in build/flow. The flow bench runs the
+# same script in a folder of its own.
+flow:
+	flow/run.sh build/flow
+
+# doc/flow.png of the routed block, from the GDS that make flow left
+flow-png:
+	$(PYTHON_EXE) flow/picture.py build/flow/results/sky130hd/lonsac_ctrl/base/6_final.gds doc/flow.png
+
 clean:
 	rm -rf build
