@@ -1,7 +1,8 @@
 // APB3 register block on ref_clk.
 // The effective word n_int + (frac_en ? frac : 0) is formed here, so the band search target and the
-// MASH always see the same number. A write that changes the word or the mode while enabled asks the
-// sequencer for a recalibration.
+// MASH always see the same number. While enabled, a write that changes the effective word or a manual
+// mode, or one with start set, asks the sequencer for a recalibration. A rewrite of the same word
+// leaves a lock alone, so firmware may write its whole configuration again at any time.
 //
 // | Address | Name        | Fields                                                                         | Reset      |
 // |---------|-------------|--------------------------------------------------------------------------------|------------|
@@ -10,7 +11,7 @@
 // | 0x08    | BAND        | band[3:0]: manual code on write, code in use on read                           | 8          |
 // | 0x0C    | ICP         | icp[5:0]: manual code on write, code in use on read                            | 20         |
 // | 0x10    | STATUS      | vtune_near_rail[13], slipped[12] (both sticky, write 1 to clear), state[11:8], error[6:4], cal_done[2], lost[1] (sticky, write 1 to clear), locked[0] | 0 |
-// | 0x14    | TRIM_TARGET | target[7:0], pump trim response time in ref cycles                             | 24         |
+// | 0x14    | TRIM_TARGET | target[7:0], pump trim response in ref cycles, the mean of its two step counts  | 24         |
 //
 // Other addresses read 0 and answer with pslverr.
 
@@ -62,6 +63,7 @@ module regs (
     logic        lost, slipped, near_rail;
     logic        frac_en;
     logic        setup, access, write_access, mapped;
+    logic [24:0] nf_word, ctrl_word;
 
     assign setup        = psel & ~penable;
     assign access       = psel & penable;
@@ -78,6 +80,10 @@ module regs (
     assign pslverr = access & ~mapped;
 
     assign word = {n_int, frac_en ? frac : 20'd0};
+
+    // effective word after an NF or a CTRL write
+    assign nf_word   = {pwdata[24:20], frac_en ? pwdata[19:0] : 20'd0};
+    assign ctrl_word = {n_int, pwdata[1] ? frac : 20'd0};
 
     // writes
     always_ff @(posedge clk or negedge rst_n) begin
@@ -102,14 +108,14 @@ module regs (
                         band_manual <= pwdata[2];
                         icp_manual  <= pwdata[3];
                         if (enable && pwdata[0] &&
-                            (pwdata[4] || pwdata[1] != frac_en || pwdata[2] != band_manual
+                            (pwdata[4] || ctrl_word != word || pwdata[2] != band_manual
                              || pwdata[3] != icp_manual))
                             recalibrate <= 1'b1;
                     end
                     ADDR_NF: begin
                         n_int <= pwdata[24:20];
                         frac  <= pwdata[19:0];
-                        if (enable)
+                        if (enable && nf_word != word)
                             recalibrate <= 1'b1;
                     end
                     ADDR_BAND:        band_code   <= pwdata[3:0];

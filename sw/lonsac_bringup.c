@@ -23,7 +23,13 @@ int lonsac_bringup(unsigned n_int, uint32_t frac, unsigned trim_target, unsigned
         apb_write(LONSAC_TRIM_TARGET, trim_target & 0xFFu);
     if (frac)
         ctrl |= CTRL_FRAC_EN;
+
+    /* An enabled PLL recalibrates only on a new word or on start, so start is set here. The
+       sequencer drops an old lock one cycle after the write, so the first read is not trusted. */
+    if (apb_read(LONSAC_CTRL) & CTRL_ENABLE)
+        ctrl |= CTRL_START;
     apb_write(LONSAC_CTRL, ctrl);
+    (void)apb_read(LONSAC_STATUS);
 
     /* wait for lock or an error */
     for (polls = 0; polls < max_polls; polls++) {

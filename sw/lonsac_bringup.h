@@ -29,7 +29,8 @@ int lonsac_bringup(unsigned n_int, uint32_t frac, unsigned trim_target, unsigned
 void lonsac_disable(void);
 
 /* nonzero when lock has slipped or vtune has neared a rail since the last call, so that a
-   recalibration (lonsac_bringup again) is due at a convenient time; clears both bits */
+   recalibration (lonsac_bringup again, which sets start) is due at a convenient time; clears both
+   bits */
 int lonsac_recalibration_due(void);
 
 #ifdef __cplusplus

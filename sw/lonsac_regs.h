@@ -14,7 +14,7 @@
 #define CTRL_FRAC_EN        (1u << 1)
 #define CTRL_BAND_MANUAL    (1u << 2)
 #define CTRL_ICP_MANUAL     (1u << 3)
-#define CTRL_START          (1u << 4)
+#define CTRL_START          (1u << 4)   /* recalibrates an enabled PLL; a rewrite of the same word does not */
 
 /* NF */
 #define NF_INT_SHIFT        20
