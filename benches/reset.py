@@ -18,9 +18,9 @@ RTL = ["mash111", "regs", "lock_detect", "band_search", "pump_trim", "sequencer"
 # Controls that leave lonsac_ctrl or enter its div_clk domain, and the sequencer's controls to the
 # other engines. The bus outputs are left out: prdata is read data with constant unused bits, pready a
 # constant and pslverr the address decode that the bus master samples.
-CONTROLS = ["en", "hold", "band", "icp", "p", "locked", "mash_rst_n", "first_order",
-            "step_request", "step_down", "lock_clear", "search_start", "search_run", "trim_start",
-            "trim_run", "trim_fast", "mash_run"]
+CONTROLS = ["en", "hold", "band", "icp", "p", "locked", "mash_rst_n", "first_order", "align",
+            "step_request", "step_up", "lock_clear", "search_start", "search_run",
+            "trim_start", "trim_run", "mash_run"]
 
 
 class BenchError(RuntimeError):

@@ -15,6 +15,7 @@ module band_search (
     input  logic [11:0] div_count,     // div_clk Gray counter, already in binary on ref_clk
     output logic [3:0]  band,
     output logic        band_fast,     // the band chosen runs at or above the target at vmid
+    output logic        band_close,    // within its count's tolerance of the target, so either side
     output logic        done,
     output logic [2:0]  error
 );
@@ -59,10 +60,13 @@ module band_search (
 
     // A count is good to one count either way, two tolerances in the short window. When the
     // nearer band stays nearer at both ends of the two counts, a recount cannot change the choice.
-    logic [26:0] slack;
+    logic [26:0] slack, low_tolerance, high_tolerance;
     logic        clear;
 
-    assign slack = (low_long ? TOLERANCE : TOLERANCE << 1) + (high_long ? TOLERANCE : TOLERANCE << 1);
+    assign low_tolerance  = low_long ? TOLERANCE : TOLERANCE << 1;
+    assign high_tolerance = high_long ? TOLERANCE : TOLERANCE << 1;
+
+    assign slack = low_tolerance + high_tolerance;
     assign clear = kept != 4'd0 && (above > below + slack || below > above + slack);
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -73,6 +77,7 @@ module band_search (
             kept          <= '0;
             band          <= 4'd8;
             band_fast     <= 1'b0;
+            band_close    <= 1'b0;
             start_count   <= '0;
             measured_low  <= '0;
             measured_high <= '0;
@@ -149,10 +154,11 @@ module band_search (
                             phase     <= SETTLE;
                         end else if (last_kept && kept == 4'd15) begin
                             // no faster band to compare with
-                            band      <= 4'd15;
-                            band_fast <= 1'b0;
-                            phase     <= IDLE;
-                            done      <= 1'b1;
+                            band       <= 4'd15;
+                            band_fast  <= 1'b0;
+                            band_close <= below <= low_tolerance;
+                            phase      <= IDLE;
+                            done       <= 1'b1;
                             if (target > measured_low && below > END_TOLERANCE)
                                 error <= ERROR_NO_BRACKET;
                         end else if ((low_long && high_long) || clear) begin
@@ -167,15 +173,18 @@ module band_search (
                         phase <= IDLE;
                         done  <= 1'b1;
                         if (kept == 4'd0 && measured_low > target + END_TOLERANCE) begin
-                            band      <= 4'd0;
-                            band_fast <= 1'b1;
-                            error     <= ERROR_NO_BRACKET;
+                            band       <= 4'd0;
+                            band_fast  <= 1'b1;
+                            band_close <= 1'b0;
+                            error      <= ERROR_NO_BRACKET;
                         end else if (kept == 4'd0 && measured_low >= target) begin
-                            band      <= 4'd0;
-                            band_fast <= 1'b1;
+                            band       <= 4'd0;
+                            band_fast  <= 1'b1;
+                            band_close <= below <= low_tolerance;
                         end else begin
-                            band      <= (above < below) ? kept + 4'd1 : kept;
-                            band_fast <= above < below;
+                            band       <= (above < below) ? kept + 4'd1 : kept;
+                            band_fast  <= above < below;
+                            band_close <= (above < below) ? above <= high_tolerance : below <= low_tolerance;
                         end
                     end
 

@@ -1,8 +1,9 @@
 // Lonsac control: registers, sequencer, band search, pump trim and lock detect on ref_clk, with the
-// MASH, a free-running Gray counter and the trim's phase pattern on div_clk.
+// MASH, a free-running Gray counter, the release sweep and the trim's phase pattern on div_clk.
 // The div_clk domain has no clock while the VCO is off, so its reset is asserted asynchronously and
 // forces p = 0 at once. The Gray counter reaches ref_clk through two flops, the trim pattern goes out
-// and back as toggles through two flops, and the MASH word only changes while the MASH is in reset.
+// and back as toggles through two flops, the sweep and trim mode cross through two flops, and the
+// MASH word only changes while the MASH is in reset.
 // `late` and `wide` settle after the PFD's sample a little past the rising ref edge, so they are
 // taken on the falling edge. Every control that leaves the block or enters the div_clk domain comes
 // straight from a flop.
@@ -45,14 +46,14 @@ module lonsac_ctrl (
     logic [2:0]  error;
     logic        cal_done;
 
-    logic        search_start, search_run, search_done, search_fast;
+    logic        search_start, search_run, search_done, search_fast, search_close;
     logic [3:0]  search_band;
     logic [2:0]  search_error;
-    logic        trim_start, trim_run, trim_done, trim_fast;
+    logic        trim_start, trim_run, trim_done;
     logic [5:0]  trim_code;
     logic [2:0]  trim_error;
     logic        lock_seen, lock_lost, lock_clear;
-    logic        mash_run, first_order;
+    logic        mash_run, first_order, align;
 
     // flags from the PFD
     logic late_sample, wide_sample;
@@ -80,6 +81,22 @@ module lonsac_ctrl (
         end
     end
 
+    // A window comparator must read set for 64 cycles in a row in lock before vtune counts as near a
+    // rail, because a phase hit swings the pump node to a rail for a few cycles.
+    logic       rail_now;
+    logic [5:0] rail_count;
+
+    assign rail_now = (vt_low_sync[1] || vt_high_sync[1]) && locked;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            rail_count <= '0;
+        else if (!rail_now)
+            rail_count <= '0;
+        else if (rail_count != 6'd63)
+            rail_count <= rail_count + 6'd1;
+    end
+
     // Gray count from the div_clk domain
     logic [11:0] gray_div, gray_meta, gray_ref, count_ref;
 
@@ -99,7 +116,7 @@ module lonsac_ctrl (
     end
 
     // trim pattern answer
-    logic step_request, step_down, step_done_div;
+    logic step_request, step_up, step_done_div;
     logic [1:0] step_done_sync;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -126,7 +143,7 @@ module lonsac_ctrl (
         .locked(locked),
         .lost_event(lock_lost && locked),
         .slip_event(wide_sample && locked),
-        .rail_event((vt_low_sync[1] || vt_high_sync[1]) && locked),
+        .rail_event(rail_count == 6'd63 && rail_now),
         .band_in_use(band),
         .icp_in_use(icp),
         .enable(enable),
@@ -158,6 +175,7 @@ module lonsac_ctrl (
         .div_count(count_ref),
         .band(search_band),
         .band_fast(search_fast),
+        .band_close(search_close),
         .done(search_done),
         .error(search_error)
     );
@@ -168,11 +186,13 @@ module lonsac_ctrl (
         .start(trim_start),
         .run(trim_run),
         .target(trim_target),
-        .band_fast(trim_fast),
+        .check_only(icp_manual),
+        .manual_code(icp_code),
         .late(late_sample),
+        .wide(wide_sample),
         .step_done(step_done_sync[1]),
         .step_request(step_request),
-        .step_down(step_down),
+        .step_up(step_up),
         .code(trim_code),
         .done(trim_done),
         .error(trim_error)
@@ -199,15 +219,16 @@ module lonsac_ctrl (
         .icp_code(icp_code),
         .vt_low(vt_low_sync[1]),
         .vt_high(vt_high_sync[1]),
+        .late(late_sample),
         .search_start(search_start),
         .search_run(search_run),
         .search_done(search_done),
         .search_band(search_band),
         .search_fast(search_fast),
+        .search_close(search_close),
         .search_error(search_error),
         .trim_start(trim_start),
         .trim_run(trim_run),
-        .trim_fast(trim_fast),
         .trim_done(trim_done),
         .trim_code(trim_code),
         .trim_error(trim_error),
@@ -218,6 +239,7 @@ module lonsac_ctrl (
         .hold(hold),
         .mash_run(mash_run),
         .first_order(first_order),
+        .align(align),
         .band(band),
         .icp(icp),
         .state(state),
@@ -267,9 +289,9 @@ module lonsac_ctrl (
         end
     end
 
-    // The trim runs on the word rounded to eighths, so the first-order dither repeats within the
-    // trim's eight-cycle window. Both words hold still while the MASH runs, and only the select
-    // crosses over, through two flops.
+    // The trim runs on the word rounded to eighths, so the first-order dither repeats within eight
+    // cycles and the trim's counts meet its nearest level soon. Both words hold still while the MASH
+    // runs, and only the select crosses over, through two flops.
     logic [24:0] word_trim, word_mash;
     logic [1:0]  trim_sync;
 
@@ -296,11 +318,32 @@ module lonsac_ctrl (
         .p(p_mash)
     );
 
-    // Trim pattern, +1 on four divide cycles and then -1 on four, or the other way round.
-    // The request toggles in the ref_clk domain and the answer toggles back when the pattern ends.
+    // The release sweep, one VCO cycle more on every divide cycle while align is set. A whole trim
+    // word has no first-order dither, and the trim's upward step would then read its return only
+    // once the loop overshoots the lock point, because the settled lag sits above the late
+    // threshold. One VCO cycle more and one fewer on alternate divide cycles gives such a word a
+    // dither of one VCO period, as wide as the other words have.
+    logic [1:0] align_sync;
+    logic       whole_trim, alternate;
+
+    assign whole_trim = trim_sync[1] && word_trim[19:0] == 20'd0;
+
+    always_ff @(posedge div_clk or negedge run_n) begin
+        if (!run_n) begin
+            align_sync <= '0;
+            alternate  <= 1'b0;
+        end else begin
+            align_sync <= {align_sync[0], align};
+            alternate  <= whole_trim && !alternate;
+        end
+    end
+
+    // Trim pattern, one VCO cycle more (step_up) or fewer on four divide cycles. The request toggles
+    // in the ref_clk domain and the answer toggles back when the pattern ends.
     logic [2:0] request_sync;
-    logic [2:0] pattern_count;
-    logic       pattern_on, pattern_down;
+    logic [1:0] pattern_count;
+    logic       pattern_on, pattern_up;
+    logic [2:0] p_offset;
     logic [4:0] p_sum;
 
     always_ff @(posedge div_clk or negedge run_n) begin
@@ -308,17 +351,17 @@ module lonsac_ctrl (
             request_sync  <= '0;
             pattern_count <= '0;
             pattern_on    <= 1'b0;
-            pattern_down  <= 1'b0;
+            pattern_up    <= 1'b0;
             step_done_div <= 1'b0;
         end else begin
             request_sync <= {request_sync[1:0], step_request};
             if (request_sync[2] != request_sync[1] && !pattern_on) begin
                 pattern_on    <= 1'b1;
-                pattern_down  <= step_down;
+                pattern_up    <= step_up;
                 pattern_count <= '0;
             end else if (pattern_on) begin
-                pattern_count <= pattern_count + 3'd1;
-                if (pattern_count == 3'd7) begin
+                pattern_count <= pattern_count + 2'd1;
+                if (pattern_count == 2'd3) begin
                     pattern_on    <= 1'b0;
                     step_done_div <= ~step_done_div;
                 end
@@ -326,13 +369,14 @@ module lonsac_ctrl (
         end
     end
 
+    // The offsets come from flops and add up before they meet the MASH's output, so p sees one adder.
     always_comb begin
-        if (!pattern_on)
-            p_sum = {1'b0, p_mash};
-        else if ((pattern_count < 3'd4) != pattern_down)
-            p_sum = {1'b0, p_mash} + 5'd1;
+        if (align_sync[1])
+            p_offset = 3'sd1;
         else
-            p_sum = {1'b0, p_mash} - 5'd1;
+            p_offset = (whole_trim ? (alternate ? 3'sd1 : -3'sd1) : 3'sd0)
+                       + (pattern_on ? (pattern_up ? 3'sd1 : -3'sd1) : 3'sd0);
+        p_sum = {1'b0, p_mash} + {{2{p_offset[2]}}, p_offset};
     end
 
     // the pattern saturates with the MASH's range rather than wrapping

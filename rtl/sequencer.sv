@@ -1,10 +1,11 @@
 // Start-up sequencer on ref_clk.
-// From enable it starts the bias and VCO with vtune held at vmid, runs the band search, releases the
-// loop to acquire, steps the band once if vtune sits at a rail (holding vtune at vmid again before
-// the second acquisition), trims the pump current and confirms lock. A lost lock is waited for three
-// times before a full recalibration. Every state is bounded by a cycle count, and any failure parks
-// the loop with hold on and the error code set until the next enable or recalibration. Every output
-// is a flop loaded from the state being entered, so none can glitch when several state bits change.
+// From enable it starts the bias and VCO with vtune held at vmid, runs the band search, aligns the
+// divider's phase, releases the loop to acquire, steps the band once if vtune sits at a rail (holding
+// vtune at vmid again before the second acquisition), trims the pump current (or only checks a
+// manual code) and confirms lock. A lost lock is waited for three times before a full recalibration.
+// Every state is bounded by a cycle count, and any failure parks the loop with hold on and the error
+// code set until the next enable or recalibration. Every output is a flop loaded from the state being
+// entered, so none can glitch when several state bits change.
 
 module sequencer (
     input  logic       clk,
@@ -18,17 +19,18 @@ module sequencer (
     input  logic [5:0] icp_code,
     input  logic       vt_low,
     input  logic       vt_high,
+    input  logic       late,          // sampled on the falling edge of ref_clk
 
     output logic       search_start,
     output logic       search_run,    // low aborts the search in any phase
     input  logic       search_done,
     input  logic [3:0] search_band,
     input  logic       search_fast,
+    input  logic       search_close,  // the band's side at vmid is within the count's tolerance
     input  logic [2:0] search_error,
 
     output logic       trim_start,
     output logic       trim_run,
-    output logic       trim_fast,     // the band runs fast at vmid, so the loop locks below vmid
     input  logic       trim_done,
     input  logic [5:0] trim_code,
     input  logic [2:0] trim_error,
@@ -41,6 +43,7 @@ module sequencer (
     output logic       hold,
     output logic       mash_run,
     output logic       first_order,
+    output logic       align,         // sweep the divider's phase later
     output logic [3:0] band,
     output logic [5:0] icp,
     output logic [3:0] state,
@@ -56,6 +59,8 @@ module sequencer (
     localparam int RAIL_CYCLES     = 64;
     localparam int QUIET_CYCLES    = 256;   // longer than a slipping band stays off its rail
     localparam int STEP_HOLD       = 150;   // 1.5 us, C2 back within 0.2 V of vmid
+    localparam int RELEASE_START   = 8;     // the MASH out of reset and the divider at the word
+    localparam int RELEASE_TIMEOUT = 80;    // more than a reference period of sweep and the drift
     localparam int TRIM_TIMEOUT    = 2000;
     localparam int CONFIRM_TIMEOUT = 512;
     localparam int RELOCK_TIMEOUT  = 512;
@@ -78,26 +83,32 @@ module sequencer (
         CONFIRM = 4'd6,
         LOCKED  = 4'd7,
         RELOCK  = 4'd8,
-        PARKED  = 4'd9
+        PARKED  = 4'd9,
+        RELEASE = 4'd10
     } state_t;
 
     state_t      current, following;
+    logic        failed;
     logic [10:0] timer;
     logic [7:0]  rail_count;
     logic [1:0]  failed_relocks;
     logic [3:0]  band_chosen, chosen;
     logic [5:0]  icp_trimmed, trimmed;
     logic        stepped;
+    logic        band_fast;       // the band runs fast at vmid, so the loop locks below vmid
+    logic        band_close;      // or it may run either way
     logic [8:0]  quiet_count;
-    logic        rail, end_rail, toward_rail, counted_rail;
+    logic        rail, end_rail, toward_rail, counted_rail, step_possible;
 
     // A band slow at vmid locks above it, so only vt_high can say it falls short (and vt_low only
-    // for a fast band). The other rail is the release transient, set by the phase at which the loop
-    // was released.
+    // for a fast band). The other rail is the release transient. A band counted within its count's
+    // tolerance of the target may run either way, so there both rails count.
     assign rail         = vt_low | vt_high;
     assign end_rail     = (vt_high && band_chosen == 4'd15) || (vt_low && band_chosen == 4'd0);
-    assign toward_rail  = band_manual ? rail : (trim_fast ? vt_low : vt_high);
-    assign counted_rail = toward_rail && !end_rail && (!stepped || timer >= 11'(ACQUIRE_SETTLE));
+    assign toward_rail  = (band_manual || band_close) ? rail : (band_fast ? vt_low : vt_high);
+    assign counted_rail = toward_rail && !end_rail
+                          && (!(stepped || band_manual) || timer >= 11'(ACQUIRE_SETTLE));
+    assign step_possible = toward_rail && !stepped && !band_manual && !end_rail;
     assign state = current;
 
     // Transitions. `following`, `chosen` and `trimmed` are this cycle's next values, from which the
@@ -110,7 +121,8 @@ module sequencer (
             quiet_count    <= '0;
             failed_relocks <= '0;
             band_chosen    <= 4'd8;
-            trim_fast      <= 1'b0;
+            band_fast      <= 1'b0;
+            band_close     <= 1'b0;
             icp_trimmed    <= ACQUIRE_CODE;
             stepped        <= 1'b0;
             error          <= '0;
@@ -123,6 +135,7 @@ module sequencer (
             hold           <= 1'b1;
             mash_run       <= 1'b0;
             first_order    <= 1'b0;
+            align          <= 1'b0;
             lock_clear     <= 1'b1;
             locked         <= 1'b0;
             band           <= 4'd8;
@@ -131,6 +144,7 @@ module sequencer (
             following = current;
             chosen    = band_chosen;
             trimmed   = icp_trimmed;
+            failed    = 1'b0;
 
             search_start <= 1'b0;
             trim_start   <= 1'b0;
@@ -154,10 +168,11 @@ module sequencer (
                             timer        <= '0;
                             rail_count   <= '0;
                             quiet_count  <= '0;
-                            trim_fast    <= 1'b0;
+                            band_fast    <= 1'b0;
+                            band_close   <= 1'b0;
                             search_start <= !band_manual;
                             if (band_manual)
-                                following = ACQUIRE;
+                                following = RELEASE;
                             else
                                 following = SEARCH;
                         end
@@ -169,15 +184,31 @@ module sequencer (
                             rail_count  <= '0;
                             quiet_count <= '0;
                             chosen      = search_band;
-                            trim_fast   <= search_fast;
+                            band_fast   <= search_fast;
+                            band_close  <= search_close;
                             if (search_error != 3'd0) begin
                                 error     <= search_error;
                                 following = PARKED;
                             end else
-                                following = ACQUIRE;
+                                following = RELEASE;
                         end else if (timer == 11'(SEARCH_TIMEOUT)) begin
                             error     <= ERROR_NO_COUNT;
                             following = PARKED;
+                        end
+                    end
+
+                    // The divider ran at 16 through the search, so the PFD comes out of it taking
+                    // each div edge for one a whole period early, and the pump would then throw
+                    // vtune to the low rail and slip the loop for tens of cycles. With vtune still
+                    // held and no pump current, the divider's phase is swept later until `late`
+                    // first reads set. The PFD then takes the lag as it is, and the lag lies just
+                    // past the offset pulse, near the lock point.
+                    RELEASE: begin
+                        if ((timer >= 11'(RELEASE_START) && late) || timer == 11'(RELEASE_TIMEOUT)) begin
+                            timer       <= '0;
+                            rail_count  <= '0;
+                            quiet_count <= '0;
+                            following   = ACQUIRE;
                         end
                     end
 
@@ -186,10 +217,12 @@ module sequencer (
                     // climbs, and QUIET_CYCLES after vtune last sat at the rail on the band's side,
                     // because a band that slips cycles reads locked for a while after each slip. A
                     // rail on the band's side for RAIL_CYCLES in a row ends the wait early. After a
-                    // band step that count starts only once ACQUIRE_SETTLE has passed, because the
-                    // new band runs fast or slow at vmid. An end band at the rail beyond it has no
+                    // band step, and with a manual band, that count starts only once ACQUIRE_SETTLE
+                    // has passed, because the band may run fast or slow at vmid and the release
+                    // transient holds a rail for a while. An end band at the rail beyond it has no
                     // band to step to and may still be pulling in toward the window edge, so there
-                    // only a lock inside the window or the timeout ends the wait.
+                    // only a lock inside the window or the timeout ends the wait. A manual code goes
+                    // through the trim too, which then only checks that the loop corrects.
                     ACQUIRE: begin
                         rail_count  <= counted_rail ? rail_count + 8'd1 : 8'd0;
                         quiet_count <= counted_rail ? 9'd0
@@ -197,26 +230,13 @@ module sequencer (
                         if (lock_seen && !rail && timer >= 11'(ACQUIRE_SETTLE)
                             && quiet_count == 9'(QUIET_CYCLES)) begin
                             timer      <= '0;
-                            trim_start <= !icp_manual;
-                            if (icp_manual)
-                                following = LOCKED;
-                            else
-                                following = TRIM;
-                            cal_done   <= icp_manual;
-                        end else if (rail_count == 8'(RAIL_CYCLES - 1) || timer == 11'(ACQUIRE_TIMEOUT)
+                            trim_start <= 1'b1;
+                            following  = TRIM;
+                        end else if ((rail_count == 8'(RAIL_CYCLES - 1) && counted_rail)
+                                     || timer == 11'(ACQUIRE_TIMEOUT)
                                      || (lock_seen && toward_rail && !end_rail
-                                         && timer >= 11'(ACQUIRE_SETTLE))) begin
-                            timer <= '0;
-                            if (toward_rail && !stepped && !band_manual && !end_rail) begin
-                                stepped   <= 1'b1;
-                                chosen    = vt_high ? band_chosen + 4'd1 : band_chosen - 4'd1;
-                                trim_fast <= vt_high;
-                                following = STEP;
-                            end else begin
-                                error     <= (rail && !band_manual) ? ERROR_RAIL : ERROR_NO_LOCK;
-                                following = PARKED;
-                            end
-                        end
+                                         && timer >= 11'(ACQUIRE_SETTLE)))
+                            failed = 1'b1;
                     end
 
                     // One band toward the rail vtune sat at. The loop left at a rail would swing
@@ -231,11 +251,15 @@ module sequencer (
                         end
                     end
 
+                    // A loop that does not correct may be a band still climbing to its rail, so a
+                    // failed check or confirmation takes the same band step as a rail in ACQUIRE.
                     TRIM: begin
                         if (trim_done) begin
                             timer   <= '0;
                             trimmed = trim_code;
-                            if (trim_error != 3'd0) begin
+                            if (trim_error == ERROR_NO_LOCK)
+                                failed = 1'b1;
+                            else if (trim_error != 3'd0) begin
                                 error     <= trim_error;
                                 following = PARKED;
                             end else
@@ -250,10 +274,8 @@ module sequencer (
                         if (lock_seen) begin
                             cal_done  <= 1'b1;
                             following = LOCKED;
-                        end else if (timer == 11'(CONFIRM_TIMEOUT)) begin
-                            error     <= ERROR_NO_LOCK;
-                            following = PARKED;
-                        end
+                        end else if (timer == 11'(CONFIRM_TIMEOUT))
+                            failed = 1'b1;
                     end
 
                     LOCKED: begin
@@ -282,6 +304,21 @@ module sequencer (
 
                     default: following = OFF;
                 endcase
+
+                // one band toward the rail vtune sits at, or the error
+                if (failed) begin
+                    timer <= '0;
+                    if (step_possible) begin
+                        stepped    <= 1'b1;
+                        chosen     = vt_high ? band_chosen + 4'd1 : band_chosen - 4'd1;
+                        band_fast  <= vt_high;
+                        band_close <= 1'b0;
+                        following  = STEP;
+                    end else begin
+                        error     <= (rail && !band_manual) ? ERROR_RAIL : ERROR_NO_LOCK;
+                        following = PARKED;
+                    end
+                end
             end
 
             current     <= following;
@@ -291,10 +328,12 @@ module sequencer (
             // outputs of the state entered
             en          <= following != OFF;
             hold        <= following == OFF || following == START || following == SEARCH
-                           || following == STEP || following == PARKED;
-            mash_run    <= following == ACQUIRE || following == STEP || following == TRIM
-                           || following == CONFIRM || following == LOCKED || following == RELOCK;
+                           || following == RELEASE || following == STEP || following == PARKED;
+            mash_run    <= following == RELEASE || following == ACQUIRE || following == STEP
+                           || following == TRIM || following == CONFIRM || following == LOCKED
+                           || following == RELOCK;
             first_order <= following == TRIM;
+            align       <= following == RELEASE;
             lock_clear  <= !(following == ACQUIRE || following == CONFIRM || following == LOCKED
                              || following == RELOCK);
             locked      <= following == LOCKED;

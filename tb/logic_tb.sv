@@ -7,14 +7,18 @@ module logic_tb;
 
     localparam logic [7:0] CTRL = 8'h00, NF = 8'h04, BAND = 8'h08, ICP = 8'h0C,
                            STATUS = 8'h10;
-    localparam int ENABLE = 1, FRAC_EN = 2, BAND_MANUAL = 4;
-    localparam int PARKED = 9, LOCKED_STATE = 7, STEP_STATE = 4, SEARCH_STATE = 2, TRIM_STATE = 5;
+    localparam int ENABLE = 1, FRAC_EN = 2, BAND_MANUAL = 4, ICP_MANUAL = 8, START = 16;
+    localparam int PARKED = 9, LOCKED_STATE = 7, STEP_STATE = 4, SEARCH_STATE = 2, TRIM_STATE = 5,
+                   START_STATE = 1;
     localparam int LOST = 1 << 1, SLIPPED = 1 << 12, NEAR_RAIL = 1 << 13;
+
+    // the pump trim's check of a slow code: two settles, two patterns and the longest waits
+    localparam real CHECK_NS = (24 + 8 + 127 + 16 + 8 + 127) * 10.0;
 
     int    failures = 0;
     int    cal_error_flagged = 0;
     string case_name;
-    real   enabled_ns, lock_ns;
+    real   enabled_ns, lock_ns, error_ns;
 
     task automatic fail(input string what);
         failures++;
@@ -129,8 +133,10 @@ module logic_tb;
         int          rises;
         rises = locked_rises;
         settle(6000, state);
+        error_ns = $realtime;
         apb_read(STATUS, status);
-        $display("%s: state %0d error %0d hold %0d", case_name, state, status[6:4], hold);
+        $display("%s: state %0d error %0d hold %0d at %.3f us from enable", case_name, state, status[6:4],
+                 hold, ($realtime - enabled_ns) / 1e3);
         if (state != PARKED || status[6:4] != code[2:0] || !hold)
             fail($sformatf("wanted error %0d parked with hold, read state %0d error %0d hold %0d",
                            code, state, status[6:4], hold));
@@ -264,6 +270,134 @@ module logic_tb;
                     fail("lock lost before vtune_near_rail was set");
             end
 
+            // The same word and control written again while locked, and in integer mode a new
+            // fraction alone: neither changes the word in use, so lock stays.
+            "same_word", "integer_frac": begin
+                logic [31:0] status;
+                int          rises;
+                bit          fractional;
+                fractional = case_name == "same_word";
+                start(nf, fractional, 0);
+                expect_lock(fractional ? nf : $floor(nf));
+                apb_write(STATUS, LOST | SLIPPED | NEAR_RAIL);
+                visited = '0;
+                rises   = locked_rises;
+                if (fractional) begin
+                    apb_write(NF, word(nf));
+                    apb_write(CTRL, ENABLE | FRAC_EN);
+                end else
+                    apb_write(NF, word($floor(nf) + 0.37));
+                wait_cycles(400);
+                apb_read(STATUS, status);
+                $display("%s: status after the rewrite 0x%04h", case_name, status[15:0]);
+                if (!locked || locked_rises != rises || visited[START_STATE])
+                    fail("the rewrite of the same word left lock");
+                check_frequency(fractional ? nf : $floor(nf), 300);
+            end
+
+            // start while locked recalibrates at the same word
+            "start_bit": begin
+                start(nf, 1'b1, 0);
+                expect_lock(nf);
+                visited = '0;
+                enabled_ns = $realtime;
+                apb_write(CTRL, ENABLE | FRAC_EN | START);
+                wait_cycles(4);
+                if (locked)
+                    fail("still locked after start");
+                expect_lock(nf);
+                if (!visited[SEARCH_STATE])
+                    fail("no band search after start");
+            end
+
+            // two new words 50 cycles apart during the trim: the calibration locks at the second
+            "trim_twice": begin
+                real second, third;
+                int  delay;
+                if (!$value$plusargs("nf2=%f", second) || !$value$plusargs("nf3=%f", third))
+                    $fatal(1, "trim_twice needs +nf2 and +nf3");
+                if (!$value$plusargs("delay=%d", delay))
+                    delay = 300;
+                start(nf, 1'b1, 0);
+                wait_state(TRIM_STATE, 4000);
+                wait_cycles(delay);
+                apb_write(NF, word(second));
+                wait_cycles(50);
+                visited = '0;
+                enabled_ns = $realtime;
+                apb_write(NF, word(third));
+                expect_lock(third);
+                if (!visited[SEARCH_STATE])
+                    fail("no band search after the second word");
+            end
+
+            // Manual band and code at those the calibration chose (or the code given), so the loop
+            // must lock as it did.
+            "manual": begin
+                logic [31:0] band_read, icp_read;
+                int          manual_code;
+                start(nf, 1'b1, 0);
+                expect_lock(nf);
+                apb_read(BAND, band_read);
+                apb_read(ICP, icp_read);
+                if ($value$plusargs("icp=%d", manual_code))
+                    icp_read = manual_code;
+                apb_write(CTRL, 0);
+                wait_cycles(20);
+                apb_write(BAND, band_read);
+                apb_write(ICP, icp_read);
+                visited = '0;
+                enabled_ns = $realtime;
+                apb_write(CTRL, ENABLE | FRAC_EN | BAND_MANUAL | ICP_MANUAL);
+                expect_lock(nf);
+                apb_read(BAND, band_read);
+                apb_read(ICP, icp_read);
+                if (visited[SEARCH_STATE])
+                    fail("a band search in manual mode");
+            end
+
+            // A pump that gives no current: the calibration must end in error 3 and never in lock,
+            // by the lock time plus the check, which runs where a working loop goes on to lock.
+            "dead_pump": begin
+                start(nf, 1'b1, 0);
+                expect_error(3);
+                if (locked_rises != 0)
+                    fail($sformatf("locked rose %0d times with a dead pump", locked_rises));
+                if (error_ns - enabled_ns > 30e3 + CHECK_NS)
+                    fail($sformatf("error %.3f us after enable", (error_ns - enabled_ns) / 1e3));
+            end
+
+            // The div edge 3.3 ns early once in lock, no slip: the pump node may rail for a few
+            // cycles, which must not set vtune_near_rail. The cycles at a rail are printed.
+            "phase_hit": begin
+                logic [31:0] status;
+                int          rail_cycles;
+                real         lowest;
+                start(nf, 1'b1, 0);
+                expect_lock(nf);
+                apb_write(STATUS, LOST | SLIPPED | NEAR_RAIL);
+                @(posedge div_clk);
+                #1;
+                dut.u_divider.boundary = dut.u_divider.boundary - 3.3e-9 * freq_hz;
+                rail_cycles = 0;
+                lowest      = lonsac_params::get("vdd");
+                for (int i = 0; i < 400; i++) begin
+                    @(posedge ref_clk);
+                    if (vt_low || vt_high)
+                        rail_cycles++;
+                    if (dut.v_in < lowest)
+                        lowest = dut.v_in;
+                end
+                apb_read(STATUS, status);
+                $display("%s: %0d cycles at a rail, pump node down to %.3f V, status 0x%04h", case_name,
+                         rail_cycles, lowest, status[15:0]);
+                if (status[13])
+                    fail("vtune_near_rail set by a phase hit");
+                wait_cycles(1000);
+                if (!locked)
+                    fail("not locked after the phase hit");
+            end
+
             // frac written with frac_en clear: search and MASH both at the integer word
             "integer": begin
                 start(nf, 1'b0, 0);
@@ -346,7 +480,8 @@ module logic_tb;
     // every cycle of the trim, with +trace
     bit trace = $test$plusargs("trace");
     always @(posedge ref_clk)
-        if (trace && (dut.u_ctrl.u_sequencer.state == 5 || dut.u_ctrl.u_sequencer.state == 3))
+        if (trace && (dut.u_ctrl.u_sequencer.state == 3 || dut.u_ctrl.u_sequencer.state == 5 || dut.u_ctrl.u_sequencer.state == 10
+                      || dut.u_ctrl.u_sequencer.state == 6))
             $display("cycle %0.2f us: phase %0d code %0d lag %.3f ns late %0d wide %0d p %0d vtune %.4f in %.3f zero %.3f i %.3g up %0d dn %0d",
                      $realtime / 1e3, dut.u_ctrl.u_pump_trim.phase, icp, lag_s * 1e9,
                      dut.u_ctrl.late_sample, dut.u_ctrl.wide_sample, p, vtune_v, dut.v_in, dut.v_zero, dut.current_a, dut.up, dut.dn);
@@ -354,8 +489,9 @@ module logic_tb;
     // trim decisions, with +verbose
     always @(posedge ref_clk)
         if (verbose && dut.u_ctrl.u_pump_trim.phase == 4)
-            $display("trim %0.3f us: code %0d response %0d target %0d down %0d", $realtime / 1e3,
+            $display("trim %0.3f us: code %0d response %0d down %0d target %0d returned %0d", $realtime / 1e3,
                      dut.u_ctrl.u_pump_trim.code, dut.u_ctrl.u_pump_trim.response,
-                     dut.u_ctrl.u_pump_trim.target, dut.u_ctrl.u_pump_trim.step_down);
+                     dut.u_ctrl.u_pump_trim.down_time, dut.u_ctrl.u_pump_trim.target,
+                     dut.u_ctrl.u_pump_trim.returned);
 
 endmodule

@@ -22,11 +22,14 @@ module model_step_tb;
     endtask
 
     // per div edge, from each MASH's first running edge: the model's count for the cycle that
-    // starts there and the modulus lonsac_ctrl presents for it (p after the edge before)
+    // starts there and the modulus lonsac_ctrl presents for it (p after the edge before). Cycles in
+    // which lonsac_ctrl's release sweep may have added one to p are marked, on either side of the
+    // edge, and not compared.
     int  model_moduli [$];
     int  rtl_moduli [$];
+    bit  rtl_swept [$];
     real boundary_before;
-    bit  model_running = 1'b0, rtl_running = 1'b0;
+    bit  model_running = 1'b0, rtl_running = 1'b0, swept_before = 1'b0;
 
     always @(posedge div_clk) begin
         real boundary_now;
@@ -42,14 +45,16 @@ module model_step_tb;
         if (rtl_running || dut.u_ctrl.u_mash.run_n) begin
             rtl_running = 1'b1;
             rtl_moduli.push_back(16 + int'(dut.u_ctrl.p));
+            rtl_swept.push_back(swept_before || dut.u_ctrl.align_sync != 2'b00);
             if (!dut.u_ctrl.mash_run || dut.u_ctrl.first_order)
                 fail("lonsac_ctrl's MASH left its second-order run");
         end
+        swept_before = dut.u_ctrl.align_sync != 2'b00;
     end
 
     initial begin
         real nf;
-        int  n_int, distinct;
+        int  n_int, distinct, swept;
         if (!$value$plusargs("nf=%f", nf))
             $fatal(1, "model_step_tb: +nf missing");
         n_int = $rtoi(nf);
@@ -69,21 +74,29 @@ module model_step_tb;
             // The RTL comes out of reset with p = 0 and the step mode from the loop bench's
             // preset, so the first two cycles differ by design.
             for (int k = 0; k < FIRST_COMPARED; k++)
-                if (rtl_moduli[k] != 16)
+                if (rtl_moduli[k] != 16 && !(rtl_swept[k] && rtl_moduli[k] == 17))
                     fail($sformatf("lonsac_ctrl's cycle %0d has modulus %0d, not its reset 16", k, rtl_moduli[k]));
             if (model_moduli[1] != n_int)
                 fail($sformatf("the model's cycle 1 has modulus %0d, not its preset %0d", model_moduli[1], n_int));
             distinct = 0;
+            swept    = 0;
             for (int k = FIRST_COMPARED; k < FIRST_COMPARED + COMPARED; k++) begin
+                if (rtl_swept[k]) begin
+                    swept++;
+                    continue;
+                end
                 if (model_moduli[k] != rtl_moduli[k])
                     fail($sformatf("cycle %0d: model modulus %0d, lonsac_ctrl %0d", k, model_moduli[k],
                                    rtl_moduli[k]));
                 if (rtl_moduli[k] != rtl_moduli[FIRST_COMPARED])
                     distinct++;
             end
-            // a constant sequence would hide a latency error
+            // a constant sequence would hide a latency error, and a sweep that never ends all of it
             if (distinct == 0)
                 fail("the compared moduli never change");
+            if (swept > COMPARED / 2)
+                fail($sformatf("%0d of %0d cycles under the release sweep", swept, COMPARED));
+            $display("swept = %0d", swept);
             $display("compared = %0d", COMPARED);
         end
         $display("failures = %0d", failures);
