@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,12 +17,18 @@ from lonsac.model_figures import curves_from_params, kvco_at  # noqa: E402
 
 SETS = ["tt", "ss", "ff"]
 LOCK_WORDS = [23.4, 23.7, 24.01, 24.6]
+# words of this bench's own, none of them the model bench's
+OWN_WORDS = [23.47, 23.58, 23.66, 23.79, 23.93, 24.06, 24.17, 24.29, 24.44, 24.53]
+# VCO at vmid against the word, for the dead pump
+DEAD_PUMP_OFFSETS_MHZ = [0, 3, -3, 6, -6]
 SOURCES = (["model/lonsac_params.sv"] + sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv"))
            + ["model/pfd.sv", "model/pump.sv", "model/filter.sv", "model/vco.sv", "model/divider.sv",
               "model/lonsac_model.sv", "tb/logic_tb.sv"])
 # a run is about 50 us of loop, under a second; a hang is cut off by this
 RUN_TIMEOUT = 120
 BUILD_TIMEOUT = 600
+# runs side by side, each one thread
+WORKERS = 2
 ERROR_CASES = ["no_bracket", "end_stop", "no_lock", "no_count", "rail"]
 # every lock holds the loop bandwidth of the specification's range
 BANDWIDTH_MHZ = (1.5, 2.5)
@@ -83,6 +90,8 @@ def cases(values):
     runs = []
     for word in LOCK_WORDS:
         runs.append((f"lock_{word:g}", {"case": "lock", "nf": word}, None))
+    for word in OWN_WORDS:
+        runs.append((f"word_{word:g}", {"case": "lock", "nf": word}, None))
 
     # band step: a band whose curve stops rising 50 mV above vmid, 3 MHz short of the word
     band = middle_band(values)
@@ -107,6 +116,9 @@ def cases(values):
     runs.append(("lock_low_balance", {"case": "lock", "nf": 24.01}, low_balance))
 
     runs.append(("integer", {"case": "integer", "nf": 24.6}, None))
+
+    # just under an integer, where the ff set ended in error 3 with a band stepped to the window top
+    runs.append(("near_integer", {"case": "lock", "nf": 23.999}, None))
     runs.append(("new_word", {"case": "new_word", "nf": 23.7, "nf2": 24.3}, None))
 
     # a new word, or disable and enable, part way through the search or the trim
@@ -116,6 +128,32 @@ def cases(values):
 
     runs.append(("single_slip", {"case": "single_slip", "nf": 23.7}, None))
     runs.append(("drift", {"case": "drift", "nf": 23.7}, None))
+    runs.append(("phase_hit", {"case": "phase_hit", "nf": 23.7}, None))
+
+    # rewrites that leave the word in use alone, and start, which recalibrates
+    runs.append(("same_word", {"case": "same_word", "nf": 23.7}, None))
+    runs.append(("integer_frac", {"case": "integer_frac", "nf": 24.3}, None))
+    runs.append(("start_bit", {"case": "start_bit", "nf": 23.7}, None))
+    runs.append(("trim_twice", {"case": "trim_twice", "nf": 23.7, "nf2": 24.3, "nf3": 23.5, "delay": 300}, None))
+
+    # manual band and code, set to what the calibration chose
+    for word in (23.4, 23.7):
+        runs.append((f"manual_{word:g}", {"case": "manual", "nf": word}, None))
+
+    # No pump current at all, the band nearest the word at vmid moved to the word plus an offset.
+    def dead_pump(offset_hz, word=23.7):
+        def changes(changed):
+            nearest = min(range(16), key=lambda b: abs(at_vtune(values, b, vmid) - word * f_ref))
+            shift = word * f_ref + offset_hz - at_vtune(values, nearest, vmid)
+            points = int(values["vco_points"])
+            changed["icp_unit_a"] = 0.0
+            changed["pump_leak_a"] = 0.0
+            for b in range(16):
+                for k in range(points):
+                    changed[f"vco_f_{b}_{k}"] = values[f"vco_f_{b}_{k}"] + shift
+        return changes
+    for offset in DEAD_PUMP_OFFSETS_MHZ:
+        runs.append((f"dead_pump_{offset:+d}", {"case": "dead_pump", "nf": 23.7}, dead_pump(offset * 1e6)))
 
     # Both end words with every curve shifted so that the end band meets the word at nine tenths of
     # its reach from vmid to the window edge, where the count reads it well outside one count.
@@ -150,9 +188,10 @@ def cases(values):
         changed["icp_unit_a"] = values["icp_unit_a"] / 8
     runs.append(("end_stop", {"case": "end_stop", "nf": 23.7}, weak_pump))
 
-    # a leak the pump can only meet with pulses longer than the wide window
+    # a leak the acquisition code can only meet with up pulses 1 ns longer than the wide window
     def leaky_pump(changed):
-        changed["pump_leak_a"] = 0.3 * 20 * values["icp_unit_a"]
+        excess = values["wide_threshold_s"] + 1e-9 - values["offs_s"]
+        changed["pump_leak_a"] = 20 * values["icp_unit_a"] * excess * f_ref
     runs.append(("no_lock", {"case": "no_lock", "nf": 23.7}, leaky_pump))
 
     def dead_vco(changed):
@@ -311,7 +350,8 @@ def main():
     if only:
         misses = {key: reason for key, reason in misses.items() if key.split("/")[1] in only}
 
-    results = [run_case(binary, work, *job) for job in jobs]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda job: run_case(binary, work, *job), jobs))
 
     flagged = 0
     lock_times = []
