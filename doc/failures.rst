@@ -1176,3 +1176,110 @@ Configurations side by side
    stood at 32 to 34 on 8 cores and every time-out and run time depended on what else ran. One
    pool of eight slots now serves the whole sign-off (``lonsac.spice.slot``), and the drawn cells'
    configurations hold two of them while they run under ``-j 2``.
+
+Start-up logic after the second logic review
+--------------------------------------------
+
+The logic bench figures below come from ``tb/logic_tb.sv`` on the three parameter sets written from
+the model bench runs of commit 7eeb78f (``signoff sim``, schematic). The dense-sweep figures come
+from the Verilator model with the C bring-up on the same three sets, over the words of
+``lonsac.model_figures.sweep_words`` and 23.7, 24.01, 23.999 and 23.9999 (38 to 42 words a corner),
+judged with the model bench's ``loop_figures``. They are scratch runs, not the sign-off's model
+bench, whose block runs were not repeated.
+
+Same word rewritten while locked
+   The register block recalibrated on every NF write while enabled, so firmware that wrote its
+   configuration again lost the clock for about 23 us, and a new fraction in integer mode did the
+   same. A write now recalibrates only when it changes the effective word or a manual mode, or
+   sets start, and the bring-up code sets start when it finds the PLL enabled. Cases same_word,
+   integer_frac and start_bit.
+
+Lock on a dead pump
+   With no pump current the trim still ended on a code and LOCKED rose. Each trial of the trim is
+   now a pair of one-sided steps (below), and both steps of the kept code must come back, and not
+   through the PFD's wide window, or the trim ends in error 3. A slow kept code gets its pair once
+   more with 127 cycles for each return. At -6 MHz the dead loop's lag came back after one step by
+   its drift and after the other by slipping most of a period, which the wide window now rejects.
+   A dead pump at VCO offsets of 0, +-3 and +-6 MHz ends in error 3 at 23.1 to 31.6 us at every set
+   (cases dead_pump_*).
+
+Manual band released at a rail
+   In manual mode a rail counted from the release, so the release transient parked the loop in
+   error 3. The count now starts after the acquire settle, as after a band step, and a manual code
+   goes through the trim's check. Cases manual_23.4 and manual_23.7 lock at every set with the
+   band and code the calibration chose.
+
+vtune_near_rail on a phase hit
+   The bit followed the window comparators in lock, so a phase hit that swung the pump node to a
+   rail set it. It now needs a comparator set for 64 cycles in a row. Case phase_hit (the div edge
+   3.3 ns early once) takes the pump node to a rail for 13 cycles at tt, 45 at ff and none at ss,
+   and leaves the bit clear. In the drift case the bit still comes 38 to 55 us before lock is lost.
+
+PFD a period out after the search
+   Through the search the divider runs at 16, so the PFD comes out of it taking each div edge for
+   one a whole reference period early. At the release its dn source ran for most of each cycle,
+   vtune fell to 0 V within five cycles and the pump node sat at the low rail for about 60 cycles,
+   which the 64-cycle rail count took for a band falling short. At tt 24.3 the
+   sequencer stepped from band 10 to band 9, locked at 1.256 V where the band tunes 41 MHz/V and
+   trimmed to 1.16 MHz. At ff 23.999 it stepped from band 8 to band 7 and locked at 1.39 V, where the
+   third-order dither took the pump node over vt_high on most cycles, so lock was never seen
+   (error 3). Tried first: the pump held off for eight cycles while the divider starts, which
+   leaves the PFD's state as it was, and a rail counted only in cycles without wide, which held
+   back the step of tt band_step until 6.8 us after the release, since a slipping loop reads wide
+   every few cycles. Built: a release
+   state in which vtune stays held and the divider's phase is swept one VCO cycle later each divide
+   cycle until ``late`` first reads set, which the PFD in that state never gives. The loop is then
+   released with the lag within about 1.5 ns of its lock point. Both words now lock in the band
+   nearer at vmid (band 10 at 0.89 V, band 8 at 1.02 V).
+
+Band side within the count's tolerance
+   With the release aligned, ff band_step_near, whose band runs 2.6 MHz slow at vmid, parked in
+   error 5 at the acquire timeout. The search had read the band one count fast, so only the low
+   rail counted toward a band step while the loop sat at the high one. Its earlier pass rested on
+   the release transient, which had stepped the band. The search now reports a band counted within
+   its count's tolerance of the target, and for such a band both rails count.
+
+Failed trim or confirmation at a rail
+   A band that falls short but climbs slowly can pass the acquisition and fail in the trim or the
+   confirmation (ss rail case: vtune still at 1.18 V and climbing 3 us after the release, the trim's
+   steps never coming back). Such a failure now takes the band step, or error 5 once the band has
+   stepped, as a rail in the acquisition does.
+
+Pump trim, attempts 5 and 6
+   These follow the four attempts under "Bandwidth under 1.5 MHz at ff". With the first tries of
+   the entry above (pump held off at the release, rails counted without wide), the two-pattern
+   trim gave 1.33 to 2.34 MHz at tt, 1.61 to 2.20 at ss and 1.34 to 2.54 at ff over the dense
+   sweep. Code 32 kept reading faster than codes 16 to 31, which read the cut-off: the excursion
+   after the patterns grows with the loop's gain, and at the lower codes it stayed inside the
+   arming margin. The trim so acted as a gain comparator whose threshold moved with the trim
+   word's dither levels. The loop's answer to a phase step is a fast decay at about the crossover
+   (8 cycles at 2 MHz) and an undershoot of about 13% that decays with the filter zero (about 76
+   cycles; a second-order estimate from the filter values), so a return timed near the lock point
+   falls on the slow part.
+
+   Attempt 5: one one-sided step of four VCO cycles a trial, its return read as the eight-cycle
+   count back within two of the settled value. At target 23 tt gave 1.54 to 2.39 MHz and ss 1.70 to
+   2.38, but ff ended four words at the end stop: at the ff codes of 44 to 60 the step swings vtune
+   by up to 0.6 V into the window's bottom, where the curve tunes at 22 to 31 MHz/V, and the return
+   there floors at about 25 cycles at any code. Targets 22 and 24, a step of two VCO cycles, four
+   spread over eight cycles, the word not rounded, and odd eighths, left 4 to 19 words out of range
+   over the three corners. Not kept.
+
+   Attempt 6, built: each trial is a pair of one-sided steps of four VCO cycles, down and then up
+   after a shorter settle, each counted from the pattern's end to the first cycle in which ``late``
+   reads the far side again. The sum is held against twice the target of 24. That first cycle falls
+   on the dither's nearest level, so no settled reading enters, and the pair swings vtune both
+   ways, so a curve that flattens on one side moves the answer less. A whole trim word has no
+   dither, and its upward step read its return only after an overshoot (ff 24.03 to 24.06 trimmed to
+   code 57 and 2.51 MHz), so such a word gets one VCO cycle more and one fewer on alternate divide
+   cycles. On every word that alternation gave 1.46 to 2.03 MHz at tt and 1.37 to 2.42 at ff, so it
+   stays on whole words. Over the dense sweep the trim as built gives 1.668 to 2.106 MHz at tt (24.0
+   to 23.8), 1.705 to 2.044 at ss (24.55 to 24.1) and 1.666 to 2.247 at ff (23.95 to 23.5327),
+   peaking at most 1.67 dB (ff 23.95), lock at most 26.79 us (tt 23.95). The MASH also ran
+   first-order on the trim word through the acquisition for a while, with a 48-cycle first settle,
+   which met the range over the sweep too, but then the end words could not reach the trim word
+   (error 5), so it turns first-order only for the trim. The logic bench now lists tt end_top, tt
+   end_bottom and ff end_bottom. tt end_top and ff end_bottom lock where about code 74 and 80
+   would give 2 MHz, beyond the 6-bit code, and at tt end_bottom the trim reads every code slow
+   although codes 50 to 63 give 1.69 to 2.09 MHz (``tests/cases/logic_misses.txt``). The trim of
+   commit 7eeb78f misses the same three on these sets and passes the three cases listed before.
