@@ -197,12 +197,26 @@ def flow_variable(name):
     return match.group(1)
 
 
-def run_sta(work, results, corner):
+def whole_netlist(work, results):
+    """The routed netlist with every cell. The flow's 6_final.v leaves out its physical-only cells,
+    the antenna diodes among them, whose pins its SPEF still names."""
+    read(results / "6_final.odb")
+    netlist = work / "6_final_all_cells.v"
+    environment = dict(os.environ, FLOW_ODB=str(results / "6_final.odb"), FLOW_NETLIST=str(netlist))
+    run = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(ROOT / "flow" / "netlist.tcl")],
+                         capture_output=True, text=True, env=environment)
+    (work / "netlist.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"the netlist was not written, see {work / 'netlist.log'}")
+    read(netlist)
+    return netlist
+
+
+def run_sta(work, results, netlist, corner):
     liberty = flow_variable(f"{corner.upper()}_LIB_FILES")
-    environment = dict(os.environ, FLOW_LIBERTY=liberty, FLOW_NETLIST=str(results / "6_final.v"),
+    environment = dict(os.environ, FLOW_LIBERTY=liberty, FLOW_NETLIST=str(netlist),
                        FLOW_SPEF=str(results / "6_final.spef"), FLOW_SDC=str(ROOT / "flow" / "lonsac_ctrl.sdc"))
-    for name in ("6_final.v", "6_final.spef"):
-        read(results / name)
+    read(results / "6_final.spef")
     run = subprocess.run(["sta", "-no_splash", "-exit", str(ROOT / "flow" / "sta.tcl")],
                          capture_output=True, text=True, env=environment)
     log = work / f"sta_{corner}.log"
@@ -228,7 +242,8 @@ def main():
         if run.returncode != 0:
             raise BenchError(f"the flow failed, see {work / 'flow.log'}")
         read(results / "6_final.gds")
-        timing = {corner: run_sta(work, results, corner) for corner in CORNERS}
+        netlist = whole_netlist(work, results)
+        timing = {corner: run_sta(work, results, netlist, corner) for corner in CORNERS}
 
     route_log = read(logs / "5_2_route.log")
     read(reports / "drt_antennas.log")
