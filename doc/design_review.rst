@@ -467,7 +467,51 @@ Review of the drawn VCO and the noise budget
      - device stress
      - Not built yet.
      - Not covered yet.
-FINDINGS_61_TO_66
+   * - 61
+     - A write of the same word while locked recalibrated, about 23 us without a clock.
+     - firmware that rewrites its configuration costs the ADC its clock
+     - ``regs`` recalibrates an enabled PLL only when the effective word or a manual mode changes,
+       or on ``start``. The bring-up code sets ``start`` on an enabled PLL and discards one status
+       read after it.
+     - Logic bench ``same_word``, ``integer_frac`` and ``start_bit`` (``new_word``,
+       ``search_word``, ``trim_word`` and ``trim_twice`` still recalibrate).
+   * - 62
+     - A dead pump with the VCO 0.5 MHz off trimmed to code 59 and reported LOCKED.
+     - lock reported on a loop that does not correct
+     - Each trim trial is a pair of one-sided steps whose returns must be seen, not through
+       ``wide``. A slow kept code gets a 127-cycle check pair, and the trim ends in error 3 if that
+       fails too. A manual code goes through the same check.
+     - Logic bench ``dead_pump`` at VCO offsets 0, +-3 and +-6 MHz at every set (error 3 by
+       31.6 us); ``end_stop`` still gives error 2.
+   * - 63
+     - Manual band and code at the searched band parked with error 3, because a rail counted at once.
+     - manual mode fails at tt
+     - In manual mode the rails count only after the acquire settle, and the loop is released in
+       phase after the search.
+     - Logic bench ``manual_23.4`` and ``manual_23.7`` at every set.
+   * - 64
+     - A 3.3 ns phase hit set ``vtune_near_rail``.
+     - firmware recalibrates with no drift present
+     - Set only after 64 cycles in a row of a window comparator while locked.
+     - Logic bench ``phase_hit`` (must stay clear) and ``drift`` (must set before lock is lost).
+   * - 65
+     - The logic bench's tt and ff sets were plan figures, and the trim's answer depended on the
+       pattern's direction.
+     - logic tested on a corner the chip does not have
+     - All three sets are written by ``tests/cases/write_params.py`` from the model bench's runs of
+       commit 7eeb78f. Every trim trial runs both directions, so no direction is chosen.
+     - Logic bench ``trim_twice`` and ten words of its own (``word_23.47`` to ``word_24.53``) at
+       every set.
+   * - 66
+     - Bandwidth and peaking were judged on eight words. At tt one word trimmed to 1.16 MHz, and at
+       ff a word just under 24 ended in error 3.
+     - bandwidth over the output range unjudged
+     - The model bench judges every 0.05 from 23.4 to 24.6 and 0.1 MHz either side of each band
+       pair's turning point, with the worst word beside each row. The trim measures the step
+       pair's return time. The release after the search is phase-aligned, which removed the false
+       band steps behind both cases, and a band within its count's tolerance counts both rails.
+     - Model bench over 36 to 42 words at every corner; logic bench ``near_integer`` (23.999) at
+       every set.
    * - 67
      - ``make crossings`` ran 102 minutes and exited 2: the pump bench past the script's 60-minute
        time-out at both ff crossings, bias and out_buffer with no rows, vmid_span_high at 2.450 GHz

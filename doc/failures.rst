@@ -1283,3 +1283,19 @@ Pump trim, attempts 5 and 6
    would give 2 MHz, beyond the 6-bit code, and at tt end_bottom the trim reads every code slow
    although codes 50 to 63 give 1.69 to 2.09 MHz (``tests/cases/logic_misses.txt``). The trim of
    commit 7eeb78f misses the same three on these sets and passes the three cases listed before.
+
+Logic flow
+----------
+
+Setup slack at the slow corner (open)
+   At ss_100C_1v60 the routed ``lonsac_ctrl`` missed setup by 6.50 ns. The MASH added three 20-bit
+   sums and the noise-shaping sum in one div_clk cycle (12.6 ns against 5.93 ns), and the band
+   search decodes the Gray count, subtracts and compares in one ref_clk cycle (-4.08 ns). From the
+   flow's side, the kit's full adders gave -14.0 ns after placement, adders built by ABC gave
+   -6.50 ns routed (kept), and the flow's adder-architecture swap gave -6.17 ns after the tree but
+   left detailed routing at 7 violations. In the RTL, the MASH now adds each stage's registered
+   residue, with the earlier carries delayed to line up, so one adder sits between flops (its
+   bench keeps the 60 dB/decade slope and the mean). A flop after the Gray decode was tried for the
+   band search and not kept: the count then lags one more reference cycle, which turned one
+   count decision at ff and took the logic bench's ff band_step_near case to 30.16 us against
+   the 30 us lock time. FLOW_ATTEMPT_FIGURE

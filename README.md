@@ -152,8 +152,9 @@ can no longer hold.
 | `divider` | `benches/divider_bench.py` runs `benches/divider.sp` at 2.7 and 3.2 GHz: the transistor divider with p stepped over moduli 20 to 28, the -3 and +4 jumps included, retimed by flops on div_clk | miscounts |
 | `pump` | `benches/pump.py`: PFD, pump and filter on transistors in integer lock, filter preset to the bench's own lock point, vmid from the bias block, at the window's highest Kvco from the bench's own VCO sweep; 10 mismatch samples at tt | ref_spur_dbc, zero-charge lag, hold settling, flag delays, wide thresholds and wide_margin_ns |
 | `model` | `benches/model.py`: tuning curves, wells, pump gain, offset, balance and `wide` window, the filter, the VCO's start from enable, and pushing and buffer delay from the VCO bench's pair of supply runs at -40 C, 125 C and the corner's own temperature, all on transistors at the corner, then the SystemVerilog model under Verilator with the C bring-up at every 0.05 from 23.4 to 24.6 and 0.1 MHz either side of each neighbouring band pair's turning point (`lonsac.model_figures.sweep_words`) | lock_time_us, bringup_errors, bandwidth, peaking, supply_jitter_ps (worst of the temperatures, each beside it), each with its worst word (`_word`), frac_spur_dbc, trim codes, vco_start_us, wide_threshold_ns |
-| `logic` | `benches/logic.py`: `tb/logic_tb.sv` closes the loop around `lonsac_ctrl` with the model and the parameter sets in `tests/cases/` (66 cases; the listed misses in `tests/cases/logic_misses.txt` are printed and not counted) | failures, cal_error_flagged |
+| `logic` | `benches/logic.py`: `tb/logic_tb.sv` closes the loop around `lonsac_ctrl` with the model and the parameter sets in `tests/cases/` (45 cases at each of the three parameter sets, 135 in all, two runs side by side; the listed misses in `tests/cases/logic_misses.txt` are printed and not counted) | failures, cal_error_flagged |
 | `reset` | `benches/reset.py`: `tb/reset_tb.sv` in Icarus, every output of `lonsac_ctrl` after reset with div_clk running and stopped; Yosys synthesis of `lonsac_ctrl`, each control output's driver a flop | unknown_outputs, control_outputs_not_flop |
+| `flow` | `benches/flow.py`: `flow/run.sh` through the OpenROAD flow scripts on `lonsac_ctrl` for sky130hd while holding two slots of the pool, then OpenSTA on the routed block with one Liberty corner loaded at a time | setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, route_violations, derate_pct |
 | `loop_long` | `benches/loop_long.py`, the whole transistor loop in one 2 us run at tt (`make loop-long`, about an hour); no row reads it, so the sign-off run leaves it out | locked, power_mw and the lock detail |
 | `core` | `benches/core.sp` in `signoff/vco_core.toml`: the extracted core with the bias block and rail, the coil and a fixed MIM for the bank's middle code, AC admittances with the pair on and with its tail reference cut | startup_margin, fosc_ghz, g_pair_ms, g_tank_ms |
 | `bank` | `benches/bank.sp` in `signoff/vco_bank.toml`: the extracted bank at each of its sixteen codes, one AC point at 2.4 GHz across outp and outn | q_min, q_code0 to q_code15, c_mid_ff |
@@ -201,6 +202,27 @@ figure.
 
 Other benches, run by hand while designing (not part of the sign-off run): `benches/bias.sp`,
 `benches/out_buffer.sp`, `benches/pump.sp`, `benches/mash_cosim.sp`.
+
+## Logic flow
+
+`make flow` runs `flow/run.sh`, which takes `lonsac_ctrl` (every file in `rtl/`, read by Yosys's
+built-in read_slang) through the OpenROAD flow scripts for sky130hd to a routed GDS under
+`build/flow`, under the constraints in `flow/lonsac_ctrl.sdc`: ref_clk at 100 MHz, div_clk at
+5.926 ns (2.7 GHz over 16, the band search's rate above the top band at the fast crossings), the
+two clocks asynchronous, `late` and `wide` arriving 3.3 and 2.9 ns after ref_clk's rise (the pump
+bench's flag delays at ss), and a 5% derate early and late. The flow repairs timing at two Liberty
+corners, slow (ss_100C_1v60) and fast (ff_n40C_1v95), and the flow bench then times the routed
+block in OpenSTA with one corner loaded at a time and reads the derate back from its own report.
+The kit's sky130_fd_sc_hd Liberty stops at 100 C, so the logic's timing is not characterised at
+125 C. The flow's own `make lvs` is left out because it fails as installed: KLayout cannot read
+the resistors of value `short` in the platform's netlist of the conb_1 tie cell.
+
+FLOW_RESULTS
+
+![Routed lonsac_ctrl](doc/flow.png)
+
+`doc/flow.png` is drawn by `make flow-png` from the final GDS of the flow run on commit 1257c9e
+(met1 to met5).
 
 ## Layout
 
