@@ -45,6 +45,8 @@ PHASE_COUNT_TOLERANCE = 0.02
 PREROLL = 30e-9
 PREROLL_STOP = 46e-9
 OFFSET = 0.3e-9
+# model step pairs tried for the rest lag
+REST_TRIES = 4
 CYCLES = 10
 FALL_SHIFT = 1.3e-12
 # ngspice runs side by side; LOOP_THREADS lowers it on a shared machine
@@ -364,13 +366,21 @@ def main():
         # step runs from the held filter nodes, one each side of that first estimate.
         preset_counts = np.round(np.diff(model_settle[:, 3])).astype(int)
         mean_rest = settled_lag + preset_lag_shift(preset_counts, WORD, F_REF)
-        drifts = {}
-        for name, lag0 in (("low", mean_rest - OFFSET), ("high", mean_rest + OFFSET)):
-            rows = model_bench.step_run(params, band, code, held["vtune"], lag0, WORD, cycles=CYCLES + 2,
-                                        folder=folder / f"rest_{name}", vin0=held["vcp"], vzero0=held["xlf.zero"],
-                                        binary=model)
-            rest_counts = np.round(np.diff(rows[:CYCLES, 3])).astype(int)
-            drifts[name] = (float(rows[0, 1]), signed_drift(rows[:CYCLES, 1], rest_counts, WORD, F_REF))
+        # A pair that drifts one way has the rest further that way, so it moves by its own width
+        # until the two close on it (the pipelined modulator's preset start put the rest about
+        # 0.65 ns under the mean estimate at tt and ss).
+        drifts, centre = {}, mean_rest
+        for _ in range(REST_TRIES):
+            for name, lag0 in (("low", centre - OFFSET), ("high", centre + OFFSET)):
+                rows = model_bench.step_run(params, band, code, held["vtune"], lag0, WORD, cycles=CYCLES + 2,
+                                            folder=folder / f"rest_{name}", vin0=held["vcp"],
+                                            vzero0=held["xlf.zero"], binary=model)
+                rest_counts = np.round(np.diff(rows[:CYCLES, 3])).astype(int)
+                drifts[name] = (float(rows[0, 1]), signed_drift(rows[:CYCLES, 1], rest_counts, WORD, F_REF))
+            low_drift, high_drift = drifts["low"][1], drifts["high"][1]
+            if low_drift > 0 > high_drift:
+                break
+            centre += 2 * OFFSET if low_drift > 0 else -2 * OFFSET
         rest_lag = rest_between(*drifts["low"], *drifts["high"])
         note(f"rest lag {rest_lag * 1e9:.3f} ns from the model, {mean_rest * 1e9:.3f} ns from the mean", started)
 
