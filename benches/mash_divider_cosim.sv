@@ -36,11 +36,6 @@ module mash_divider_cosim #(
         modulator.acc2 = '0;
         modulator.acc3 = '0;
         modulator.carry2_d = 1'b0;
-        modulator.carry1 = 1'b0;
-        modulator.carry1_d = '0;
-        modulator.carry2 = 1'b0;
-        modulator.carry2_dd = 1'b0;
-        modulator.carry3 = 1'b0;
         modulator.carry3_d = 1'b0;
         modulator.carry3_dd = 1'b0;
         modulator.p = 4'(N_INT - 5'd16);

@@ -70,11 +70,6 @@ module lonsac_model (
             u_step_mash.acc2       = '0;
             u_step_mash.acc3       = '0;
             u_step_mash.carry2_d   = 1'b0;
-            u_step_mash.carry1     = 1'b0;
-            u_step_mash.carry1_d   = '0;
-            u_step_mash.carry2     = 1'b0;
-            u_step_mash.carry2_dd  = 1'b0;
-            u_step_mash.carry3     = 1'b0;
             u_step_mash.carry3_d   = 1'b0;
             u_step_mash.carry3_dd  = 1'b0;
             u_step_mash.p          = 4'(step_n_int - 5'd16);
