@@ -1171,6 +1171,25 @@ Shared runs between benches
    every corner, six runs for the two circuit faults. A finer time step was not tried on the
    tank points, because their 4 ps step keeps the varactor model's cosh in range at ff -40 C.
 
+Pipelined modulator left unknown in the co-simulation
+   The co-simulated modulators of the loop bench, and the model's step mode, start from a preset
+   state set by hierarchical name. After the MASH was pipelined, its new carry flops were not
+   preset, so Icarus held p unknown and the settling run's divider stopped: vtune ran to the rail
+   and the loop bench failed at every corner of the clean-clone run of commit 91b14d6 ("fewer than
+   three lags in the lock window"). Verilator's two-state model hid it from the model's step runs.
+   The MASH is back to its unpipelined form, whose every flop the co-simulations preset, and
+   ``tests/test_mash_cosim.py`` runs the settling divider from its preset in Icarus.
+
+Rest lag outside the model's first step pair
+   From the pipelined modulator's preset, the rest lag of the ten-cycle runs lies about 0.65 ns
+   under the estimate from the preset sequence's mean lag, so both model step runs of the first
+   pair, 0.3 ns either side of it, drifted down (tt -0.118 and -0.315 ns, ss -0.090 and -0.249,
+   ff -0.124 and -0.352, clean-clone run of commit fd2bc82), and the loop bench failed at every
+   corner. The pair now moves by its own width toward the drift, up to four times, until the two
+   close on the rest. With that, the tt run found the rest at 2.338 ns against 2.969 from the mean,
+   but the plus run's vtune still ended below the held value (the lag ramp above), so the
+   pipelined MASH was taken out again.
+
 Configurations side by side
    Every configuration started at once and each bench ran its decks side by side, so the load
    stood at 32 to 34 on 8 cores and every time-out and run time depended on what else ran. One
@@ -1293,9 +1312,16 @@ Setup slack at the slow corner (open)
    search decodes the Gray count, subtracts and compares in one ref_clk cycle (-4.08 ns). From the
    flow's side, the kit's full adders gave -14.0 ns after placement, adders built by ABC gave
    -6.50 ns routed (kept), and the flow's adder-architecture swap gave -6.17 ns after the tree but
-   left detailed routing at 7 violations. In the RTL, the MASH now adds each stage's registered
-   residue, with the earlier carries delayed to line up, so one adder sits between flops (its
-   bench keeps the 60 dB/decade slope and the mean). A flop after the Gray decode was tried for the
-   band search and not kept: the count then lags one more reference cycle, which turned one
-   count decision at ff and took the logic bench's ff band_step_near case to 30.16 us against
-   the 30 us lock time. FLOW_ATTEMPT_FIGURE
+   left detailed routing at 7 violations. In the RTL, a MASH that adds each stage's registered
+   residue, with the earlier carries delayed to line up, kept its bench's 60 dB/decade slope and
+   mean and brought the slow corner's worst setup to -3.06 ns (an OpenSTA run of our own on the
+   routed result, with a flop after the Gray decode as well), still within the MASH: one 20-bit
+   adder with its enable takes about 9 ns there against the 5.93 ns div_clk. From its preset state
+   the pipeline adds cycles of integer division, which ramped the ten-cycle runs' lag by 0.3 ns a
+   cycle, and at tt both runs then moved vtune the same way, so the loop bench missed lock. The
+   MASH is back to its unpipelined form. A flop after the Gray decode for the band search was
+   tried too and not kept: the count then lags one more reference cycle, which turned one count
+   decision at ff and took the logic bench's ff band_step_near case to 30.16 us against the
+   30 us lock time. The row stays open with the figure of commit 1257c9e. Closing it needs the
+   accumulators split with a registered carry, or div_clk timed at the lock rate once the search's
+   count is the only logic at the search's rate.
