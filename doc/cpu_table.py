@@ -17,8 +17,11 @@ FIGURE = re.compile(r"^cpu_minutes = (\S+)\s*$", re.M)
 
 
 def cpu_of(log):
-    """The CPU-minutes a bench run printed; a log without exactly one such line fails."""
+    """The CPU-minutes a bench run printed, or None where it printed none (a bench that runs no
+    ngspice, or a run that failed); two lines or a garbled figure fail."""
     found = FIGURE.findall(Path(log).read_text(errors="replace"))
+    if not found:
+        return None
     if len(found) != 1:
         raise ValueError(f"{log}: {len(found)} cpu_minutes lines")
     value = float(found[0])
@@ -46,10 +49,16 @@ def markdown(table, label):
     lines = [f"CPU-minutes of each bench's simulations, from {label}.", "",
              "| Part | Bench | Runs | CPU-minutes | Largest run |", "|---|---|---|---|---|"]
     for (part, bench), runs in sorted(table.items(), key=lambda item: (item[0][0] != "spec", item[0])):
-        largest = max(runs, key=runs.get)
-        lines.append(f"| {part} | {bench} | {len(runs)} | {sum(runs.values()):.1f} | "
-                     f"{runs[largest]:.1f} ({largest}) |")
-    total = sum(sum(runs.values()) for runs in table.values())
+        printed = {corner: value for corner, value in runs.items() if value is not None}
+        missing = len(runs) - len(printed)
+        note = f", {missing} printed none" if missing else ""
+        if printed:
+            largest = max(printed, key=printed.get)
+            lines.append(f"| {part} | {bench} | {len(runs)}{note} | {sum(printed.values()):.1f} | "
+                         f"{printed[largest]:.1f} ({largest}) |")
+        else:
+            lines.append(f"| {part} | {bench} | {len(runs)}{note} | none printed | |")
+    total = sum(value for runs in table.values() for value in runs.values() if value is not None)
     lines.append(f"| all | | {sum(len(runs) for runs in table.values())} | {total:.1f} | |")
     return "\n".join(lines)
 

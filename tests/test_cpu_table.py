@@ -31,7 +31,7 @@ def test_largest_run_in_both_orders(tmp_path):
 
 
 def test_missing_doubled_or_garbled_figures_fail(tmp_path):
-    for text in ("no figure\n", "cpu_minutes = 1\ncpu_minutes = 2\n", "cpu_minutes = nan\n",
+    for text in ("cpu_minutes = 1\ncpu_minutes = 2\n", "cpu_minutes = nan\n",
                  "cpu_minutes = -1\n"):
         folder = tmp_path / text.replace(" ", "").replace("\n", "")[:12]
         log(folder / "spec" / "vco" / "tt", text)
@@ -46,3 +46,12 @@ def test_readme_markers():
     assert cpu_table.replace(text, "new") == f"head\n{cpu_table.START}\nnew\n{cpu_table.END}\ntail\n"
     with pytest.raises(ValueError):
         cpu_table.replace("head\n", "new")
+
+
+def test_a_run_that_printed_none_is_shown(tmp_path):
+    log(tmp_path / "spec" / "loop" / "tt", "loop bench failed\n")
+    log(tmp_path / "spec" / "loop" / "ss", "cpu_minutes = 40\n")
+    log(tmp_path / "spec" / "logic" / "tt", "failures = 0\n")
+    text = cpu_table.markdown(cpu_table.collect(tmp_path), "r")
+    assert "| spec | loop | 2, 1 printed none | 40.0 | 40.0 (ss) |" in text
+    assert "| spec | logic | 1, 1 printed none | none printed | |" in text
