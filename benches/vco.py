@@ -28,7 +28,7 @@ SUPPLY = "set supply = ( 5 -5 )"
 PARTS = [((), False, (5,)), ((), False, (-5,)), ((0, 1), True, ()), ((2, 3, 4, 5, 6, 7, 8), False, ()),
          ((9, 10, 11, 12, 13, 14, 15), False, ())]
 # The sign-off takes pushing from the model bench, which runs this deck's supply runs at the
-# corner's own temperature (both ends too under make supply-ends), so here they are only for
+# corner's own temperature and at -40 and 125 C, so here they are only for
 # `make vco-supply`.
 SUPPLY_RUN = os.environ.get("VCO_SUPPLY", "0") == "1"
 if not SUPPLY_RUN:
