@@ -367,8 +367,8 @@ def main():
         preset_counts = np.round(np.diff(model_settle[:, 3])).astype(int)
         mean_rest = settled_lag + preset_lag_shift(preset_counts, WORD, F_REF)
         # A pair that drifts one way has the rest further that way, so it moves by its own width
-        # until the two close on it (the pipelined modulator's preset start put the rest about
-        # 0.65 ns under the mean estimate at tt and ss).
+        # until the two close on it. A modulator whose preset sequence starts with extra whole
+        # divisions once put the rest 0.65 ns under the mean estimate.
         drifts, centre = {}, mean_rest
         for _ in range(REST_TRIES):
             for name, lag0 in (("low", centre - OFFSET), ("high", centre + OFFSET)):
