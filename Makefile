@@ -32,10 +32,13 @@ test-rtl:
 # the command benches take a slot a run, and each drawn cell's configuration, whose deck benches
 # signoff simulates itself, runs under -j 2 holding two slots (lonsac.pooled). Benches call
 # python3, so the venv goes first on PATH. The peak number of ngspice processes is sampled every
-# second and printed.
+# second and printed. signoff gives each planted fault's rerun its -j over the number of faults,
+# so the main configuration asks three jobs a fault: each rerun then runs its three corners at
+# once, and the pool, not -j, holds the simulators to eight.
 MAIN_CONFIG := signoff/lonsac.toml
 CELL_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 CELL_SLOTS := 2
+MAIN_JOBS := $(shell echo $$((3 * $$(grep -c '^\[\[fault\]\]' $(MAIN_CONFIG)))))
 
 signoff: setup layout
 	@mkdir -p build/logs; rm -f build/logs/minutes.txt; status=0; \
@@ -44,7 +47,7 @@ signoff: setup layout
 	started=$$(date +%s); pids=""; \
 	for config in $(MAIN_CONFIG) $(CELL_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  if [ $$config = $(MAIN_CONFIG) ]; then run="signoff run $$config"; \
+	  if [ $$config = $(MAIN_CONFIG) ]; then run="signoff run -j $(MAIN_JOBS) $$config"; \
 	  else run="python3 -m lonsac.pooled $(CELL_SLOTS) signoff run -j $(CELL_SLOTS) $$config"; fi; \
 	  ( $$run > build/logs/$$name.log 2>&1; code=$$?; \
 	    echo "$$name: $$(( ($$(date +%s) - started) / 60 )) minutes from the start" >> build/logs/minutes.txt; \
