@@ -426,9 +426,11 @@ Review of the drawn VCO and the noise budget
      - time-outs and run times that are not the benches' own
      - One pool of eight slots (``lonsac.spice.slot``), served in the order asked: every ngspice
        run and every run of the Verilator loop model holds one. The drawn cells' configurations
-       run under ``-j 2`` while holding two slots (``lonsac.pooled``).
+       run under ``-j 2`` while holding two slots (``lonsac.pooled``), and the main one under
+       ``-j 15``, so that each planted fault's rerun runs its three corners at once.
      - ``tests/test_spice.py`` (a ninth run waits, slots go in order), ``tests/test_pooled.py``; ``make signoff``
-       prints the peak number of ngspice processes.
+       prints the peak number of ngspice processes: 8 in the clean-clone run of commit dacacac,
+       92 minutes in all (``signoff/pending``, ci_time).
    * - 54
      - supply_jitter was judged at each corner's own temperature only.
      - the row nearest its limit unjudged at the ends

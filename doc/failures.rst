@@ -1196,6 +1196,21 @@ Configurations side by side
    pool of eight slots now serves the whole sign-off (``lonsac.spice.slot``), and the drawn cells'
    configurations hold two of them while they run under ``-j 2``.
 
+Planted faults two corners at a time
+   signoff gives each planted fault's rerun its ``-j`` divided by the number of faults, so with
+   no ``-j`` (the machine's eight cores) over five faults each rerun had one job and did not run
+   its three corners at once, and the faults part of the clean-clone run of commit fd2bc82 took 36 minutes. The main
+   configuration now runs under ``-j 15``, three jobs a fault, and the pool still holds the
+   simulators to eight: the faults part of the clean-clone run of commit dacacac took 24 minutes.
+   The whole run still took 92 minutes, because the spec part took 66: the loop bench's runs
+   follow one another (block runs, band runs, pre-roll, held and settling runs, then the two
+   ten-cycle runs), and at tt its block runs ended 21 minutes after it started, mostly waiting in
+   the pool behind the VCO and pump benches, with 36 minutes of its own runs after them.
+   At ff the pre-roll and both ten-cycle runs failed their operating point and ran again with a
+   Newton start (about 7 CPU-minutes lost), and the flow bench waited 16 minutes for a slot before
+   routing for 14. Not built yet: slots for the loop bench's chain ahead of the other benches, and
+   a Newton start first for the decks whose operating point fails.
+
 Start-up logic after the second logic review
 --------------------------------------------
 
