@@ -1196,7 +1196,7 @@ Configurations side by side
    pool of eight slots now serves the whole sign-off (``lonsac.spice.slot``), and the drawn cells'
    configurations hold two of them while they run under ``-j 2``.
 
-Planted faults two corners at a time
+Planted faults' reruns on one job each
    signoff gives each planted fault's rerun its ``-j`` divided by the number of faults, so with
    no ``-j`` (the machine's eight cores) over five faults each rerun had one job and did not run
    its three corners at once, and the faults part of the clean-clone run of commit fd2bc82 took 36 minutes. The main
