@@ -38,7 +38,9 @@ test-rtl:
 MAIN_CONFIG := signoff/lonsac.toml
 CELL_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 CELL_SLOTS := 2
-MAIN_JOBS := $(shell echo $$((3 * $$(grep -c '^\[\[fault\]\]' $(MAIN_CONFIG)))))
+MAIN_FAULTS := $(shell grep -c '^\[\[fault\]\]' $(MAIN_CONFIG))
+# one job when there is no fault to rerun
+MAIN_JOBS := $(shell echo $$(( $(MAIN_FAULTS) > 0 ? 3 * $(MAIN_FAULTS) : 1 )))
 
 signoff: setup layout
 	@mkdir -p build/logs; rm -f build/logs/minutes.txt; status=0; \

@@ -20,7 +20,8 @@ from lonsac.lock import (cycle_check, cycle_report, cycles_verdict, integrated_p
                          signed_drift, step_error_pct, step_overlay, tie_rms)
 from lonsac.measure import MeasureError, crossings, figure_line  # noqa: E402
 from lonsac.model_figures import curves_from_params, delays_after, vtune_for  # noqa: E402
-from lonsac.spice import LOOP_NICE, BenchError, cpu_minutes, background, bench_environment, SimulationError, load_run, run as ngspice, spice_init  # noqa: E402
+from lonsac.spice import (LOOP_NICE, SLOT_RANK, BenchError, SimulationError, background, bench_environment,  # noqa: E402
+                          cpu_minutes, load_run, run as ngspice, spice_init)
 
 WORD = model_bench.LOOP_WORD
 F_REF = 100e6
@@ -301,6 +302,8 @@ def cycles_table(folder, name, stop):
 
 def main():
     background(LOOP_NICE)
+    # ranked ahead in the pool, since this bench's runs follow one another
+    os.environ[SLOT_RANK] = "0"
     started = time.time()
     folder, vdd = bench_environment()
     folder = folder.resolve()

@@ -218,3 +218,43 @@ def test_a_dead_process_ticket_is_dropped(tmp_path):
     with slot(tmp_path, count=1, poll=0.01) as index:
         assert index == 0
     assert list(queue.iterdir()) == []
+
+
+def test_rank_zero_goes_ahead_of_the_queue(tmp_path):
+    import threading
+    import time
+    from lonsac.spice import slot
+    order, release = [], threading.Event()
+
+    def hold():
+        with slot(tmp_path, count=1, poll=0.01):
+            release.wait(10)
+
+    def wait(name, rank):
+        with slot(tmp_path, count=1, poll=0.01, rank=rank):
+            order.append(name)
+
+    holder = threading.Thread(target=hold)
+    holder.start()
+    time.sleep(0.2)
+    waiters = []
+    for name, rank in (("first", 5), ("second", 5), ("chain", 0)):
+        waiters.append(threading.Thread(target=wait, args=(name, rank)))
+        waiters[-1].start()
+        time.sleep(0.1)
+    release.set()
+    for thread in (holder, *waiters):
+        thread.join(5)
+    assert order == ["chain", "first", "second"]
+
+
+def test_rank_comes_from_the_environment(monkeypatch):
+    from lonsac.spice import DEFAULT_RANK, BenchError, slot_rank
+    monkeypatch.delenv("LONSAC_SLOT_RANK", raising=False)
+    assert slot_rank() == DEFAULT_RANK
+    monkeypatch.setenv("LONSAC_SLOT_RANK", "0")
+    assert slot_rank() == 0
+    for garbled in ("", "-1", "10", "a"):
+        monkeypatch.setenv("LONSAC_SLOT_RANK", garbled)
+        with pytest.raises(BenchError):
+            slot_rank()

@@ -80,6 +80,10 @@ def log_failures(text):
 SLOTS = 8
 SLOT_FOLDER = "LONSAC_SLOTS"
 SLOT_POLL = 0.2
+# A bench whose runs follow one another (the loop bench) asks rank 0, so its next run goes ahead
+# of the queue and the sign-off is not held up behind it. Every other run is rank 5.
+SLOT_RANK = "LONSAC_SLOT_RANK"
+DEFAULT_RANK = 5
 
 
 def slot_folder():
@@ -101,18 +105,26 @@ def _alive(ticket):
 _tickets = itertools.count()
 
 
+def slot_rank():
+    text = os.environ.get(SLOT_RANK, str(DEFAULT_RANK))
+    if not (len(text) == 1 and text.isdigit()):
+        raise BenchError(f"{SLOT_RANK} must be one digit, not {text!r}")
+    return int(text)
+
+
 @contextlib.contextmanager
-def slot(folder=None, count=SLOTS, poll=SLOT_POLL):
+def slot(folder=None, count=SLOTS, poll=SLOT_POLL, rank=None):
     """Hold one of `count` slots under `folder` (the sign-off's pool by default) while the body runs.
 
     Each slot is a file held with flock, so a run that dies frees its slot with its process.
-    Requests are served in the order they came: a waiter tries for a slot only while it is among
-    the `count` oldest tickets, so a bench with long runs cannot starve one with short runs.
+    Requests are served by rank, then in the order they came: a waiter tries for a slot only while
+    it is among the `count` first tickets, so a bench with long runs cannot starve one with short runs.
     """
+    rank = slot_rank() if rank is None else rank
     folder = Path(folder) if folder else slot_folder()
     queue = folder / "queue"
     queue.mkdir(parents=True, exist_ok=True)
-    ticket = queue / f"{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}-{next(_tickets)}"
+    ticket = queue / f"{rank}{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}-{next(_tickets)}"
     ticket.touch()
     handle = None
     try:
@@ -188,5 +200,5 @@ def load_run(path, stop):
     return table
 
 
-__all__ = ["LOOP_NICE", "MeasureError", "SimulationError", "background", "cpu_minutes", "load_run", "log_failures",
+__all__ = ["LOOP_NICE", "MeasureError", "SLOT_RANK", "SimulationError", "background", "cpu_minutes", "load_run", "log_failures",
            "run", "slot", "spice_init"]
