@@ -6,7 +6,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test test-python test-rtl signoff layout layout-png plots clean loop-long crossings vco-supply
+.PHONY: setup test test-python test-rtl signoff layout layout-png plots jitter-png clean loop-long crossings vco-supply
 
 setup: $(VENV)/.done
 
@@ -70,6 +70,10 @@ layout-png:
 
 plots: setup
 	$(PY) doc/plots.py $(VCO_RUN) "$(VCO_LABEL)" $(LOOP_RUN) "$(LOOP_LABEL)"
+
+# doc/jitter_ss.png from a model bench run at ss (its jitter/jitter_budget.csv)
+jitter-png: setup
+	$(PY) doc/plots.py noise $(MODEL_RUN) "$(MODEL_LABEL)"
 
 # whole transistor loop in one run at tt, about an hour; its results are recorded in the README
 loop-long: setup

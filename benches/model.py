@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from lonsac.loop_response import Filter, closed_loop, highpass, supply_jitter_pp  # noqa: E402
 from lonsac.measure import MeasureError, crossings, figure_line, load_wrdata, reaches  # noqa: E402
+from lonsac.noise_budget import figure_lines  # noqa: E402
 from lonsac.model_figures import (BANDS, band_curves, curves_from_params, cycle_charges,  # noqa: E402
                                   delays_after, edge_error, filter_values, fractional_spur_dbc,
                                   kvco_at, pump_figures, read_params, settle_time, stair_frequencies,
@@ -28,6 +29,7 @@ from lonsac.spice import (BenchError, background, SimulationError, cpu_minutes, 
                           slot, spice_init)
 from lonsac.spur import ramp_threshold  # noqa: E402
 from lonsac.supply import read_supply_run  # noqa: E402
+import noise_sources  # noqa: E402
 import vco as vco_bench  # noqa: E402
 
 PARENTS = ["spice/vco.sp", "spice/divider.sp", "spice/lonsac.sp"]
@@ -89,6 +91,8 @@ START_COUNT = 4e-9
 START_TMAX = 4e-12
 # one count of 256 reference cycles in the band search; bias nodes settle to 10 mV
 COUNT_RESOLUTION = 6.25e6
+# ISF kicks a tank node in the jitter budget's VCO runs
+JITTER_KICKS = 20
 BIAS_TOLERANCE = 10e-3
 
 
@@ -982,9 +986,23 @@ def main():
     for line in (folder / "model_blocks.txt").read_text().splitlines():
         name, value = line.split()
         lines.append(figure_line(name, float(value)))
-    lines.append(figure_line("run_minutes", (time.time() - started) / 60))
-    lines.append(figure_line("cpu_minutes", cpu_minutes()))
-    print("\n".join(lines))
+    print("\n".join(lines), flush=True)
+
+    # Random jitter at the loop word's own calibration; the VCO term comes from the schematic core
+    # and bank, since the drawn cells are not in this configuration.
+    if LOOP_WORD not in locked:
+        raise MeasureError(f"word {LOOP_WORD} did not lock, so there is no lock point for the jitter budget")
+    result = runs[LOOP_WORD]
+    before = cpu_minutes()
+    budget = noise_sources.jitter_budget(folder / "jitter", params["vdd"], params, LOOP_WORD, int(result["band"]),
+                                         int(result["icp"]), float(result["vtune_v"]), kicks=JITTER_KICKS)
+    print("# jitter: estimate from device-noise sensitivities at the calibration's lock point",
+          "# jitter: VCO term from the schematic core and bank, the drawn cells not being in this configuration",
+          "# jitter: reference term from a stated 100 MHz source profile, not a measurement", sep="\n")
+    print("\n".join(figure_lines(budget) + noise_sources.point_lines(budget) + noise_sources.reference_lines()))
+    print(figure_line("jitter_cpu_minutes", cpu_minutes() - before))
+    print(figure_line("run_minutes", (time.time() - started) / 60))
+    print(figure_line("cpu_minutes", cpu_minutes()))
 
 
 if __name__ == "__main__":

@@ -13,23 +13,27 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from lonsac.loop_response import Filter, icp_for_bandwidth  # noqa: E402
+from lonsac.loop_response import Filter, closed_loop  # noqa: E402
 from lonsac.measure import MeasureError, crossings, load_wrdata  # noqa: E402
-from lonsac.model_figures import curves_from_params, filter_values, kvco_at, read_params, vtune_for  # noqa: E402
+from lonsac.model_figures import curves_from_params, filter_values, kvco_at, read_params  # noqa: E402
 from lonsac.noise_budget import (BAND, Loop, budget, divider_timing, figure_lines, filter_source,  # noqa: E402
-                                 pump_source, read_table, reference_source, timing_source, vco_source)
+                                 gated_psd, pump_source, read_table, reference_source, timing_source,
+                                 vco_source)
 from lonsac.spice import BenchError, SimulationError, background, run as ngspice, spice_init  # noqa: E402
 
+import vco_noise  # noqa: E402
+
 F_REF = 100e6
-# the bandwidth the pump trim aims at
-TRIM_BANDWIDTH = 1.85e6
 # Stated, not measured. A good 100 MHz crystal oscillator, flat from 100 kHz on at the floor of
 # -150 dBc/Hz that the jitter budget assumes.
 REFERENCE_OFFSETS = (1e3, 10e3, 100e3, 1e6, 10e6, 100e6)
 REFERENCE_L = (-130.0, -145.0, -150.0, -150.0, -150.0, -150.0)
-# PFD reset pulse, about 0.28 ns of gates at tt
-PFD_RESET = 0.3e-9
+# div edge behind the ref edge in the reset run, near the lag of lock, and the reset pulses taken
+# for real ones
+DIV_LAG = 1.5e-9
+RESET_RANGE = (20e-12, 2e-9)
 NOISE_SWEEP = "dec 10 1e3 1e9"
 MASH_CYCLES = 1 << 18
 # Pump states for .noise, the switches on towards vtune in each, with their DC output current in
@@ -120,14 +124,20 @@ def reference_deck(folder, vdd):
             ".ends ref_drive",
             f"vrefs refs 0 pwl(0 0 1n 0 1.05n {vdd} 6n {vdd} 6.05n 0)", "rref refs refr 1k",
             "xr1 refr refb vdd 0 ref_drive", "xr2 refb ref vdd 0 ref_drive",
-            "xpfd ref 0 up upb dn dnb offs late wide vdd 0 pfd", ".ic v(xpfd.qu)=0 v(xpfd.qd)=0"]
+            "xpfd ref 0 up upb dn dnb offs late wide vdd 0 pfd", ".ic v(xpfd.qu)=0 v(xpfd.qd)=0",
+            "* a second PFD with div 1.5 ns behind ref, for the reset pulse that up and dn share",
+            "rref2 refs refr2 1k", "xr3 refr2 refb2 vdd 0 ref_drive", "xr4 refb2 ref2 vdd 0 ref_drive",
+            f"vdivs divs 0 pwl(0 0 {1 + DIV_LAG * 1e9:.3f}n 0 {1.05 + DIV_LAG * 1e9:.3f}n {vdd} 7n {vdd} 7.05n 0)",
+            "rdiv divs divr 1k", "xd1 divr divb vdd 0 ref_drive", "xd2 divb div vdd 0 ref_drive",
+            "xpfr ref2 div rup rupb rdn rdnb roffs rlate rwide vdd 0 pfd", ".ic v(xpfr.qu)=0 v(xpfr.qd)=0"]
     control = ["op", "let level1 = v(m1)", "let level2 = v(m2)", "wrdata reference_op.dat v(m1) v(m2)",
                "alter vin1 dc = $&level1", "alter vin2 dc = $&level2", "destroy all",
                *noise_lines("v(n1)", "vin1", "reference_n1.dat", "inoise_spectrum onoise_spectrum"),
                *noise_lines("v(n2)", "vin2", "reference_n2.dat", "inoise_spectrum onoise_spectrum"),
-               "tran 1p 10n", "wrdata reference_edges.dat v(ref) v(xpfd.refn) v(xpfd.refi)"]
-    return write_deck(folder, "noise_reference.sp", "reference input inverters: noise at threshold, edge slopes",
-                      body, control)
+               "tran 1p 10n", "wrdata reference_edges.dat v(ref) v(xpfd.refn) v(xpfd.refi)",
+               "wrdata reference_reset.dat v(rup) v(rdn)"]
+    return write_deck(folder, "noise_reference.sp",
+                      "reference input inverters: noise at threshold, edge slopes, PFD reset pulse", body, control)
 
 
 # readers
@@ -149,22 +159,23 @@ def read_noise(path, columns=1):
     return data[:, 0], [values[:, k] ** 2 for k in range(columns)]
 
 
-def pump_noise(folder, duty, icp):
-    """Output current noise of the switched pump, A^2/Hz.
+def pump_noise(folder, duty, icp, f_ref=F_REF):
+    """Output current noise of the switched pump up to f_ref / 2, A^2/Hz: what reaches vtune with
+    every switch off, plus each state's excess over it through the pulse train of the states.
 
-    An estimate. Each source reaches vtune only while its switch is on, so white noise counts by its
-    on-time fraction, added to what reaches vtune with every switch off. Noise slower than the
-    period would count by the fraction squared, so the estimate overstates it.
+    An estimate. The states follow each other from the ref edge in the order of `duty`, and their
+    excess is taken as one source (the up mirror's gate noise leads), so it adds in amplitude.
     """
     check_pump_states(folder, icp)
     freq, (off,) = read_noise(Path(folder) / "pump_off.dat")
-    total = off.copy()
+    states = []
     for state, fraction in duty.items():
         state_freq, (on,) = read_noise(Path(folder) / f"pump_{state}.dat")
         if not np.array_equal(state_freq, freq):
             raise MeasureError(f"pump state {state}: another frequency sweep")
-        total += fraction * np.maximum(on - off, 0)
-    return freq, total
+        states.append((fraction, np.maximum(on - off, 0)))
+    low, excess = gated_psd(freq, states, f_ref)
+    return low, np.exp(np.interp(np.log(low), np.log(freq), np.log(off))) + excess
 
 
 def check_pump_states(folder, icp):
@@ -202,6 +213,33 @@ def edge_slope(time, value, level, rising):
     if len(edges) < 1:
         raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.3f} V")
     return float(abs(np.interp(edges[0], time, np.gradient(value, time))))
+
+
+def reset_pulse(time, up, dn, level):
+    """Time that up and dn are both on after a div edge that follows a ref edge, each read at `level`."""
+    up_on = crossings(time, up, level, rising=True)
+    if up_on.size < 1:
+        raise MeasureError("up never switches on")
+    dn_on = crossings(time, dn, level, rising=True)
+    dn_on = dn_on[dn_on > up_on[0]]
+    if dn_on.size < 1:
+        raise MeasureError("dn never switches on after up")
+    up_off = crossings(time, up, level, rising=False)
+    dn_off = crossings(time, dn, level, rising=False)
+    up_off, dn_off = up_off[up_off > up_on[0]], dn_off[dn_off > dn_on[0]]
+    if up_off.size < 1 or dn_off.size < 1:
+        raise MeasureError("up or dn stays on")
+    if up_off[0] <= dn_on[0]:
+        raise MeasureError("up switched off before dn came on")
+    width = float(min(up_off[0], dn_off[0]) - dn_on[0])
+    if not RESET_RANGE[0] < width < RESET_RANGE[1]:
+        raise MeasureError(f"a reset pulse of {width * 1e9:.3f} ns is out of reason")
+    return width
+
+
+def measured_reset(folder, vdd):
+    time_, (up, dn) = load_wrdata(Path(folder) / "reference_reset.dat", 2, drop_repeats=True)
+    return reset_pulse(time_, up, dn, vdd / 2)
 
 
 def reference_stage(folder, vdd, f_ref=F_REF):
@@ -252,28 +290,6 @@ def read_sequence(path, cycles):
     return np.array(values, dtype=float), word
 
 
-def plot(result, path, title=""):
-    """Output L(f) by source and in total, to a small PNG."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    freq = result["freq"]
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for name, psd in result["psd"].items():
-        axes.semilogx(freq, 10 * np.log10(psd / 2), label=f"{name} {result['shares'][name]:.3f} ps")
-    total = sum(result["psd"].values())
-    axes.semilogx(freq, 10 * np.log10(total / 2), "k", linewidth=2, label=f"total {result['jitter_ps']:.3f} ps")
-    axes.set_xlabel("offset (Hz)")
-    axes.set_ylabel("L(f) at the output (dBc/Hz)")
-    axes.set_title(title, fontsize=9)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7, loc="lower left")
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
-
-
 def filter_noise(folder):
     freq, (noise,) = read_noise(Path(folder) / "filter_noise.dat")
     return freq, noise
@@ -289,72 +305,136 @@ def load_ac(path):
     return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(3)]
 
 
-# loop at the word
+# budget at the calibration's lock point
 
-def lock_point(params, word, filt):
-    """Band, vtune and Kvco at the word (the band nearest vmid), and the code that trims the bandwidth."""
+def operating_point(params, band, code, vtune):
+    """Kvco and Icp at the calibration's band, code and vtune."""
+    if not 0 <= band < len(curves_from_params(params)[1]) or not 1 <= code <= 63:
+        raise MeasureError(f"band {band}, code {code} is no lock point")
     grid, curves = curves_from_params(params)
-    target = word * params["f_ref"]
-    bands = [band for band in range(len(curves)) if curves[band][0] <= target <= curves[band][-1]]
-    if not bands:
-        raise MeasureError(f"no band reaches {target:.6g} Hz")
-    vtunes = {band: vtune_for(grid, curves[band], target) for band in bands}
-    band = min(bands, key=lambda band: abs(vtunes[band] - params["vmid_v"]))
-    kvco = kvco_at(grid, curves[band], vtunes[band])
-    code = round(icp_for_bandwidth(filt, kvco, word, TRIM_BANDWIDTH) / params["icp_unit_a"])
-    if not 1 <= code <= 63:
-        raise MeasureError(f"the trim would need code {code}")
-    return band, vtunes[band], kvco, code
+    kvco = kvco_at(grid, curves[band], vtune)
+    if not kvco > 0:
+        raise MeasureError(f"band {band}: Kvco {kvco:.3g} Hz/V at {vtune:.3f} V is not positive")
+    return kvco, code * params["icp_unit_a"]
+
+
+def pump_duty(params, reset):
+    """Each pump state's fraction of the period in lock: up with offs from the ref edge, up and dn
+    through the PFD's reset, and up alone for the rest of the lag."""
+    period = 1 / params["f_ref"]
+    return {"up_offs": params["offs_s"] / period,
+            "up": max(params["zero_charge_lag_s"] - params["offs_s"], 0) / period,
+            "up_dn": reset / period}
+
+
+def jitter_budget(folder, vdd, params, word, band, code, vtune, kicks=vco_noise.KICKS):
+    """Integrated jitter at the lock point that the calibration picked, every source simulated at
+    the corner; returns the budget's result with the operating point under "point"."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    spice_init(folder)
+    (folder / "vco").mkdir(exist_ok=True)
+    spice_init(folder / "vco")
+    kvco, icp = operating_point(params, band, code, vtune)
+
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        vco = pool.submit(vco_noise.vco_phase_noise, folder / "vco", vdd, band, vtune, kicks=kicks)
+        decks = [pool.submit(ngspice, deck) for deck in (filter_deck(folder, params["wells_f"]),
+                                                         pump_deck(folder, vdd, code, vtune),
+                                                         reference_deck(folder, vdd))]
+        moduli, mash_word = mash_sequence(folder, word)
+        for job in decks:
+            job.result()
+        vco_result = vco.result()
+
+    freq, (v_in, v_zero, v_tune) = load_ac(folder / "filter_ac.dat")
+    values = filter_values(freq, v_in, v_zero, v_tune)
+    filt = Filter(values["c1_f"], values["r2_ohm"], values["c2_f"], values["r3_ohm"], values["c3_f"], params["wells_f"])
+    loop = Loop(filt, icp, kvco, word, params["f_ref"])
+    reset = measured_reset(folder, vdd)
+    sources = {"vco": vco_source(vco_result["offset_hz"], vco_result["l_dbc"]),
+               "pump": pump_source(*pump_noise(folder, pump_duty(params, reset), icp, params["f_ref"])),
+               "filter": filter_source(*filter_noise(folder)),
+               "reference": reference_source(REFERENCE_OFFSETS, REFERENCE_L),
+               "reference_stage": timing_source(*reference_stage(folder, vdd, params["f_ref"])),
+               "modulator": timing_source(*divider_timing(moduli, mash_word, params["f_ref"]))}
+    result = budget(loop, sources)
+    result["point"] = {"word": word, "band": band, "code": code, "vtune_v": vtune, "kvco_mhz_per_v": kvco / 1e6,
+                       "icp_ua": icp * 1e6, "bandwidth_mhz": closed_loop(filt, icp, kvco, word).bandwidth / 1e6,
+                       "reset_ns": reset * 1e9, "vco_pn_1mhz_dbc": vco_result["figures"]["vco_pn_1mhz_dbc"]}
+    save(folder / "jitter_budget.csv", result)
+    return result
+
+
+def point_lines(result):
+    return [f"jitter_{name} = {value:.6g}" for name, value in result["point"].items()]
+
+
+def offset_name(offset):
+    for scale, unit in ((1e6, "mhz"), (1e3, "khz"), (1, "hz")):
+        if offset >= scale:
+            return f"{offset / scale:g}{unit}"
+    raise MeasureError(f"offset {offset} Hz")
+
+
+def reference_lines():
+    """The stated reference profile, printed beside the figure."""
+    return [f"jitter_reference_{offset_name(offset)}_dbc = {level:g}"
+            for offset, level in zip(REFERENCE_OFFSETS, REFERENCE_L)]
+
+
+def save(path, result):
+    """Output phase PSD of each source on the budget's offsets, with the figures as comments."""
+    names = list(result["psd"])
+    header = [f"{line}" for line in figure_lines(result) + point_lines(result)]
+    np.savetxt(path, np.column_stack([result["freq"], *result["psd"].values()]), fmt="%.6e", delimiter=",",
+               header="\n".join(header + ["offset_hz," + ",".join(names)]))
+
+
+def load_saved(path):
+    """The result that `save` wrote: offsets, PSDs by source, shares and the total."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no saved budget")
+    lines = path.read_text().splitlines()
+    comments = [line[2:] for line in lines if line.startswith("# ")]
+    if not comments or not comments[-1].startswith("offset_hz,"):
+        raise MeasureError(f"{path}: no column line")
+    names = comments[-1].split(",")[1:]
+    figures = {}
+    for line in comments[:-1]:
+        name, _, value = line.partition(" = ")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable figure line {line!r}") from None
+    try:
+        data = np.loadtxt(path, delimiter=",", ndmin=2)
+    except ValueError as err:
+        raise MeasureError(f"{path}: unreadable ({err})") from None
+    if data.shape[1] != len(names) + 1 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: expected {len(names) + 1} finite columns, got {data.shape}")
+    shares = {name: figures.get(f"jitter_{name}_ps") for name in names}
+    if "jitter_ps" not in figures or None in shares.values():
+        raise MeasureError(f"{path}: the figure lines lack the total or a share")
+    return {"freq": data[:, 0], "psd": {name: data[:, k + 1] for k, name in enumerate(names)},
+            "shares": shares, "jitter_ps": figures["jitter_ps"], "figures": figures}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params", help="model parameters file of the corner (benches/model.py)")
-    parser.add_argument("vco", help="free-running VCO L(f): offset in Hz and dBc/Hz a line")
-    parser.add_argument("--word", type=float, default=23.7)
+    parser.add_argument("--word", type=float, required=True)
+    parser.add_argument("--band", type=int, required=True, help="the calibration's band at the word")
+    parser.add_argument("--code", type=int, required=True, help="the calibration's pump code")
+    parser.add_argument("--vtune", type=float, required=True, help="the calibration's vtune (V)")
     parser.add_argument("--out", default=".", help="run folder")
-    parser.add_argument("--plot", help="PNG of the output phase noise by source")
     args = parser.parse_args()
 
     vdd = environment()
     background()
-    folder = Path(args.out).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    spice_init(folder)
-    params = read_params(args.params)
-    vco_offset, vco_l = read_table(args.vco)
-
-    ngspice(filter_deck(folder, params["wells_f"]))
-    freq, (v_in, v_zero, v_tune) = load_ac(folder / "filter_ac.dat")
-    values = filter_values(freq, v_in, v_zero, v_tune)
-    filt = Filter(values["c1_f"], values["r2_ohm"], values["c2_f"], values["r3_ohm"], values["c3_f"], params["wells_f"])
-    band, vtune, kvco, code = lock_point(params, args.word, filt)
-    loop = Loop(filt, code * params["icp_unit_a"], kvco, args.word, params["f_ref"])
-    print(f"lock point: band {band}, vtune {vtune:.3f} V, Kvco {kvco / 1e6:.1f} MHz/V, code {code}, "
-          f"Icp {loop.icp * 1e6:.1f} uA", file=sys.stderr)
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(ngspice, pump_deck(folder, vdd, code, vtune)),
-                pool.submit(ngspice, reference_deck(folder, vdd))]
-        for job in jobs:
-            job.result()
-    moduli, word = mash_sequence(folder, args.word)
-
-    period = 1 / params["f_ref"]
-    duty = {"up_offs": params["offs_s"] / period, "up_dn": PFD_RESET / period,
-            "up": max(params["zero_charge_lag_s"] - params["offs_s"], 0) / period}
-    sources = {"vco": vco_source(vco_offset, vco_l),
-               "pump": pump_source(*pump_noise(folder, duty, loop.icp)),
-               "filter": filter_source(*filter_noise(folder)),
-               "reference": reference_source(REFERENCE_OFFSETS, REFERENCE_L),
-               "reference_stage": timing_source(*reference_stage(folder, vdd, params["f_ref"])),
-               "modulator": timing_source(*divider_timing(moduli, word, params["f_ref"]))}
-    result = budget(loop, sources)
-    print("reference L(f) assumed (dBc/Hz): " + ", ".join(f"{offset:g} Hz {level:g}" for offset, level
-                                                          in zip(REFERENCE_OFFSETS, REFERENCE_L)), file=sys.stderr)
-    print("\n".join(figure_lines(result)))
-    if args.plot:
-        plot(result, args.plot, f"{os.environ.get('SIGNOFF_CORNER', '')} word {args.word}, code {code}")
+    result = jitter_budget(args.out, vdd, read_params(args.params), args.word, args.band, args.code, args.vtune)
+    print("\n".join(figure_lines(result) + point_lines(result) + reference_lines()))
 
 
 if __name__ == "__main__":

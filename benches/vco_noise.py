@@ -40,6 +40,8 @@ KICK_CHARGE = 30e-15
 KICK_WIDTH = 15e-12
 KICK_CENTRE = 10e-12
 FIT_ORDER = 5
+# the settling run's last three cycles must swing alike to this fraction
+SETTLED = 0.01
 NOMINAL_CARRIER = 2.4e9
 
 # frozen points and offsets
@@ -76,13 +78,13 @@ def deck_text(template, header, netlist, parameters, run=None, holds=None):
 
 
 def run_decks(folder, decks):
-    """Run {name: text} two at a time, each in the folder, in the order given."""
+    """Run {name: text} side by side, each in the folder; the slot pool sets how many run at once."""
     paths = []
     for name, text in decks.items():
         path = Path(folder) / f"{name}.sp"
         path.write_text(text)
         paths.append(path)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=len(paths)) as pool:
         for job in [pool.submit(ngspice, path) for path in paths]:
             job.result()
 
@@ -98,11 +100,27 @@ def settled_cycle(folder, count):
     time, diff, outp, outn = waves(folder, "settle")
     late = time > time[-1] - 5e-9
     cycle = period(time[late], diff[late])
+    check_settled(time, diff, cycle)
     rising = time[1:][(diff[:-1] < 0) & (diff[1:] >= 0)]
     start = rising[rising < time[-1] - 1.5 * cycle][-1]
     at = start + np.arange(count) / count * cycle
     phases = cycle_phase(time, diff, at)
     return cycle, phases, np.interp(at, time, outp), np.interp(at, time, outn)
+
+
+def check_settled(time, diff, cycle, cycles=3):
+    """The swing of each of the last `cycles` cycles within SETTLED of the last one's."""
+    swings = []
+    for index in range(cycles):
+        end = time[-1] - index * cycle
+        inside = (time > end - cycle) & (time <= end)
+        if np.count_nonzero(inside) < 10:
+            raise MeasureError("too few samples a cycle to judge the settling")
+        swings.append(np.ptp(diff[inside]))
+    swings = np.array(swings)
+    if not swings[0] > 0 or np.max(np.abs(swings / swings[0] - 1)) > SETTLED:
+        raise MeasureError(f"the tank has not settled: swings {', '.join(f'{value:.4f}' for value in swings)} V "
+                           "over the last cycles")
 
 
 def sensitivity(folder, node, kicks):
@@ -197,13 +215,13 @@ def flicker_corner(offsets, ratio):
     return float(np.exp(np.log(offsets[k - 1]) + fraction * np.log(offsets[k] / offsets[k - 1])))
 
 
-def kick_times(cycle):
-    """Spacing, stop time and centres of the kick train for a period."""
-    spacing = (GAP_CYCLES + 1 / KICKS) * cycle
-    return spacing, SETTLE_TIME + KICKS * spacing - cycle, SETTLE_TIME + KICK_CENTRE + spacing * np.arange(KICKS)
+def kick_times(cycle, kicks=KICKS):
+    """Spacing, stop time and centres of a train of `kicks` kicks for a period."""
+    spacing = (GAP_CYCLES + 1 / kicks) * cycle
+    return spacing, SETTLE_TIME + kicks * spacing - cycle, SETTLE_TIME + KICK_CENTRE + spacing * np.arange(kicks)
 
 
-def vco_phase_noise(folder, vdd, band=8, vtune=None, header=None, netlist=None):
+def vco_phase_noise(folder, vdd, band=8, vtune=None, header=None, netlist=None, kicks=KICKS):
     """Free-running VCO phase noise, an estimate: dict(offset_hz, l_dbc, groups={name: l_dbc},
     figures={name: value}), from runs in `folder` with the sign-off's header and netlist."""
     header = header or os.environ.get("SIGNOFF_HEADER")
@@ -219,7 +237,7 @@ def vco_phase_noise(folder, vdd, band=8, vtune=None, header=None, netlist=None):
         "kick_p": 0, "kick_n": 0, "kick_start": SETTLE_TIME, "kick_spacing": 1e-9}, "settle")})
     cycle, _, hold_p, hold_n = settled_cycle(folder, POINTS)
 
-    spacing, stop, _ = kick_times(cycle)
+    spacing, stop, _ = kick_times(cycle, kicks)
     current = KICK_CHARGE / KICK_WIDTH
     timing = {"time_step": cycle / STEPS_PER_CYCLE, "stop_time": stop, "kick_start": SETTLE_TIME,
               "kick_spacing": spacing}
@@ -227,17 +245,17 @@ def vco_phase_noise(folder, vdd, band=8, vtune=None, header=None, netlist=None):
              for name, p, n in (("reference", 0, 0), ("kick_p", current, 0), ("kick_n", 0, current))}
     decks["points"] = deck_text(POINTS_DECK, header, netlist, {**base, "carrier": 1 / cycle}, holds=(hold_p, hold_n))
     run_decks(folder, decks)
-    return analyse(folder)
+    return analyse(folder, kicks)
 
 
-def analyse(folder):
+def analyse(folder, kicks=KICKS):
     """The result of vco_phase_noise from the files its runs left in `folder`."""
     folder = Path(folder)
     cycle, phases, _, _ = settled_cycle(folder, POINTS)
     tank_current = logged_figure(folder / "points.log", "points_tank_current")
-    _, _, kicks = kick_times(cycle)
-    fit_p, spread_p = sensitivity(folder, "p", kicks)
-    fit_n, spread_n = sensitivity(folder, "n", kicks)
+    _, _, centres = kick_times(cycle, kicks)
+    fit_p, spread_p = sensitivity(folder, "p", centres)
+    fit_n, spread_n = sensitivity(folder, "n", centres)
     s_p, s_n = fourier_value(fit_p, phases), fourier_value(fit_n, phases)
     offsets, rates, white, slow, white_second = device_noise(folder, s_p, s_n)
     carrier = 1 / cycle

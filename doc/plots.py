@@ -3,6 +3,7 @@
 usage: python doc/plots.py VCO_RUN_FOLDER VCO_LABEL LOOP_RUN_FOLDER LOOP_LABEL
        python doc/plots.py curves LABEL FOLDER NAME [FOLDER NAME ...]
        python doc/plots.py transient LOOP_RUN_FOLDER LOOP_LABEL
+       python doc/plots.py noise MODEL_RUN_FOLDER LABEL
 """
 
 import re
@@ -16,10 +17,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from lonsac.lock import reference_cycles, step_overlay  # noqa: E402
 from lonsac.measure import load_raw  # noqa: E402
 from lonsac.vco_figures import BANDS, read_band_table, read_curves  # noqa: E402
+from noise_sources import load_saved  # noqa: E402
 
 OUT = Path(__file__).resolve().parent
 
@@ -110,7 +113,34 @@ def transient(folder, label):
     fig.savefig(OUT / "lock_transient.png")
 
 
+def noise(folder, label):
+    """Output phase noise by source from the model bench's saved jitter budget."""
+    result = load_saved(Path(folder) / "jitter" / "jitter_budget.csv")
+    point = result["figures"]
+    freq = result["freq"]
+    fig, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for name, psd in result["psd"].items():
+        axis.semilogx(freq, 10 * np.log10(psd / 2), linewidth=1,
+                      label=f"{name.replace('_', ' ')} {result['shares'][name]:.3f} ps")
+    total = sum(result["psd"].values())
+    axis.semilogx(freq, 10 * np.log10(total / 2), "k", linewidth=2, label=f"total {result['jitter_ps']:.3f} ps")
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) at the output (dBc/Hz)")
+    axis.set_title(f"Phase noise by source, estimate, schematic, {label}\n"
+                   f"word {point['jitter_word']:g}, band {point['jitter_band']:.0f}, code {point['jitter_code']:.0f}, "
+                   f"vtune {point['jitter_vtune_v']:.3f} V, {point['jitter_bandwidth_mhz']:.2f} MHz, "
+                   f"10 kHz to 50 MHz", fontsize=8)
+    axis.set_ylim(bottom=max(axis.get_ylim()[0], -180))
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7, loc="lower left")
+    fig.tight_layout()
+    fig.savefig(OUT / "jitter_ss.png")
+
+
 if __name__ == "__main__":
+    if len(sys.argv) == 4 and sys.argv[1] == "noise":
+        noise(sys.argv[2], sys.argv[3])
+        sys.exit(0)
     if len(sys.argv) >= 5 and sys.argv[1] == "curves" and len(sys.argv) % 2 == 1:
         curves(sys.argv[2], list(zip(sys.argv[3::2], sys.argv[4::2])))
         sys.exit(0)

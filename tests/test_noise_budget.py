@@ -13,8 +13,8 @@ import noise_sources  # noqa: E402
 from lonsac.loop_response import Filter, closed_loop  # noqa: E402
 from lonsac.measure import MeasureError  # noqa: E402
 from lonsac.noise_budget import (BAND, Loop, budget, closed_loop_gain, divider_timing, jitter_s, mash_psd,  # noqa: E402
-                                 pump_source, pump_transfer, read_table, sequence_psd, timing_source, vco_source,
-                                 vco_transfer, vtune_transfer)
+                                 pump_source, pump_transfer, read_table, sequence_psd, switched_psd, timing_source,
+                                 vco_source, vco_transfer, vtune_transfer)
 
 F_REF = 100e6
 WORD = 23.7
@@ -137,7 +137,7 @@ def write_noise(path, freq, density):
     path.write_text("".join(f"{f:.6e} {d:.6e}\n" for f, d in zip(freq, density)))
 
 
-def test_switched_pump_counts_each_state_by_its_time(tmp_path):
+def test_switched_pump_counts_white_excess_by_each_state_time(tmp_path):
     freq = np.logspace(3, 9, 61)
     for state, density in (("off", 1e-13), ("up_offs", 3e-12), ("up_dn", 2e-12), ("up", 5e-12)):
         write_noise(tmp_path / f"pump_{state}.dat", freq, np.full(freq.size, density))
@@ -146,11 +146,164 @@ def test_switched_pump_counts_each_state_by_its_time(tmp_path):
     duty = {"up_offs": 0.15, "up_dn": 0.03, "up": 0.01}
     _, total = noise_sources.pump_noise(tmp_path, duty, 100e-6)
     expected = 1e-26 + 0.15 * (9e-24 - 1e-26) + 0.03 * (4e-24 - 1e-26) + 0.01 * (25e-24 - 1e-26)
-    assert total / expected == pytest.approx(np.ones(freq.size), rel=1e-5)
+    assert total / expected == pytest.approx(np.ones(total.size), rel=1e-5)
     # a state whose up switch sinks instead of sourcing
     (tmp_path / "pump_op_up.dat").write_text("1.8 -100e-6\n")
     with pytest.raises(MeasureError):
         noise_sources.pump_noise(tmp_path, duty, 100e-6)
+
+
+SWEEP = np.logspace(3, 9, 121)
+
+
+def low_passed(level, corner=3e6):
+    return level / (1 + (SWEEP / corner) ** 4)
+
+
+@pytest.mark.parametrize("duty", [0.24, 0.1])
+def test_switched_noise_below_half_the_reference_counts_by_duty_squared(duty):
+    low, out = switched_psd(SWEEP, low_passed(1e-22), duty, F_REF)
+    assert low[-1] == F_REF / 2
+    inside = low <= 10e6
+    expected = duty ** 2 * 1e-22 / (1 + (low[inside] / 3e6) ** 4)
+    assert out[inside] / expected == pytest.approx(np.ones(inside.sum()), rel=0.01)
+
+
+@pytest.mark.parametrize("duty", [0.24, 0.1])
+def test_white_switched_noise_counts_by_duty(duty):
+    _, out = switched_psd(SWEEP, np.full(SWEEP.size, 1e-22), duty, F_REF)
+    assert out / (duty * 1e-22) == pytest.approx(np.ones(out.size), rel=1e-9)
+
+
+def test_switched_noise_with_a_floor_counts_both_ways():
+    duty = 0.24
+    low, out = switched_psd(SWEEP, low_passed(1e-22) + 1e-24, duty, F_REF)
+    inside = low <= 3e5
+    assert out[inside] / (duty ** 2 * 1e-22 + duty * 1e-24) == pytest.approx(np.ones(inside.sum()), rel=0.01)
+
+
+def test_switched_noise_from_a_bad_table_fails():
+    with pytest.raises(MeasureError):
+        switched_psd(SWEEP, np.full(SWEEP.size, 1e-22), 1.2, F_REF)
+    with pytest.raises(MeasureError):
+        switched_psd(SWEEP[SWEEP <= 1.5e8], np.full((SWEEP <= 1.5e8).sum(), 1e-22), 0.2, F_REF)
+    with pytest.raises(MeasureError):
+        switched_psd(SWEEP, np.where(SWEEP > 1e6, -1e-22, 1e-22), 0.2, F_REF)
+    with pytest.raises(MeasureError):
+        switched_psd(SWEEP, np.full(SWEEP.size - 1, 1e-22), 0.2, F_REF)
+
+
+def test_switched_pump_counts_slow_excess_by_duty_squared(tmp_path):
+    write_noise(tmp_path / "pump_off.dat", SWEEP, np.full(SWEEP.size, 1e-14))
+    for state in ("up_offs", "up_dn", "up"):
+        write_noise(tmp_path / f"pump_{state}.dat", SWEEP, np.sqrt(1e-28 + low_passed(1e-21)))
+    for state, (_, sign) in noise_sources.PUMP_STATES.items():
+        (tmp_path / f"pump_op_{state}.dat").write_text(f"1.8 {sign * 100e-6:.6e}\n")
+    duty = {"up_offs": 0.15, "up_dn": 0.03, "up": 0.06}
+    low, total = noise_sources.pump_noise(tmp_path, duty, 100e-6, F_REF)
+    assert total[low <= 1e5] / (1e-28 + 0.24 ** 2 * 1e-21) == pytest.approx(np.ones((low <= 1e5).sum()), rel=0.01)
+
+
+def test_pump_duty_of_each_state():
+    params = {"f_ref": F_REF, "offs_s": 1.5e-9, "zero_charge_lag_s": 2.1e-9}
+    assert noise_sources.pump_duty(params, 0.25e-9) == pytest.approx({"up_offs": 0.15, "up_dn": 0.025, "up": 0.06})
+    params["zero_charge_lag_s"] = 1e-9
+    assert noise_sources.pump_duty(params, 0.25e-9)["up"] == 0
+
+
+def edge(time, at, rising, vdd=1.8, rise=40e-12):
+    ramp = np.clip((time - at) / rise + 0.5, 0, 1)
+    return vdd * (ramp if rising else 1 - ramp)
+
+
+def pulse(time, start, stop, vdd=1.8):
+    return edge(time, start, True, vdd) * edge(time, stop, False, vdd) / vdd
+
+
+RESET_TIME = np.linspace(0, 10e-9, 10001)
+
+
+@pytest.mark.parametrize("width", [0.25e-9, 0.5e-9])
+def test_reset_pulse_is_the_overlap_of_up_and_dn(width):
+    up = pulse(RESET_TIME, 1.2e-9, 2.7e-9 + width)
+    dn = pulse(RESET_TIME, 2.7e-9, 2.7e-9 + width + 20e-12)
+    assert noise_sources.reset_pulse(RESET_TIME, up, dn, 0.9) == pytest.approx(width, abs=2e-12)
+
+
+def test_reset_pulse_from_wrong_edges_fails():
+    up = pulse(RESET_TIME, 1.2e-9, 3.0e-9)
+    dn = pulse(RESET_TIME, 2.7e-9, 3.0e-9)
+    with pytest.raises(MeasureError):
+        noise_sources.reset_pulse(RESET_TIME, dn, up, 0.9)
+    with pytest.raises(MeasureError):
+        noise_sources.reset_pulse(RESET_TIME, up, np.zeros(RESET_TIME.size), 0.9)
+    with pytest.raises(MeasureError):
+        noise_sources.reset_pulse(RESET_TIME, pulse(RESET_TIME, 1.2e-9, 2.5e-9), dn, 0.9)
+    with pytest.raises(MeasureError):
+        noise_sources.reset_pulse(RESET_TIME, up, edge(RESET_TIME, 2.7e-9, True), 0.9)
+
+
+def test_reset_pulse_from_a_run_file(tmp_path):
+    up = pulse(RESET_TIME, 1.2e-9, 3.0e-9)
+    dn = pulse(RESET_TIME, 2.7e-9, 3.0e-9)
+    path = tmp_path / "reference_reset.dat"
+    path.write_text("".join(f"{t:.6e} {u:.6e} {t:.6e} {d:.6e}\n" for t, u, d in zip(RESET_TIME, up, dn)))
+    assert noise_sources.measured_reset(tmp_path, 1.8) == pytest.approx(0.3e-9, abs=2e-12)
+    path.write_text("1e-9 0.1 1e-9\n")
+    with pytest.raises(MeasureError):
+        noise_sources.measured_reset(tmp_path, 1.8)
+    path.unlink()
+    with pytest.raises(MeasureError):
+        noise_sources.measured_reset(tmp_path, 1.8)
+
+
+def curve_params(slope=150e6):
+    grid = np.linspace(0.2, 1.6, 11)
+    params = {"vco_points": grid.size, "icp_unit_a": 4.2e-6}
+    for index, level in enumerate(grid):
+        params[f"vco_vt_{index}"] = level
+        for band in range(16):
+            params[f"vco_f_{band}_{index}"] = 2.2e9 + 20e6 * band + slope * (1 + band / 16) * level
+    return params
+
+
+def test_operating_point_takes_the_band_and_code_given():
+    kvco, icp = noise_sources.operating_point(curve_params(), 12, 17, 0.93)
+    assert kvco == pytest.approx(150e6 * (1 + 12 / 16), rel=1e-9)
+    assert icp == pytest.approx(17 * 4.2e-6)
+    for band, code, vtune in ((16, 17, 0.9), (12, 0, 0.9), (12, 64, 0.9)):
+        with pytest.raises(MeasureError):
+            noise_sources.operating_point(curve_params(), band, code, vtune)
+    with pytest.raises(MeasureError):
+        noise_sources.operating_point(curve_params(-150e6), 12, 17, 0.93)
+
+
+def test_saved_budget_reads_back_and_a_garbled_one_fails(tmp_path):
+    result = budget(LOOP, {"vco": vco_source(*slope_table(-110)),
+                           "edges": timing_source(OFFSETS, np.full(OFFSETS.size, 1e-30))})
+    result["point"] = {"band": 12, "code": 17}
+    path = tmp_path / "jitter_budget.csv"
+    noise_sources.save(path, result)
+    back = noise_sources.load_saved(path)
+    assert back["jitter_ps"] == pytest.approx(result["jitter_ps"], rel=1e-3)
+    assert back["shares"] == pytest.approx(result["shares"], rel=1e-3)
+    assert back["figures"]["jitter_band"] == 12
+    assert back["psd"]["edges"] == pytest.approx(result["psd"]["edges"], rel=1e-5)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if not line.startswith("# jitter_ps")))
+    with pytest.raises(MeasureError):
+        noise_sources.load_saved(path)
+    path.write_text("\n".join(lines[:-3] + ["1e7,x,3"]))
+    with pytest.raises(MeasureError):
+        noise_sources.load_saved(path)
+    with pytest.raises(MeasureError):
+        noise_sources.load_saved(tmp_path / "none.csv")
+
+
+def test_reference_profile_lines():
+    lines = noise_sources.reference_lines()
+    assert lines[0] == "jitter_reference_1khz_dbc = -130"
+    assert "jitter_reference_100mhz_dbc = -150" in lines
 
 
 def test_edge_timing_takes_input_noise_in_band_and_folds_the_rest():

@@ -111,3 +111,22 @@ def test_logged_figure_is_one_number(tmp_path):
             vco_noise.logged_figure(log, "points_tank_current")
     with pytest.raises(MeasureError):
         vco_noise.logged_figure(tmp_path / "missing.log", "points_tank_current")
+
+
+def test_settled_tank_passes_and_a_growing_one_fails():
+    cycle = 1 / 2.3e9
+    time = np.linspace(0, 20 * cycle, 4001)
+    vco_noise.check_settled(time, 0.8 * np.sin(2 * np.pi * time / cycle), cycle)
+    growing = 0.8 * (1 + 0.01 * time / cycle) * np.sin(2 * np.pi * time / cycle)
+    with pytest.raises(MeasureError):
+        vco_noise.check_settled(time, growing, cycle)
+    with pytest.raises(MeasureError):
+        vco_noise.check_settled(time[::400], np.sin(2 * np.pi * time[::400] / cycle), cycle)
+
+
+def test_kick_train_length_follows_the_kick_count():
+    cycle = 0.42e-9
+    spacing, stop, centres = vco_noise.kick_times(cycle, 20)
+    assert spacing == pytest.approx((vco_noise.GAP_CYCLES + 1 / 20) * cycle)
+    assert centres.size == 20 and stop == pytest.approx(vco_noise.SETTLE_TIME + 20 * spacing - cycle)
+    assert vco_noise.kick_times(cycle, 40)[1] - vco_noise.SETTLE_TIME > 1.9 * (stop - vco_noise.SETTLE_TIME)

@@ -141,6 +141,64 @@ def filter_source(freq, v2_per_hz):
     return source(vtune_transfer, freq, v2_per_hz, "filter noise at vtune")
 
 
+def switched_psd(freq, psd, duty, f_ref):
+    """Baseband PSD (up to f_ref / 2) of stationary noise `psd` on `freq` that reaches the output
+    only through a pulse train of duty `duty` at f_ref: D^2 for what lies below f_ref / 2, D for a
+    white floor. See gated_psd."""
+    return gated_psd(freq, [(duty, psd)], f_ref)
+
+
+def gated_psd(freq, states, f_ref):
+    """Baseband PSD (up to f_ref / 2) of noise that reaches the output through consecutive states of
+    each period, `states` a list of (fraction of the period, PSD on `freq`) from the period's start.
+
+    The states' noise is taken as one source whose gain changes from state to state, so amplitudes
+    add, which overstates states whose noise is independent. The noise near the k-th harmonic lands
+    at the offset weighted by |sum c_k sqrt(S)|^2, c_k the states' Fourier coefficients. One state
+    of duty D gives D^2 below f_ref / 2 and D for a white floor. Above the sweep each spectrum is
+    taken flat at its last value, which takes the rest of the harmonics' weight (Parseval).
+    """
+    if not states:
+        raise MeasureError("gated noise: no states")
+    start, spans, amplitudes = 0.0, [], []
+    for duty, psd in states:
+        grid, psd = table(freq, psd, "switched noise")
+        if not 0 <= duty <= 1:
+            raise MeasureError(f"a duty of {duty} is no fraction of the period")
+        if np.any(psd < 0):
+            raise MeasureError("switched noise: negative density")
+        spans.append((start, duty))
+        amplitudes.append(np.sqrt(psd))
+        start += duty
+    freq = grid
+    if start > 1 + 1e-9:
+        raise MeasureError(f"the states fill {start:.3f} of the period")
+    if freq[0] > BAND[0] or freq[-1] < 2 * f_ref:
+        raise MeasureError(f"switched noise sweep {freq[0]:.3g} to {freq[-1]:.3g} Hz does not reach "
+                           f"{BAND[0]:.3g} and {2 * f_ref:.3g} Hz")
+
+    def coefficient(harmonic, begin, duty):
+        if harmonic == 0:
+            return duty
+        return (np.exp(-2j * np.pi * harmonic * begin) - np.exp(-2j * np.pi * harmonic * (begin + duty))) / \
+            (2j * np.pi * harmonic)
+
+    def amplitude(index, at):
+        return np.interp(np.log(at), np.log(freq), amplitudes[index])
+
+    low = np.append(freq[freq < f_ref / 2], f_ref / 2)
+    out = np.zeros(low.size)
+    top = np.array([values[-1] for values in amplitudes])
+    rest = float(sum(duty * level ** 2 for (_, duty), level in zip(spans, top)))
+    harmonics = int((freq[-1] - f_ref / 2) // f_ref)
+    for harmonic in range(-harmonics, harmonics + 1):
+        weights = [coefficient(harmonic, begin, duty) for begin, duty in spans]
+        at = np.abs(low + harmonic * f_ref)
+        out += np.abs(sum(weight * amplitude(index, at) for index, weight in enumerate(weights))) ** 2
+        rest -= abs(sum(weight * level for weight, level in zip(weights, top))) ** 2
+    return low, out + max(rest, 0.0)
+
+
 def timing_source(freq, s2_per_hz):
     return source(timing_transfer, freq, s2_per_hz, "edge timing noise")
 
