@@ -126,10 +126,10 @@ def noise(folder, label):
     axis.semilogx(freq, 10 * np.log10(total / 2), "k", linewidth=2, label=f"total {result['jitter_ps']:.3f} ps")
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L(f) at the output (dBc/Hz)")
-    axis.set_title(f"Phase noise by source, estimate, schematic, {label}\n"
+    axis.set_title(f"Output phase noise by source, an estimate on the schematic\n{label}\n"
                    f"word {point['jitter_word']:g}, band {point['jitter_band']:.0f}, code {point['jitter_code']:.0f}, "
                    f"vtune {point['jitter_vtune_v']:.3f} V, {point['jitter_bandwidth_mhz']:.2f} MHz, "
-                   f"10 kHz to 50 MHz", fontsize=8)
+                   f"jitter from 10 kHz to 50 MHz", fontsize=8)
     axis.set_ylim(bottom=max(axis.get_ylim()[0], -180))
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, loc="lower left")
