@@ -91,9 +91,9 @@ START_COUNT = 4e-9
 START_TMAX = 4e-12
 # one count of 256 reference cycles in the band search; bias nodes settle to 10 mV
 COUNT_RESOLUTION = 6.25e6
+BIAS_TOLERANCE = 10e-3
 # ISF kicks a tank node in the jitter budget's VCO runs
 JITTER_KICKS = 20
-BIAS_TOLERANCE = 10e-3
 
 
 # environment and decks
@@ -988,8 +988,7 @@ def main():
         lines.append(figure_line(name, float(value)))
     print("\n".join(lines), flush=True)
 
-    # Random jitter at the loop word's own calibration; the VCO term comes from the schematic core
-    # and bank, since the drawn cells are not in this configuration.
+    # random jitter at the loop word's own lock point
     if LOOP_WORD not in locked:
         raise MeasureError(f"word {LOOP_WORD} did not lock, so there is no lock point for the jitter budget")
     result = runs[LOOP_WORD]
