@@ -1,4 +1,4 @@
-Lonsac VCO bench: bands, tuning curves, drift, 2f0 on vtune, pushing and buffer delay
+Lonsac VCO bench: bands, tuning curves, drift, device stress, 2f0 on vtune, pushing and buffer delay
 .include $ROOT/spice/vco.sp
 
 .csparam vddc={vdd}
@@ -159,6 +159,30 @@ if $others = 1
   option temp=125
   tran 4p 9n 0 4p
   wrdata drift_hot.dat v(xvco.outp) v(xvco.outn) v(clk_out) v(vtune)
+  destroy all
+
+  * device stress where the swing is largest: band 15, every bank switch off, at both ends
+  * vtune 0.2 V lies under the window, where acquisition can take it, and puts the most
+  * voltage across the varactors
+  * 20 ns, twice a tuning point's run, so the swing has settled over the second half
+  set stress = ( v(xvco.outp) v(xvco.outn)
++   v(xvco.xbank.d0p) v(xvco.xbank.d0n) v(xvco.xbank.g0) v(xvco.xbank.d1p) v(xvco.xbank.d1n) v(xvco.xbank.g1)
++   v(xvco.xbank.d2p) v(xvco.xbank.d2n) v(xvco.xbank.g2) v(xvco.xbank.d3p) v(xvco.xbank.d3n) v(xvco.xbank.g3)
++   v(xvco.xcore.gp0) v(xvco.xcore.gp1) v(xvco.xcore.gp2) v(xvco.xcore.gp3) v(xvco.xcore.gp4)
++   v(xvco.xcore.gn0) v(xvco.xcore.gn1) v(xvco.xcore.gn2) v(xvco.xcore.gn3) v(xvco.xcore.gn4) v(xvco.xcore.wells) )
+  save $stress
+  alter vb0 dc = $&vddc
+  alter vb1 dc = $&vddc
+  alter vb2 dc = $&vddc
+  alter vb3 dc = $&vddc
+  alter vtset dc = 0.2
+  option temp=-40
+  tran 4p 20n 0 4p
+  wrdata stress_cold.dat $stress
+  destroy all
+  option temp=125
+  tran 4p 20n 0 4p
+  wrdata stress_hot.dat $stress
   destroy all
 end
 .endc

@@ -8,7 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from lonsac.measure import MeasureError, figure_line
 from lonsac.vco_figures import (band_figures, curve_figures, reach_margin, read_band_table, read_curves,
-                                read_drift, read_supply_sine, swing_per_side, vtune_ripple, wells_capacitance)
+                                read_drift, read_stress_runs, read_supply_sine, swing_per_side, vtune_ripple,
+                                wells_capacitance)
 
 
 def main(folder=None, supply=True):
@@ -25,6 +26,7 @@ def main(folder=None, supply=True):
         drift = read_drift(folder)
         figures["drift_mhz"] = drift
         figures["reach_margin_mhz"] = reach_margin(figures, abs(drift))
+        figures.update(read_stress_runs(folder))
         lines = [figure_line(name, value) for name, value in figures.items()]
     except MeasureError as err:
         print(f"vco_post: {err}", file=sys.stderr)

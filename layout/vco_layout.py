@@ -213,8 +213,9 @@ CHANNEL = [-2.1 + 0.6 * k for k in range(8)]   # g0 h0 g1 h1 g2 h2 g3 h3, met1
 CELLS = [-28.385 + 18.93 * k for k in range(4)]
 
 
-def bank_logic(c, bit, cx, y0, tracks):
-    """Inverter and the NMOS pull-up pair of one bit, over its bleed resistor."""
+def bank_logic(c, bit, cx, y0, tracks, voff):
+    """Inverter and the NMOS pass and pull-down pair of one bit; the pass takes voff from the
+    met3 line at height `voff`."""
     fa, xb = cx - 1.0, cx + 0.71
     invp, _ = mos(c, fa - 0.36, y0 + 1.2, 2, 0.15, 1, "p", "n")
     invn, _ = mos(c, fa - 0.36, y0 + 4.0, 1, 0.15, 1, "n", "n")
@@ -236,10 +237,12 @@ def bank_logic(c, bit, cx, y0, tracks):
     # h
     hx = xb + 0.69
     c.stack(1, 2, hx - 0.16, y0 + 4.2, hx + 0.16, y0 + 4.8)
-    c.box("met2", hx - 0.16, y0 - 0.9, hx + 0.16, tracks[f"h{bit}"] + 0.16)
+    c.box("met2", hx - 0.16, y0 + 4.2, hx + 0.16, tracks[f"h{bit}"] + 0.16)
     # supplies
     c.box("met1", invp[1][0], y0 + 0.3, invp[1][2], invp[1][3])
-    c.box("met1", pair[0][0], y0 + 0.3, pair[0][2], pair[0][3])
+    px = (pair[0][0] + pair[0][2]) / 2
+    c.box("met1", pair[0][0], voff, pair[0][2], pair[0][3])
+    c.stack(1, 3, px - 0.2, voff, px + 0.2, voff + 0.6)
     c.box("met1", invn[1][0], invn[1][1], invn[1][2], y0 + 6.4)
     c.box("met1", pair[2][0], pair[2][1], pair[2][2], y0 + 6.4)
     return hx
@@ -309,15 +312,27 @@ def bank():
         c.box("met1", sign * 39.0, 0, sign * 39.8, y0 + 6.75)
     c.label(1, "vss", 0, 0.4)
     c.label(1, "vdd", 0, y0 + 0.3)
-    # bleed resistors and logic
+    # voff divider under the first two bits' logic, its MIM under the last two
+    voff = y0 + 2.2
+    upper, upper_end, _ = resistor(c, CELLS[0] - 8.675, 1.8, 15, 23, 0.69)
+    lower_end, lower, _ = resistor(c, CELLS[1] - 8.675, 1.8, 15, 23, 0.69)
+    c.box("met1", upper[0], upper[1], upper[2], 29.7)
+    c.box("met1", upper[0], 29.3, -31.0, 29.7)
+    c.box("met1", -31.4, 29.3, -31.0, y0 + 0.3)
+    c.box("met1", lower[0], 0.4, lower[2], lower[3])
+    for head in (upper_end, lower_end):
+        c.stack(1, 3, *head)
+    c.box("met3", upper_end[0], upper_end[1], lower_end[2], voff + 0.6)
+    c.box("met3", CELLS[0] + 0.5, voff, CELLS[3] + 1.2, voff + 0.6)
+    mim(c, 4.0, 4.0, 20, 20)
+    c.box("met3", 5.0, 0.0, 7.0, 4.0)
+    c.stack(1, 3, 5.0, 0.0, 7.0, 0.8)
+    c.box("met4", 14.0, 23.9, 16.0, voff + 0.6)
+    c.box("met3", 13.9, voff - 0.6, 16.1, voff + 0.6)
+    c.cuts("via3", 14.1, voff - 0.5, 15.9, voff + 0.5)
+    # logic
     for bit, cx in enumerate(CELLS):
-        bx = cx - 8.675
-        h, v, _ = resistor(c, bx, 1.8, 15, 23, 0.69)
-        c.box("met1", v[0], 0.4, v[2], v[3])
-        hx = bank_logic(c, bit, cx, y0, tracks)
-        c.box("met1", h[0], h[1], h[2], 29.7)
-        c.box("met1", h[0], 29.3, hx + 0.16, 29.7)
-        c.stack(1, 2, hx - 0.16, 29.3, hx + 0.16, 29.7)
+        hx = bank_logic(c, bit, cx, y0, tracks, voff)
         for name in (f"g{bit}", f"h{bit}"):
             drop = cx - 1.18 if name[0] == "g" else hx
             c.box("met2", min(drop, wires[name]) - 0.16, tracks[name] - 0.16, max(drop, wires[name]) + 0.16, tracks[name] + 0.16)

@@ -2,9 +2,9 @@ import numpy as np
 import pytest
 
 from lonsac.measure import MeasureError
-from lonsac.vco_figures import (band_figures, curve_figures, reach_margin, read_band_table, read_drift,
-                                read_supply_sine, settled_frequency, swing_per_side, tank_frequency, vtune_ripple,
-                                wells_capacitance)
+from lonsac.vco_figures import (STRESS_COLUMNS, band_figures, curve_figures, reach_margin, read_band_table,
+                                read_drift, read_stress, read_stress_runs, read_supply_sine, settled_frequency,
+                                stress_figures, swing_per_side, tank_frequency, vtune_ripple, wells_capacitance)
 
 
 def band_table(step=24e6, reach=30e6, bands=16):
@@ -251,3 +251,97 @@ def test_swing_and_2f0_from_band8_at_vmid(tmp_path):
     (tmp_path / "band8_point8.dat").unlink()
     with pytest.raises(MeasureError):
         swing_per_side(tmp_path)
+
+
+def stress_waves(swing=0.8, drain=1.25, coupling=0.8, well=0.2, gate=1.6, stop=20e-9, step=4e-12, growth=None):
+    """Columns of a stress run: the tank at 2.5 GHz about 1.75 V, each off drain following its side
+    by `coupling` about `drain`, gates at 0, varactor gates about `gate` and the wells at `well`."""
+    time = np.arange(0, stop, step)
+    envelope = np.ones_like(time) if growth is None else 1 - np.exp(-time / growth)
+    tank = swing * envelope * np.sin(2 * np.pi * 2.5e9 * time)
+    waves = {"outp": 1.75 + tank, "outn": 1.75 - tank, "wells": np.full_like(time, well)}
+    for bit in range(4):
+        waves[f"dp{bit}"] = drain + coupling * tank
+        waves[f"dn{bit}"] = drain - coupling * tank
+        waves[f"g{bit}"] = np.zeros_like(time)
+    for segment in range(5):
+        waves[f"gp{segment}"] = gate - 0.15 * segment + 0.9 * tank
+        waves[f"gn{segment}"] = gate - 0.15 * segment - 0.9 * tank
+    return time, waves
+
+
+def save_stress(path, time, waves):
+    np.savetxt(path, np.column_stack([column for name in STRESS_COLUMNS for column in (time, waves[name])]))
+
+
+def test_stress_known_answer(tmp_path):
+    time, waves = stress_waves()
+    save_stress(tmp_path / "stress_cold.dat", time, waves)
+    save_stress(tmp_path / "stress_hot.dat", *stress_waves(swing=0.6))
+    figures = read_stress_runs(tmp_path)
+    # drains 1.25 +- 0.64 V against a grounded gate, 1.28 V between the two drains
+    assert figures["stress_switch_dg_max_v"] == pytest.approx(1.89, abs=2e-3)
+    assert figures["stress_switch_ds_max_v"] == pytest.approx(1.28, abs=2e-3)
+    assert figures["stress_switch_max_v"] == pytest.approx(1.89, abs=2e-3)
+    assert figures["stress_switch_drain_min_v"] == pytest.approx(0.61, abs=2e-3)
+    assert figures["stress_switch_max_temp_c"] == -40
+    # segment 0: 1.6 + 0.72 V on its gate against 0.2 V on the wells
+    assert figures["stress_varactor_max_v"] == pytest.approx(2.12, abs=2e-3)
+    assert figures["stress_varactor_max_segment"] == 0
+    assert figures["stress_tank_peak_v"] == pytest.approx(2.55, abs=2e-3)
+
+
+def test_stress_worst_picked_in_either_order():
+    _, mild = stress_waves(swing=0.5)
+    for cold, hot in ((0.8, 0.5), (0.5, 0.8)):
+        runs = {-40: stress_waves(swing=cold)[1], 125: stress_waves(swing=hot)[1]}
+        figures = stress_figures(runs)
+        assert figures["stress_switch_max_v"] == pytest.approx(1.25 + 0.64, abs=2e-3)
+        assert figures["stress_switch_max_temp_c"] == (-40 if cold > hot else 125)
+        assert figures["stress_varactor_max_temp_c"] == (-40 if cold > hot else 125)
+    for worst in (0, 3):
+        _, waves = stress_waves()
+        waves[f"dp{worst}"] = waves[f"dp{worst}"] + 0.1
+        figures = stress_figures({-40: waves, 125: mild})
+        assert figures["stress_switch_max_bit"] == worst
+        assert figures["stress_switch_dg_max_v"] == pytest.approx(1.99, abs=2e-3)
+    for worst in (1, 4):
+        _, waves = stress_waves()
+        waves[f"gn{worst}"] = waves[f"gn{worst}"] + 1.0
+        assert stress_figures({-40: mild, 125: waves})["stress_varactor_max_segment"] == worst
+
+
+def test_stress_drain_swinging_below_gate_counts():
+    # a drain biased low swings under the grounded gate, which the absolute value must catch
+    _, waves = stress_waves(drain=0.2, coupling=1.5)
+    figures = stress_figures({-40: waves})
+    assert figures["stress_switch_dg_max_v"] == pytest.approx(1.4, abs=2e-3)
+    assert figures["stress_switch_drain_min_v"] == pytest.approx(-1.0, abs=2e-3)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "short", "growing", "dead"])
+def test_stress_bad_run_fails(tmp_path, case):
+    save_stress(tmp_path / "stress_cold.dat", *stress_waves())
+    path = tmp_path / "stress_hot.dat"
+    if case == "growing":
+        save_stress(path, *stress_waves(growth=8e-9))
+    elif case == "dead":
+        save_stress(path, *stress_waves(swing=0.02))
+    elif case != "missing":
+        save_stress(path, *stress_waves())
+        lines = path.read_text().splitlines()
+        if case == "garbled":
+            lines[300] = lines[300].replace(" ", " nan ", 1)
+        else:
+            lines = [" ".join(line.split()[:-2]) for line in lines]
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        read_stress_runs(tmp_path)
+    if case == "garbled":
+        with pytest.raises(MeasureError):
+            read_stress(path)
+
+
+def test_no_stress_runs_fail():
+    with pytest.raises(MeasureError):
+        stress_figures({})

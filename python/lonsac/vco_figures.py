@@ -1,4 +1,4 @@
-"""Figures of the VCO bench: band table, tuning curves, reach, 2f0 on vtune, pushing and buffer delay."""
+"""Figures of the VCO bench: band table, tuning curves, reach, device stress, 2f0 on vtune, pushing and buffer delay."""
 
 from pathlib import Path
 
@@ -237,3 +237,95 @@ def swing_per_side(folder):
     time, tank, _, _ = read_run(Path(folder) / NOMINAL)
     settled = tank[time >= time[-1] - 0.4 * (time[-1] - time[0])]
     return float(0.25 * (settled.max() - settled.min()))
+
+
+# columns of the stress runs' files, as benches/vco.sp writes them
+STRESS_BITS = 4
+STRESS_SEGMENTS = 5
+STRESS_COLUMNS = (["outp", "outn"]
+                  + [f"{name}{bit}" for bit in range(STRESS_BITS) for name in ("dp", "dn", "g")]
+                  + [f"gp{segment}" for segment in range(STRESS_SEGMENTS)]
+                  + [f"gn{segment}" for segment in range(STRESS_SEGMENTS)]
+                  + ["wells"])
+STRESS_ENDS = {"cold": -40, "hot": 125}
+
+
+def read_stress(path):
+    """{column: wave} of one stress run over its settled second half, checked for settling.
+
+    The tank's peak-to-peak over the last quarter must agree with the quarter before within 5%,
+    or the swing is still growing and the peaks would read low.
+    """
+    time, waves = load_wrdata(path, len(STRESS_COLUMNS))
+    tank = waves[0] - waves[1]
+    span = time[-1] - time[0]
+    last = time >= time[-1] - 0.25 * span
+    before = (time >= time[-1] - 0.5 * span) & ~last
+    swings = [np.ptp(tank[part]) for part in (before, last)]
+    if swings[1] < 0.2:
+        raise MeasureError(f"{path}: tank swing {swings[1]:.3g} V, not oscillating")
+    if abs(swings[1] - swings[0]) > 0.05 * swings[1]:
+        raise MeasureError(f"{path}: swing not settled ({swings[0]:.3g} then {swings[1]:.3g} V pp)")
+    settled = time >= time[-1] - 0.5 * span
+    return {name: wave[settled] for name, wave in zip(STRESS_COLUMNS, waves)}
+
+
+def switch_stress(waves):
+    """{bit: (drain-source, drain-gate) peak in V} of the bank's switches, all off.
+
+    The two diffusions are drain and source in turn, so drain-gate covers gate-source too.
+    """
+    figures = {}
+    for bit in range(STRESS_BITS):
+        plus, minus, gate = waves[f"dp{bit}"], waves[f"dn{bit}"], waves[f"g{bit}"]
+        across = float(np.max(np.abs(plus - minus)))
+        to_gate = float(max(np.max(np.abs(plus - gate)), np.max(np.abs(minus - gate))))
+        figures[bit] = (across, to_gate)
+    return figures
+
+
+def varactor_stress(waves):
+    """{segment: gate-to-well peak in V} of the varactor, the worse side of each pair."""
+    wells = waves["wells"]
+    return {segment: float(max(np.max(np.abs(waves[f"gp{segment}"] - wells)),
+                               np.max(np.abs(waves[f"gn{segment}"] - wells))))
+            for segment in range(STRESS_SEGMENTS)}
+
+
+def stress_figures(runs):
+    """Worst switch and varactor voltages over the stress runs, with where they occur.
+
+    `runs` is {temperature in C: {column: wave}}. The switch figure is the larger of its
+    drain-source and drain-gate peaks. The least diffusion voltage shows how near an off
+    switch's drain comes to forward-biasing its junction or turning the switch on.
+    """
+    if not runs:
+        raise MeasureError("no stress runs")
+    switch, varactor, lowest = [], [], []
+    for temp, waves in runs.items():
+        for bit, (across, to_gate) in switch_stress(waves).items():
+            switch.append((max(across, to_gate), across, to_gate, bit, temp))
+        for segment, value in varactor_stress(waves).items():
+            varactor.append((value, segment, temp))
+        for bit in range(STRESS_BITS):
+            lowest.append((float(min(waves[f"dp{bit}"].min(), waves[f"dn{bit}"].min())), bit, temp))
+    worst_switch = max(switch, key=lambda item: item[0])
+    worst_varactor = max(varactor, key=lambda item: item[0])
+    return {
+        "stress_switch_max_v": worst_switch[0],
+        "stress_switch_max_bit": worst_switch[3],
+        "stress_switch_max_temp_c": worst_switch[4],
+        "stress_switch_ds_max_v": max(item[1] for item in switch),
+        "stress_switch_dg_max_v": max(item[2] for item in switch),
+        "stress_switch_drain_min_v": min(item[0] for item in lowest),
+        "stress_varactor_max_v": worst_varactor[0],
+        "stress_varactor_max_segment": worst_varactor[1],
+        "stress_varactor_max_temp_c": worst_varactor[2],
+        "stress_tank_peak_v": max(float(max(waves["outp"].max(), waves["outn"].max())) for waves in runs.values()),
+    }
+
+
+def read_stress_runs(folder):
+    """Stress figures from both temperature ends' files."""
+    return stress_figures({temp: read_stress(Path(folder) / f"stress_{end}.dat")
+                           for end, temp in STRESS_ENDS.items()})
