@@ -152,6 +152,14 @@ end
 
 if $others = 1
   * drift of band 8 at vmid from -40 to 125 C, bias and all at each temperature
+  * The band and vtune are set here because the runs before leave their own last point.
+  setplot const
+  let vmid = vddc/2
+  alter vb0 dc = 0
+  alter vb1 dc = 0
+  alter vb2 dc = 0
+  alter vb3 dc = $&vddc
+  alter vtset dc = $&vmid
   option temp=-40
   tran 4p 9n 0 4p
   wrdata drift_cold.dat v(xvco.outp) v(xvco.outn) v(clk_out) v(vtune)

@@ -81,3 +81,13 @@ def test_cut_short_fails_a_part_that_failed_elsewhere_or_everywhere(tmp_path):
         vco.cut_short(tmp_path, (10,), error)
     with pytest.raises(vco.SimulationError):
         vco.cut_short(tmp_path, (), error)
+
+
+def test_drift_runs_set_band_8_at_vmid_first():
+    # the band runs before leave their last band and point, so the drift block must set its own
+    text = vco.DECK.read_text()
+    block = text[text.index("* drift of band 8 at vmid"):]
+    block = block[:block.index("tran ")]
+    assert "alter vb0 dc = 0" in block and "alter vb1 dc = 0" in block and "alter vb2 dc = 0" in block
+    assert "alter vb3 dc = $&vddc" in block
+    assert "let vmid = vddc/2" in block and "alter vtset dc = $&vmid" in block
