@@ -426,27 +426,28 @@ def core_tail(c):
     c.stack(1, 2, 4.53, 60.6, 4.85, 61.4)
 
 
+STRAPS = (2.6, 12.6, 22.6, 32.6, 41.6)   # gate straps of each device, |x|
+LINE_LOW, LINE_HIGH = (100.7, 104.3), (104.7, 108.3)   # gate lines on met3 and met4, outn and outp
+TOP_BAR = 98.8   # the pair's top gate bar, three contact rows from here
+
+
 def gate_strap(c, x, sign):
-    """met5 strap at x joining the pair's two gate bars to the gate line, outn on met4 for the
-    left device and outp on met3 for the right one."""
+    """met5 strap at x joining the pair's two gate bars to the gate line: outn on the low line
+    for the left device, outp on the high line for the right one, across the low line on met5."""
     c.stack(1, 4, x - 0.8, 87.6, x + 0.8, 88.05)
-    c.box("met4", x - 0.8, 87.6, x + 0.8, 93.0)
-    c.stack(4, 5, x - 0.8, 91.4, x + 0.8, 93.0)
+    c.box("met4", x - 1.6, 87.6, x + 1.6, 93.2)
+    c.stack(4, 5, x - 1.6, 90.0, x + 1.6, 93.2)
+    line = LINE_LOW if sign < 0 else LINE_HIGH
+    c.stack(4, 5, x - 1.6, line[0], x + 1.6, line[1])
+    c.box("met5", x - 1.6, 90.0, x + 1.6, line[1])
     if sign < 0:
-        c.stack(2, 4, x - 0.8, 98.75, x + 0.8, 99.2)
-        c.box("met4", x - 0.8, 98.75, x + 0.8, 101.2)
-        c.stack(4, 5, x - 0.8, 99.6, x + 0.8, 101.2)
-        c.box("met5", x - 0.8, 91.4, x + 0.8, 101.2)
+        c.stack(2, 4, x - 0.8, 98.75, x + 0.8, line[0])
     else:
-        c.stack(2, 3, x - 0.8, 98.75, x + 0.8, 99.2)
-        c.box("met3", x - 0.8, 98.75, x + 0.8, 103.0)
-        c.stack(3, 5, x - 0.8, 101.5, x + 0.8, 103.0)
-        c.box("met5", x - 0.8, 91.4, x + 0.8, 103.0)
+        c.stack(2, 5, x - 1.6, 98.75, x + 1.6, 100.3)
 
 
 def core_pair(c):
     """Cross-coupled pair, mirrored; drains up to met4 and out to the tank lines."""
-    straps = (2.2, 12.4, 22.6, 32.8, 42.6)
     for sign in (-1, 1):
         # gates contacted at both ends, a quarter of the gate resistance of one end
         strips, bars = mos(c, -43.6 if sign < 0 else 1.0, 88.4, 10, 0.3, 64, "n", "a")
@@ -454,19 +455,21 @@ def core_pair(c):
         for k, s in enumerate(strips):
             band = (97.0, 98.0) if k % 2 else (88.7, 89.7)
             c.stack(1, 2, s[0], band[0], s[2], band[1])
-        for b in bars.values():
-            c.cuts("mcon", b[0] + 0.06, b[1] + 0.03, b[2] - 0.06, b[3] - 0.03)
-        top, bottom = bars["t"], bars["b"]
-        c.stack(1, 2, top[0], top[1] - 0.06, top[2], top[3] + 0.06)
-        c.box("met1", bottom[0], bottom[1] - 0.06, bottom[2], bottom[3] + 0.06)
-        for x in straps:
-            gate_strap(c, sign * x, sign)
+        c.stack(2, 4, sign * 43.6, 96.9, sign * 1.0, 98.1)
         c.stack(2, 4, sign * 51.0, 93.4, sign * 43.6, 98.1, space=0.4)
-        c.box("met2", sign * 43.6, 96.9, sign * 1.0, 98.1)
-        # met3 and met4 of the drain band left out under the gate straps
-        for x0, x1 in zip(straps, straps[1:]):
-            c.stack(3, 4, sign * (x0 + 1.2), 96.9, sign * (x1 - 1.2), 98.1)
         c.cuts("via4", sign * 49.1 - 1.6, 93.71, sign * 49.1 + 1.6, 97.79)
+        # top gate bar grown to three contact rows, since its poly contacts dominate the gate's wiring
+        top, bottom = bars["t"], bars["b"]
+        c.box("poly", top[0], TOP_BAR, top[2], TOP_BAR + 1.03)
+        c.box("npc", top[0] - 0.02, TOP_BAR - 0.01, top[2] + 0.02, TOP_BAR + 1.04)
+        c.cuts("licon", top[0] + 0.08, TOP_BAR + 0.09, top[2] - 0.08, TOP_BAR + 0.94)
+        c.box("li", top[0], TOP_BAR + 0.01, top[2], TOP_BAR + 1.02)
+        c.cuts("mcon", top[0] + 0.06, TOP_BAR + 0.04, top[2] - 0.06, TOP_BAR + 0.99)
+        c.stack(1, 2, top[0], TOP_BAR - 0.05, top[2], TOP_BAR + 1.08)
+        c.cuts("mcon", bottom[0] + 0.06, bottom[1] + 0.03, bottom[2] - 0.06, bottom[3] - 0.03)
+        c.box("met1", bottom[0], bottom[1] - 0.06, bottom[2], bottom[3] + 0.06)
+        for x in STRAPS:
+            gate_strap(c, sign * x, sign)
         # substrate taps beside the pair, joined to both vss rails
         tap(c, "p", sign * 44.05, 76.5, sign * 44.55, 103.0)
         c.box("psdm", sign * 43.925, 102.8, sign * 44.675, 103.6)
@@ -474,16 +477,115 @@ def core_pair(c):
     c.box("met2", -43.6, 88.35, 43.6, 89.9)
     tap(c, "p", -45.0, 103.4, 45.0, 103.9)
     c.box("met1", -53.0, 103.35, 53.0, 103.95)
-    # gates: outn on met4 to the left device, outp on met3 to the right one
-    c.box("met4", -43.0, 99.8, 51.0, 101.0)
-    c.cuts("via4", 47.5, 100.0, 50.7, 100.8)
-    c.stack(2, 4, -25.0, 99.8, -19.0, 101.0)
-    c.box("met2", -25.0, 98.75, -19.0, 101.0)
-    c.box("met3", -51.0, 101.6, 43.0, 102.8)
-    c.stack(3, 4, -51.0, 101.6, -47.0, 102.8)
-    c.cuts("via4", -50.7, 101.8, -47.5, 102.6)
-    c.stack(2, 3, 19.0, 101.6, 25.0, 102.8)
-    c.box("met2", 19.0, 98.75, 25.0, 102.8)
+    # gate lines from the tank lines: outn on the low one to the left device, outp on the high one
+    c.stack(3, 4, -STRAPS[-1] - 1.6, LINE_LOW[0], 51.0, LINE_LOW[1])
+    c.cuts("via4", 46.31, LINE_LOW[0] + 0.31, 50.69, LINE_LOW[1] - 0.31)
+    c.stack(3, 4, -51.0, LINE_HIGH[0], STRAPS[-1] + 1.6, LINE_HIGH[1])
+    c.cuts("via4", -50.69, LINE_HIGH[0] + 0.31, -46.31, LINE_HIGH[1] - 0.31)
+
+
+# pair wiring resistance
+# The extraction is capacitance only, so the pair's gate and drain wiring is estimated here from
+# the drawn squares and the cuts counted in the GDS, and the core bench adds it to a copy of the
+# schematic. Each path runs from the tank line's via4 to the device's poly or diffusion; a line
+# fed along its length counts a third of its resistance, and a line of equal taps its segments
+# weighted by the square of their current.
+SHEET = {"li": 12.8, "met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.029, "poly": 48.2}
+CUT_OHMS = {"licon_poly": 152.0, "licon_diff": 185.0, "mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41,
+            "via4": 0.38}
+
+
+def count(c, layer, x0, y0, x1, y1):
+    """Shapes of a layer lying wholly inside the box, after merging."""
+    shapes = db.Region(c.cell.begin_shapes_rec(c.layout.layer(*LAYERS[layer]))).merged()
+    (x0, x1), (y0, y1) = sorted((x0, x1)), sorted((y0, y1))
+    return shapes.inside(db.Region(db.DBox(x0, y0, x1, y1).to_itype(c.layout.dbu))).count()
+
+
+def cut(c, name, x0, y0, x1, y1, kind=None):
+    n = count(c, name, x0, y0, x1, y1)
+    if n == 0:
+        raise SystemExit(f"vco_layout: no {name} in ({x0}, {y0}, {x1}, {y1})")
+    return CUT_OHMS[kind or name] / n
+
+
+def squares(length, width, *metals):
+    return length / width / sum(1 / SHEET[m] for m in metals)
+
+
+def parallel(*values):
+    return 1 / sum(1 / v for v in values)
+
+
+def pair_wiring(c, sign):
+    """Gate wiring, drain wiring and poly gate resistance (ohm) of the pair device at sign."""
+    low = sign < 0
+    line = LINE_LOW if low else LINE_HIGH
+    mid = sum(line) / 2
+    x = [sign * s for s in STRAPS]
+
+    # gate: tank via, line to the first strap, then along the straps
+    gate = cut(c, "via4", -sign * 46.0, line[0], -sign * 51.0, line[1])
+    gate += squares(48.5 + STRAPS[0], 3.6, "met3", "met4")
+    gaps = [b - a for a, b in zip(STRAPS, STRAPS[1:])]
+    gate += sum(squares(g, 3.6, "met3", "met4") * ((4 - k) / 5) ** 2 for k, g in enumerate(gaps))
+    # one strap: landing on the line, then top and bottom bar paths
+    landing = cut(c, "via4", x[2] - 1.6, line[0], x[2] + 1.6, line[1])
+    bottom = squares(mid - 91.6, 3.2, "met5") + cut(c, "via4", x[2] - 1.6, 90.0, x[2] + 1.6, 93.2)
+    bottom += squares(91.6 - 87.8, 3.2, "met4")
+    bottom += sum(cut(c, v, x[2] - 0.8, 87.6, x[2] + 0.8, 88.05) for v in ("via3", "via2", "via1"))
+    if low:
+        top = cut(c, "via2", x[2] - 0.8, 98.75, x[2] + 0.8, line[0])
+        bottom += landing
+    else:
+        top = squares(mid - 99.5, 3.2, "met5") + cut(c, "via4", x[2] - 1.6, 98.75, x[2] + 1.6, 100.3)
+        top += sum(cut(c, v, x[2] - 1.6, 98.75, x[2] + 1.6, 100.3) for v in ("via3", "via2"))
+        gate += landing / len(STRAPS)
+    # bars: each strap feeds about 5 um either side, then the contacts down to the poly
+    device = sorted((sign * 1.0, sign * 43.6))
+    spread = 10 * len(STRAPS)
+    top_bar = squares(5.0, 1.13, "met1", "met2") / 3 / spread
+    top_bar += cut(c, "via1", device[0], TOP_BAR - 0.05, device[1], TOP_BAR + 1.08)
+    top_bar += cut(c, "mcon", device[0], TOP_BAR, device[1], TOP_BAR + 1.03)
+    top_bar += cut(c, "licon", device[0], TOP_BAR, device[1], TOP_BAR + 1.03, "licon_poly")
+    bottom_bar = squares(5.0, 0.45, "met1") / 3 / spread
+    bottom_bar += cut(c, "mcon", device[0], 87.6, device[1], 88.05)
+    bottom_bar += cut(c, "licon", device[0], 87.6, device[1], 88.05, "licon_poly")
+    gate += parallel(top / len(STRAPS) + top_bar, bottom / len(STRAPS) + bottom_bar)
+
+    # drain: contacts and met1 of the 32 strips, the band to its outer end, the tank via
+    strips = [sign * (1.0 + 0.18 + k * 0.66) for k in range(1, 65, 2)]
+    licon = sum(count(c, "licon", s - 0.13, 88.4, s + 0.13, 98.4) for s in strips)
+    mcon = sum(count(c, "mcon", s - 0.13, 88.4, s + 0.13, 98.4) for s in strips)
+    drain = CUT_OHMS["licon_diff"] / licon + CUT_OHMS["mcon"] / mcon
+    drain += squares(9.0, 0.26, "met1") / 3 / len(strips)
+    drain += cut(c, "via1", device[0], 97.0, device[1], 98.0)
+    drain += squares(42.6, 1.2, "met2", "met3", "met4") / 3
+    drain += squares(5.5, 4.7, "met2", "met3", "met4") + cut(c, "via4", sign * 47.0, 93.4, sign * 51.0, 98.1)
+
+    # poly: 64 fingers of 10 um over 0.3 um, each contacted at both ends
+    poly = SHEET["poly"] * 10 / 0.3 / 12 / 64
+    return gate, drain, poly
+
+
+def wired_core(text, wiring):
+    """vco_core's schematic text as vco_core_wired, with the drawn wiring as lumped resistors at the pair."""
+    lines, out = text.splitlines(), ["* written by layout/vco_layout.py: spice/vco_core.sp with the pair's drawn wiring"]
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", "vco_core"] or words[:2] == [".ends", "vco_core"]:
+            line = line.replace("vco_core", "vco_core_wired", 1)
+        elif words and words[0] in ("xpairp", "xpairn"):
+            drain, gate = words[1:3]
+            inner = words[0][-1]
+            gate_ohms, drain_ohms, poly = wiring[inner]
+            out.append(f"rd{inner} {drain} d{inner} {drain_ohms:.4f}")
+            out.append(f"rg{inner} {gate} g{inner} {gate_ohms + poly:.4f}")
+            line = " ".join([words[0], f"d{inner}", f"g{inner}", *words[3:]])
+        out.append(line)
+    if sum(line.startswith(("rdp", "rdn")) for line in out) != 2 or not any(line.startswith(".subckt vco_core_wired") for line in out):
+        raise SystemExit("vco_layout: spice/vco_core.sp has no single pair xpairp, xpairn under .subckt vco_core")
+    return "\n".join(out) + "\n"
 
 
 def core_row(c, nf, a, net, yt):
@@ -620,7 +722,7 @@ def core():
     c = Canvas("vco_core")
     core_tail(c)
     core_pair(c)
-    rows, yb = {}, 105.5
+    rows, yb = {}, 110.0
     for nf, a, net in VARACTORS:
         yt = yb + max(a + 0.6, 14.1)
         core_row(c, nf, a, net, yt)
@@ -662,6 +764,12 @@ def main():
     cells = [bank(), core()]
     for canvas in cells:
         canvas.write(out / f"{canvas.cell.name}.gds")
+    # xpairp is the left device (gates on outn), xpairn the right one
+    wiring = {"p": pair_wiring(cells[1], -1), "n": pair_wiring(cells[1], 1)}
+    for name, (gate, drain, poly) in wiring.items():
+        print(f"vco_core pair{name}: gate wiring {gate:.3f} ohm, drain wiring {drain:.3f} ohm, poly gate {poly:.3f} ohm")
+    schematic = (ROOT / "spice" / "vco_core.sp").read_text()
+    (out / "vco_core_wired.sp").write_text(wired_core(schematic, wiring))
     if len(sys.argv) > 1:
         picture(cells, Path(sys.argv[1]))
 

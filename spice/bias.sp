@@ -95,8 +95,9 @@ xndis det enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 
 * current outputs
 * each output sums a PTAT and a CTAT copy at the same ratio
-* 100 uA into the VCO tail diode, all CTAT: the swing then falls as the chip warms, which
-* holds a fixed band within a few MHz from -40 to 125 C (-40 MHz at tt with a PTAT tail)
+* about 100 uA into the VCO tail diode at tt, 11 CTAT and 12 PTAT units
+* The PTAT share lifts the tail at 125 C, where the coil loses most, so the pair keeps its
+* start-up margin at ss. An all-CTAT tail gave 2.43 there on the schematic against 2.5.
 xpvcoc0 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xpvcoc1 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xpvcoc2 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
@@ -108,10 +109,18 @@ xpvcoc7 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.
 xpvcoc8 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xpvcoc9 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xpvcoc10 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpvcoc11 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpvcoc12 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpvcoc13 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xpvcoc14 ivco pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcop0 ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcop1 ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcop2 ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcop3 ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcop4 ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcop5 ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcop6 ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcop7 ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcop8 ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcop9 ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcop10 ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpvcop11 ivco pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 * one unit pair, 10 uA into the pump diode
 xpunitp iunit pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xpunitc iunit pgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16

@@ -3,8 +3,9 @@
 
 * cross-coupled pair
 * L 0.3 because the pair's flicker upconverts through the waveform's asymmetry (the ISF's DC term)
-* W 640 for the start-up margin, 2.4x at ss 125C on the schematic, short of 2.5; wider adds
-* capacitance, and at the lower frequency the coil loses more, so it buys little
+* W 640 for the start-up margin, 2.65x at ss 125C on the extracted core with the bias block's
+* PTAT share of the tail; wider adds capacitance, and at the lower frequency the coil loses
+* more, so it buys little
 * 64 fingers of 10 um, 32 shared drains and 33 sources
 xpairp outp outn tail vss sky130_fd_pr__nfet_01v8 w=640 l=0.3 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.2
 xpairn outn outp tail vss sky130_fd_pr__nfet_01v8 w=640 l=0.3 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.2
