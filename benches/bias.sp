@@ -35,15 +35,15 @@ let vgate_drop = v(vdd) - v(vgate)
 let vref_v = v(vref)
 let offset_ptat_mv = (v(xb.na) - v(xb.nb))*1e3
 let offset_ctat_mv = (v(xb.na) - v(xb.nd))*1e3
-echo "bias.ivco_ua = $&ivco_ua"
-echo "bias.iunit_ua = $&iunit_ua"
-echo "bias.vmid_error_mv = $&vmid_err_mv"
-echo "bias.vgate_drop_v = $&vgate_drop"
-echo "bias.vref_v = $&vref_v"
-echo "bias.supply_ua = $&supply_ua"
-echo "bias.power_mw = $&power_mw"
-echo "bias.offset_ptat_mv = $&offset_ptat_mv"
-echo "bias.offset_ctat_mv = $&offset_ctat_mv"
+echo "ivco_ua = $&ivco_ua"
+echo "iunit_ua = $&iunit_ua"
+echo "vmid_error_mv = $&vmid_err_mv"
+echo "vgate_drop_v = $&vgate_drop"
+echo "vref_v = $&vref_v"
+echo "supply_ua = $&supply_ua"
+echo "power_mw = $&power_mw"
+echo "offset_ptat_mv = $&offset_ptat_mv"
+echo "offset_ctat_mv = $&offset_ctat_mv"
 
 * temperature
 dc temp -40 125 5
@@ -56,30 +56,30 @@ let ivco_m40 = i(vmvco)[0]*1e6
 let ivco_125 = i(vmvco)[length(vr)-1]*1e6
 let drop_min = vecmin(v(vdd) - v(vgate))
 let drop_max = vecmax(v(vdd) - v(vgate))
-echo "bias.vbg_m40_v = $&vref_m40"
-echo "bias.vbg_27_v = $&vref_27"
-echo "bias.vbg_125_v = $&vref_125"
-echo "bias.vbg_span_mv = $&vref_span_mv"
-echo "bias.ivco_m40_ua = $&ivco_m40"
-echo "bias.ivco_125_ua = $&ivco_125"
-echo "bias.vgate_drop_min_v = $&drop_min"
-echo "bias.vgate_drop_max_v = $&drop_max"
+echo "vbg_m40_v = $&vref_m40"
+echo "vbg_27_v = $&vref_27"
+echo "vbg_125_v = $&vref_125"
+echo "vbg_span_mv = $&vref_span_mv"
+echo "ivco_m40_ua = $&ivco_m40"
+echo "ivco_125_ua = $&ivco_125"
+echo "vgate_drop_min_v = $&drop_min"
+echo "vgate_drop_max_v = $&drop_max"
 
 * supply sensitivity, 5% either side
 dc vsup 1.71 1.89 0.09
 let ivco_sens = (i(vmvco)[2] - i(vmvco)[0])/0.18/i(vmvco)[1]*100
 let iunit_sens = (i(vmunit)[2] - i(vmunit)[0])/0.18/i(vmunit)[1]*100
 let vref_sens = (v(vref)[2] - v(vref)[0])/0.18*1e3
-echo "bias.ivco_supply_pct_per_v = $&ivco_sens"
-echo "bias.iunit_supply_pct_per_v = $&iunit_sens"
-echo "bias.vref_supply_mv_per_v = $&vref_sens"
+echo "ivco_supply_pct_per_v = $&ivco_sens"
+echo "iunit_supply_pct_per_v = $&iunit_sens"
+echo "vref_supply_mv_per_v = $&vref_sens"
 
 * ripple from vdd to vref at 10 MHz
 ac lin 1 10meg 10meg
 let vref_ripple_db = db(v(vref))
 let vgate_ripple_db = db(v(vdd) - v(vgate))
-echo "bias.vref_ripple_10mhz_db = $&vref_ripple_db"
-echo "bias.vgate_drop_ripple_10mhz_db = $&vgate_ripple_db"
+echo "vref_ripple_10mhz_db = $&vref_ripple_db"
+echo "vgate_drop_ripple_10mhz_db = $&vgate_ripple_db"
 
 * start-up from zero supply, then en off and on
 tran 20n 100u uic
@@ -96,13 +96,13 @@ let restart_us = (t_restart - 80.1e-6)*1e6
 let ivco_on_ua = ivco_on*1e6
 let ivco_off_na = ivco_off*1e9
 let supply_off_na = -supply_off*1e9
-echo "bias.start_time_us = $&start_us"
-echo "bias.ivco_after_start_ua = $&ivco_on_ua"
-echo "bias.vref_after_start_v = $&vref_on"
-echo "bias.ivco_off_na = $&ivco_off_na"
-echo "bias.vref_off_v = $&vref_off"
-echo "bias.supply_off_na = $&supply_off_na"
-echo "bias.restart_time_us = $&restart_us"
+echo "start_time_us = $&start_us"
+echo "ivco_after_start_ua = $&ivco_on_ua"
+echo "vref_after_start_v = $&vref_on"
+echo "ivco_off_na = $&ivco_off_na"
+echo "vref_off_v = $&vref_off"
+echo "supply_off_na = $&supply_off_na"
+echo "restart_time_us = $&restart_us"
 wrdata /dev/null v(vref)
 .endc
 .end

@@ -77,8 +77,8 @@ foreach case f2200_a250 f2200_a600 f2650_a250 f2650_a600
     if ok
       let duty = (f1 - r1)/(r2 - r1)*100
       let dduty = (df1 - dr1)/(dr2 - dr1)*100
-      echo "out_buffer.duty_pct_$case = $&duty"
-      echo "out_buffer.div_in_duty_pct_$case = $&dduty"
+      echo "duty_pct_$case = $&duty"
+      echo "div_in_duty_pct_$case = $&dduty"
       if abs(duty - 50) > worst_duty_err
         let worst_duty_err = abs(duty - 50)
       end
@@ -87,7 +87,7 @@ foreach case f2200_a250 f2200_a600 f2650_a250 f2650_a600
       let nfail = nfail + 1
     end
 end
-echo "out_buffer.worst_duty_error_pct = $&worst_duty_err"
+echo "worst_duty_error_pct = $&worst_duty_err"
 
 * nominal: 2.4 GHz, 0.35 V a side
 alter @vtp[sin] = [ 0 0.35 2.4e9 ]
@@ -117,27 +117,27 @@ meas tran dp1 when v(dout)=$&half rise=1 from=12n
 meas tran dp2 when v(dout)=$&half rise=2 from=12n
 let power = ibuf*vdd0*1e3
 if (ibuf > 0) & (rail > 0)
-  echo "out_buffer.power_mw = $&power"
-  echo "out_buffer.rail_v = $&rail"
+  echo "power_mw = $&power"
+  echo "rail_v = $&rail"
 else
   let nfail = nfail + 1
 end
 if (r1 > 0) & (f1 > r1) & (r2 > f1)
   let duty = (f1 - r1)/(r2 - r1)*100
-  echo "out_buffer.duty_pct = $&duty"
+  echo "duty_pct = $&duty"
 else
   let nfail = nfail + 1
 end
 let dly0_ok = (tin0 gt 0) & (tout0 gt tin0)
 if dly0_ok
   let dly0_ps = (tout0 - tin0)*1e12
-  echo "out_buffer.delay_ps = $&dly0_ps"
+  echo "delay_ps = $&dly0_ps"
 else
   let nfail = nfail + 1
 end
 if (dp1 > 0) & (dp2 > dp1)
   let div_ratio = (dp2 - dp1)*2.4e9
-  echo "out_buffer.div_first_cell_ratio = $&div_ratio"
+  echo "div_first_cell_ratio = $&div_ratio"
 else
   let nfail = nfail + 1
 end
@@ -164,8 +164,8 @@ meas tran tout1 when v(clk_out)=$half_v rise=1 from=$&tin1
 if (tin1 > 0) & (tout1 > tin1) & ($dly0_v > 0) & (rail1 > 0)
   let sens_static = ((tout1 - tin1)*1e12 - $dly0_v)/0.05
   let rail_step = (rail1 - $rail_v)/0.05
-  echo "out_buffer.delay_static_ps_per_v = $&sens_static"
-  echo "out_buffer.rail_static_v_per_v = $&rail_step"
+  echo "delay_static_ps_per_v = $&sens_static"
+  echo "rail_static_v_per_v = $&rail_step"
 else
   let nfail = nfail + 1
 end
@@ -212,10 +212,10 @@ if (nbad = 0) & (rail_hi > 0) & (rail_lo > 0)
   let spread_ps = (dmax - dmin)*1e12
   let ripple_ps_per_v = fit_pp_ps/0.01
   let rejection = db(abs(rail_hi - rail_lo)/0.01)
-  echo "out_buffer.rail_ripple_gain_10mhz_db = $&rejection"
-  echo "out_buffer.ripple_delay_pp_ps = $&fit_pp_ps"
-  echo "out_buffer.ripple_delay_spread_ps = $&spread_ps"
-  echo "out_buffer.delay_ripple_ps_per_v = $&ripple_ps_per_v"
+  echo "rail_ripple_gain_10mhz_db = $&rejection"
+  echo "ripple_delay_pp_ps = $&fit_pp_ps"
+  echo "ripple_delay_spread_ps = $&spread_ps"
+  echo "delay_ripple_ps_per_v = $&ripple_ps_per_v"
 else
   echo "out_buffer: $&nbad ripple-run edges not found"
   let nfail = nfail + 1
@@ -226,7 +226,7 @@ alter @vrip[sin] = [ 0 0 10meg ]
 alter ven dc = 0
 op
 let ioff = i(vmbuf)*1e9
-echo "out_buffer.supply_off_na = $&ioff"
+echo "supply_off_na = $&ioff"
 
 if nfail > 0
   echo "out_buffer: $&nfail measures failed"
