@@ -57,11 +57,12 @@ def note(text, started):
     print(f"[{(time.time() - started) / 60:5.1f} min] {text}", file=sys.stderr, flush=True)
 
 
-def static_inputs(vdd, band, code):
+def static_inputs(vdd, band, code, locked):
     return [f"ven ens 0 {vdd}", "ren ens en 1k",
             *model_bench.bit_sources("b", 4, band, vdd),
             *model_bench.bit_sources("icp", 6, code, vdd),
-            "vholds holds 0 0", "rhold holds hold 1k"]
+            "vholds holds 0 0", "rhold holds hold 1k",
+            f"vlockeds lockeds 0 {vdd if locked else 0}", "rlocked lockeds locked 1k"]
 
 
 def reference_pwl(vdd, first, count, kick=1e-9, edge=30e-12):
@@ -76,11 +77,12 @@ def reference_pwl(vdd, first, count, kick=1e-9, edge=30e-12):
     return "pwl(" + " ".join(f"{at:.5e} {level:.4g}" for at, level in points) + ")"
 
 
-def front_end(vdd, band, code, first, count, enable, wells=None):
+def front_end(vdd, band, code, first, count, enable, wells=None, locked=False):
     """Reference, bias, PFD, pump and filter; the PFD's div input is div_clk through a kit gate.
 
     The gate passes div_clk while `enable` is high. Both PFD inputs get one pulse together at
-    1 ns, which clears whatever state the operating point left in its flip-flops.
+    1 ns, which clears whatever state the operating point left in its flip-flops. `locked` is the
+    control logic's flag at the pump: low while the loop acquires after the trim, high at lock.
     """
     lines = [f"vsupply vdd 0 {vdd}", f"vbench vbench 0 {vdd}",
              f"vrefsrc refsrc 0 {reference_pwl(vdd, first, count)}", "rrefsrc refsrc refdrv 50",
@@ -88,10 +90,10 @@ def front_end(vdd, band, code, first, count, enable, wells=None):
              "* div_clk and enable, or the clearing pulse, on the bench supply",
              f"vkicksrc kicksrc 0 pwl(0 0 1n 0 1.03n {vdd} 2n {vdd} 2.03n 0)", "rkick kicksrc kick 1k",
              f"xdivgate div_clk {enable} kick 0 0 vbench vbench pfd_div sky130_fd_sc_hd__a21o_1",
-             *static_inputs(vdd, band, code),
+             *static_inputs(vdd, band, code, locked),
              model_bench.instance("xbias", "bias", model_bench.BIAS_NETS),
              "xpfd ref_clk pfd_div up upb dn dnb offs late wide vdd 0 pfd",
-             "xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold iunit vmid vcp vt_low vt_high vdd 0 charge_pump",
+             "xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold locked iunit vmid vcp vt_low vt_high vdd 0 charge_pump",
              "xlf vcp vtune 0 loop_filter",
              "clate late 0 5f", "cwide wide 0 5f", "cvtl vt_low 0 5f", "cvth vt_high 0 5f"]
     if wells is not None:
@@ -224,7 +226,9 @@ def cycles_deck(folder, name, vdd, band, code, start, held, release, first_ref, 
     once the divider runs regularly.
     """
     count = max(int((stop - first_ref) / PERIOD) + 1, 0)
-    body = [*front_end(vdd, band, code, first_ref, count, "run"),
+    # The ten-cycle runs start at lock, where the logic has raised locked and the pump's gate
+    # lines run through their filters.
+    body = [*front_end(vdd, band, code, first_ref, count, "run", locked=True),
             model_bench.instance("xvco", "vco", model_bench.VCO_NETS),
             "xdiv div_in p0 p1 p2 p3 div_clk vdd 0 divider",
             f".include {mash}",

@@ -34,11 +34,14 @@ vi5 i5s 0 {icp_5*vdd}
 ri5 i5s icp5 1k
 vhold holds 0 0
 rhold holds hold 1k
+* locked low: the run spans the start and the acquisition
+vlocked lockeds 0 0
+rlocked lockeds locked 1k
 
 * modulator out of reset: it starts from its preset state
 rrst vdd rst_n 1k
 
-xtop ref_clk en b0 b1 b2 b3 icp0 icp1 icp2 icp3 icp4 icp5 hold p0 p1 p2 p3
+xtop ref_clk en b0 b1 b2 b3 icp0 icp1 icp2 icp3 icp4 icp5 hold locked p0 p1 p2 p3
 + div_clk clk_out late wide vt_low vt_high vtune vdd 0 lonsac
 xmash div_clk rst_n p0 p1 p2 p3 vdd 0 mash_io
 

@@ -371,7 +371,7 @@ def pump_deck(folder, vdd):
             "* Phase flip-flops start clear, as in lock. Left to the operating point, the div one",
             "* came up set at ff and every cycle read a whole period of dn.",
             ".ic v(xpfd.qu)=0 v(xpfd.qd)=0",
-            "xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold iunit vmid cpo vt_low vt_high vdd 0 charge_pump",
+            "xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold 0 iunit vmid cpo vt_low vt_high vdd 0 charge_pump",
             "vsense cpo cpf 0", f"vforce cpf 0 dc {vmid:.4f} pwl(0 {vmid:.4f} 1 {vmid:.4f})",
             "clate late 0 5f", "cwide wide 0 5f", "cvtl vt_low 0 5f", "cvth vt_high 0 5f",
             bias_nodesets(vdd),
@@ -412,7 +412,7 @@ def pump_deck(folder, vdd):
     return decks, stop
 
 
-PUMP_NETS = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "offs": "offs", "hold": "hold",
+PUMP_NETS = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "offs": "offs", "hold": "hold", "locked": "0",
              "iunit": "iunit", "vmid": "vmid", "vtune": "cpo", "vt_low": "vt_low", "vt_high": "vt_high",
              "vdd": "vdd", "vss": "0", **{f"icp{bit}": f"icp{bit}" for bit in range(6)}}
 

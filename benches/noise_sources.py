@@ -81,7 +81,7 @@ def pump_deck(folder, vdd, code, vtune):
             "xbias en ivco iunit vmid vgate vref vrref pre vdd 0 bias",
             "xtaild ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.3 ps=20.6",
             "cvgate vgate 0 1p", "cvref vref 0 1p", "cvrref vrref 0 1p",
-            "xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold iunit vmid cpo vt_low vt_high vdd 0 charge_pump",
+            "xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold vdd iunit vmid cpo vt_low vt_high vdd 0 charge_pump",
             "vsense cpo cpf 0", f"vforce cpf 0 dc {vtune:.4f} ac 1", "hcurrent nout 0 vsense 1",
             "clate vt_low 0 5f", "cwide vt_high 0 5f", bias_nodesets(vdd)]
     control = []

@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from lonsac.measure import MeasureError, crossings, figure_line  # noqa: E402
-from lonsac.spice import BenchError, cpu_minutes, background, bench_environment, SimulationError, load_run, run as ngspice, spice_init  # noqa: E402
+from lonsac.spice import (BenchError, cpu_minutes, background, bench_environment, nodesets, SimulationError,  # noqa: E402
+                          load_run, run as ngspice, spice_init)
 from lonsac.spur import (flag_threshold, fourier_amplitude, ramp_threshold, settle_time,  # noqa: E402
                          spur_dbc, zero_charge_lag)
 
@@ -42,6 +43,10 @@ LOCK_SETTLE = 6
 LOCK_CYCLES = 10
 HOLD_STOP = 8e-6
 HOLD_START = 20e-9
+TRIM_SETTLE_STOP = 3e-6
+# The dump buffer's pair leaves saturation first near the window's top, so the lock point is
+# measured there too.
+WINDOW_TOP = 0.45
 # window comparators: the pump output ramps 0.2 V to vdd - 0.2 V and back, each way in this time
 WINDOW_RAMP = 2e-6
 WINDOW_HOLD = 100e-9
@@ -148,18 +153,10 @@ def vco_sweep(vdd):
     wells = ["ac lin 3 0.5meg 1.5meg",
              "let cap = real(-imag(i(vtune_src)) / (2 * pi * frequency))",
              "wrdata vco_cap.dat cap", "destroy all"]
-    decks = []
-    for band in BANDS:
-        control = ["option method=gear noopiter gminsteps=0 gmin=1e-10", *(wells if band == BANDS[0] else []),
-                   "save v(clk_out)", "set filetype=binary"]
-        for k, point in enumerate(points):
-            control += [f"alter vtune_src dc = {point:.4f}", f"tran 3p {stop:.3e} 0 3p",
-                        f"write vco_b{band}_{k}.raw v(clk_out)", "destroy all"]
-        levels = {f"band_{bit}": vdd if band >> bit & 1 else 0 for bit in range(4)}
-        decks.append(deck(f"vco_b{band}.sp", f"pump bench VCO sweep, band {band}", body, control,
-                          params={"vdd": vdd, **levels}))
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        for job in [pool.submit(ngspice, path) for path in decks]:
+    options = "option method=gear noopiter gminsteps=0 gmin=1e-10"
+    with ThreadPoolExecutor(max_workers=len(BANDS)) as pool:
+        for job in [pool.submit(vco_band, band, vdd, points, body, options, wells if band == BANDS[0] else [], stop)
+                    for band in BANDS]:
             job.result()
     freqs = {}
     for band in BANDS:
@@ -175,6 +172,28 @@ def vco_sweep(vdd):
     if cap.shape[1] < 2 or not np.all(np.isfinite(cap[:, 1])) or np.any(cap[:, 1] <= 0):
         raise MeasureError("no vtune capacitance from the AC run")
     return points, freqs, float(cap[:, 1].mean())
+
+
+def vco_band(band, vdd, points, body, options, first, stop):
+    """One band's points, each from the nodes of the band's first point.
+
+    Each point's operating point first starts from those nodes and only then falls back to source
+    stepping. From source stepping alone, ss at 1.71 V, -40 C, mismatch sample 6 had no operating
+    point at band 0, vtune 1.36 V.
+    """
+    levels = {f"band_{bit}": vdd if band >> bit & 1 else 0 for bit in range(4)}
+    params = {"vdd": vdd, **levels}
+    start = [options, *first, f"alter vtune_src dc = {points[0]:.4f}", "op", f"wrnodev vco_b{band}_start.ic"]
+    ngspice(deck(f"vco_b{band}_start.sp", f"pump bench VCO sweep, band {band}, first point", body, start,
+                 params=params))
+    nodes = Path(f"vco_b{band}_nodes.inc")
+    nodes.write_text("\n".join(nodesets(Path(f"vco_b{band}_start.ic").read_text())) + "\n")
+    control = [options.replace("noopiter ", ""), "save v(clk_out)", "set filetype=binary"]
+    for k, point in enumerate(points):
+        control += [f"alter vtune_src dc = {point:.4f}", f"tran 3p {stop:.3e} 0 3p",
+                    f"write vco_b{band}_{k}.raw v(clk_out)", "destroy all"]
+    ngspice(deck(f"vco_b{band}.sp", f"pump bench VCO sweep, band {band}", body, control,
+                 extra=[nodes.resolve()], params=params))
 
 
 def highest_gain(vdd):
@@ -197,12 +216,17 @@ def highest_gain(vdd):
 
 # pump runs
 
-def pump_body(code, vdd, hold="0"):
-    """Bias and pump with the code, through source resistances; the PFD's nets come from the caller."""
+def pump_body(code, vdd, hold="0", locked="{vdd}"):
+    """Bias and pump with the code, through source resistances; the PFD's nets come from the caller.
+
+    `locked` high engages the gate lines' filters, as in lock; low shorts them, as in the start
+    and the trim.
+    """
     lines = [bias_line(), *bias_loads(), *static_input("en", "{vdd}")]
     for bit in range(6):
         lines += static_input(f"icp{bit}", "{vdd}" if code >> bit & 1 else "0")
     lines += static_input("hold", hold)
+    lines += static_input("locked", locked)
     return lines
 
 
@@ -215,12 +239,13 @@ def window_ramp(vdd):
 
 
 def static_pump(vdd, vtune):
-    """Unit current at code 63 and the window comparators' thresholds."""
+    """Unit current at code 63, the dump buffer's nodes at vtune and at the window's top, and the
+    window comparators' thresholds."""
     ramp, ramp_stop = window_ramp(vdd)
     body = ["vsupply vdd 0 {vdd}", *pump_body(63, vdd)]
     for net, level in (("up", "0"), ("upb", "{vdd}"), ("dn", "0"), ("dnb", "{vdd}"), ("offs", "0")):
         body += static_input(net, level)
-    body += ["xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold iunit vmid out vt_low vt_high vdd 0 charge_pump",
+    body += ["xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold locked iunit vmid out vt_low vt_high vdd 0 charge_pump",
              f"vout out 0 dc {vtune:.4f} {ramp}", "cflagl vt_low 0 5f", "cflagh vt_high 0 5f"]
     high = f"{vdd:.4f}"
     control = ["op", "wrdata static_idle.dat i(vout)",
@@ -230,6 +255,10 @@ def static_pump(vdd, vtune):
                "alter vdn dc = 0", f"alter vdnb dc = {high}",
                f"alter voffs dc = {high}", "op", "wrdata static_offs.dat i(vout)",
                "alter voffs dc = 0",
+               "op", "wrdata static_fold.dat v(xcp.f1) v(xcp.f2) v(xcp.bt) v(xcp.dump)",
+               f"alter vout dc = {vdd - WINDOW_TOP:.4f}", "op",
+               "wrdata static_fold_top.dat v(xcp.f1) v(xcp.f2) v(xcp.bt) v(xcp.dump)",
+               f"alter vout dc = {vtune:.4f}",
                # The thresholds come from a slow ramp, not a DC sweep: under the kit's settings
                # each DC point at ff needed gmin and then source stepping, because the bias
                # block's operating point does not converge from its neighbour's, and the sweep
@@ -244,6 +273,14 @@ def static_pump(vdd, vtune):
             raise MeasureError(f"static run wrote no {name} current")
         currents.append(float(value[0, 1]))
     idle, up, dn, offs = currents
+    # dump buffer: folding nodes, the pair's drain-source voltage and the dump's offset
+    fold = {}
+    for name, level in (("fold", vtune), ("fold_top", vdd - WINDOW_TOP)):
+        value = np.loadtxt(f"static_{name}.dat", ndmin=2)
+        if value.shape != (1, 8) or not np.all(np.isfinite(value)):
+            raise MeasureError(f"static run wrote no {name} voltages")
+        f1, f2, bt, dump = value[0, 1::2]
+        fold[name] = {"below_vdd": vdd - max(f1, f2), "pair_vds": min(f1, f2) - bt, "dump_offset": dump - level}
     # i(vout) is the current into the source, so the pump sourcing into it reads positive
     ramp = np.loadtxt("static_flags.dat", ndmin=2)
     if ramp.shape[1] != 6 or ramp.shape[0] < 10:
@@ -252,7 +289,7 @@ def static_pump(vdd, vtune):
     vt_low, low_gap = ramp_threshold(time_, out, low, vdd / 2, rising=False)
     vt_high, high_gap = ramp_threshold(time_, out, high, vdd / 2, rising=True)
     return {"up": up - idle, "dn": idle - dn, "offs": idle - offs,
-            "vt_low": vt_low, "vt_high": vt_high, "ramp_gap": max(low_gap, high_gap)}
+            "vt_low": vt_low, "vt_high": vt_high, "ramp_gap": max(low_gap, high_gap), **fold}
 
 
 def phase_preset():
@@ -281,11 +318,13 @@ def div_pwl(edges, vdd, width=2.5e-9, slope=30e-12):
     return "pwl(" + " ".join(points) + ")"
 
 
-def pfd_schedule():
+def pfd_schedule(charge_only=False):
     """Programmed lag of each cycle (ns) and the sweep it belongs to."""
     cycles = [(SETTLE_LAG, "warm")] * WARM_CYCLES
     cycles += [(lag, "charge") for lag in CHARGE_LAGS]
     cycles += [(SETTLE_LAG, "gap")]
+    if charge_only:
+        return cycles
     cycles += [(lag, "up") for lag in WIDE_LAGS]
     cycles += [(SETTLE_LAG, "gap")] * 2
     cycles += [(-lag, "dn") for lag in WIDE_LAGS]
@@ -293,9 +332,9 @@ def pfd_schedule():
     return cycles
 
 
-def pfd_run(vdd, code, vtune):
+def pfd_run(vdd, code, vtune, tag="", charge_only=False):
     """Net charge, late and wide over the lag sweeps, with the pump output held at vtune."""
-    cycles = pfd_schedule()
+    cycles = pfd_schedule(charge_only)
     first = 12e-9
     refs = [first + k * PERIOD for k in range(len(cycles))]
     stop = refs[-1] + PERIOD
@@ -305,14 +344,14 @@ def pfd_run(vdd, code, vtune):
             "xpfd ref div up upb dn dnb offs late wide vdd 0 pfd",
             *phase_preset(),
             *pump_body(code, vdd),
-            "xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold iunit vmid out vt_low vt_high vdd 0 charge_pump",
+            "xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold locked iunit vmid out vt_low vt_high vdd 0 charge_pump",
             "* pump output held at the lock point through a sense source",
             "vsense out held 0", f"vheld held 0 {vtune:.4f}",
             "* logic inputs", "clate late 0 5f", "cwide wide 0 5f", "cflagl vt_low 0 5f", "cflagh vt_high 0 5f"]
     saved = "v(ref) v(div) v(late) v(wide) i(vsense)"
-    control = [f"save {saved}", f"tran 10p {stop:.4e} 0 {PFD_STEP}", "set filetype=binary", f"write pfd.raw {saved}"]
-    ngspice(deck("pfd.sp", "pump bench PFD lag sweeps", body, control, extra=[STD_CELLS], params={"vdd": vdd}))
-    table = load_run("pfd.raw", stop)
+    control = [f"save {saved}", f"tran 10p {stop:.4e} 0 {PFD_STEP}", "set filetype=binary", f"write pfd{tag}.raw {saved}"]
+    ngspice(deck(f"pfd{tag}.sp", "pump bench PFD lag sweeps", body, control, extra=[STD_CELLS], params={"vdd": vdd}))
+    table = load_run(f"pfd{tag}.raw", stop)
     t = table["time"]
     ref_edges = crossings(t, table["v(ref)"], vdd / 2)
     div_edges = crossings(t, table["v(div)"], vdd / 2)
@@ -363,7 +402,7 @@ def flag_delay(t, flag, ref_edges, vdd):
     return float(max(delays))
 
 
-def lock_run(vdd, code, vtune, lag, wells):
+def lock_run(vdd, code, vtune, lag, wells, tag=""):
     """The filter preset to vtune, ref and div at the balance lag, vtune ripple after settling."""
     count = LOCK_SETTLE + LOCK_CYCLES
     first = 5e-9
@@ -375,15 +414,15 @@ def lock_run(vdd, code, vtune, lag, wells):
             "xpfd ref div up upb dn dnb offs late wide vdd 0 pfd",
             *phase_preset(),
             *pump_body(code, vdd),
-            "xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold iunit vmid cp vt_low vt_high vdd 0 charge_pump",
+            "xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold locked iunit vmid cp vt_low vt_high vdd 0 charge_pump",
             "xlf cp vtune 0 loop_filter",
             f"* varactor wells as measured on the VCO at vmid", f"cwells vtune 0 {wells:.4e}",
             "clate late 0 5f", "cwide wide 0 5f", "cflagl vt_low 0 5f", "cflagh vt_high 0 5f",
             f".ic v(cp)={vtune:.4f} v(xlf.zero)={vtune:.4f} v(vtune)={vtune:.4f}"]
     saved = "v(ref) v(div) v(vtune) v(wide)"
-    control = [f"save {saved}", f"tran 10p {stop:.4e} 0 {STEP}", "set filetype=binary", f"write lock.raw {saved}"]
-    ngspice(deck("lock.sp", "pump bench in lock", body, control, extra=[STD_CELLS], params={"vdd": vdd}))
-    table = load_run("lock.raw", stop)
+    control = [f"save {saved}", f"tran 10p {stop:.4e} 0 {STEP}", "set filetype=binary", f"write lock{tag}.raw {saved}"]
+    ngspice(deck(f"lock{tag}.sp", "pump bench in lock", body, control, extra=[STD_CELLS], params={"vdd": vdd}))
+    table = load_run(f"lock{tag}.raw", stop)
     t = table["time"]
     ref_edges = crossings(t, table["v(ref)"], vdd / 2)
     div_edges = crossings(t, table["v(div)"], vdd / 2)
@@ -400,10 +439,11 @@ def lock_run(vdd, code, vtune, lag, wells):
 
 def hold_run(vdd, code, wells):
     """Hold from 0 V on the whole filter, with vmid from the bias block."""
-    body = ["vsupply vdd 0 {vdd}", *pump_body(code, vdd, hold=f"pwl(0 0 {HOLD_START:.3e} 0 {HOLD_START + 50e-12:.4e} {{vdd}})")]
+    body = ["vsupply vdd 0 {vdd}", *pump_body(code, vdd, hold=f"pwl(0 0 {HOLD_START:.3e} 0 {HOLD_START + 50e-12:.4e} {{vdd}})",
+                                                       locked="0")]
     for net, level in (("up", "0"), ("upb", "{vdd}"), ("dn", "0"), ("dnb", "{vdd}"), ("offs", "0")):
         body += static_input(net, level)
-    body += ["xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold iunit vmid cp vt_low vt_high vdd 0 charge_pump",
+    body += ["xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold locked iunit vmid cp vt_low vt_high vdd 0 charge_pump",
              "xlf cp vtune 0 loop_filter", f"cwells vtune 0 {wells:.4e}",
              "cflagl vt_low 0 5f", "cflagh vt_high 0 5f",
              ".ic v(cp)=0 v(xlf.zero)=0 v(vtune)=0"]
@@ -417,6 +457,36 @@ def hold_run(vdd, code, wells):
         raise MeasureError(f"hold rises {len(rise)} times")
     target = float(table["v(vmid)"][-1])
     return settle_time(t, table["v(vtune)"], target, 0.01, float(rise[0])), target
+
+
+def trim_step_run(vdd, vtune):
+    """Up current after the code steps from 31 to 32 with the gate lines shorted, as in the trim,
+    so that every bit switches at once. Returns the time to settle within 1% of the final current,
+    and the currents before and after."""
+    step_at = 100e-9
+    body = ["vsupply vdd 0 {vdd}", *pump_body(31, vdd, locked="0")]
+    for net, level in (("up", "{vdd}"), ("upb", "0"), ("dn", "0"), ("dnb", "{vdd}"), ("offs", "0")):
+        body += static_input(net, level)
+    body = [line for line in body if not line.startswith("vicp")]
+    for bit in range(6):
+        before, after = 31 >> bit & 1, 32 >> bit & 1
+        levels = [f"0 {before * vdd:.4f}", f"{step_at:.4e} {before * vdd:.4f}", f"{step_at + 50e-12:.4e} {after * vdd:.4f}"]
+        body.append(f"vicp{bit} icp{bit}_src 0 pwl({' '.join(levels)})")
+    body += ["xcp up upb dn dnb offs icp0 icp1 icp2 icp3 icp4 icp5 hold locked iunit vmid out vt_low vt_high vdd 0 charge_pump",
+             f"vout out 0 {vtune:.4f}", "cflagl vt_low 0 5f", "cflagh vt_high 0 5f"]
+    stop = step_at + TRIM_SETTLE_STOP
+    control = ["save i(vout)", "option method=gear", f"tran 1n {stop:.4e} 0 2n", "wrdata trim_step.dat i(vout)"]
+    ngspice(deck("trim_step.sp", "pump bench trim code step", body, control, params={"vdd": vdd}))
+    table = np.loadtxt("trim_step.dat", ndmin=2)
+    if table.shape[1] != 2 or table.shape[0] < 10:
+        raise MeasureError("trim step run wrote no output current")
+    # into the source, so the up current reads positive
+    t_, current = table[:, 0], table[:, 1]
+    final = float(np.mean(current[t_ > stop - 50e-9]))
+    before = float(np.interp(step_at - 5e-9, t_, current))
+    if not (final > before > 0):
+        raise MeasureError(f"the code step moved the up current from {before * 1e6:.2f} to {final * 1e6:.2f} uA")
+    return settle_time(t_, current, final, 0.01 * final, step_at), before, final
 
 
 def note(text, started):
@@ -442,8 +512,13 @@ def main():
         raise BenchError(f"the trim target asks for code {code} at {kvco / 1e6:.1f} MHz/V")
 
     note(f"static run: unit {unit * 1e6:.2f} uA, code {code}", started)
-    pfd = pfd_run(vdd, code, vtune)
-    note("PFD run", started)
+    top = vdd - WINDOW_TOP
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        jobs = [pool.submit(pfd_run, vdd, code, vtune), pool.submit(pfd_run, vdd, code, top, "_top", True),
+                pool.submit(trim_step_run, vdd, vtune), pool.submit(hold_run, vdd, code, wells)]
+        pfd, pfd_top, (trim_settle, trim_before, trim_after), (hold_time, vmid) = [job.result() for job in jobs]
+    note("PFD, trim step and hold runs", started)
+    zero_top = zero_charge_lag(pfd_top["charge_lags"], pfd_top["charge"])
     zero = zero_charge_lag(pfd["charge_lags"], pfd["charge"])
     late_threshold = flag_threshold(pfd["charge_lags"], pfd["late"])
     # a wide flag that never sets over the sweep leaves its figures out, so its rows fail
@@ -456,13 +531,15 @@ def main():
     near = np.abs(np.array(pfd["charge_lags"]) - zero) < 0.7e-9
     icp = float(np.polyfit(np.array(pfd["charge_lags"])[near], np.array(pfd["charge"])[near], 1)[0])
 
-    lock = lock_run(vdd, code, vtune, zero - pfd["offset"], wells)
-    note("lock run", started)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(lock_run, vdd, code, vtune, zero - pfd["offset"], wells),
+                pool.submit(lock_run, vdd, code, top, zero_top - pfd_top["offset"], wells, "_top")]
+        lock, lock_top = [job.result() for job in jobs]
+    note("lock runs", started)
     # A window shorter than the lock point's pulse sets wide in lock. The spur is still measured,
     # and wide_margin, which is then negative, is the row that judges it.
     if lock["wide"]:
         print("wide rose in the lock run", file=sys.stderr)
-    hold_time, vmid = hold_run(vdd, code, wells)
 
     lines = [figure_line("ref_spur_dbc", spur_dbc(kvco, lock["amplitude"], F_REF)),
              figure_line("vtune_ripple_100mhz_mv", lock["amplitude"] * 1e3),
@@ -472,6 +549,17 @@ def main():
              figure_line("lock_wide", int(lock["wide"])),
              figure_line("zero_charge_lag_ns", zero * 1e9),
              figure_line("late_threshold_ns", late_threshold * 1e9),
+             # at the window's top, Kvco still the window's highest
+             figure_line("ref_spur_top_dbc", spur_dbc(kvco, lock_top["amplitude"], F_REF)),
+             figure_line("lock_vtune_top_v", top),
+             figure_line("lock_lag_top_ns", lock_top["lag"] * 1e9),
+             figure_line("zero_charge_lag_top_ns", zero_top * 1e9),
+             figure_line("fold_below_vdd_v", static["fold"]["below_vdd"]),
+             figure_line("pair_vds_v", static["fold"]["pair_vds"]),
+             figure_line("pair_vds_top_v", static["fold_top"]["pair_vds"]),
+             figure_line("dump_offset_top_mv", static["fold_top"]["dump_offset"] * 1e3),
+             figure_line("trim_settle_us", trim_settle * 1e6),
+             figure_line("trim_step_ua", (trim_after - trim_before) * 1e6),
              figure_line("hold_settle_us", hold_time * 1e6),
              figure_line("vmid_v", vmid),
              figure_line("icp_code", code),

@@ -3,6 +3,7 @@
 import contextlib
 import fcntl
 import itertools
+import math
 import os
 import re
 import subprocess
@@ -188,5 +189,33 @@ def load_run(path, stop):
     return table
 
 
+NODE_LINE = re.compile(r"^\.ic\s+(v\([^()\s]+\))\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def nodesets(text):
+    """.nodeset lines from the node voltages that ngspice's wrnodev writes as .ic lines.
+
+    Comment lines are skipped; any other line that is not one node's .ic fails, as does a file
+    with no node at all.
+    """
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        found = NODE_LINE.match(line.strip())
+        if not found:
+            raise MeasureError(f"node file line {number}: not a node voltage: {line!r}")
+        try:
+            value = float(found.group(2))
+        except ValueError:
+            raise MeasureError(f"node file line {number}: {found.group(2)!r} is no number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"node file line {number}: {value} V")
+        lines.append(f".nodeset {found.group(1)}={value:.9g}")
+    if not lines:
+        raise MeasureError("node file holds no node voltage")
+    return lines
+
+
 __all__ = ["LOOP_NICE", "MeasureError", "SimulationError", "background", "cpu_minutes", "load_run", "log_failures",
-           "run", "slot", "spice_init"]
+           "nodesets", "run", "slot", "spice_init"]
