@@ -19,9 +19,9 @@ XMso po en so vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29
 * references, four units each at 2.5 uA
 * A code step is two units (5 uA). The VCO's highest Kvco in the window trims to code 10 to 15
 * and its lowest, 40 MHz/V, to code 55 for the loop gain of 220 uA at 50 MHz/V.
-* Every mirror unit is W/L 4/4 (nmos) and 10/4 (pmos), about 0.18 and 0.22 V of saturation at ss.
-* Once the gate lines are filtered, the sources' own thermal noise is what reaches vtune, and L 4
-* cut it from 8.4 to 7.6 pA/rtHz at 1 MHz against W/L 8/2 and 20/2.
+* Every mirror unit is W/L 4/4 (nmos) and 10/4 (pmos). Once the gate lines are filtered, the
+* sources' own thermal noise is what reaches vtune, and L 4 cut it from 8.4 to 7.6 pA/rtHz at
+* 1 MHz against W/L 8/2 and 20/2 (ss, code 17, up and offset sink on).
 XMdi iunit iunit vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMnr vbp iunit vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMpr vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
