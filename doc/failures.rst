@@ -1083,7 +1083,7 @@ Magic's tap rule on the varactor gates (tool)
    and the kit's KLayout deck finds nothing on the core. The drc item stays on ``signoff/pending``
    as a ``tool:`` row.
 
-Start-up margin at ss 125 C (open)
+Start-up margin at ss 125 C
    The core bench gives 2.33 on the extracted core and 2.43 on the schematic at ss 125 C against
    2.5 (sign-off run of the vco_core configuration, 2.7 to 9.9 elsewhere). The CTAT tail gives
    about 80 uA of reference there, so the pair's negative conductance is 12.3 mS against 4.8 mS of
@@ -1111,6 +1111,13 @@ Start-up margin at ss 125 C (open)
    band by -40 MHz at tt over temperature, and band_reach already misses, so it waits for the VCO
    bench's drift and band 15 at ss -40 C before it is built. The extracted core reads about 4%
    under the schematic, so the candidate should give about 2.7 there.
+
+   The candidate is built: 11 CTAT and 12 PTAT units give 2.654 at ss 125 C on the extracted core
+   (``signoff sim`` of the core bench, vco_core configuration, on the commit that built it), 2.805
+   on the schematic, and 2.565 with the drawn wiring and poly gate added to the schematic as
+   resistors (an estimate, printed beside the judged figure). The VCO bench's drift of band 8 at
+   vmid fell at both corners (ss -31.8 to -30.6 MHz, ff +34.5 to +26.4 MHz), and kvco_window is
+   now met at ff 125 C (17.8 MHz/V).
 
 Pump noise over the jitter budget (open)
    The noise budget, run by hand on the schematic at ss 125 C, gives 3.97 ps, 3.85 ps of it from
