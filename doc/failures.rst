@@ -150,6 +150,10 @@ Dump buffer off its target
    near 1 V). The dump node sat 160 mV under the output and went to 1.70 V with dn on, and charge
    sharing moved the lock point to 1.9 ns. The pair now folds into PMOS cascodes with their gates
    at vss, and the dump node follows within 0.5 mV; the lock point is 1.50 ns at tt.
+   With their gates at vss the cascodes left the folding nodes one PMOS threshold over vss, so
+   at the window's top the pair had 0.2 V across it. The cascode gates now come from a replica
+   bias (a PMOS diode at 5 uA under 60 kohm from vdd), and the folding nodes sit 0.33 to 0.37 V
+   under vdd at every corner (``fold_below_vdd_v``, pump bench).
 
 ``late`` early
    ``late`` flipped at a 1.25 ns lag because the div flip-flop's clock-to-output (0.26 ns) was not
@@ -1119,7 +1123,7 @@ Start-up margin at ss 125 C
    vmid fell at both corners (ss -31.8 to -30.6 MHz, ff +34.5 to +26.4 MHz), and kvco_window is
    now met at ff 125 C (17.8 MHz/V).
 
-Pump noise over the jitter budget (open)
+Pump noise over the jitter budget
    The noise budget, run by hand on the schematic at ss 125 C, gives 3.97 ps, 3.85 ps of it from
    the pump against the plan's 0.5 ps. The pump's in-band output noise is about 3.5e-11 A/rtHz at
    1 MHz. Its 2-unit reference, mirrored up to the code, multiplies the reference devices' noise
@@ -1136,6 +1140,7 @@ Pump noise over the jitter budget (open)
    sequencer's ``locked`` at the pump, has not been run at tt, ff, -40 C or through the model and
    loop benches, and moves the offset balance from -0.31 to +0.25 uA, so it is the candidate for
    the next pump change. What remains is the output devices' own noise during the offset pulse.
+   It is built (Drain-switched pump, below).
 
 Extracted VCO slow and low (open)
    With the extracted core and bank in ``signoff/lonsac.toml`` (a copy of the project, ``signoff
@@ -1347,3 +1352,78 @@ Setup slack at the slow corner (open)
    30 us lock time. The row stays open with the figure of commit 1257c9e. Closing it needs the
    accumulators split with a registered carry, or div_clk timed at the lock rate once the search's
    count is the only logic at the search's rate.
+
+Quiet pump, pair wiring and device stress
+-----------------------------------------
+
+Pump noise weighted by the duty cycle
+   The budget counted each pump state's excess noise by its on-time D (about 0.24 in all), but
+   most of that excess lies well below f_ref/2, where a switched source counts by D squared.
+   Each state's spectrum now goes through the pulse train's Fourier coefficients: D squared below
+   f_ref/2, D for a white floor. On the gate-switched pump at ss (model bench, ``signoff sim``
+   of the budget's own commit) the pump share was 3.94 ps by D, 2.12 ps by the coefficients with
+   the three states as one source (kept, since one gate line's noise runs through all three),
+   and 1.76 ps with them taken as independent.
+
+Drain-switched pump
+   The fourth attempt above is built: bits switched at their drains, one gate line a polarity
+   filtered at about 750 Hz (8.5 Mohm of xhigh poly, about 25 pF of MIM) and shorted while
+   ``locked`` is low, and four-unit references. With its 8/2 and 20/2 units the pump share was
+   0.924 ps at ss by D (hand run of the budget, placeholder VCO profile), over the 0.9 ps aimed
+   at. With every mirror unit 4/4 (NMOS) and 10/4 (PMOS) it is 0.839 ps by D and 0.358 ps by D
+   squared, and the in-band output noise fell from 3.6e-11 to 3.7e-12 A/rtHz at 1 MHz. What is
+   left is the output devices' own white noise. A code step with ``locked`` low settles to 1% in
+   14 to 23 ns, and the spur, balance and wide margin hold at tt, ss and ff.
+
+VCO-gain deck with no operating point at a cold sample
+   At ss 1.71 V, -40 C, passives high, mismatch sample 6, the pump bench's band-0 deck, which
+   goes to source stepping at once, failed at vtune 1.36 V. Each band now solves its first
+   point (0.35 V) and starts every later point from those nodes. The same sample's deck then ran
+   all six points, and the five that the old deck reached agree within 0.04 MHz
+   (``tests/cases/vco_b0_start_ss_cold_seed6.ic``).
+
+Drift runs in the wrong band
+   The VCO bench's drift runs, meant for band 8 at vmid, set no band or vtune, so in the
+   sign-off's split they ran in the last band and point of their part (band 1 at vdd - 0.35 V).
+   They now set both. At ss the fixed deck gives a drift of -31.6 MHz and a band_reach of
+   -33.86 MHz (all-CTAT tail, ``signoff sim`` of the fix's commit), about what the pending row
+   gave, so that row had not been far off at ss.
+
+Pair wiring
+   The drawn pair's drain bands carried met3 and met4 with no via2, and each gate was fed by one
+   1.2 um line. The drain bands now hold via2 and via3 along their whole length, the gate lines
+   are 3.6 um on met3 and met4 both, and the straps land through 2x2 via4 arrays. The layout
+   script counts each side's squares and cuts and prints 0.87 to 0.93 ohm of gate wiring and
+   0.62 ohm of drain wiring a device (estimates from the drawn layout). Two slips came on the
+   way: the new high gate line ended 1.0 um from the first varactor row's MIM (KLayout
+   capm.2b_a, Magic capm.11), so the rows start 4.5 um higher, and one licon row on each gate
+   bar was about 0.6 ohm of the gate path, so the top bar has three.
+
+Gate resistance not simulated (open)
+   The pair's poly gate (2.09 ohm a device, 64 fingers of 10 um contacted at both ends) and the
+   drawn wiring lower the core bench's oscillation frequency by 1.2% at ss 125 C and 2.1% at tt
+   -40 C (schematic with the resistors against the bare schematic) and cost 0.24 of start-up
+   margin at ss 125 C. The kit's model has ``rgatemod = 0`` and the extraction is capacitance
+   only, so the VCO bench and the loop see none of it. Shorter fingers would cut the poly term;
+   not tried.
+
+Off bank switches over 1.8 V
+   The bank's off switches had their drains pulled to vdd, so at ff 1.89 V, -40 C, band 15,
+   vtune 0.2 V the bit-0 switch saw 1.911 V from drain to gate. The drains now come from a
+   mid-rail node (a 2.2 Mohm divider with 0.8 pF to vss, which cuts 10 MHz ripple on it about 28
+   times), and the worst is 1.741 V there (VCO bench, schematic). The bands moved by 1.3 MHz or
+   less. The voff line first missed bit 0's pass device, which LVS showed at once. The varactors
+   peak at 1.887 V gate to well, inside the kit's 2.0 V.
+
+Crossing rows never read
+   The bias and buffer decks printed their figures as ``bias.ivco_ua = ...``, and signoff reads a
+   bare name, so both crossing rows of the bias deck read "not measured" in every run. The decks
+   now print bare names. With the PTAT share the VCO tail reference reaches 123.6 to 137.1 uA at
+   the passives-low crossings and at ff against the crossing row's 120 uA (bias deck, schematic),
+   because the share makes it rise with temperature on purpose (open).
+
+Wide timer over mismatch at ff (open)
+   Over ten mismatch samples at ff -40 C the PFD's wide threshold falls to 2.05 ns, and
+   wide_margin to 0.059 ns (sample 5) and 0.269 ns (sample 7) against 0.3 ns (pump bench,
+   schematic). The row is judged at the corners without samples, where it is met.
+
