@@ -441,23 +441,36 @@ Review of the drawn VCO and the noise budget
    * - 55
      - The budget weighted band-limited pump noise by the duty cycle instead of its square.
      - pump share overstated about twice
-     - Not built yet.
-     - Not covered yet.
+     - Each pump state's spectrum goes through the pulse train's Fourier coefficients (D squared
+       below f_ref/2, D for a white floor), the three states of a period as one source.
+     - ``tests/test_noise_budget.py`` (a spectrum low-passed at 3 MHz gives D squared times it, a
+       white one D times it, at D 0.24 and 0.1); the pump share three ways in ``doc/failures.rst``.
    * - 56
      - The pump's mirror gates sit behind pass gates and the reference is mirrored up by the code.
      - jitter at its limit
-     - Not built yet.
-     - Not covered yet.
+     - Bits switched at their drains, one gate line a polarity filtered at about 750 Hz and
+       shorted while ``locked`` is low, four-unit references, 4/4 and 10/4 mirror units.
+     - Pump bench spur, balance, wide margin and ``trim_settle_us`` at every corner and at 125 C;
+       the model bench's trim codes and its ``jitter_pump_ps`` at ss.
    * - 57
      - The budget ran at a default band, code and reset pulse.
      - the jitter row can read met where the calibration never goes
-     - Not built yet.
-     - Not covered yet.
+     - The model bench runs the budget at word 23.7 with the band, code and vtune of its own
+       calibration there, the VCO noise decks at that band and vtune, and the PFD's reset pulse
+       measured at the corner. The widest-bandwidth word is not budgeted.
+     - Model bench at ss: ``jitter_band``, ``jitter_code``, ``jitter_vtune_v``,
+       ``jitter_bandwidth_mhz`` and ``jitter_reset_ns`` beside ``jitter_ps``; reset-pulse and
+       operating-point tests in ``tests/test_noise_budget.py``.
    * - 58
      - The drawn pair's drain and gate wiring has resistance that nothing simulates.
      - startup_margin falls further
-     - Not built yet.
-     - Not covered yet.
+     - via2 and via3 along the drain bands, 3.6 um gate lines on two metals, via4 arrays at the
+       straps, three licon rows on the top gate bar, and the PTAT share of the tail reference.
+       ``make layout`` prints each side's wiring and writes the core with those resistors.
+     - Core bench: ``startup_margin`` on the extracted core (judged) beside
+       ``startup_margin_wired`` and ``startup_margin_schematic``;
+       ``tests/test_layout_wiring.py``. The VCO bench and the loop still leave the gate resistance
+       out (``signoff/pending``, pair_gate_resistance).
    * - 59
      - The extracted core and bank never entered the loop.
      - range and jitter after extraction unknown
@@ -467,8 +480,9 @@ Review of the drawn VCO and the noise budget
      - Off-switch drains and a varactor reach 1.9 V at ff, 1.89 V, -40 C; the dump buffer's
        cascode gates sit at vss.
      - device stress
-     - Not built yet.
-     - Not covered yet.
+     - Off drains from a mid-rail node, cascode gates of the dump buffer from a replica bias.
+     - VCO bench stress runs at -40 and 125 C, own rows ``switch_stress`` (1.8 V) and
+       ``varactor_stress`` (the kit's 2.0 V); pump bench ``fold_below_vdd_v``.
    * - 61
      - A write of the same word while locked recalibrated, about 23 us without a clock.
      - firmware that rewrites its configuration costs the ADC its clock
@@ -521,6 +535,9 @@ Review of the drawn VCO and the noise budget
        -40 C, sample 6.
      - a crossings target that cannot pass; a legal sample with no spur figure
      - The target's runs all start at once and share the sign-off's pool, with no time-out of the
-       script's own; bias and out_buffer have rows in ``benches/crossings.toml``. The top band's
-       retune and the VCO-gain deck's start are not built yet.
-     - ``tests/test_crossings.py``; ``make crossings`` has not been run since.
+       script's own; bias and out_buffer have rows in ``benches/crossings.toml``, and their decks
+       print bare names, which signoff reads. The PTAT share of the tail reference lifts the top
+       band at ff 1.89 V, passives high, 125 C, and the VCO-gain deck starts each point from the
+       nodes of its band's first point.
+     - ``tests/test_crossings.py``, ``tests/test_pump_bench.py`` (the sample-6 case); ``make
+       crossings`` (README).
