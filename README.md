@@ -172,31 +172,31 @@ can no longer hold.
 |---|---|---|
 | `coil` | a b ct sub | pi model of the 2 nH differential coil, Q = 11 at 2.4 GHz, metal temperature coefficient on its loss resistors; not drawn |
 | `vco_rail` | vref vrail vdd vss | native-NMOS follower from vdd that sets the tank's centre-tap rail, about 0.26 V under vdd |
-| `vco_core` | outp outn vtune vgate ibias pre vdd vss | NMOS pair 640/0.3 um, CTAT tail mirror with an RC-filtered gate, five AC-coupled `cap_var_lvt` segments whose gates sit on a ladder under vgate, wells on vtune behind a local RC; during `pre` the tail filter is bypassed and a 4x ladder sits beside the gate ladder |
-| `vco_bank` | outp outn b0 b1 b2 b3 vdd vss | fixed MIM plus a binary MIM-switch-MIM bank, 15 to 18 MHz a step at ff -40 C; bK high removes bit K |
+| `vco_core` | outp outn vtune vgate ibias pre vdd vss | NMOS pair 640/0.3 um, tail mirror with an RC-filtered gate on a reference of 11 CTAT and 12 PTAT units, five AC-coupled `cap_var_lvt` segments whose gates sit on a ladder under vgate, wells on vtune behind a local RC; during `pre` the tail filter is bypassed and a 4x ladder sits beside the gate ladder |
+| `vco_bank` | outp outn b0 b1 b2 b3 vdd vss | fixed MIM plus a binary MIM-switch-MIM bank, 15 to 18 MHz a step at ff -40 C; bK high removes bit K, and an off bit's drains sit on a filtered mid-rail node |
 | `out_buffer` | inp inn en vref clk_out div_in vdd vss | AC-coupled lvt differential pair, then self-biased lvt inverter chains to the 100 fF ADC clock input and to the divider, all on a native-NMOS follower rail whose gate sits on vdd through an RC to vss (no regulating loop); `vref` is unused |
 | `div23_tspc` | clk p modin out modout vdd vss | first 2/3 cell in TSPC logic with an AC-coupled input stage, divides 3.2 GHz at ss 125 C |
 | `div23` | clk p modin out modout vdd vss | static CMOS 2/3 cell, cells 2 to 4 |
 | `pfd` | ref div up upb dn dnb offs late wide vdd vss | tri-state PFD, 1.5 ns offset pulse, `late` latched at the end of the offset pulse, `wide` beyond 3.5 ns |
-| `charge_pump` | up upb dn dnb offs icp0..icp5 hold iunit vmid vtune vt_low vt_high vdd vss | current steering, 5 uA units, codes 1 to 63, own sink for the offset, hold to vmid through a w = 8 NMOS, vtune comparators (lvt load in the high one); `vtune` here is the pump output |
+| `charge_pump` | up upb dn dnb offs icp0..icp5 hold locked iunit vmid vtune vt_low vt_high vdd vss | current steering, 5 uA steps switched at the sources' drains, codes 1 to 63, one gate line a polarity filtered at about 750 Hz and shorted while `locked` is low (the control logic's `locked`), dump buffer with replica-biased cascodes, own sink for the offset, hold to vmid through a w = 8 NMOS, vtune comparators (lvt load in the high one); `vtune` here is the pump output |
 | `loop_filter` | in vtune vss | C1 1.5 pF, R2 18 k with C2 47 pF, R3 7.5 k, C3 0.6 pF, returned to vss |
-| `bias` | en ivco iunit vmid vgate vref vrref pre vdd vss | PNP bandgap with start-up, V-to-I through the filter's poly type, 100 uA to the VCO, 10 uA to the pump, vmid from 2 x 2.5 kohm with 40 pF, vgate on vmid through an lvt replica, the rail's reference vrref; a start pulse `pre` from enable that bypasses the slow RCs and drives vgate from a 4x copy |
+| `bias` | en ivco iunit vmid vgate vref vrref pre vdd vss | PNP bandgap with start-up, V-to-I through the filter's poly type, about 100 uA to the VCO at tt (11 CTAT and 12 PTAT units, rising with temperature), 10 uA to the pump, vmid from 2 x 2.5 kohm with 40 pF, vgate on vmid through an lvt replica, the rail's reference vrref; a start pulse `pre` from enable that bypasses the slow RCs and drives vgate from a 4x copy |
 | `mash111` (RTL) | clk rst_n n_int[4:0] frac[19:0] first_order p[3:0] | three 20-bit accumulators, p = N - 16 + c in 4..12, asynchronous reset to p = 0 |
 
 ## Benches
 
 | Bench | What runs | Figures |
 |---|---|---|
-| `vco` | `benches/vco.py` runs `benches/vco.sp` as three runs side by side: bias block, VCO with coil, rail, bank and buffer, div_in loaded by a copy of the divider's input stage, 16 bands at 0.35 V, vdd/2 and vdd - 0.35 V, 17 points in bands 0, 8 and 15. The deck's supply runs (a 10 mV pp, 10 MHz sine, inverted in the second run, their half difference fitted over one period after 30 ns by `lonsac.supply`) is run by the model bench in the sign-off, and here only by `make vco-supply` | f_low_ghz, f_high_ghz, overlap_min_pct, vmid span, Kvco over the window, reach, steps, wells capacitance, 2f0 on vtune, band 8 drift from -40 to 125 C |
+| `vco` | `benches/vco.py` runs `benches/vco.sp` as three runs side by side: bias block, VCO with coil, rail, bank and buffer, div_in loaded by a copy of the divider's input stage, 16 bands at 0.35 V, vdd/2 and vdd - 0.35 V, 17 points in bands 0, 8 and 15. The deck's supply runs (a 10 mV pp, 10 MHz sine, inverted in the second run, their half difference fitted over one period after 30 ns by `lonsac.supply`) is run by the model bench in the sign-off, and here only by `make vco-supply` | f_low_ghz, f_high_ghz, overlap_min_pct, vmid span, Kvco over the window, reach, steps, wells capacitance, 2f0 on vtune, band 8 drift from -40 to 125 C, peak voltage across the off bank switches and the varactors (band 15 at 0.2 V, -40 and 125 C) |
 | `loop` | `benches/loop.py`: the model bench's block runs and calibration give band and pump code at N.F = 23.7, an 11-point sweep of that band fits `d_osc`, then a 3.5 us settling run (transistor bias, PFD, pump and filter, divider and MASH in `d_cosim`) and two ten-cycle runs with every block on transistors, div_clk gated into the PFD by a kit a21o | locked, power_mw, step_error_pct, with `settle_*` and `cycles_*` detail and the unjudged modulator error from the integrated VCO phase |
 | `divider` | `benches/divider_bench.py` runs `benches/divider.sp` at 2.7 and 3.2 GHz: the transistor divider with p stepped over moduli 20 to 28, the -3 and +4 jumps included, retimed by flops on div_clk | miscounts |
-| `pump` | `benches/pump.py`: PFD, pump and filter on transistors in integer lock, filter preset to the bench's own lock point, vmid from the bias block, at the window's highest Kvco from the bench's own VCO sweep; 10 mismatch samples at tt | ref_spur_dbc, zero-charge lag, hold settling, flag delays, wide thresholds and wide_margin_ns |
+| `pump` | `benches/pump.py`: PFD, pump and filter on transistors in integer lock, filter preset to the bench's own lock point, vmid from the bias block, at the window's highest Kvco from the bench's own VCO sweep; 10 mismatch samples at tt | ref_spur_dbc (also at vdd - 0.45 V and 125 C), zero-charge lag, hold settling, trim step settling, folding-node headroom, flag delays, wide thresholds and wide_margin_ns |
 | `model` | `benches/model.py`: tuning curves, wells, pump gain, offset, balance and `wide` window, the filter, the VCO's start from enable, and pushing and buffer delay from the VCO bench's pair of supply runs at -40 C, 125 C and the corner's own temperature, all on transistors at the corner, then the SystemVerilog model under Verilator with the C bring-up at every 0.05 from 23.4 to 24.6 and 0.1 MHz either side of each neighbouring band pair's turning point (`lonsac.model_figures.sweep_words`) | lock_time_us, bringup_errors, bandwidth, peaking, supply_jitter_ps (worst of the temperatures, each beside it), each with its worst word (`_word`), frac_spur_dbc, trim codes, vco_start_us, wide_threshold_ns |
 | `logic` | `benches/logic.py`: `tb/logic_tb.sv` closes the loop around `lonsac_ctrl` with the model and the parameter sets in `tests/cases/` (45 cases at each of the three parameter sets, 135 in all, two runs side by side; the listed misses in `tests/cases/logic_misses.txt` are printed and not counted) | failures, cal_error_flagged |
 | `reset` | `benches/reset.py`: `tb/reset_tb.sv` in Icarus, every output of `lonsac_ctrl` after reset with div_clk running and stopped; Yosys synthesis of `lonsac_ctrl`, each control output's driver a flop | unknown_outputs, control_outputs_not_flop |
 | `flow` | `benches/flow.py`: `flow/run.sh` through the OpenROAD flow scripts on `lonsac_ctrl` for sky130hd while holding two slots of the pool, then OpenSTA on the routed block with one Liberty corner loaded at a time | setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, route_violations, derate_pct |
 | `loop_long` | `benches/loop_long.py`, the whole transistor loop in one 2 us run at tt (`make loop-long`, about an hour); no row reads it, so the sign-off run leaves it out | locked, power_mw and the lock detail |
-| `core` | `benches/core.sp` in `signoff/vco_core.toml`: the extracted core with the bias block and rail, the coil and a fixed MIM for the bank's middle code, AC admittances with the pair on and with its tail reference cut | startup_margin, fosc_ghz, g_pair_ms, g_tank_ms |
+| `core` | `benches/core.sp` in `signoff/vco_core.toml`: the extracted core with the bias block and rail, the coil and a fixed MIM for the bank's middle code, AC admittances with the pair on and with its tail reference cut; the same on the schematic with and without the drawn wiring and poly gate as resistors (`make layout` writes that copy) | startup_margin, with startup_margin_wired and startup_margin_schematic printed beside it, fosc_ghz, g_pair_ms, g_tank_ms |
 | `bank` | `benches/bank.sp` in `signoff/vco_bank.toml`: the extracted bank at each of its sixteen codes, one AC point at 2.4 GHz across outp and outn | q_min, q_code0 to q_code15, c_mid_ff |
 
 The whole transistor loop is too slow for a sign-off bench (2 us took 60 minutes at tt in the
