@@ -311,36 +311,40 @@ back that capacitance, and the extracted tank must simulate faster, before the l
 
 `python/lonsac/noise_budget.py` takes each noise source through the loop's transfer function
 (the model's filter, pump current, Kvco and divide ratio) and integrates the output phase noise from
-10 kHz to 50 MHz. The sources are estimates:
+10 kHz to 50 MHz. The model bench runs it at ss after its bring-ups, at word 23.7, with the band,
+code and vtune that its own calibration chose there and the PFD reset pulse measured at the corner
+(`benches/noise_sources.py`). The sources are estimates from device-noise sensitivities:
 
-- VCO: `benches/vco_noise.py` kicks the tank with 40 small charges a side at spread phases in one
-  transient for its impulse sensitivity function, and runs `.noise` with the tank held at 24 points
-  of the cycle for each device's current noise.
-- Pump and filter: `.noise` at the lock point (`benches/noise_sources.py`). The switched pump's
-  noise is each state's noise weighted by its share of the period.
-- Reference: an assumed 100 MHz crystal source of -130, -145 and -150 dBc/Hz at 1, 10 and
-  100 kHz, flat at -150 dBc/Hz above, plus the reference input stage's `.noise` as edge jitter.
+- VCO: `benches/vco_noise.py` kicks the tank with 20 small charges a side at spread phases in one
+  transient for its impulse sensitivity function, at the calibrated band and vtune, and runs
+  `.noise` with the tank held at 24 points of the cycle for each device's current noise.
+- Pump and filter: `.noise` at the lock point, with `locked` high. Each pump state's spectrum goes
+  through the pulse train's Fourier coefficients, so what lies below f_ref/2 counts by the square
+  of the state's share of the period and a white floor by the share itself.
+- Reference: a stated 100 MHz source of -130, -145 and -150 dBc/Hz at 1, 10 and 100 kHz, flat at
+  -150 dBc/Hz above, plus the reference input stage's `.noise` as edge jitter.
 - Modulator: the MASH RTL's own divide sequence under Icarus (`tb/mash111_sequence_tb.sv`).
 
-Neither script is called by the sign-off yet, so the `jitter` row prints no figure. Run by hand on
-the schematic of commit 4008866 (one run of each script) at ss 125 C (word 23.7, band 12, code 17, 1.87 MHz bandwidth), the budget gives
-3.97 ps against the specification's 2 ps:
+The drawn cells are not in the main configuration yet, so the VCO term comes from the schematic
+core and bank. `signoff sim` of the model bench at ss on commit 9512a40 (schematic) gives 1.324 ps
+against the specification's 2 ps, at band 11, code 19 (81.4 uA), vtune 0.906 V, 2.04 MHz bandwidth
+and a 0.379 ns reset pulse. It adds 7.6 CPU-minutes to the bench.
 
 | Source | Jitter (estimate) |
 |---|---|
-| Pump | 3.85 ps |
-| Modulator | 0.81 ps |
-| VCO | 0.50 ps |
-| Filter | 0.25 ps |
-| Reference (assumed profile) | 0.11 ps |
-| Reference input stage | 0.07 ps |
-| Total | 3.97 ps |
+| Modulator | 0.910 ps |
+| Pump | 0.771 ps |
+| VCO (schematic) | 0.505 ps |
+| Filter | 0.237 ps |
+| Reference (stated profile) | 0.117 ps |
+| Reference input stage | 0.077 ps |
+| Total | 1.324 ps |
 
-The free-running VCO in that run reads -112.0 dBc/Hz at 1 MHz and -133.8 dBc/Hz at 10 MHz at
-ss 125 C (-114.9 and -140.1 at tt 27 C). Its flicker part, through the tail current, is good to
-about 5 dB: it predicts 1.9 times the transient's pushing at ss and 0.63 times at tt. The pump's
-share comes from its 2-unit reference mirrored up to the code, which multiplies the reference
-devices' noise power by (code/2)^2 (`doc/failures.rst`).
+![Phase noise by source](doc/jitter_ss.png)
+
+The pump's share was 3.85 ps before its rebuild, when its two-unit reference was mirrored up to the
+code behind each bit's gate switches (`doc/failures.rst`). The free-running VCO reads
+-112.1 dBc/Hz at 1 MHz in that run.
 
 ## Crossings
 
