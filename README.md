@@ -356,49 +356,35 @@ at -40 and 125 C, with results in `build/crossings/summary.md`. All twenty bench
 once and share the sign-off's pool of eight simulator slots, with no time-out of the script's own.
 The bias and buffer decks have rows of their own in `benches/crossings.toml` (VCO and pump
 reference currents within 20% of 100 and 10 uA, buffer delay under 40 ps/V of 10 MHz ripple).
-The design review's clean-clone run of the target on commit 7eeb78f, before these changes, took
-102 minutes and exited 2: the pump bench ran past the old 60-minute time-out at both ff crossings,
-bias and out_buffer printed no rows, vmid_span_high read 2.450 GHz at ff 1.89 V with passives
-high, 125 C, and the pump bench's VCO-gain deck stopped at ss 1.71 V, -40 C, mismatch sample 6.
-The target has not been run since. The tables below are from its earlier form, which ran each
-crossing at one temperature with a corner header and start-up file written by the script (design
-review 43), on the blocks of the commits named; the bias block and the VCO core have changed
-since (start pulse). All figures are from the schematic.
+The target ran once on commit 9512a40 (schematic, in the pool beside a loop bench and a model bench
+run). Every VCO, divider, bias and buffer run and every pump run at -40 C, the ten mismatch samples
+included, ran to its end. The pump's mismatch samples at 125 C were cut short after one to four
+samples a crossing to leave the machine to the clean-clone sign-off run, so the script printed no
+summary and the pump's figures below are read from each run's own log.
 
-| Crossing | Transistors, supply, temperature, passives | bias | out_buffer delay per volt of 10 MHz ripple | divider miscounts (2.7 and 3.2 GHz) |
-|---|---|---|---|---|
-| slow_cold | ss, 1.71 V, -40 C, high | ran, 107.9 uA to the VCO, start 18.3 us | 275.9 ps/V | 0 |
-| fast_hot_1v71 | ff, 1.71 V, 125 C, low | ran, 102.1 uA, start 18.1 us | 40.3 ps/V | 0 |
-| ss_passives_low | ss, 1.71 V, 125 C, low | ran, 103.8 uA, start 18.0 us | 112.6 ps/V | 0 |
-| ff_passives_high | ff, 1.89 V, -40 C, high | ran, 106.2 uA, start 16.9 us | 39.3 ps/V | 0 |
-
-The bias and buffer runs are at commit 8490cd0 and the divider runs at commit 1a6fdba; neither
-block has changed since. Every one of those benches ran to its end. The buffer's delay per volt
-misses the 40 ps/V budget at the slow crossings, as at the ss corner: its rail regulator couples
-vdd at 10 MHz instead of rejecting it, which is open in `doc/design_review.rst`.
-
-The VCO bench (`benches/crossings.py --bench vco`, commit e4ca415, whose VCO is that of commit
-5f70a68) and the pump bench (`--bench pump`, commit fb81e77) ran once at each crossing, on the
-schematic.
-
-| Crossing | VCO range at 0.35 and vdd - 0.35 V | vmid span | kvco_window | band_reach margin | band 8 drift | VCO buffer delay | pump ref_spur | wide_margin |
+| Crossing | Transistors, supply, passives | VCO range (-40 / 125 C) | vmid span high | kvco_window | band_reach | band 8 drift | switch / varactor stress | divider miscounts |
 |---|---|---|---|---|---|---|---|---|
-| slow_cold | 2.143 to 2.492 GHz | 2.165 to 2.477 GHz | 25.2 MHz/V | -44.5 MHz | -41.6 MHz | -151 ps/V | stopped | stopped |
-| fast_hot_1v71 | 2.245 to 2.656 GHz | 2.273 to 2.596 GHz | 17.4 MHz/V | -20.6 MHz | +29.0 MHz | -33.1 ps/V | -80.0 dBc | 0.86 ns |
-| ss_passives_low | 2.262 to 2.665 GHz | 2.295 to 2.629 GHz | 32.6 MHz/V | -36.6 MHz | +50.4 MHz | -71.2 ps/V | -80.5 dBc | 0.90 ns |
-| ff_passives_high | 2.133 to 2.499 GHz (void) | 2.158 to 2.480 GHz (void) | 23.9 MHz/V (void) | -44.5 MHz (void) | -44.7 MHz | -13.8 ps/V | -93.6 dBc | 1.81 ns |
+| ss_1v71_rc_high | ss, 1.71 V, high | 2.142-2.488 / 2.093-2.528 GHz | 2.473 GHz | 20.9 MHz/V | -32.0 MHz | -29.2 MHz | 1.37 / 1.79 V | 0 |
+| ss_1v71_rc_low | ss, 1.71 V, low | 2.263-2.540 / 2.269-2.626 GHz | 2.520 GHz | 26.9 MHz/V | -43.1 MHz | +48.1 MHz | 1.61 / 1.96 V | 0 |
+| ff_1v71_rc_low | ff, 1.71 V, low | 2.248-2.539 / 2.251-2.619 GHz | 2.516 GHz | 23.0 MHz/V | -27.2 MHz | +32.5 MHz | 1.60 / 1.78 V | 0 |
+| ff_1v89_rc_high | ff, 1.89 V, high | 2.131-2.495 / 2.082-2.526 GHz | 2.461 GHz | 16.3 MHz/V | -33.8 MHz | -34.1 MHz | 1.44 / 1.70 V | 0 |
 
-The range, vmid span and kvco_window rows would be met at every crossing, and band_reach misses at
-all four, as it does at the ss and ff corners. At ff_passives_high ngspice logged the varactor
-model's cosh overflow, so that VCO run is void even though its post script printed figures. At
-slow_cold the pump bench stopped after its VCO sweep, because the window comparators' flags
-changed only once over the static vtune sweep, so no spur or margin was measured there. Both stay
-listed in `signoff/pending`.
+| Crossing | VCO reference | pump unit reference | buffer delay per volt of 10 MHz ripple | pump ref_spur, nominal (-40 / 125 C) | ref_spur over samples at -40 C | wide_margin, nominal / least sample at -40 C |
+|---|---|---|---|---|---|---|
+| ss_1v71_rc_high | 94.2 to 102.9 uA | 8.32 to 9.22 uA | 134.9 to 148.7 ps/V | -81.5 / -78.0 dBc | -85.1 to -75.8 dBc (sample 6: -82.3) | 1.95 / 0.85 ns |
+| ss_1v71_rc_low | 125.6 to 137.1 uA | 11.09 to 12.28 uA | 115.3 to 121.4 ps/V | -80.1 / -79.2 dBc | -80.9 to -72.2 dBc | 0.57 / -0.16 ns (sample 5) |
+| ff_1v71_rc_low | 123.6 to 135.0 uA | 10.92 to 12.09 uA | 44.7 to 107.4 ps/V | -81.5 / -80.3 dBc | -85.4 to -75.6 dBc (9 of 10) | 0.59 / 0.16 ns (sample 5) |
+| ff_1v89_rc_high | 92.7 to 101.4 uA | 8.18 to 9.08 uA | 37.2 to 83.9 ps/V | -91.9 / -79.8 dBc | -92.5 to -83.4 dBc (9 of 10) | 1.89 / 1.20 ns |
 
-These crossing runs gave every ngspice run a start-up file with one thread only. The script now
-gives the deck benches and the VCO bench the sign-off's own start-up settings (`ngbehavior=hsa`
-among them), as the sign-off does, so a new run of those may differ from the figures above
-(`doc/failures.rst`, "Command benches without the kit's simulator settings").
+Every sign-off row is met at every crossing and both ends except band_reach, as at the ss and ff
+corners. The VCO-gain deck now runs at ss 1.71 V, -40 C, sample 6, where it stopped before. The
+crossings' own rows miss in three places. The VCO and pump references run 21 to 37% high with the
+passives low, because the V-to-I resistor sets both. The buffer's delay per volt misses at every
+crossing, as at the ss corner, because its rail follower couples vdd at 10 MHz instead of rejecting
+it. Over mismatch with the passives low the PFD's wide window comes within 0.16 ns of the pump's
+lag and, in one sample at ss, under it (`signoff/pending`, pfd_wide_timer_mismatch). The top
+band at ff 1.89 V, passives high, 125 C has 1.3 MHz to spare at vmid, before the gate resistance
+that the VCO bench leaves out (pair_gate_resistance).
 
 ## Documents
 
