@@ -1418,12 +1418,16 @@ Off bank switches over 1.8 V
 Crossing rows never read
    The bias and buffer decks printed their figures as ``bias.ivco_ua = ...``, and signoff reads a
    bare name, so both crossing rows of the bias deck read "not measured" in every run. The decks
-   now print bare names. With the PTAT share the VCO tail reference reaches 123.6 to 137.1 uA at
-   the passives-low crossings and at ff against the crossing row's 120 uA (bias deck, schematic),
-   because the share makes it rise with temperature on purpose (open).
+   now print bare names. At the passives-low crossings the VCO reference reaches 123.6 to 137.1
+   uA and the pump's 12.09 to 12.28 uA against the crossing rows' 120 and 12 uA (``make
+   crossings`` on commit 9512a40, bias deck, schematic), because the V-to-I resistor sets both
+   and the PTAT share lifts the VCO's by about 13% at tt (open).
 
-Wide timer over mismatch at ff (open)
+Wide timer over mismatch (open)
    Over ten mismatch samples at ff -40 C the PFD's wide threshold falls to 2.05 ns, and
    wide_margin to 0.059 ns (sample 5) and 0.269 ns (sample 7) against 0.3 ns (pump bench,
-   schematic). The row is judged at the corners without samples, where it is met.
+   schematic). At the crossings with the passives low it reaches -0.16 ns (ss 1.71 V, -40 C,
+   sample 5) and 0.16 ns (ff 1.71 V, -40 C, sample 5), where the pump's lag is longest (``make
+   crossings`` on commit 9512a40). The row is judged at the corners without samples, where it is
+   met.
 
