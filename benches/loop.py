@@ -277,29 +277,6 @@ def placement(table, vdd, lag):
     raise BenchError("the pre-roll shows no div edge to aim the reference at")
 
 
-# The varactor model's cosh can overflow in the source stepping that noopiter goes to at once
-# (ff, band 7 at 0.79 V). A run whose operating point failed is tried once more with a Newton
-# start before the stepping; the transient is the same.
-OP_FAILED = "Transient op failed"
-
-
-def run_cycles(deck):
-    deck = Path(deck)
-    try:
-        ngspice(deck)
-        return
-    except SimulationError:
-        if OP_FAILED not in deck.with_suffix(".log").read_text(errors="replace"):
-            raise
-    text = deck.read_text()
-    if " noopiter" not in text:
-        raise SimulationError(f"{deck.name}: operating point failed; see {deck.with_suffix('.log')}")
-    print(f"{deck.name}: operating point failed, run again with a Newton start", file=sys.stderr, flush=True)
-    retry = deck.with_name(f"{deck.stem}_newton.sp")
-    retry.write_text(text.replace(" noopiter", ""))
-    ngspice(retry)
-
-
 def cycles_table(folder, name, stop):
     return load_run(folder / f"{name}.raw", stop)
 
@@ -338,7 +315,7 @@ def main():
              settle_deck(folder, vdd, band, code, vtune, params, grid, curve, SETTLE_TIME, name="settle_held"),
              cycles_deck(folder, "preroll", vdd, band, code, aim, aim, never, never, PREROLL_STOP, mash)]
     with ThreadPoolExecutor(max_workers=THREADS) as pool:
-        whole, *early = [pool.submit(ngspice, deck) for deck in decks[:2]] + [pool.submit(run_cycles, decks[2])]
+        whole, *early = [pool.submit(ngspice, deck) for deck in decks]
         for job in early:
             job.result()
         short = settle_analysis(load_run(folder / "settle_held.raw", SETTLE_TIME), vdd, zero_lag)
@@ -398,7 +375,7 @@ def main():
         decks = [cycles_deck(folder, name, vdd, band, code, aim, held, release, edge + gate_delay - target - driver,
                              stop, mash)
                  for name, target in targets.items()]
-        for job in [pool.submit(run_cycles, deck) for deck in decks]:
+        for job in [pool.submit(ngspice, deck) for deck in decks]:
             job.result()
         whole.result()
 

@@ -156,9 +156,44 @@ def slot(folder=None, count=SLOTS, poll=SLOT_POLL, rank=None):
         handle.close()
 
 
+# The varactor model's cosh can overflow in the source stepping that noopiter goes to at once, and
+# a start that fails at one corner passes at another. A deck whose operating point fails runs again
+# with a Newton start first, then with gmin stepping as well; the transient is the same.
+OP_FAILED = "Transient op failed"
+OP_STARTS = ((" noopiter", "a Newton start"), (" gminsteps=0", "gmin stepping"))
+
+
 def run(deck):
-    """ngspice -b on a deck in its own folder, which must hold a .spiceinit with one thread."""
+    """ngspice -b on a deck in its own folder, which must hold a .spiceinit with one thread.
+
+    A failed operating point is tried again under the same name with each start of OP_STARTS that
+    the deck turns off, the failed run's log kept beside it.
+    """
     deck = Path(deck)
+    try:
+        run_once(deck)
+        return
+    except SimulationError as failed:
+        error = failed
+    log = deck.with_suffix(".log")
+    for tries, (option, start) in enumerate(OP_STARTS, 1):
+        text = deck.read_text()
+        if OP_FAILED not in log.read_text(errors="replace"):
+            raise error
+        if option not in text:
+            continue
+        log.replace(deck.with_name(f"{deck.stem}_start{tries}.log"))
+        deck.write_text(text.replace(option, ""))
+        print(f"{deck.name}: operating point failed, run again with {start}", file=sys.stderr, flush=True)
+        try:
+            run_once(deck)
+            return
+        except SimulationError as failed:
+            error = failed
+    raise error
+
+
+def run_once(deck):
     log = deck.with_suffix(".log")
     with slot():
         started = time.time()
