@@ -126,7 +126,9 @@ shares one pool of eight simulator slots (`lonsac.spice.slot`, a lock file a slo
 run and each run of the Verilator loop model holds a slot while it simulates, whichever bench or
 configuration it belongs to. The drawn cells' configurations, whose deck benches signoff simulates
 itself, run under `signoff run -j 2` while holding two slots (`lonsac.pooled`). Slots go in the order they were asked for, so a bench of long runs cannot starve one
-of short runs into its time-out. `make signoff` samples the number of ngspice processes every
+of short runs into its time-out, except that the loop bench's runs, which follow one another, go
+ahead of the queue (`LONSAC_SLOT_RANK` 0). A run whose operating point fails runs again with a
+Newton start, then with gmin stepping as well (`lonsac.spice.run`). `make signoff` samples the number of ngspice processes every
 second and prints the peak.
 
 Each bench prints the CPU-minutes of its own simulations (`cpu_minutes`, from each run's rusage).
