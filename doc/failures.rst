@@ -1431,3 +1431,13 @@ Wide timer over mismatch (open)
    crossings`` on commit 9512a40). The row is judged at the corners without samples, where it is
    met.
 
+Operating points that no start found
+   In the clean-clone run of commit 34692dc the loop bench stopped at ss and ff. At ss the
+   pre-roll's operating point failed with source stepping (singular matrix at a varactor's inner
+   node) and again with the Newton start that the loop bench then tried. At ff the divider's
+   block deck, which had no retry, failed in source stepping with the varactor model's cosh out of
+   range. The same decks run by hand converge with gmin stepping at ss and with a Newton start at
+   ff. Every simulator run (``lonsac.spice.run``) now tries a failed operating point again with a
+   Newton start, then with gmin stepping as well, and keeps each failed log beside the deck; the
+   loop bench's own retry is gone.
+
