@@ -282,12 +282,12 @@ the pair and every bank bit are mirrored about the centre line, and the varactor
 well lines run down the core's centre, away from the tank lines. Each cell has its own analog
 configuration, `signoff/vco_core.toml` and `signoff/vco_bank.toml`, with one row on its extracted
 netlist at every corner and at -40 and 125 C. The figures below are from the clean-clone
-`.ci/run` of commit a086e71 (extracted layout).
+`.ci/run` of commit 26cbc5d (extracted layout).
 
 | Cell | Size | DRC | LVS | Row | Worst |
 |---|---|---|---|---|---|
-| `vco_bank` | 79.6 x 124.2 um | zero (kit's KLayout deck, Magic) | match | bank_q, at least 25 | 58.5 at ss 125 C (74.7 to 185 elsewhere) |
-| `vco_core` | 107.3 x 297.8 um | zero in the kit's KLayout deck; Magic marks the 44 varactor gates (licon.16), a `tool:` row in `signoff/pending` | match | startup_margin, at least 2.5 | 2.32 at ss 125 C, not met (2.68 to 9.89 elsewhere) |
+| `vco_bank` | 79.6 x 124.2 um | zero (kit's KLayout deck, Magic) | match | bank_q, at least 25 | 58.2 at ss 125 C (74.7 to 185 elsewhere) |
+| `vco_core` | 107.3 x 297.8 um | zero in the kit's KLayout deck; Magic marks the 44 varactor gates (licon.16), a `tool:` row in `signoff/pending` | match | startup_margin, at least 2.5 | 2.65 at ss 125 C (3.05 to 9.47 elsewhere); 2.57 there on the schematic with the drawn wiring and poly gate as resistors (estimate, printed) |
 
 The core bench (`benches/core.sp`) drives the tank of the coil and a fixed MIM for the bank's
 middle code, with the bias block and rail at the corner, and takes the pair's negative conductance
