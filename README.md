@@ -98,21 +98,17 @@ co-simulation library, Icarus Verilog, Verilator with g++ for the loop model, th
 under `$PDK_ROOT`, Python 3 with the venv module, and make. `.ci/run` installs the Debian
 packages and the Python packages it uses (`requirements.txt`) into `build/venv`.
 
-The clean-clone `.ci/run` of commit dacacac (empty HOME, 8 cores) took 92 minutes: set-up and
-tests 2 minutes, then the sign-off 90, the spec part 66 minutes and the planted faults 24, with a
-peak of 8 ngspice processes. That is over the 60 minutes the run should stay under
-(`signoff/pending`, ci_time), and under CI's hard 120. The results table above and the CPU table below
-are from that run. The sign-off asked 601 CPU-minutes of simulation (table below), so eight cores
-need at least 75 minutes even when packed without a gap. The loop bench is the longest part, and
-its runs follow one another: at tt its block runs ended 21 minutes after it started, mostly
-waiting for slots behind the VCO and pump benches, and the band runs, the pre-roll, the
-held and settling runs and the two ten-cycle runs then took 36 minutes, one after another (ss 60
-minutes in all, ff 66, where three runs were repeated with a Newton start after a failed
-operating point). The flow bench waited 16 minutes for a slot and then routed for 14,
-ending with the loop at ss, six minutes before the loop at ff. The model bench's runs (three corners, and two
-planted faults at each) are 22.5 to 27.1 CPU-minutes against the plan's 10: supply pairs at up
-to three temperatures, 46 tank points, nine start windows, the pump and the divider. The loop
-bench repeats its block runs at each corner.
+The clean-clone `.ci/run` of commit 26cbc5d (empty HOME, 8 cores) took WALL minutes: set-up and
+tests SETUP minutes, then the sign-off, the spec part 56 minutes and the planted faults FAULTS, with a
+peak of PEAK ngspice processes. That is over the 60 minutes the run should stay under
+(`signoff/pending`, ci_time), and under CI's hard 120. The results table above and the CPU table
+below are from that run, which asked CPU CPU-minutes of simulation. The loop bench's runs follow
+one another, so they now go ahead of the queue in the pool: its three corners were done after 30,
+26 and 39 minutes (57, 60 and 66 in the run of commit dacacac), and the spec part took 56 minutes
+against 66. The model bench then ran last, behind the loop bench's runs. Its runs are about 30
+CPU-minutes each with the jitter budget at ss, against the plan's 10: supply pairs at up to three
+temperatures, 46 tank points, nine start windows, the pump and the divider. The loop bench repeats
+its block runs at each corner.
 
 The main configuration runs under `signoff run -j 15`, three jobs for each of its five planted
 faults: signoff gives each fault's rerun its `-j` divided by the number of faults, so each rerun
