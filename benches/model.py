@@ -989,8 +989,13 @@ def main():
     print("\n".join(lines), flush=True)
 
     # random jitter at the loop word's own lock point
+    # A word that does not lock is a figure of the bring-up rows, not a failed run, so the bench
+    # goes on and jitter_ps stays unprinted, which the row reads as not measured.
     if LOOP_WORD not in locked:
-        raise MeasureError(f"word {LOOP_WORD} did not lock, so there is no lock point for the jitter budget")
+        print(f"# jitter: word {LOOP_WORD} did not lock, so there is no lock point and no jitter_ps")
+        print(figure_line("run_minutes", (time.time() - started) / 60))
+        print(figure_line("cpu_minutes", cpu_minutes()))
+        return
     result = runs[LOOP_WORD]
     before = cpu_minutes()
     budget = noise_sources.jitter_budget(folder / "jitter", params["vdd"], params, LOOP_WORD, int(result["band"]),
