@@ -991,20 +991,18 @@ def main():
     # random jitter at the loop word's own lock point
     # A word that does not lock is a figure of the bring-up rows, not a failed run, so the bench
     # goes on and jitter_ps stays unprinted, which the row reads as not measured.
-    if LOOP_WORD not in locked:
+    if LOOP_WORD in locked:
+        result = runs[LOOP_WORD]
+        before = cpu_minutes()
+        budget = noise_sources.jitter_budget(folder / "jitter", params["vdd"], params, LOOP_WORD, int(result["band"]),
+                                             int(result["icp"]), float(result["vtune_v"]), kicks=JITTER_KICKS)
+        print("# jitter: estimate from device-noise sensitivities at the calibration's lock point",
+              "# jitter: VCO term from the schematic core and bank, the drawn cells not being in this configuration",
+              "# jitter: reference term from a stated 100 MHz source profile, not a measurement", sep="\n")
+        print("\n".join(figure_lines(budget) + noise_sources.point_lines(budget) + noise_sources.reference_lines()))
+        print(figure_line("jitter_cpu_minutes", cpu_minutes() - before))
+    else:
         print(f"# jitter: word {LOOP_WORD} did not lock, so there is no lock point and no jitter_ps")
-        print(figure_line("run_minutes", (time.time() - started) / 60))
-        print(figure_line("cpu_minutes", cpu_minutes()))
-        return
-    result = runs[LOOP_WORD]
-    before = cpu_minutes()
-    budget = noise_sources.jitter_budget(folder / "jitter", params["vdd"], params, LOOP_WORD, int(result["band"]),
-                                         int(result["icp"]), float(result["vtune_v"]), kicks=JITTER_KICKS)
-    print("# jitter: estimate from device-noise sensitivities at the calibration's lock point",
-          "# jitter: VCO term from the schematic core and bank, the drawn cells not being in this configuration",
-          "# jitter: reference term from a stated 100 MHz source profile, not a measurement", sep="\n")
-    print("\n".join(figure_lines(budget) + noise_sources.point_lines(budget) + noise_sources.reference_lines()))
-    print(figure_line("jitter_cpu_minutes", cpu_minutes() - before))
     print(figure_line("run_minutes", (time.time() - started) / 60))
     print(figure_line("cpu_minutes", cpu_minutes()))
 
