@@ -1441,11 +1441,11 @@ Operating points that no start found
    Newton start, then with gmin stepping as well, and keeps each failed log beside the deck; the
    loop bench's own retry is gone.
 
-Planted pump fault not caught after the jitter budget (open)
+Planted pump fault not caught after the jitter budget
    In the clean-clone run of commit 26cbc5d (80 minutes of sign-off, spec part 56, faults 24)
    the planted fault ``pump_mirror_ratio`` was not caught: with it, word 23.4 ends in error 2, the
    loop word 23.7 does not lock, and the model bench then exits 1 because the jitter budget has
    no lock point, so signoff reads no value for bringup instead of a pass turning into a fail.
    A word that does not lock is a figure, not a failed simulation, so the bench must print its
-   rows and leave jitter_ps unprinted (not measured) rather than exit non-zero. Not mended yet.
+   rows and leave jitter_ps unprinted (not measured) rather than exit non-zero, which it now does.
 
