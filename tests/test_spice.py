@@ -181,32 +181,38 @@ def test_nothing_shares_runs_between_benches():
     assert found == []
 
 
-def test_slots_go_in_the_order_asked(tmp_path):
+def served_order(folder, requests):
+    """Names of (name, rank) requests in the order one slot serves them, asked 0.1 s apart while
+    the slot is held."""
     import threading
     import time
     from lonsac.spice import slot
     order, release = [], threading.Event()
 
     def hold():
-        with slot(tmp_path, count=1, poll=0.01):
+        with slot(folder, count=1, poll=0.01):
             release.wait(10)
 
-    def wait(name):
-        with slot(tmp_path, count=1, poll=0.01):
+    def wait(name, rank):
+        with slot(folder, count=1, poll=0.01, rank=rank):
             order.append(name)
 
     holder = threading.Thread(target=hold)
     holder.start()
     time.sleep(0.2)
     waiters = []
-    for name in ("first", "second", "third"):
-        waiters.append(threading.Thread(target=wait, args=(name,)))
+    for name, rank in requests:
+        waiters.append(threading.Thread(target=wait, args=(name, rank)))
         waiters[-1].start()
         time.sleep(0.1)
     release.set()
     for thread in (holder, *waiters):
         thread.join(5)
-    assert order == ["first", "second", "third"]
+    return order
+
+
+def test_slots_go_in_the_order_asked(tmp_path):
+    assert served_order(tmp_path, [("first", None), ("second", None), ("third", None)]) == ["first", "second", "third"]
 
 
 def test_a_dead_process_ticket_is_dropped(tmp_path):
@@ -221,31 +227,7 @@ def test_a_dead_process_ticket_is_dropped(tmp_path):
 
 
 def test_rank_zero_goes_ahead_of_the_queue(tmp_path):
-    import threading
-    import time
-    from lonsac.spice import slot
-    order, release = [], threading.Event()
-
-    def hold():
-        with slot(tmp_path, count=1, poll=0.01):
-            release.wait(10)
-
-    def wait(name, rank):
-        with slot(tmp_path, count=1, poll=0.01, rank=rank):
-            order.append(name)
-
-    holder = threading.Thread(target=hold)
-    holder.start()
-    time.sleep(0.2)
-    waiters = []
-    for name, rank in (("first", 5), ("second", 5), ("chain", 0)):
-        waiters.append(threading.Thread(target=wait, args=(name, rank)))
-        waiters[-1].start()
-        time.sleep(0.1)
-    release.set()
-    for thread in (holder, *waiters):
-        thread.join(5)
-    assert order == ["chain", "first", "second"]
+    assert served_order(tmp_path, [("first", 5), ("second", 5), ("chain", 0)]) == ["chain", "first", "second"]
 
 
 def test_rank_comes_from_the_environment(monkeypatch):
