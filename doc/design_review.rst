@@ -374,8 +374,9 @@ Review of logic, model and corners
    * - 47
      - Off-switch drains and a varactor segment near their limits cold at ff.
      - device stress
-     - Not built yet.
-     - Not covered yet.
+     - As 60: off drains from a mid-rail node.
+     - VCO bench stress runs, own rows ``switch_stress`` and ``varactor_stress`` (1.71 and 1.87 V
+       worst at ff -40 C in the clean-clone run of commit 26cbc5d).
    * - 48
      - Gate resistance and extraction of the core.
      - startup_margin after layout
@@ -387,8 +388,9 @@ Review of logic, model and corners
    * - 49
      - The dump buffer leaves saturation near the window top, hot.
      - lock lag moves near the top
-     - Not built yet.
-     - Not covered yet.
+     - Cascode gates from a replica bias, folding nodes near vdd - 0.3 V.
+     - Pump bench at vdd - 0.45 V at 125 C at every corner: own row
+       ``reference_spur_window_top`` and the printed ``pair_vds_top_v`` and ``fold_below_vdd_v``.
    * - 50
      - Pushing fitted over one period of an unsettled tank.
      - supply_jitter unknown in either direction
