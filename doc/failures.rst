@@ -1220,8 +1220,15 @@ Planted faults' reruns on one job each
    the pool behind the VCO and pump benches, with 36 minutes of its own runs after them.
    At ff the pre-roll and both ten-cycle runs failed their operating point and ran again with a
    Newton start (about 7 CPU-minutes lost), and the flow bench waited 16 minutes for a slot before
-   routing for 14. Not built yet: slots for the loop bench's chain ahead of the other benches, and
-   a Newton start first for the decks whose operating point fails.
+   routing for 14.
+
+Loop bench ahead of the queue
+   The loop bench's runs now take rank 0 in the pool, ahead of every other run. In the clean-clone
+   run of commit 26cbc5d its three corners were done 30, 26 and 39 minutes after they started (57,
+   60 and 66 in the run of commit dacacac), and the spec part took 56 minutes against 66. The
+   model bench, whose runs had waited behind the loop's, then ended the spec part. A Newton start
+   first for every deck was not tried, because the start that fails differs by corner; the
+   retries after a failed operating point stand instead (above).
 
 Start-up logic after the second logic review
 --------------------------------------------
