@@ -1228,7 +1228,8 @@ Loop bench ahead of the queue
    60 and 66 in the run of commit dacacac), and the spec part took 56 minutes against 66. The
    model bench, whose runs had waited behind the loop's, then ended the spec part. A Newton start
    first for every deck was not tried, because the start that fails differs by corner; the
-   retries after a failed operating point stand instead (above).
+   retries after a failed operating point stand instead ("Operating points that no start found",
+   below).
 
 Start-up logic after the second logic review
 --------------------------------------------
