@@ -475,7 +475,7 @@ Review of the drawn VCO and the noise budget
        out (``signoff/pending``, pair_gate_resistance).
    * - 59
      - The extracted core and bank never entered the loop.
-     - range and jitter after extraction unknown
+     - range after extraction not met; jitter after extraction not measured
      - Not built yet.
      - Not covered yet (``signoff/pending``, extracted_in_loop).
    * - 60

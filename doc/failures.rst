@@ -1152,6 +1152,14 @@ Extracted VCO slow and low (open)
    tank. The loop and model benches run the same tank, so the extracted cells stay out of the loop
    until the tank is retuned and its netlist simulates faster.
 
+Range given as met on the schematic cells (open)
+   The results table gave range_high, and lock_time, bandwidth and peaking from the model, as
+   met. Its figures come from the main configuration, whose benches simulate the schematic core
+   and bank with 55 fF of wire estimate a side, while with the drawn cells the bands sat 4 to 6%
+   lower at ss 125 C (above). The text under the table and ``signoff/pending``
+   (range_high_drawn_cells) now say that these rows hold on the schematic cells only, and that
+   the range is not met with the drawn cells. The tank's retune stays open (extracted_in_loop).
+
 Varactor fingers as repeated instances
    LVS takes no ``vm`` as a multiplier, so the core's varactors were first written as one instance
    a drawn finger (44 in all). That doubled the VCO bench's run time: one tuning point took 47.9 s

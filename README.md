@@ -59,8 +59,15 @@ Figures from the clean-clone .ci/run of commit dacacac. Each is the worst over t
 | trim_code_high | at most 63 | 54  | ff | met | model on schematic block figures |
 <!-- end of results -->
 
-The rows from lock_time to trim_code_high come from the loop model run on the parameters that the
-model bench measures on the schematic at that corner, and the logic rows from RTL simulation.
+Every figure above is on the schematic `vco_core` and `vco_bank`, with the tank's wire estimates.
+With the drawn cells range_high is not met at any corner: `signoff sim` of the VCO bench at ss on
+the extracted cells read band 15 at vmid 2.320 GHz at 125 C against 2.472 on the schematic
+(`signoff/pending`, range_high_drawn_cells). The rows from lock_time to trim_code_high come from
+the loop model run on the parameters that the model bench measures on the schematic cells at that
+corner, and the logic rows from RTL simulation. With the drawn cells the words near the top of the
+range find no band and do not lock, so lock_time, bandwidth_min, bandwidth_max and peaking are met
+on the schematic cells only.
+
 Every bench simulates the kit under the sign-off's own start-up settings (`ngbehavior=hsa` among
 them). The bias block's start pulse brings the VCO within one count of its settled frequency
 1.5 to 3.7 us after enable (`vco_start_us`, ff to ss), inside the sequencer's 4 us wait.
