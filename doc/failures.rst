@@ -1238,6 +1238,10 @@ Loop bench ahead of the queue
    first for every deck was not tried, because the start that fails differs by corner; the
    retries after a failed operating point stand instead ("Operating points that no start found",
    below).
+   In the clean-clone run of commit 4858cfd the loop's corners were done 53, 45 and 57 minutes
+   after they started (tt, ss, ff), the spec part took 85 minutes and the whole run 119, on 828
+   CPU-minutes against 601 in the run of commit dacacac. The divider, flow and loop benches
+   asked 7 to 19% more CPU there than in the run of commit dacacac.
 
 Start-up logic after the second logic review
 --------------------------------------------
