@@ -52,6 +52,10 @@ CYCLES = 10
 FALL_SHIFT = 1.3e-12
 # ngspice runs side by side; LOOP_THREADS lowers it on a shared machine
 THREADS = int(os.environ.get("LOOP_THREADS", "4"))
+# the band search's provisional slope, the design's Kvco; only the band is read from that run
+PROVISIONAL_KVCO = 50e6
+# measured curves before a calibration that keeps changing band fails
+BAND_TRIES = 3
 
 
 def note(text, started):
@@ -108,34 +112,63 @@ def write_deck(folder, name, title, body, control):
 
 # block runs and calibration
 
-def blocks_and_calibration(folder):
-    params = model_bench.measure_blocks(folder / "blocks", workers=THREADS, near_lock=True)
-    band, code, vtune, bandwidth = model_bench.calibrate(params, WORD, folder)
-    return params, band, code, vtune, bandwidth
+def with_shape(params, grid, shape):
+    """Parameters whose 16 curves are each band's vmid frequency plus one curve's offsets from its own."""
+    _, curves = curves_from_params(params)
+    shape = np.asarray(shape, dtype=float)
+    if shape.shape != np.shape(grid) or not np.all(np.isfinite(shape)):
+        raise MeasureError("the curve does not match the grid")
+    vmid = params["vdd"] / 2
+    offsets = shape - np.interp(vmid, grid, shape)
+    out = dict(params)
+    for band in range(len(curves)):
+        centre = float(np.interp(vmid, grid, curves[band]))
+        for index in range(len(grid)):
+            out[f"vco_f_{band}_{index}"] = centre + float(offsets[index])
+    return out
 
 
-def band_curve(params, band, folder, vdd):
-    """The chosen band's tuning curve on the model's grid, measured unless the model measured it."""
-    grid, curves = curves_from_params(params)
-    if band in model_bench.CURVE_BANDS:
-        return grid, curves[band]
+def blocks_and_calibration(folder, vdd):
+    """Block runs near lock, band search, the band's curve, then the calibration on that curve.
+
+    The band search counts at vmid, so the blocks measure every band there and no other curve; the
+    search runs on a provisional slope, and the band it picks is measured on the whole grid. The
+    calibration then runs on that curve, and a band it changes to is measured in turn.
+    """
+    params = model_bench.measure_blocks(folder / "blocks", workers=THREADS, near_lock=True, curve_bands=())
+    build = folder / "model_build"
+    build.mkdir(exist_ok=True)
+    model = model_bench.build_model(build)
+    grid, _ = curves_from_params(params)
+    band = model_bench.search_band(with_shape(params, grid, PROVISIONAL_KVCO * grid), WORD, folder, model)
+    for _ in range(BAND_TRIES):
+        curve = band_curve(band, folder, vdd, grid)
+        params = with_shape(params, grid, curve)
+        for index in range(len(grid)):
+            params[f"vco_f_{band}_{index}"] = float(curve[index])
+        found, code, vtune, bandwidth = model_bench.calibrate(params, WORD, folder, model)
+        if found == band:
+            return params, band, code, vtune, bandwidth, grid, curve, model
+        band = found
+    raise BenchError(f"the calibration moved band over {BAND_TRIES} measured curves")
+
+
+def band_curve(band, folder, vdd, grid):
+    """A band's tuning curve on the model's grid, every point measured, vmid too, so that it comes from one kind of run."""
     vmid = vdd / 2
     stiff = [f"vtune_src vts 0 dc {vmid:.4f} pwl(0 {vmid:.4f} 1 {vmid:.4f})", "rtune vts vtune 100"]
-    # every point measured here, vmid too, so the curve comes from one kind of run
     points = list(enumerate(grid))
     body = model_bench.vco_body(vdd, stiff, divider_cells=1)
-    jobs = [(folder, vdd, f"band_{part}", f"loop bench: band {band} tuning curve", body,
-             [(band, level, f"band_{index:02d}.dat") for index, level in points[part::THREADS]])
+    jobs = [(folder, vdd, f"band{band:02d}_{part}", f"loop bench: band {band} tuning curve", body,
+             [(band, level, f"band{band:02d}_{index:02d}.dat") for index, level in points[part::THREADS]])
             for part in range(THREADS)]
     with ThreadPoolExecutor(max_workers=THREADS) as pool:
         for job in [pool.submit(model_bench.run_points, *job) for job in jobs]:
             job.result()
-    curve = np.array(curves[band], dtype=float)
-    for index, _ in points:
-        curve[index] = model_bench.point_frequency(folder / f"band_{index:02d}.dat")
+    curve = np.array([model_bench.point_frequency(folder / f"band{band:02d}_{index:02d}.dat") for index, _ in points])
     if np.any(np.diff(curve) <= 0):
         raise MeasureError(f"band {band}: the tuning curve does not rise over the window")
-    return grid, curve
+    return curve
 
 
 # settling run
@@ -149,8 +182,12 @@ def cosim_divider(folder):
     return out
 
 
-def settle_deck(folder, vdd, band, code, vtune, params, grid, curve, stop, name="settle"):
-    """Transistor bias, PFD, pump and filter; d_osc on the band's curve, counter and MASH in d_cosim."""
+def settle_deck(folder, vdd, band, code, vtune, params, grid, curve, stop, held_at, name="settle"):
+    """Transistor bias, PFD, pump and filter; d_osc on the band's curve, counter and MASH in d_cosim.
+
+    The run pauses at `held_at`, writes its copy so far ({name}_held.raw) and then a mark
+    ({name}_held.done), and goes on to `stop`.
+    """
     f_start = float(np.interp(vtune, grid, curve))
     delay = params["div_delay_s"]
     # d_osc's first rising edge comes half a period after the start
@@ -175,8 +212,21 @@ def settle_deck(folder, vdd, band, code, vtune, params, grid, curve, stop, name=
     saved = "v(ref_clk) v(div_clk) v(pfd_div) v(vtune) v(vcp) v(xlf.zero) v(wide) v(late)"
     # A 200 ps longest step saved a third of the time points at ss, but at ff a step rejected after
     # the co-simulated divider had moved on stopped the run (time reversal in Icarus's shim).
-    control = [f"save {saved}", f"tran 20p {stop:.4e} 0 50p", "set filetype=binary", f"write {name}.raw {saved}"]
+    control = [f"save {saved}", f"stop when time > {held_at:.4e}", f"tran 20p {stop:.4e} 0 50p",
+               "set filetype=binary", f"write {name}_held.raw {saved}", f"shell touch {name}_held.done",
+               "delete all", "resume", f"write {name}.raw {saved}"]
     return write_deck(folder, f"{name}.sp", f"loop bench settling run, band {band}, code {code}", body, control)
+
+
+def held_copy(folder, job, name="settle", poll=5.0):
+    """Waits for the settling run's mark and returns its copy to the pause; a run that ends first fails."""
+    mark = Path(folder) / f"{name}_held.done"
+    while not mark.is_file():
+        if job.done():
+            job.result()
+            raise SimulationError(f"{name}.sp ended without its copy to the pause")
+        time.sleep(poll)
+    return load_run(Path(folder) / f"{name}_held.raw", SETTLE_TIME)
 
 
 def settled_values(table, vdd, cycles):
@@ -292,13 +342,8 @@ def main():
     # one thread an ngspice run: the option must be read before the circuit is parsed
     spice_init(".")
 
-    params, band, code, vtune, bandwidth = blocks_and_calibration(folder)
+    params, band, code, vtune, bandwidth, grid, curve, model = blocks_and_calibration(folder, vdd)
     note(f"calibration: band {band}, code {code}, vtune {vtune:.3f} V, {bandwidth / 1e6:.2f} MHz", started)
-    grid, curve = band_curve(params, band, folder, vdd)
-    points = int(params["vco_points"])
-    params = dict(params)
-    for index in range(points):
-        params[f"vco_f_{band}_{index}"] = float(curve[index])
     zero_lag = params["zero_charge_lag_s"]
     f_out = WORD * F_REF
 
@@ -309,16 +354,14 @@ def main():
     aim = dict.fromkeys(("vcp", "xlf.zero", "vtune"), vtune_for(grid, curve, f_out))
     never = 1.0
     # The ten-cycle runs start from the filter nodes held over the last cycles before SETTLE_TIME.
-    # A copy of the settling run that stops there gives them, so they run beside the rest of the
+    # The settling run writes its copy to there and goes on, so they run beside the rest of the
     # settling run, whose error window they do not need.
-    decks = [settle_deck(folder, vdd, band, code, vtune, params, grid, curve, SETTLE_STOP),
-             settle_deck(folder, vdd, band, code, vtune, params, grid, curve, SETTLE_TIME, name="settle_held"),
+    (folder / "settle_held.done").unlink(missing_ok=True)
+    decks = [settle_deck(folder, vdd, band, code, vtune, params, grid, curve, SETTLE_STOP, SETTLE_TIME),
              cycles_deck(folder, "preroll", vdd, band, code, aim, aim, never, never, PREROLL_STOP, mash)]
     with ThreadPoolExecutor(max_workers=THREADS) as pool:
-        whole, *early = [pool.submit(ngspice, deck) for deck in decks]
-        for job in early:
-            job.result()
-        short = settle_analysis(load_run(folder / "settle_held.raw", SETTLE_TIME), vdd, zero_lag)
+        whole, preroll = [pool.submit(ngspice, deck) for deck in decks]
+        short = settle_analysis(held_copy(folder, whole), vdd, zero_lag)
         held = settled_values(short["table"], vdd, short["report"].cycles)
         settled_lag = short["report"].lag_mean_ns * 1e-9
         gate_delay = short["gate_delay"]
@@ -335,9 +378,6 @@ def main():
         start_at = max(first_ref - PERIOD, KICK_END)
         nodes = {name: float(np.interp(start_at, short["table"]["time"], short["table"][f"v({name})"]))
                  for name in ("vcp", "xlf.zero", "vtune")}
-        build = folder / "model_build"
-        build.mkdir(exist_ok=True)
-        model = model_bench.build_model(build)
         model_settle = model_bench.step_run(params, band, code, nodes["vtune"], float(short["lags"][first]), WORD,
                                             cycles=int(np.ceil((SETTLE_STOP - first_ref) / PERIOD)) + 2,
                                             folder=folder / "step_settle", vin0=nodes["vcp"],
@@ -369,6 +409,7 @@ def main():
         note(f"rest lag {rest_lag * 1e9:.3f} ns from the model, {mean_rest * 1e9:.3f} ns from the mean", started)
 
         # the two offsets side by side, each aimed at the PFD's div input
+        preroll.result()
         edge, release, driver = placement(cycles_table(folder, "preroll", PREROLL_STOP), vdd, rest_lag - gate_delay)
         targets = {"minus": rest_lag - OFFSET, "plus": rest_lag + OFFSET}
         stop = edge + gate_delay - rest_lag + (CYCLES - 1) * PERIOD + 6e-9

@@ -94,6 +94,8 @@ COUNT_RESOLUTION = 6.25e6
 BIAS_TOLERANCE = 10e-3
 # ISF kicks a tank node in the jitter budget's VCO runs
 JITTER_KICKS = 20
+# corners of the jitter row (signoff/lonsac.limits.toml); the budget runs at these alone
+JITTER_CORNERS = ("ss",)
 
 
 # environment and decks
@@ -261,8 +263,8 @@ def run_points(folder, vdd, name, title, body, points, head=(), save=TANK_SAVE):
                            [POINT_METHOD, save, *point_runs(vdd, band, level, dat)]))
 
 
-def curves_jobs(folder, vdd, parts=2):
-    """Every band at vmid, the wells capacitance and the curves of bands 0, 8 and 15, in `parts` runs.
+def curves_jobs(folder, vdd, parts=2, curve_bands=CURVE_BANDS):
+    """Every band at vmid, the wells capacitance and the curves of `curve_bands`, in `parts` runs.
 
     Each point is its own run from the operating point. Stepping vtune inside one run moves the
     varactor gates through their coupling, and they take about a microsecond to return to vgate,
@@ -282,7 +284,7 @@ def curves_jobs(folder, vdd, parts=2):
     grid = curve_grid(vdd)
     others = [(index, level) for index, level in enumerate(grid) if abs(level - vmid) > 1e-6]
     points += [(band, level, f"curve_{band:02d}_{index:02d}.dat")
-               for band in CURVE_BANDS for index, level in others]
+               for band in curve_bands for index, level in others]
     body = vco_body(vdd, stiff, divider_cells=1)
     jobs = [(folder, vdd, f"model_points_{part}", f"model bench: tank frequencies, part {part + 1} of {parts}",
              body, points[part::parts], wells if part == 0 else ())
@@ -542,13 +544,17 @@ def load_ac(path, columns):
 
 # measurement
 
-def measure_blocks(run_folder, workers=WORKERS, supply_temps=None, near_lock=False):
+def measure_blocks(run_folder, workers=WORKERS, supply_temps=None, near_lock=False, curve_bands=CURVE_BANDS):
     """Block figures at the corner into the model's parameters; writes model_params.txt there.
 
     The supply runs are at `supply_temps` (C), or at the corner's own temperature alone.
     With `near_lock` there are neither supply nor start runs, for a loop that starts near lock on
-    a quiet supply: pushing and the start time then play no part, so they are set to zero.
+    a quiet supply: pushing and the start time then play no part, so they are set to zero. A
+    near-lock caller may also take no curve bands, and then gets flat curves on the vmid
+    frequencies, to put its own band's measured curve in.
     """
+    if not curve_bands and not near_lock:
+        raise BenchError("the model needs measured tuning curves")
     vdd = environment()
     folder = Path(run_folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -561,7 +567,7 @@ def measure_blocks(run_folder, workers=WORKERS, supply_temps=None, near_lock=Fal
         raise BenchError(f"supply runs need temperatures, not {supply_temps}")
 
     # longest first: the start runs, the 134 ns supply runs, the pump run, then the tank points
-    jobs_points, grid = curves_jobs(folder, vdd, POINT_DECKS)
+    jobs_points, grid = curves_jobs(folder, vdd, POINT_DECKS, curve_bands)
     decks_supply = supply_decks(folder, supply_temps)
     deck_divider = divider_deck(folder, vdd)
     decks_pump, pump_stop = pump_deck(folder, vdd)
@@ -573,10 +579,10 @@ def measure_blocks(run_folder, workers=WORKERS, supply_temps=None, near_lock=Fal
         jobs += [pool.submit(ngspice, deck) for deck in (deck_divider, deck_filter)]
         for job in jobs:
             job.result()
-    return analyse_blocks(folder, vdd, grid, supply_temps, near_lock)
+    return analyse_blocks(folder, vdd, grid, supply_temps, near_lock, curve_bands)
 
 
-def analyse_blocks(folder, vdd, grid, supply_temps, near_lock=False):
+def analyse_blocks(folder, vdd, grid, supply_temps, near_lock=False, curve_bands=CURVE_BANDS):
     """Parameters from the block runs' files in `folder`."""
     params = {"vdd": vdd, "f_ref": F_REF}
     figures = {}
@@ -585,20 +591,25 @@ def analyse_blocks(folder, vdd, grid, supply_temps, near_lock=False):
     # tuning curves
     vmid_freqs = [point_frequency(folder / f"vmid_{band:02d}.dat") for band in range(BANDS)]
     measured = {}
-    for band in CURVE_BANDS:
+    for band in curve_bands:
         measured[band] = np.array([vmid_freqs[band] if abs(level - vmid) < 1e-6 else
                                    point_frequency(folder / f"curve_{band:02d}_{index:02d}.dat")
                                    for index, level in enumerate(grid)])
-    curves = band_curves(vmid_freqs, grid, measured, vmid)
+    if measured:
+        curves = band_curves(vmid_freqs, grid, measured, vmid)
+    else:
+        # flat on the vmid frequencies, for a near-lock caller that measures its own band
+        curves = np.repeat(np.array(vmid_freqs)[:, None], len(grid), axis=1)
     params["vco_points"] = len(grid)
     for index, level in enumerate(grid):
         params[f"vco_vt_{index}"] = float(level)
     for band in range(BANDS):
         for index in range(len(grid)):
             params[f"vco_f_{band}_{index}"] = float(curves[band, index])
-    slopes = [np.diff(measured[band]) / np.diff(grid) for band in CURVE_BANDS]
-    figures["kvco_min_mhz_per_v"] = min(float(s.min()) for s in slopes) / 1e6
-    figures["kvco_max_mhz_per_v"] = max(float(s.max()) for s in slopes) / 1e6
+    slopes = [np.diff(measured[band]) / np.diff(grid) for band in measured]
+    if slopes:
+        figures["kvco_min_mhz_per_v"] = min(float(s.min()) for s in slopes) / 1e6
+        figures["kvco_max_mhz_per_v"] = max(float(s.max()) for s in slopes) / 1e6
 
     # wells
     wells = {}
@@ -845,16 +856,30 @@ def bring_up(binary, params_path, word, folder, lag_cycles=0):
     return parse_result(done.stdout)
 
 
-def calibrate(params, word, folder=None):
+def search_band(params, word, folder=None, binary=None):
+    """Band that the model's band search picks at `word`.
+
+    The search counts with vtune held at vmid, so only the bands' vmid frequencies bear on it,
+    whatever the rest of the bring-up then does; a search that finds no band (error 1) fails.
+    """
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR", ".")) / "model_search"
+    folder.mkdir(parents=True, exist_ok=True)
+    result = bring_up(binary or build_model(folder), params_file(params, folder), word, folder)
+    if result["result"] == 1:
+        raise BenchError(f"the band search at {word} found no band")
+    return int(result["band"])
+
+
+def calibrate(params, word, folder=None, binary=None):
     """Band, pump code and vtune that the model's calibration picks at `word`, and the bandwidth there.
 
     `params` is a parameters dict or the path of a parameters file. The model is built in `folder`
-    (a scratch folder when none is given).
+    (a scratch folder when none is given) unless a `binary` from build_model is given.
     """
     folder = Path(folder or os.environ.get("SIGNOFF_DIR", ".")) / "model_calibrate"
     folder.mkdir(parents=True, exist_ok=True)
     params_path = params_file(params, folder)
-    binary = build_model(folder)
+    binary = binary or build_model(folder)
     result = bring_up(binary, params_path, word, folder)
     if result["result"] != 0:
         raise BenchError(f"calibration at {word} ended with code {int(result['result'])}")
@@ -991,7 +1016,10 @@ def main():
     # random jitter at the loop word's own lock point
     # A word that does not lock is a figure of the bring-up rows, not a failed run, so the bench
     # goes on and jitter_ps stays unprinted, which the row reads as not measured.
-    if LOOP_WORD in locked:
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in JITTER_CORNERS:
+        print(f"# jitter: the budget runs at {', '.join(JITTER_CORNERS)}, the jitter row's corner, not at {corner}")
+    elif LOOP_WORD in locked:
         result = runs[LOOP_WORD]
         before = cpu_minutes()
         budget = noise_sources.jitter_budget(folder / "jitter", params["vdd"], params, LOOP_WORD, int(result["band"]),

@@ -507,9 +507,12 @@ def main():
     unit = 0.5 * (static["up"] + static["dn"]) / 63
     if not unit > 0:
         raise MeasureError(f"pump unit current {unit:.3g} A is not positive")
-    code = int(round(TRIM_PRODUCT / kvco / unit))
-    if not 1 <= code <= 63:
-        raise BenchError(f"the trim target asks for code {code} at {kvco / 1e6:.1f} MHz/V")
+    # the code the trim's target asks at this gain; the logic's trim stops at the code's ends
+    asked = int(round(TRIM_PRODUCT / kvco / unit))
+    code = min(max(asked, 1), 63)
+    if code != asked:
+        print(f"the trim target asks for code {asked} at {kvco / 1e6:.1f} MHz/V; the trim stops at {code}",
+              file=sys.stderr)
 
     note(f"static run: unit {unit * 1e6:.2f} uA, code {code}", started)
     top = vdd - WINDOW_TOP
@@ -563,6 +566,7 @@ def main():
              figure_line("hold_settle_us", hold_time * 1e6),
              figure_line("vmid_v", vmid),
              figure_line("icp_code", code),
+             figure_line("trim_code_top_gain", asked),
              figure_line("icp_unit_ua", unit * 1e6),
              figure_line("icp_ua", icp * 1e6),
              figure_line("pump_mismatch_pct", 100 * (static["dn"] / static["up"] - 1)),

@@ -198,9 +198,9 @@ can no longer hold.
 | Bench | What runs | Figures |
 |---|---|---|
 | `vco` | `benches/vco.py` runs `benches/vco.sp` as three runs side by side: bias block, VCO with coil, rail, bank and buffer, div_in loaded by a copy of the divider's input stage, 16 bands at 0.35 V, vdd/2 and vdd - 0.35 V, 17 points in bands 0, 8 and 15. The deck's supply runs (a 10 mV pp, 10 MHz sine, inverted in the second run, their half difference fitted over one period after 30 ns by `lonsac.supply`) is run by the model bench in the sign-off, and here only by `make vco-supply` | f_low_ghz, f_high_ghz, overlap_min_pct, vmid span, Kvco over the window, reach, steps, wells capacitance, 2f0 on vtune, band 8 drift from -40 to 125 C, peak voltage across the off bank switches and the varactors (band 15 at 0.2 V, -40 and 125 C) |
-| `loop` | `benches/loop.py`: the model bench's block runs and calibration give band and pump code at N.F = 23.7, an 11-point sweep of that band fits `d_osc`, then a 3.5 us settling run (transistor bias, PFD, pump and filter, divider and MASH in `d_cosim`) and two ten-cycle runs with every block on transistors, div_clk gated into the PFD by a kit a21o | locked, power_mw, step_error_pct, with `settle_*` and `cycles_*` detail and the unjudged modulator error from the integrated VCO phase |
+| `loop` | `benches/loop.py`: the model bench's block runs near lock (every band at vmid, the pump, the divider and the filter), the model's band search at N.F = 23.7, an 11-point sweep of the band it picks, and the model's calibration on that curve give band and pump code; the sweep fits `d_osc`, then a 3.5 us settling run (transistor bias, PFD, pump and filter, divider and MASH in `d_cosim`) and two ten-cycle runs with every block on transistors, div_clk gated into the PFD by a kit a21o | locked, power_mw, step_error_pct, with `settle_*` and `cycles_*` detail and the unjudged modulator error from the integrated VCO phase |
 | `divider` | `benches/divider_bench.py` runs `benches/divider.sp` at 2.7 and 3.2 GHz: the transistor divider with p stepped over moduli 20 to 28, the -3 and +4 jumps included, retimed by flops on div_clk | miscounts |
-| `pump` | `benches/pump.py`: PFD, pump and filter on transistors in integer lock, filter preset to the bench's own lock point, vmid from the bias block, at the window's highest Kvco from the bench's own VCO sweep; 10 mismatch samples at tt | ref_spur_dbc (also at vdd - 0.45 V and 125 C), zero-charge lag, hold settling, trim step settling, folding-node headroom, flag delays, wide thresholds and wide_margin_ns |
+| `pump` | `benches/pump.py`: PFD, pump and filter on transistors in integer lock, filter preset to the bench's own lock point, vmid from the bias block, at the window's highest Kvco from the bench's own VCO sweep; 10 mismatch samples at tt | ref_spur_dbc (also at vdd - 0.45 V and 125 C), trim_code_top_gain (the code the trim's target asks at the highest Kvco, before the end stop), zero-charge lag, hold settling, trim step settling, folding-node headroom, flag delays, wide thresholds and wide_margin_ns |
 | `model` | `benches/model.py`: tuning curves, wells, pump gain, offset, balance and `wide` window, the filter, the VCO's start from enable, and pushing and buffer delay from the VCO bench's pair of supply runs at -40 C, 125 C and the corner's own temperature, all on transistors at the corner, then the SystemVerilog model under Verilator with the C bring-up at every 0.05 from 23.4 to 24.6 and 0.1 MHz either side of each neighbouring band pair's turning point (`lonsac.model_figures.sweep_words`) | lock_time_us, bringup_errors, bandwidth, peaking, supply_jitter_ps (worst of the temperatures, each beside it), each with its worst word (`_word`), frac_spur_dbc, trim codes, vco_start_us, wide_threshold_ns |
 | `logic` | `benches/logic.py`: `tb/logic_tb.sv` closes the loop around `lonsac_ctrl` with the model and the parameter sets in `tests/cases/` (45 cases at each of the three parameter sets, 135 in all, two runs side by side; the listed misses in `tests/cases/logic_misses.txt` are printed and not counted) | failures, cal_error_flagged |
 | `reset` | `benches/reset.py`: `tb/reset_tb.sv` in Icarus, every output of `lonsac_ctrl` after reset with div_clk running and stopped; Yosys synthesis of `lonsac_ctrl`, each control output's driver a flop | unknown_outputs, control_outputs_not_flop |
@@ -229,9 +229,10 @@ at tt, but the loop already answers the sequence's first cycles, so the rest lag
 two model step runs from the held filter nodes, one 0.3 ns each side of that estimate, where their
 drifts would close. The reference is placed to lead the next div edge by that rest lag minus
 0.3 ns in one run and plus 0.3 ns in the other, and the filter starts from its nodes averaged over
-the last 50 cycles before 1.5 us. A copy of the settling run that stops at 1.5 us gives them, so
-the ten-cycle runs go beside the settling run's 2 us error window instead of after it; the bench
-fails if the copy's vtune parts from the whole run's by more than 1 mV. `lonsac.lock.cycle_check` then judges each run on its own: every division cycle's VCO
+the last 50 cycles before 1.5 us. The settling run pauses there (ngspice's `stop when` and
+`resume`), writes its copy so far and goes on, so the ten-cycle runs go beside the settling run's
+2 us error window instead of after it; the bench fails if the copy's vtune parts from the whole
+run's by more than 1 mV. `lonsac.lock.cycle_check` then judges each run on its own: every division cycle's VCO
 count equals the preset sequence's modulus, one div edge falls in each of the ten reference
 cycles with `wide` read clear, the start lag lies within 0.1 ns of its target, the distance from
 the rest lag shrinks by at least 50 ps once the division's own lag is taken out, and vtune ends on
@@ -321,7 +322,8 @@ back that capacitance, and the extracted tank must simulate faster, before the l
 
 `python/lonsac/noise_budget.py` takes each noise source through the loop's transfer function
 (the model's filter, pump current, Kvco and divide ratio) and integrates the output phase noise from
-10 kHz to 50 MHz. The model bench runs it at ss after its bring-ups, at word 23.7, with the band,
+10 kHz to 50 MHz. The model bench runs it at ss alone, the jitter row's corner (at tt and ff it
+prints no jitter_ps), after its bring-ups, at word 23.7, with the band,
 code and vtune that its own calibration chose there and the PFD reset pulse measured at the corner
 (`benches/noise_sources.py`). The sources are estimates from device-noise sensitivities:
 
