@@ -1243,6 +1243,24 @@ Loop bench ahead of the queue
    CPU-minutes against 601 in the run of commit dacacac. The divider, flow and loop benches
    asked 7 to 19% more CPU there than in the run of commit dacacac.
 
+Run past CI's two hours
+   CI's own run of commit 39d9b04 was stopped at 120 minutes; the clean-clone run of commit
+   4858cfd had taken 119 here. Four cuts in what the sign-off simulates: switch_stress and
+   varactor_stress are judged at -40 and 125 C like the other VCO rows, so the VCO bench no longer
+   runs a third time at each corner's own temperature (at ss and ff that run repeated one of the
+   others); the planted fault ``pump_mirror_ratio`` is aimed at the pump bench's new
+   trim_code_top_gain row (72 to 138 with the fault against 18 to 35), so its rerun is the pump
+   bench's, 29 CPU-minutes against 93 for the model bench's; the loop bench's blocks measure the
+   bands at vmid only and the band the model's search picks on the whole grid, and its settling
+   run writes its copy at 1.5 us and goes on in place of a second run there; the model bench runs
+   the jitter budget at ss alone, the jitter row's corner. In the clean-clone run of commit 68ac016
+   the whole run still took 118 minutes (spec 84, faults 33) on 796 CPU-minutes, because the same
+   decks asked more CPU than in the run of commit 4858cfd, and more as the run went on: the
+   divider bench 13.4 CPU-minutes in the spec part and its planted fault's rerun 19.2 (12.8 and
+   13.7 before), and the shunt_cap_width fault's three model reruns 154 CPU-minutes against 117
+   with the jitter budget at every corner. The model bench at three corners is now the largest
+   rerun; the jitter row is held at ss alone, so a circuit fault that moves it would rerun one.
+
 Start-up logic after the second logic review
 --------------------------------------------
 
